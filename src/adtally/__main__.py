@@ -1,0 +1,7 @@
+"""adtally entry point"""
+
+import sys
+
+from adtally.cli import main
+
+sys.exit(main())

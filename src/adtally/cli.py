@@ -1,0 +1,89 @@
+"""adtally command line"""
+
+import argparse
+from pathlib import Path
+import sys
+import tempfile
+import time
+
+from adtally import build, paths
+from adtally.cdl import CdlError
+from adtally.kit import KitError
+from adtally.layout import FLEXCELL, KLAYOUT, PathError
+from adtally.template import DEFAULT_PITCH_UM, DEFAULT_ROWS, Template, TemplateError
+
+
+def _template(arguments):
+    return Template(arguments.pitch, arguments.rows)
+
+
+def run_build(arguments):
+    template = _template(arguments)
+    print(f"adtally build: {template.tracks} tracks, row {template.height / 1000:g} um, "
+          f"into {arguments.out}")
+    build.build(arguments.cells, template, Path(arguments.out))
+    print("adtally build: done")
+
+
+def run_paths(arguments):
+    if not arguments.update:
+        for cell, entry in sorted(paths.read().items()):
+            print(f"{cell:24s} {entry['path']:9s} {entry['reason']}")
+        return
+    from adtally.layout import flexcell
+    template = _template(arguments)
+    record = {}
+    with tempfile.TemporaryDirectory() as folder:
+        for cell in build.recipes():
+            start = time.monotonic()
+            try:
+                flexcell.generate(cell, template, Path(folder) / f"{cell}.gds")
+                record[cell] = {"path": FLEXCELL, "reason": ""}
+            except PathError as error:
+                record[cell] = {"path": KLAYOUT, "reason": f"{FLEXCELL} {error}"}
+            print(f"  {cell:24s} {record[cell]['path']:9s} {time.monotonic() - start:5.1f} s "
+                  f"{record[cell]['reason']}")
+    paths.write(record)
+    print(f"adtally paths: wrote {paths.RECORD}")
+
+
+def run_template(arguments):
+    template = _template(arguments)
+    for name, value in template.table():
+        print(f"{name:24s} {value}")
+    if arguments.site:
+        Path(arguments.site).write_text(template.site_lef())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="adtally")
+    parser.add_argument("--pitch", type=str, default=str(DEFAULT_PITCH_UM),
+                        help="pixel column pitch in um")
+    parser.add_argument("--rows", type=str, default=str(DEFAULT_ROWS),
+                        help="cell rows per pixel")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("build", help="draw every recorded cell and its views")
+    command.add_argument("cells", nargs="*")
+    command.add_argument("--out", default="build")
+    command.set_defaults(run=run_build)
+
+    command = commands.add_parser("paths", help="show or renew the layout path record")
+    command.add_argument("--update", action="store_true")
+    command.set_defaults(run=run_paths)
+
+    command = commands.add_parser("template", help="print the row template")
+    command.add_argument("--site", help="write the site LEF here")
+    command.set_defaults(run=run_template)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (TemplateError, build.BuildError, paths.RecordError, CdlError, KitError) as error:
+        print(f"adtally: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+"""Access to the IHP SG13G2 kit"""
+
+import functools
+import json
+import os
+from pathlib import Path
+import xml.etree.ElementTree as ElementTree
+
+KIT = "ihp-sg13g2"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(pdk_root) / KIT
+    if not path.is_dir():
+        raise KitError(f"{path} does not exist; the kit {KIT} is not installed under PDK_ROOT")
+    return path
+
+
+def klayout_tech():
+    return root() / "libs.tech" / "klayout" / "tech"
+
+
+def stdcell():
+    return root() / "libs.ref" / "sg13g2_stdcell"
+
+
+def tech_lef():
+    return stdcell() / "lef" / "sg13g2_tech.lef"
+
+
+@functools.cache
+def layers():
+    """Layer name and purpose, such as 'Metal1.pin', to GDS layer and datatype"""
+    path = klayout_tech() / "sg13g2.lyp"
+    table = {}
+    for properties in ElementTree.parse(path).getroot().iter("properties"):
+        name = properties.findtext("name")
+        source = properties.findtext("source")
+        if not name or not source or "/" not in source:
+            continue
+        layer, datatype = source.split("@")[0].split("/")
+        table[name] = (int(layer), int(datatype))
+    if "Metal1.drawing" not in table:
+        raise KitError(f"{path} names no Metal1.drawing layer")
+    return table
+
+
+def layer(name):
+    try:
+        return layers()[name]
+    except KeyError:
+        raise KitError(f"the kit's layer table has no {name}") from None
+
+
+@functools.cache
+def rules():
+    """DRC rule values in um, keyed as in the kit's deck (M1_b, Cnt_f)"""
+    path = klayout_tech() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    with open(path) as handle:
+        return json.load(handle)["drc_rules"]
+
+
+def rule_nm(name):
+    try:
+        return round(float(rules()[name]) * 1000)
+    except KeyError:
+        raise KitError(f"the kit's DRC deck has no rule {name}") from None

@@ -1,0 +1,71 @@
+"""klayout.db canvas on the row template"""
+
+import klayout.db as db
+
+from adtally import kit
+
+CONTACT = 160
+CONTACT_SPACE = 180
+CONTACT_ENCLOSURE = 70
+
+
+class Canvas:
+    def __init__(self, name, template, width):
+        if not template.is_width(width):
+            raise ValueError(f"{name}: width {width} nm is not a whole number of sites")
+        self.name = name
+        self.template = template
+        self.width = width
+        self.height = template.height
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self._layers = {}
+
+    def _layer(self, name):
+        if name not in self._layers:
+            layer, datatype = kit.layer(name)
+            self._layers[name] = self.layout.layer(layer, datatype)
+        return self._layers[name]
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self._layer(layer)).insert(
+            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def contact(self, x, y):
+        half = CONTACT // 2
+        self.box("Cont.drawing", x - half, y - half, x + half, y + half)
+
+    def contacts_along(self, low, high, at, vertical=True):
+        """Centres of the most contacts that fit in low..high with their Activ enclosure"""
+        span = high - low - 2 * CONTACT_ENCLOSURE
+        count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
+        used = count * CONTACT + (count - 1) * CONTACT_SPACE
+        first = low + (high - low - used) // 2 + CONTACT // 2
+        centres = [first + i * (CONTACT + CONTACT_SPACE) for i in range(count)]
+        for centre in centres:
+            if vertical:
+                self.contact(at, centre)
+            else:
+                self.contact(centre, at)
+        return centres
+
+    def pin(self, net, x1, y1, x2, y2):
+        self.box("Metal1.drawing", x1, y1, x2, y2)
+        self.box("Metal1.pin", x1, y1, x2, y2)
+        text = db.Text(net, db.Trans((x1 + x2) // 2, (y1 + y2) // 2))
+        self.cell.shapes(self._layer("Metal1.text")).insert(text)
+
+    # Template frame
+    def frame(self, psd=True):
+        template = self.template
+        self.box("prBoundary.boundary", 0, 0, self.width, self.height)
+        self.pin("VSS", 0, template.vss_rail[0], self.width, template.vss_rail[1])
+        self.pin("VDD", 0, template.vdd_rail[0], self.width, template.vdd_rail[1])
+        self.box("NWell.drawing", 0, template.nwell[0], self.width, template.nwell[1])
+        if psd:
+            self.box("pSD.drawing", 0, template.psd[0], self.width, template.psd[1])
+
+    def write(self, path):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
