@@ -1,0 +1,47 @@
+# adtally library build
+
+PYTHON ?= python3
+VENV ?= .venv
+BIN := $(VENV)/bin
+CONFIG := signoff/adtally.toml
+CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
+KIT_CELLS := sg13g2_inv_1
+
+.PHONY: all setup cells views extract compare test pending signoff clean
+
+all: cells
+
+setup: $(BIN)/adtally
+
+$(BIN)/adtally: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+# Draw every recorded cell with its LEF into build/
+cells: setup
+	$(BIN)/adtally build
+
+# Copy the built views over the committed ones
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/doc/cell_paths.md doc/
+
+extract: cells
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+
+compare: extract
+	sh benches/inv_compare.sh
+
+test: setup
+	$(BIN)/python -m pytest -v tests
+
+pending:
+	@echo "Open items in signoff/pending:"
+	@cat signoff/pending
+
+signoff: cells
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

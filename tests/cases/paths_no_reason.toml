@@ -1,0 +1,2 @@
+[adtally_inv_1]
+path = "klayout"
