@@ -1,0 +1,78 @@
+# adtally
+
+adtally is a true single-phase clock (TSPC) standard-cell library for IHP SG13G2 at 1.2 V, made for the per-pixel counters of a hybrid pixel read-out ASIC. If you place sg13g2_dfrbp_1 and sg13g2_inv_1 in your pixel today and they do not fit the column pitch, adtally gives you cells on a row whose height is set by your pixel pitch, with every view a digital flow needs.
+
+The library is generated. Each cell has a hand-written schematic (`cells/CELL.cdl`) and a small layout recipe (`src/adtally/cells/CELL.py`) that draws it on the row template. The build writes the GDS and the LEF, and the committed views are checked against a fresh build at sign-off.
+
+## Quick start
+
+You need Python 3.11, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout and the `signoff` command on your `PATH`.
+
+To set up a virtual environment and build the library with the default template (55 um pitch, 16 rows):
+
+    make
+
+To run the tests:
+
+    make test
+
+The first command installs the package with pip into `.venv` and writes every cell's GDS and LEF into `build/`. The packages that the plan names are all served by the registry and are used as named: klayout, pdkmaster, c4m-flexcell and c4m-pdk-ihpsg13g2.
+
+## Row template
+
+The row height is the largest whole number of Metal1 tracks (0.42 um pitch) for which the chosen number of rows fits in the column pitch. A pitch that gives fewer than 8 tracks is refused. You can build for another pitch with `adtally --pitch 60 --rows 16 build`, and `adtally template` prints the figures below for any pitch.
+
+| Property | Default |
+|---|---|
+| Column pitch | 55 um |
+| Rows per pixel | 16 |
+| Metal1 tracks per row | 8 |
+| Row height | 3.36 um |
+| Rows in the pitch | 53.76 um |
+| Left at the pixel edge | 1.24 um |
+| Site | `adtally_site`, 0.48 x 3.36 um, symmetry Y |
+| Rails | 0.26 um Metal1, VSS at y = 0, VDD at y = 3.36 um |
+| Pin tracks | y = 0.84, 1.26, 1.68, 2.10, 2.52 um |
+| Inner wiring tracks | y = 0.42 and 2.94 um |
+| Metal2 tracks | x = 0.24 + 0.48 i um |
+| NWell | y = 1.68 to 3.67 um, full cell width |
+| pSD | y = 1.68 to 3.36 um over logic cells |
+| Tap spacing | at most 40 um, and a tap at both ends of every row |
+
+Logic cells contain no well ties, so every row needs `adtally_tap_1` at both ends and at most 40 um apart. The site LEF is `lef/adtally_site.lef`.
+
+## Cells
+
+| Cell | Function | Size | Kit cell compared |
+|---|---|---|---|
+| `adtally_inv_1` | Y = !A | 1.44 x 3.36 um (4.84 um2) | sg13g2_inv_1, 1.44 x 3.78 um (5.44 um2) |
+| `adtally_tap_1` | NWell and substrate ties | 0.96 x 3.36 um | none |
+
+The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare`, which runs the same circuit in plain ngspice at a 10 times finer time step.
+
+The flip-flop, the toggle counter bit, the BiCMOS column-bus driver and the other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
+
+## Layout paths
+
+Every cell is first tried on PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, on a canvas with the template's height, grid, rails and well edge. Where that path cannot install, cannot generate at the template, or gives a cell off the template, the cell is drawn with klayout.db instead. The outcome for each cell is recorded in `cells/paths.toml`, and `doc/cell_paths.md` lists it with the reason. The build follows the record and stops with a message where the recorded path cannot run, so it never switches path by itself. To try the first path again and renew the record, run `adtally paths --update` and commit the result.
+
+At the default template c4m-flexcell draws both cells, but it places each rail inside the cell rather than centred on the row edge, so both cells fall back to klayout.db.
+
+## Views
+
+| Folder | Contents |
+|---|---|
+| `cells/` | CDL schematics and the layout path record |
+| `lef/` | site and cell LEF, written from the built GDS |
+| `verilog/` | behavioural models |
+| `benches/` | SPICE benches for the sign-off specification |
+| `signoff/` | sign-off configuration and the list of open items |
+| `doc/` | design review table and the layout path report |
+
+After a change to a recipe or the template, run `make views` to copy the built LEF and path report over the committed ones.
+
+## Sign-off
+
+The project is signed off by the machine's `signoff` command, which the project needs but does not ship. `make signoff` runs `signoff run signoff/adtally.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make pending` prints that list. While it holds a row, no release is cut.
+
+`make extract` writes the extracted netlists (`build/extracted/CELL.spice`) that every simulation of the library uses, including the kit cell used for comparison.
