@@ -33,7 +33,7 @@ extract: cells
 compare: extract
 	sh benches/inv_compare.sh
 
-test: setup
+test: extract
 	$(BIN)/python -m pytest -v tests
 
 pending:

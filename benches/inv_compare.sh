@@ -55,6 +55,11 @@ if grep -E -i "^error|failed|timestep too small" run.log; then
     exit 1
 fi
 
-# report figures
+# report figures, all eight or none
+figures=$(grep -E "^(kit_)?(rise|fall)(_slew)?_ps += +[-+0-9.e]+$" run.log || true)
+if [ "$(printf '%s\n' "$figures" | grep -c .)" -ne 8 ]; then
+    echo "inv_compare: expected 8 figures in build/inv_compare/run.log" >&2
+    exit 1
+fi
 echo "inv_compare: figures in ps"
-grep -E "^(kit_)?(rise|fall)(_slew)?_ps +=" run.log
+printf '%s\n' "$figures"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The library plan was reviewed once before design work, with small ngspice runs on the kit's models and one run of the kit's DRC deck (cases 1 to 10). A second review, made by reading the plan, added cases 11 to 14, which are entered here because they hold for the plan as written. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
+Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
 
 .. list-table::
    :header-rows: 1

@@ -87,3 +87,45 @@ def test_template_check_accepts_a_conforming_cell(tmp_path):
     problems = flexcell.template_problems(gds_path, "adtally_fill_2", template)
     print(f"problems: {problems}")
     assert problems == []
+
+
+def draw_strips(path, strips):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("adtally_fill_2")
+    cell.shapes(layout.layer(*kit.layer("prBoundary.boundary"))).insert(db.Box(0, 0, 960, 3360))
+    metal1 = layout.layer(*kit.layer("Metal1.drawing"))
+    for bottom, top in strips:
+        cell.shapes(metal1).insert(db.Box(0, bottom, 960, top))
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("strips", [
+    [(-130, 130), (3230, 3490), (1600, 1760)],
+    [(1600, 1760), (3230, 3490), (-130, 130)],
+])
+def test_template_check_takes_the_strip_nearest_each_edge(strips, tmp_path):
+    print(f"strips drawn in the order {strips}")
+    gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", strips)
+    assert flexcell.template_problems(gds_path, "adtally_fill_2", Template()) == []
+
+
+@pytest.mark.parametrize("strips", [
+    [(-125, 135), (3230, 3490), (300, 460)],
+    [(300, 460), (3230, 3490), (-125, 135)],
+])
+def test_template_check_refuses_a_rail_5_nm_off(strips, tmp_path):
+    print(f"VSS rail 5 nm high, strips in the order {strips}")
+    gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", strips)
+    problems = flexcell.template_problems(gds_path, "adtally_fill_2", Template())
+    assert problems == ["VSS rail on Metal1 at y=-125..135 nm, want y=-130..130 nm "
+                        "(260 nm centred on y=0)"]
+
+
+def test_template_check_refuses_a_missing_cell(tmp_path):
+    gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)])
+    assert flexcell.template_problems(gds_path, "adtally_fill_4", Template()) == [
+        "no top cell named adtally_fill_4"]

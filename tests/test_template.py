@@ -76,3 +76,9 @@ def test_site_lef_names_the_site_and_says_it_is_generated():
     assert "SIZE 0.48 BY 3.36 ;" in text
     assert "SYMMETRY Y ;" in text
 
+
+
+def test_make_tracks_follow_the_template():
+    text = Template().make_tracks()
+    assert "make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42" in text
+    assert "make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48" in text

@@ -53,6 +53,8 @@ def run_template(arguments):
         print(f"{name:24s} {value}")
     if arguments.site:
         Path(arguments.site).write_text(template.site_lef())
+    if arguments.tracks:
+        Path(arguments.tracks).write_text(template.make_tracks())
 
 
 def main(argv=None):
@@ -74,6 +76,7 @@ def main(argv=None):
 
     command = commands.add_parser("template", help="print the row template")
     command.add_argument("--site", help="write the site LEF here")
+    command.add_argument("--tracks", help="write the block's make_tracks commands here")
     command.set_defaults(run=run_template)
 
     arguments = parser.parse_args(argv)
