@@ -76,17 +76,18 @@ def build(cells=None, template=None, out=Path("build"), root=Path("."), say=prin
     for cell in cells:
         start = time.monotonic()
         gds_path = out / "gds" / f"{cell}.gds"
+        lef_path = out / "lef" / f"{cell}.lef"
         try:
             draw(cell, entries[cell], template, gds_path, root)
             text = lef.write(gds_path, schematic(cell, root), template,
                              welltap=cell.startswith("adtally_tap"))
         except (BuildError, PathError, cdl.CdlError, lef.LefError) as error:
-            if gds_path.exists():
-                gds_path.unlink()
+            gds_path.unlink(missing_ok=True)
+            lef_path.unlink(missing_ok=True)
             failures.append(f"{cell}: {error}")
             say(f"  {cell:24s} FAILED: {error}")
             continue
-        (out / "lef" / f"{cell}.lef").write_text(text)
+        lef_path.write_text(text)
         say(f"  {cell:24s} {entries[cell]['path']:9s} {time.monotonic() - start:5.2f} s")
     if failures:
         raise BuildError("build stopped; cells not built:\n  " + "\n  ".join(failures))

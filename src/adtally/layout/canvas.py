@@ -4,10 +4,6 @@ import klayout.db as db
 
 from adtally import kit
 
-CONTACT = 160
-CONTACT_SPACE = 180
-CONTACT_ENCLOSURE = 70
-
 
 class Canvas:
     def __init__(self, name, template, width):
@@ -21,6 +17,9 @@ class Canvas:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self._layers = {}
+        self.contact_size = kit.rule_nm("Cnt_a")
+        self.contact_space = kit.rule_nm("Cnt_b")
+        self.contact_enclosure = kit.rule_nm("Cnt_c")
 
     def _layer(self, name):
         if name not in self._layers:
@@ -33,16 +32,17 @@ class Canvas:
             db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def contact(self, x, y):
-        half = CONTACT // 2
+        half = self.contact_size // 2
         self.box("Cont.drawing", x - half, y - half, x + half, y + half)
 
     def contacts_along(self, low, high, at, vertical=True):
         """Centres of the most contacts that fit in low..high with their Activ enclosure"""
-        span = high - low - 2 * CONTACT_ENCLOSURE
-        count = max(1, (span + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
-        used = count * CONTACT + (count - 1) * CONTACT_SPACE
-        first = low + (high - low - used) // 2 + CONTACT // 2
-        centres = [first + i * (CONTACT + CONTACT_SPACE) for i in range(count)]
+        size, space = self.contact_size, self.contact_space
+        span = high - low - 2 * self.contact_enclosure
+        count = max(1, (span + space) // (size + space))
+        used = count * size + (count - 1) * space
+        first = low + (high - low - used) // 2 + size // 2
+        centres = [first + i * (size + space) for i in range(count)]
         for centre in centres:
             if vertical:
                 self.contact(at, centre)
