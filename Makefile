@@ -6,6 +6,7 @@ BIN := $(VENV)/bin
 CONFIG := signoff/adtally.toml
 CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
 KIT_CELLS := sg13g2_inv_1
+SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -o -name '*.toml')
 
 .PHONY: all setup cells views extract compare test pending signoff clean
 
@@ -19,16 +20,23 @@ $(BIN)/adtally: pyproject.toml
 	touch $@
 
 # Draw every recorded cell with its LEF into build/
-cells: setup
+cells: build/cells.stamp
+
+build/cells.stamp: $(SOURCES) | setup
 	$(BIN)/adtally build
+	touch $@
 
 # Copy the built views over the committed ones
 views: cells
 	cp build/lef/*.lef lef/
 	cp build/doc/cell_paths.md doc/
 
-extract: cells
+# Extract once per build; tests and benches simulate these netlists
+extract: build/extracted/extract.stamp
+
+build/extracted/extract.stamp: build/cells.stamp
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
+	touch $@
 
 compare: extract
 	sh benches/inv_compare.sh
