@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
+Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Cases 15 to 18 come from one more review of the changed plan, which worked them with small ngspice runs on the kit's models. Cases 19 to 21 come from two probes made outside the project at the same time: a routing run of the inverter and tap in OpenROAD, merged and run through the kit's DRC deck, and a schematic study of a reset TSPC flip-flop with keepers. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - medium
      - Not fixed yet. The ss Liberty belongs to the first release, and the CI budget must be planned for every cell at both corners.
      - Pending as ``plan:view:ss_liberty`` and ``plan:goal:ci_budget``.
+   * - 15
+     - A set-dominant hit latch computes Q = HIT + Q !CLEAR, so while CLEAR is high Q simply follows HIT. A 100 ns HIT fall became a 0.69 ns fall at bit 0's CLK, and a second hit 0.44 ns to 0.50 ns after the first gave runt pulses of 0.47 V down to 0.28 V at tt.
+     - high
+     - The hit latch is an edge-triggered capture on the TSPC stages whose CLEAR and RESET_B dominate, so both edges at bit 0's CLK come from its own state. A hit inside the clear window is dead time, and the datasheet states it.
+     - Counting bench with slow-fall hits and hits inside the clear window, pending as ``plan:cell:adtally_hitlatch_1`` and ``plan:bench:counting``.
+   * - 16
+     - With a set-dominant latch, RESET_B released while a long hit is still high sets the latch again about 135 ps later, so the old hit is counted into the new frame or bit 0's recovery time is broken.
+     - medium
+     - The capture sets only on a new rising edge of HIT.
+     - A reset during a long hit in the counting bench, pending as ``plan:bench:counting``.
+   * - 17
+     - Reading each of the 256 pixels of a line in turn costs about 3 CPU-seconds per simulated nanosecond without parasitics, about 256 CPU-minutes per corner, against 40 for the whole sign-off run.
+     - high
+     - CI reads four positions per corner (near end, middle, far end and its neighbour), with the released pixels of each ladder section lumped as one extracted driver with a multiplier. Reading every pixel, and the full driver table, are study runs outside CI whose committed results name their run.
+     - Pending as ``plan:bench:bus_sharing`` and ``plan:bench:driver_table``.
+   * - 18
+     - The characterisation budget of 45 CPU-minutes had no measured deck times behind it. At about 2.6 s per 18 ns transient, the 2,272 transients of both corners take about 62 CPU-minutes before pulse width, capacitance, leakage and the 3 pF driver decks, and the stage budgets added up to exactly 100 CPU-minutes.
+     - medium
+     - CI is planned at 85 CPU-minutes. Stage budgets come from measured deck times, the ss bisection starts from the tt result in a narrowed range, and sign-off's own benches share 25 CPU-minutes.
+     - ``.ci/run`` prints the wall and CPU time of every stage. The characteriser's deck count and CPU time per cell and corner, and the projection, are pending as ``plan:view:tt_liberty``, ``plan:view:ss_liberty`` and ``plan:goal:ci_budget``.
+   * - 19
+     - A routed block of 32 inverters and 12 taps left gaps between cells. Every gap broke the NWell band, so each inverter lost its tie (32 times LU.a), and P+ Activ 0.195 um from a cell edge lost its NWell enclosure (15 times NW.c, 3 times NW.b1). Every abutted pair had passed.
+     - high
+     - ``adtally_fill_1`` comes with the first routed block, and every gap is filled.
+     - Sign-off ``routed`` on the block, pending as ``adtally:routed`` and ``plan:cell:adtally_fill_1``.
+   * - 20
+     - In the same block with its gaps filled, two taps sat diagonally across a shared VDD edge, and the pSD bands of the logic cells beside them met only at a corner (pSD.a and pSD.b, twice each). Pulling the band back 0.155 um from the edge breaks the 0.30 um pSD enclosure of the 1.00 um PMOS gate (rule pSD.i).
+     - high
+     - The tap carries the pSD band at the VDD edge, from 2.68 um up, and its NWell tie moves low in the well (Activ from 1.99 um to 2.50 um). The template derives both from the well edge and the kit's rule values.
+     - ``tests/test_wells.py`` (every cell's pSD reaches the VDD edge, and the NWell tie keeps rule NW.e and 0.18 um from the band, at 55 um and 70 um pitch). ``tests/test_tap_rows.py`` (two rows with diagonal taps run through the kit's DRC deck, and the same rows with the band removed by a planted patch, which must show pSD.a and pSD.b). Sign-off ``drc`` and ``abutment``, and ``routed`` once the block exists (pending as ``adtally:routed``).
+   * - 21
+     - A reset TSPC flip-flop with a minimum-size split-output first stage did not capture a 1 at ss, 1.08 V, -40 C. With a full-swing first stage it worked at every corner, but its keepers gated by the stored value fought the capture on slow edges and limited the toggle bit to a 0.41 ns CLK rise at ss, -40 C.
+     - medium
+     - The flip-flop's schematic proof settles with numbers whether the split-output stage can be sized to work at ss, -40 C, or makes it full-swing and says why. A keeper that fights the capture is clocked off while its node is evaluated, or the clock-slew limit states the cost.
+     - Flip-flop schematic bench and clock-slew sweep, pending as ``plan:cell:adtally_dfrtn_1`` and ``plan:bench:clock_slew``.

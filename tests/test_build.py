@@ -1,22 +1,9 @@
 """Build and layout path record tests"""
 
-import os
-from pathlib import Path
-import shutil
-import subprocess
-import sys
-
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, copy_project, run_adtally
 from adtally import paths
-
-
-def copy_project(destination, record):
-    shutil.copytree(ROOT / "src", destination / "src",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "cells", destination / "cells")
-    shutil.copy(record, destination / "cells" / "paths.toml")
 
 
 def broken_stack(folder):
@@ -24,15 +11,6 @@ def broken_stack(folder):
         (folder / package).mkdir(parents=True)
         (folder / package / "__init__.py").write_text(
             "raise ImportError('stack made unimportable for this test')\n")
-
-
-def run_adtally(folder, *arguments, extra_path=None):
-    search = [str(folder / "src")]
-    if extra_path:
-        search.insert(0, str(extra_path))
-    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(search))
-    return subprocess.run([sys.executable, "-m", "adtally", *arguments], cwd=folder,
-                          env=environment, capture_output=True, text=True)
 
 
 def test_build_stops_for_every_cell_on_a_broken_flexcell_path(tmp_path):
@@ -76,6 +54,14 @@ def test_template_options_are_checked_on_the_command_line(tmp_path):
     result = run_adtally(tmp_path, "--rows", "zero", "template")
     assert result.returncode == 1
     assert "rows per pixel must be a number" in result.stderr
+
+
+def test_template_without_the_kit_fails_clearly(tmp_path):
+    copy_project(tmp_path, ROOT / "cells" / "paths.toml")
+    result = run_adtally(tmp_path, "template", unset=["PDK_ROOT"])
+    assert result.returncode == 1
+    assert "PDK_ROOT is not set" in result.stderr
+    assert "NWell tie" not in result.stdout
 
 
 def test_record_without_a_reason_is_refused():

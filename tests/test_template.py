@@ -19,6 +19,16 @@ def test_default_template():
     assert template.metal2_tracks(1440) == [240, 720, 1200]
 
 
+def test_tap_figures_follow_the_well_edge():
+    template = Template()
+    assert template.nwell_tie == (1990, 2500)
+    assert template.tap_psd == (2680, 3360)
+    template = Template(70, 16)
+    assert template.tracks == 10
+    assert template.nwell_tie == (2410, 2920)
+    assert template.tap_psd == (3100, 4200)
+
+
 def test_smallest_pitch_is_accepted():
     assert Template(53.76, 16).tracks == 8
 
@@ -75,7 +85,6 @@ def test_site_lef_names_the_site_and_says_it_is_generated():
     assert "SITE adtally_site" in text
     assert "SIZE 0.48 BY 3.36 ;" in text
     assert "SYMMETRY Y ;" in text
-
 
 
 def test_make_tracks_follow_the_template():

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 import math
 import numbers
 
+from adtally import kit
+
 # All lengths are integer nanometres, the GDS database unit.
 METAL1_PITCH = 420
 METAL2_PITCH = 480
@@ -14,8 +16,6 @@ TAP_SPACING = 40000
 NWELL_OVERHANG = 310
 SUBSTRATE_TIE = (190, 700)
 SUBSTRATE_TIE_PSD = (160, 730)
-NWELL_TIE_LIFT = 620
-NWELL_TIE_DROP = 210
 
 DEFAULT_PITCH_UM = 55.0
 DEFAULT_ROWS = 16
@@ -132,7 +132,16 @@ class Template:
 
     @property
     def nwell_tie(self):
-        return (self.well_edge + NWELL_TIE_LIFT, self.height - NWELL_TIE_DROP)
+        # Sit the tie level with the PMOS Activ, NW_c above the well edge, which keeps NW_e too
+        low = self.well_edge + max(kit.rule_nm("NW_c"), kit.rule_nm("NW_e"))
+        high = low + SUBSTRATE_TIE[1] - SUBSTRATE_TIE[0]
+        return (low, high)
+
+    @property
+    def tap_psd(self):
+        # Keep pSD_d from the tie, stricter than the pSD_d1 that applies inside NWell
+        low = self.nwell_tie[1] + max(kit.rule_nm("pSD_d"), kit.rule_nm("pSD_d1"))
+        return (low, self.height)
 
     @property
     def tap_spacing(self):
@@ -178,7 +187,12 @@ class Template:
             ("Rails", f"{um(RAIL_WIDTH)} um Metal1, VSS at y = 0, VDD at y = {um(self.height)} um"),
             ("Pin tracks", ", ".join(um(y) for y in self.pin_tracks) + " um"),
             ("Metal2 tracks", f"x = {um(METAL2_OFFSET)} + {um(METAL2_PITCH)} i um"),
-            ("NWell", f"y = {um(self.nwell[0])} to {um(self.nwell[1])} um"),
+            ("NWell", f"y = {um(self.nwell[0])} to {um(self.nwell[1])} um, full cell width"),
+            ("pSD", f"y = {um(self.psd[0])} to {um(self.psd[1])} um over logic cells, "
+                    f"{um(self.tap_psd[0])} to {um(self.tap_psd[1])} um in the tap"),
+            ("Substrate tie", f"Activ y = {um(SUBSTRATE_TIE[0])} to {um(SUBSTRATE_TIE[1])} um, "
+                              f"pSD {um(SUBSTRATE_TIE_PSD[0])} to {um(SUBSTRATE_TIE_PSD[1])} um"),
+            ("NWell tie", f"Activ y = {um(self.nwell_tie[0])} to {um(self.nwell_tie[1])} um"),
             ("Tap spacing", f"at most {um(TAP_SPACING)} um"),
         ]
 

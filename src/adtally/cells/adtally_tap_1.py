@@ -1,5 +1,7 @@
 """Well tap recipe"""
 
+from adtally import kit
+
 parameters = {
     "sites": 2,
     "psd_band": False,
@@ -19,8 +21,13 @@ def layout(canvas, schematic):
     columns = canvas.contacts_along(120, width - 120, middle, vertical=False)
     canvas.box("Metal1.drawing", columns[0] - 130, template.vss_rail[0], columns[-1] + 130, middle + 130)
 
-    # NWell tie, a tie enclosure inside the cell's NWell
+    # pSD band at the VDD edge, so diagonal taps leave the logic cells' bands joined
+    band_low, band_high = template.tap_psd
+    canvas.box("pSD.drawing", 0, band_low, width, band_high)
+
+    # NWell tie low in the well, NW_e inside the cell edge for a tap at a row end
     low, high = template.nwell_tie
-    canvas.box("Activ.drawing", 240, low, width - 240, high)
+    inset = kit.rule_nm("NW_e")
+    canvas.box("Activ.drawing", inset, low, width - inset, high)
     rows = canvas.contacts_along(low, high, width // 2)
     canvas.box("Metal1.drawing", width // 2 - 130, rows[0] - 130, width // 2 + 130, template.vdd_rail[1])

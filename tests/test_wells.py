@@ -1,0 +1,65 @@
+"""Well and implant bands of the built cells"""
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from adtally import build, kit, paths
+from adtally.template import Template
+
+PITCHES = [(55, 16), (70, 16)]
+
+
+def regions(gds_path, cell):
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell)
+    assert top is not None, f"{gds_path} has no cell {cell}"
+    found = {}
+    for name in ("prBoundary.boundary", "NWell.drawing", "pSD.drawing", "Activ.drawing"):
+        index = layout.find_layer(*kit.layer(name))
+        found[name] = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+    return found
+
+
+@pytest.fixture(scope="module", params=PITCHES, ids=lambda value: f"{value[0]}um")
+def built(request, tmp_path_factory):
+    template = Template(*request.param)
+    out = tmp_path_factory.mktemp(f"cells_{request.param[0]}")
+    print(f"building every recorded cell at a {template.pitch_um:g} um pitch, "
+          f"{template.tracks} tracks")
+    build.build(template=template, out=out, root=ROOT, say=print)
+    return template, out
+
+
+def test_every_cell_carries_psd_to_the_vdd_edge(built):
+    template, out = built
+    band = kit.rule_nm("pSD_a")
+    for cell in paths.read(ROOT / paths.RECORD):
+        shapes = regions(out / "gds" / f"{cell}.gds", cell)
+        width = shapes["prBoundary.boundary"].bbox().width()
+        edge = db.Region(db.Box(0, template.height - band, width, template.height))
+        print(f"  {cell}: pSD over the top {band} nm of {width} nm")
+        assert (edge - shapes["pSD.drawing"]).is_empty(), \
+            f"{cell} leaves part of the VDD edge without pSD at the {template.pitch_um:g} um pitch"
+
+
+def test_tap_nwell_tie_keeps_its_enclosure_and_band_space(built):
+    template, out = built
+    cell = "adtally_tap_1"
+    shapes = regions(out / "gds" / f"{cell}.gds", cell)
+    nwell, psd = shapes["NWell.drawing"], shapes["pSD.drawing"]
+    tie = (shapes["Activ.drawing"] & nwell) - psd
+    assert not tie.is_empty(), "the tap has no NWell tie"
+    assert tie.bbox().bottom == template.nwell_tie[0]
+    assert tie.bbox().top == template.nwell_tie[1]
+
+    # NW.e enclosure, and the pSD_d space to the tap's own band
+    enclosure = kit.rule_nm("NW_e")
+    assert (tie.sized(enclosure) - nwell).is_empty(), "NWell tie breaks rule NW.e"
+    assert (tie.sized(enclosure + 1) - nwell).bbox().height() > 0
+    space = kit.rule_nm("pSD_d")
+    assert space == 180
+    assert (tie.sized(space - 1) & psd).is_empty(), "NWell tie closer than 0.18 um to pSD"
+    band_bottom = min(shape.bbox().bottom for shape in psd.each() if shape.bbox().top == template.height)
+    assert band_bottom - tie.bbox().top == space

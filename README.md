@@ -36,10 +36,14 @@ The row height is the largest whole number of Metal1 tracks (0.42 um pitch) for 
 | Inner wiring tracks | y = 0.42 and 2.94 um |
 | Metal2 tracks | x = 0.24 + 0.48 i um |
 | NWell | y = 1.68 to 3.67 um, full cell width |
-| pSD | y = 1.68 to 3.36 um over logic cells |
+| pSD | y = 1.68 to 3.36 um over logic cells, 2.68 to 3.36 um in the tap |
+| Substrate tie | Activ y = 0.19 to 0.70 um, pSD 0.16 to 0.73 um |
+| NWell tie | Activ y = 1.99 to 2.50 um |
 | Tap spacing | at most 40 um, and a tap at both ends of every row |
 
 Logic cells contain no well ties, so every row needs `adtally_tap_1` at both ends and at most 40 um apart. The site LEF is `lef/adtally_site.lef`.
+
+Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed diagonally across a shared VDD edge therefore still leave the pSD bands of the logic cells beside them joined, where a tap without the band would make them meet only at a corner (rules pSD.a and pSD.b). The tap's NWell tie sits low in the well to make room for the band. Its bottom is rule NW.c above the well edge, level with the logic cells' PMOS Activ, and its top is 0.18 um (rule pSD.d) below the band. The tie and band figures are derived from the well edge and the rule values in the kit's DRC deck, so they follow the pitch (at 70 um, 10 tracks: tie 2.41 to 2.92 um, band 3.10 to 4.20 um).
 
 ## Cells
 
@@ -74,5 +78,7 @@ After a change to a recipe or the template, run `make views` to copy the built L
 ## Sign-off
 
 The project is signed off by the machine's `signoff` command, which the project needs but does not ship. `make signoff` runs `signoff run signoff/adtally.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make pending` prints that list. While it holds a row, no release is cut.
+
+The specification's limits (kind, kit, the tt and ss corners and the toggle bit's area) are locked. They live in `signoff/adtally.limits.toml`, an exact copy of the specification's locked file, which `signoff/adtally.toml` includes and never overrides. You must not edit the copy. A change to a limit comes only through the specification's lock, and `signoff run` checks that the copy still equals it. Everything that follows the implementation, such as the cells, benches, corner Liberty files and views, goes in `signoff/adtally.toml`. The toggle bit's area row stays open in `signoff/pending` as `adtally:spec:tbit_area` until that cell exists.
 
 `make extract` writes the extracted netlists (`build/extracted/CELL.spice`) that every simulation of the library uses, including the kit cell used for comparison.
