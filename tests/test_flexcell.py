@@ -81,6 +81,7 @@ def test_template_check_accepts_a_conforming_cell(tmp_path):
     metal1 = layout.layer(*kit.layer("Metal1.drawing"))
     for bottom, top in (template.vss_rail, template.vdd_rail):
         cell.shapes(metal1).insert(db.Box(0, bottom, 960, top))
+    cell.shapes(layout.layer(*kit.layer("pSD.drawing"))).insert(db.Box(0, template.psd[0], 960, template.psd[1]))
     gds_path = tmp_path / "adtally_fill_2.gds"
     layout.write(str(gds_path))
 
@@ -89,7 +90,7 @@ def test_template_check_accepts_a_conforming_cell(tmp_path):
     assert problems == []
 
 
-def draw_strips(path, strips):
+def draw_strips(path, strips, psd=((0, 1680, 960, 3360),)):
     import klayout.db as db
 
     layout = db.Layout()
@@ -99,6 +100,8 @@ def draw_strips(path, strips):
     metal1 = layout.layer(*kit.layer("Metal1.drawing"))
     for bottom, top in strips:
         cell.shapes(metal1).insert(db.Box(0, bottom, 960, top))
+    for box in psd:
+        cell.shapes(layout.layer(*kit.layer("pSD.drawing"))).insert(db.Box(*box))
     layout.write(str(path))
     return path
 
@@ -129,3 +132,27 @@ def test_template_check_refuses_a_missing_cell(tmp_path):
     gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)])
     assert flexcell.template_problems(gds_path, "adtally_fill_4", Template()) == [
         "no top cell named adtally_fill_4"]
+
+
+@pytest.mark.parametrize("psd", [
+    [(0, 3050, 960, 3360)],
+    [(0, 2680, 480, 3360), (480, 2680, 960, 3360)],
+])
+def test_template_check_accepts_a_band_just_deep_enough(psd, tmp_path):
+    gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)], psd)
+    assert flexcell.template_problems(gds_path, "adtally_fill_2", Template()) == []
+
+
+@pytest.mark.parametrize("psd", [
+    [],
+    [(0, 3051, 960, 3360)],
+    [(0, 2680, 960, 3359)],
+    [(1, 2680, 960, 3360)],
+    [(0, 2680, 959, 3360)],
+    [(0, 2680, 470, 3360), (490, 2680, 960, 3360)],
+])
+def test_template_check_refuses_a_band_off_the_vdd_edge(psd, tmp_path):
+    print(f"pSD drawn as {psd}")
+    gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)], psd)
+    problems = flexcell.template_problems(gds_path, "adtally_fill_2", Template())
+    assert problems == ["pSD does not cover the VDD edge 310 nm deep over the full width"]

@@ -142,6 +142,13 @@ def template_problems(gds_path, cell, template):
             problems.append(
                 f"{name} rail on Metal1 at y={got[0]}..{got[1]} nm, "
                 f"want y={want[0]}..{want[1]} nm ({RAIL_WIDTH} nm centred on y={edge})")
+
+    # Check the pSD band along the VDD edge
+    depth = kit.rule_nm("pSD_a")
+    psd = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD.drawing"))))
+    edge = db.Region(db.Box(0, template.height - depth, frame.right, template.height))
+    if not (edge - psd).is_empty():
+        problems.append(f"pSD does not cover the VDD edge {depth} nm deep over the full width")
     return problems
 
 
