@@ -57,9 +57,9 @@ def test_tap_nwell_tie_keeps_its_enclosure_and_band_space(built):
     # NW.e enclosure, and the pSD_d space to the tap's own band
     enclosure = kit.rule_nm("NW_e")
     assert (tie.sized(enclosure) - nwell).is_empty(), "NWell tie breaks rule NW.e"
-    assert (tie.sized(enclosure + 1) - nwell).bbox().height() > 0
+    assert not (tie.sized(enclosure + 1) - nwell).is_empty(), "tie enclosure not measured at its sides"
     space = kit.rule_nm("pSD_d")
     assert space == 180
-    assert (tie.sized(space - 1) & psd).is_empty(), "NWell tie closer than 0.18 um to pSD"
+    assert (tie.sized(space) & psd).is_empty(), "NWell tie closer than 0.18 um to pSD"
     band_bottom = min(shape.bbox().bottom for shape in psd.each() if shape.bbox().top == template.height)
     assert band_bottom - tie.bbox().top == space
