@@ -5,7 +5,6 @@ import sys
 
 import klayout.db as db
 import klayout.rdb as rdb
-import pytest
 
 from conftest import ROOT, copy_project, run_adtally
 from adtally import kit
@@ -86,11 +85,11 @@ def test_diagonal_taps_are_drc_clean(tmp_path):
     assert code == 0
 
 
-@pytest.mark.parametrize("patch", ["tap_without_band.patch"])
-def test_tap_without_band_breaks_the_diagonal(tmp_path, patch):
-    print("planting", patch, "in a copy")
+def test_tap_without_band_breaks_the_diagonal(tmp_path):
+    patch = ROOT / "tests" / "faults" / "tap_without_band.patch"
+    print("planting", patch.name, "in a copy")
     gds = tmp_path / "diagonal.gds"
-    place(build_copy(tmp_path / "project", ROOT / "tests" / "faults" / patch), gds)
+    place(build_copy(tmp_path / "project", patch), gds)
     code, counts = drc(gds, tmp_path / "drc")
     assert code != 0
     assert counts.get("pSD.a", 0) > 0 and counts.get("pSD.b", 0) > 0

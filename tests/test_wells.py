@@ -5,6 +5,7 @@ import pytest
 
 from conftest import ROOT
 from adtally import build, kit, paths
+from adtally.layout import flexcell
 from adtally.template import Template
 
 PITCHES = [(55, 16), (70, 16)]
@@ -32,16 +33,12 @@ def built(request, tmp_path_factory):
     return template, out
 
 
-def test_every_cell_carries_psd_to_the_vdd_edge(built):
+def test_every_cell_meets_the_template(built):
     template, out = built
-    band = kit.rule_nm("pSD_a")
     for cell in paths.read(ROOT / paths.RECORD):
-        shapes = regions(out / "gds" / f"{cell}.gds", cell)
-        width = shapes["prBoundary.boundary"].bbox().width()
-        edge = db.Region(db.Box(0, template.height - band, width, template.height))
-        print(f"  {cell}: pSD over the top {band} nm of {width} nm")
-        assert (edge - shapes["pSD.drawing"]).is_empty(), \
-            f"{cell} leaves part of the VDD edge without pSD at the {template.pitch_um:g} um pitch"
+        problems = flexcell.template_problems(out / "gds" / f"{cell}.gds", cell, template)
+        print(f"  {cell}: {problems or 'on the template'}")
+        assert problems == [], f"{cell} is off the {template.pitch_um:g} um template"
 
 
 def test_tap_nwell_tie_keeps_its_enclosure_and_band_space(built):
