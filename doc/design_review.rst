@@ -41,12 +41,12 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The reduced-swing nodes of the split-output stages reach only 0.5 V to 0.6 V at ss, 1.08 V, -40 C, so a keeper there cannot be flipped, and Q_N from the third stage is slow.
      - medium
      - Keepers on reduced-swing nodes are clocked off while the node is driven, or the stage is full-swing. Q and Q_N come from static inverters.
-     - Flip-flop schematic bench and clock-slew sweep, pending as ``plan:cell:adtally_dfrtn_1`` and ``plan:bench:clock_slew``.
+     - The flip-flop schematic bench ``benches/dfrtn_proof.sp`` (capture, reset at either clock level and 1 ms holds at tt and at ss with -40 C and 125 C), run on the schematic as ``doc/dfrtn_schematic.md`` records and on the extracted netlist as the specification rows ``dfrtn_capture``, ``dfrtn_reset``, ``dfrtn_hold`` and ``dfrtn_cold``. The flip-flop has a full-swing first stage and a full-swing YY, so no keeper sits on a reduced-swing node. The clock-slew sweep is pending as ``plan:bench:clock_slew``.
    * - 7
      - The feedback transistor holds only a 0, and a floating node loses 0.5 V in about 33 us at ss, 125 C.
      - medium
      - Keepers for both stored values on every node that floats in either hold phase.
-     - Retention bench, pending as ``plan:bench:retention``.
+     - So far the flip-flop schematic bench ``benches/dfrtn_proof.sp``, which holds a 1 and a 0 for 1 ms with CLK stopped high and with CLK stopped low, D at the opposite value, at tt and at ss with -40 C and 125 C (rows ``dfrtn_hold`` and ``dfrtn_cold`` on the extracted netlist). The retention bench with counts 0x55 and 0xAA and the ff corner is pending as ``plan:bench:retention``.
    * - 8
      - Choosing the layout path by whether PDKMaster raised an error would redraw cells on another machine and hide a planted fault.
      - medium
@@ -116,4 +116,4 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A reset TSPC flip-flop with a minimum-size split-output first stage did not capture a 1 at ss, 1.08 V, -40 C. With a full-swing first stage it worked at every corner, but its keepers gated by the stored value fought the capture on slow edges and limited the toggle bit to a 0.41 ns CLK rise at ss, -40 C.
      - medium
      - The flip-flop's schematic proof settles with numbers whether the split-output stage can be sized to work at ss, -40 C, or makes it full-swing and says why. A keeper that fights the capture is clocked off while its node is evaluated, or the clock-slew limit states the cost.
-     - Flip-flop schematic bench and clock-slew sweep, pending as ``plan:cell:adtally_dfrtn_1`` and ``plan:bench:clock_slew``.
+     - The split-output study ``benches/split_study.sh`` in ``doc/dfrtn_schematic.md``: no size in its sweep captures a 1 at ss, -40 C, so the first stage is full-swing. Every keeper of ``adtally_dfrtn_1`` is off while a device of its stage drives the node the other way. The clock-slew sweep is pending as ``plan:bench:clock_slew``.

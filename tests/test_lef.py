@@ -12,7 +12,7 @@ SCHEMATIC = """.SUBCKT cell A VDD VSS
 """
 
 
-def draw(path, labels=("A", "VDD", "VSS"), origin=(0, 0), height=3360, spare=False):
+def draw(path, labels=("A", "VDD", "VSS"), origin=(0, 0), height=3360, spare=False, bridge=False):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("cell")
@@ -30,6 +30,15 @@ def draw(path, labels=("A", "VDD", "VSS"), origin=(0, 0), height=3360, spare=Fal
     put("Metal1.drawing", db.Box(400, 130, 560, 900))
     if spare:
         put("Metal1.drawing", db.Box(100, 2200, 300, 2600))
+
+    # Second piece of A, reached only through Via1 and Metal2, and a lone Metal2 shape
+    if bridge:
+        put("Metal1.drawing", db.Box(100, 2200, 300, 2600))
+        for via in (db.Box(405, 1555, 595, 1745), db.Box(105, 2305, 295, 2495)):
+            put("Via1.drawing", via)
+        put("Metal2.drawing", db.Box(100, 1550, 600, 1750))
+        put("Metal2.drawing", db.Box(100, 1550, 300, 2500))
+        put("Metal2.drawing", db.Box(700, 2800, 900, 3000))
     for net in labels:
         box = shapes.get(net, db.Box(100, 2200, 300, 2600))
         cell.shapes(layout.layer(*kit.layer("Metal1.text"))).insert(db.Text(net, db.Trans(box.center())))
@@ -81,3 +90,15 @@ def test_missing_cell_fails(tmp_path):
     circuit = cdl.parse(SCHEMATIC.replace("cell", "other"))["other"]
     with pytest.raises(lef.LefError, match="has no cell other"):
         lef.write(draw(tmp_path / "cell.gds"), circuit, Template())
+
+
+def test_pins_follow_via1_onto_metal2(tmp_path):
+    text = lef.write(draw(tmp_path / "cell.gds", bridge=True), schematic(), Template())
+    pin = text[text.index("PIN A"):text.index("END A")]
+    print(pin)
+    assert "RECT 0.3 1.5 0.7 1.8 ;" in pin
+    assert "RECT 0.1 2.2 0.3 2.6 ;" in pin
+    assert "LAYER Metal2 ;" in pin
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER Metal1" not in obstruction
+    assert "LAYER Metal2 ;\n        RECT 0.7 2.8 0.9 3 ;" in obstruction

@@ -6,6 +6,7 @@ from adtally import kit
 from adtally.template import SITE_NAME, um
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
+METALS = ("Metal1", "Metal2")
 
 
 class LefError(ValueError):
@@ -36,9 +37,21 @@ def _rects(region):
     rects = []
     for polygon in boxes.each():
         if not polygon.is_box():
-            raise LefError(f"Metal1 shape {polygon} is not Manhattan")
+            raise LefError(f"metal shape {polygon} is not Manhattan")
         rects.append(polygon.bbox())
     return sorted(rects, key=lambda box: (box.bottom, box.left))
+
+
+def _connected(metal, vias, start):
+    """Metal1 and Metal2 reached from start through Via1"""
+    found = {"Metal1": start, "Metal2": db.Region()}
+    while True:
+        landed = vias.interacting(found["Metal1"]) + vias.interacting(found["Metal2"])
+        grown = {name: metal[name].interacting(landed) + found[name] for name in METALS}
+        grown = {name: region.merged() for name, region in grown.items()}
+        if all(grown[name].area() == found[name].area() for name in METALS):
+            return grown
+        found = grown
 
 
 def _rect_line(box):
@@ -60,15 +73,18 @@ def write(gds_path, schematic, template, block=False, welltap=False):
         raise LefError(f"{schematic.name} is {um(outline.height())} um high, "
                        f"the row is {um(template.height)} um")
 
-    metal = _region(layout, cell, "Metal1.drawing").merged()
+    metal = {name: _region(layout, cell, f"{name}.drawing").merged() for name in METALS}
+    vias = _region(layout, cell, "Via1.drawing")
     pins = _region(layout, cell, "Metal1.pin")
     ports = {}
     for net, position in _labels(layout, cell):
         shape = pins.interacting(db.Region(db.Box(position, position).enlarged(1)))
         if shape.is_empty():
             raise LefError(f"{schematic.name}: label {net} is not on a Metal1 pin shape")
-        ports.setdefault(net, db.Region())
-        ports[net] += metal.interacting(shape)
+        found = _connected(metal, vias, metal["Metal1"].interacting(shape))
+        ports.setdefault(net, {name: db.Region() for name in METALS})
+        for name in METALS:
+            ports[net][name] += found[name]
     missing = [net for net in schematic.ports if net not in ports]
     if missing:
         raise LefError(f"{schematic.name}: no labelled pin for {', '.join(missing)}")
@@ -93,16 +109,24 @@ def write(gds_path, schematic, template, block=False, welltap=False):
                   f"    USE {POWER.get(net, 'SIGNAL')} ;"]
         if net in POWER and not block:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [_rect_line(box) for box in _rects(ports[net].merged())]
+        lines.append("    PORT")
+        for layer in METALS:
+            if not ports[net][layer].is_empty():
+                lines.append(f"      LAYER {layer} ;")
+                lines += [_rect_line(box) for box in _rects(ports[net][layer].merged())]
         lines += ["    END", f"  END {net}"]
-    covered = db.Region()
-    for region in ports.values():
-        covered += region
-    obstruction = metal - covered
-    if not obstruction.is_empty():
-        lines += ["  OBS", "      LAYER Metal1 ;"]
-        lines += [_rect_line(box) for box in _rects(obstruction.merged())]
+    obstruction = {}
+    for layer in METALS:
+        covered = db.Region()
+        for found in ports.values():
+            covered += found[layer]
+        obstruction[layer] = metal[layer] - covered
+    if any(not region.is_empty() for region in obstruction.values()):
+        lines.append("  OBS")
+        for layer in METALS:
+            if not obstruction[layer].is_empty():
+                lines.append(f"      LAYER {layer} ;")
+                lines += [_rect_line(box) for box in _rects(obstruction[layer].merged())]
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

@@ -35,6 +35,25 @@ class Canvas:
         half = self.contact_size // 2
         self.box("Cont.drawing", x - half, y - half, x + half, y + half)
 
+    def gate_pad(self, x, y):
+        """Poly pad with one contact centred at x, y"""
+        half = self.contact_size // 2 + kit.rule_nm("Cnt_d")
+        self.box("GatPoly.drawing", x - half, y - half, x + half, y + half)
+        self.contact(x, y)
+
+    def via1(self, x, y):
+        half = kit.rule_nm("V1_a") // 2
+        self.box("Via1.drawing", x - half, y - half, x + half, y + half)
+
+    def landing(self, layer, x, y):
+        """Metal around a Via1, with the kit's endcap along x"""
+        half = kit.rule_nm("V1_a") // 2
+        if layer == "Metal1.drawing":
+            side, cap = kit.rule_nm("V1_c"), kit.rule_nm("V1_c1")
+        else:
+            side, cap = kit.rule_nm("Vn_c"), kit.rule_nm("Vn_c1")
+        self.box(layer, x - half - cap, y - half - side, x + half + cap, y + half + side)
+
     def contacts_along(self, low, high, at, vertical=True):
         """Centres of the most contacts that fit in low..high with their Activ enclosure"""
         size, space = self.contact_size, self.contact_space

@@ -1,0 +1,177 @@
+"""Flip-flop proof deck tests"""
+
+import os
+import re
+import subprocess
+import time
+
+import pytest
+
+from conftest import CASES, ROOT
+
+DECK = ROOT / "benches" / "dfrtn_proof.sp"
+LIMIT = 10
+
+GROUPS = {
+    "capture_pct": ["capture_one_pct", "capture_zero_pct", "after_reset_low_pct"],
+    "reset_pct": ["reset_clk_low_pct", "reset_clk_high_pct", "released_clk_high_pct"],
+    "hold_pct": ["hold_high_one_pct", "hold_high_zero_pct", "hold_low_one_pct",
+                 "hold_low_zero_pct", "after_holds_pct"],
+    "worst_pct": ["capture_pct", "reset_pct", "hold_pct"],
+}
+FIGURES = list(dict.fromkeys(
+    [*(name for members in GROUPS.values() for name in members), *GROUPS]))
+
+NAMED_LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=(.*)$", re.IGNORECASE)
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*")
+TROUBLE = re.compile(r"error|failed|singular matrix|timestep too small|ignored", re.IGNORECASE)
+
+
+class DeckError(Exception):
+    pass
+
+
+def run_proof(folder, stub, body=None):
+    if body is None:
+        body = DECK.read_text()
+
+    # stand in for the sign-off tool's header
+    lines = ["* adtally_dfrtn_1 proof on a stand-in", ".param vdd=1.2",
+             f".include {CASES / stub}", *body.splitlines()[1:]]
+    (folder / "proof.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+
+    # simulate
+    print(f"running the proof on {stub}")
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", "proof.sp"], cwd=folder,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            capture_output=True, text=True, timeout=300)
+    elapsed = time.monotonic() - started
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    print(f"ngspice finished in {elapsed:.2f} s")
+
+    # refuse failed runs
+    trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
+    if result.returncode != 0 or trouble:
+        raise DeckError(f"ngspice failed (exit code {result.returncode}), see {folder / 'run.log'}:\n"
+                        + "\n".join(trouble[:5]))
+
+    # read every "name = number" line
+    figures = {}
+    for line in log.splitlines():
+        named = NAMED_LINE.match(line)
+        if named is None:
+            continue
+        value = VALUE.fullmatch(named[2])
+        if value is None:
+            raise DeckError(f"cannot read {line!r}")
+        figures[named[1].lower()] = float(value[1])
+
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise DeckError(f"missing figures: {', '.join(missing)}")
+    return figures, elapsed
+
+
+def level_errors(q_high=1.0, q_low=0.0, q_n_high=1.0, q_n_low=0.0):
+    stored_one = 100 * max(1 - q_high, q_n_low)
+    stored_zero = 100 * max(q_low, 1 - q_n_high)
+    return {
+        "capture_one_pct": stored_one,
+        "capture_zero_pct": stored_zero,
+        "after_reset_low_pct": 100 * (1 - q_high),
+        "reset_clk_low_pct": stored_zero,
+        "reset_clk_high_pct": stored_zero,
+        "released_clk_high_pct": stored_zero,
+        "hold_high_one_pct": stored_one,
+        "hold_high_zero_pct": stored_zero,
+        "hold_low_one_pct": stored_one,
+        "hold_low_zero_pct": stored_zero,
+        "after_holds_pct": stored_one,
+    }
+
+
+def check_groups(figures):
+    # worst_pct carries the early checks through a variable that ngspice
+    # formats with six significant digits, so compare to 1e-5 relative.
+    for group, members in GROUPS.items():
+        larger = max(figures[name] for name in members)
+        print(f"{group} = {figures[group]:.6g}, largest member {larger:.6g}")
+        assert figures[group] == pytest.approx(larger, rel=1e-5, abs=1e-9)
+
+
+def test_ideal_stub_passes(tmp_path):
+    figures, elapsed = run_proof(tmp_path, "dfrtn_stub_ideal.sp")
+    for name in FIGURES:
+        assert figures[name] < 1e-6, name
+    assert elapsed < 30, f"one proof run took {elapsed:.0f} s"
+
+
+@pytest.mark.parametrize("level, above", [(89, True), (91, False)])
+def test_q_high_level_at_limit(tmp_path, level, above):
+    figures, _ = run_proof(tmp_path, f"dfrtn_stub_q_high_{level}.sp")
+    for name in ("capture_pct", "hold_pct", "worst_pct"):
+        print(f"{name} = {figures[name]:.4f}")
+        assert figures[name] == pytest.approx(100 - level, abs=1e-4)
+        assert (figures[name] > LIMIT) == above
+    assert figures["reset_pct"] < 1e-6
+
+
+# Q errors put the larger value in larger()'s first argument, Q_N errors in its second.
+@pytest.mark.parametrize("stub, levels", [
+    ("dfrtn_stub_q_levels.sp", {"q_high": 0.95, "q_low": 0.03}),
+    ("dfrtn_stub_q_n_levels.sp", {"q_n_high": 0.96, "q_n_low": 0.02}),
+])
+def test_worst_picks(tmp_path, stub, levels):
+    figures, _ = run_proof(tmp_path, stub)
+    for name, expected in level_errors(**levels).items():
+        assert figures[name] == pytest.approx(expected, abs=1e-4), name
+    check_groups(figures)
+
+
+def test_reset_error_reaches_worst(tmp_path):
+    figures, _ = run_proof(tmp_path, "dfrtn_stub_no_reset.sp")
+    for name in ("reset_clk_low_pct", "reset_clk_high_pct", "released_clk_high_pct"):
+        assert figures[name] == pytest.approx(100, abs=1e-4), name
+    assert figures["capture_pct"] < 1e-6
+    assert figures["hold_pct"] < 1e-6
+    check_groups(figures)
+    assert figures["worst_pct"] == pytest.approx(100, abs=1e-4)
+
+
+def test_capture_after_holds_is_limited(tmp_path):
+    figures, _ = run_proof(tmp_path, "dfrtn_stub_weak_after_holds.sp")
+    assert figures["after_holds_pct"] == pytest.approx(50, abs=1e-4)
+    assert figures["hold_pct"] == pytest.approx(50, abs=1e-4)
+    assert figures["worst_pct"] == pytest.approx(50, abs=1e-4)
+    check_groups(figures)
+
+
+def cut_first_measure(body):
+    lines = body.splitlines()
+    index = next(number for number, line in enumerate(lines) if line.startswith("meas tran"))
+    lines[index] = lines[index][:len(lines[index]) // 2]
+    return "\n".join(lines) + "\n"
+
+
+def drop_worst_print(body):
+    assert "\nprint worst_pct\n" in body
+    return body.replace("\nprint worst_pct\n", "\n")
+
+
+@pytest.mark.parametrize("stub, change, message", [
+    ("dfrtn_stub_q_open.sp", None, "singular matrix"),
+    ("dfrtn_stub_ideal.sp", cut_first_measure, "error"),
+    ("dfrtn_stub_ideal.sp", drop_worst_print, "missing figures: worst_pct"),
+])
+def test_broken_input_raises(tmp_path, stub, change, message):
+    body = DECK.read_text()
+    if change is not None:
+        print(f"changing the deck with {change.__name__}")
+        body = change(body)
+    with pytest.raises(DeckError, match=f"(?i){message}") as raised:
+        run_proof(tmp_path, stub, body)
+    print(raised.value)

@@ -51,16 +51,19 @@ Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed di
 |---|---|---|---|
 | `adtally_inv_1` | Y = !A | 1.44 x 3.36 um (4.84 um2) | sg13g2_inv_1, 1.44 x 3.78 um (5.44 um2) |
 | `adtally_tap_1` | NWell and substrate ties | 0.96 x 3.36 um | none |
+| `adtally_dfrtn_1` | positive-edge D flip-flop, asynchronous low-true reset, outputs Q and Q_N | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1, 13.92 x 3.78 um (52.62 um2) |
 
 The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare`, which runs the same circuit in plain ngspice at a 10 times finer time step.
 
-The flip-flop, the toggle counter bit, the BiCMOS column-bus driver and the other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
+The flip-flop is a TSPC flip-flop with keepers on every node that floats while the clock is stopped, so it holds either value for 1 ms with CLK stopped high or low. Its circuit, the study behind its full-swing first stage, and the schematic proof at tt and at ss with -40 C and 125 C are in `doc/dfrtn_schematic.md`. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its extracted netlist gives 109 ps from CLK to Q rising and 145 ps to Q falling. The kit's sg13g2_dfrbp_1, extracted the same way and driven by the same deck, gives 161 ps and 160 ps. These figures come from the sign-off bench `dfrtn_delay` (`signoff sim signoff/adtally.toml dfrtn_delay --corner tt`), and two goals of `signoff run` keep the flip-flop no slower than the kit's. The flip-flop routes CLK, RESET_B and two inner nets partly on Metal2. Its LEF lists the Metal2 of CLK and RESET_B in their pins and the rest as obstruction.
+
+The toggle counter bit, the BiCMOS column-bus driver and the other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
 
 ## Layout paths
 
 Every cell is first tried on PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, on a canvas with the template's height, grid, rails and well edge. Where that path cannot install, cannot generate at the template, or gives a cell off the template, the cell is drawn with klayout.db instead. The outcome for each cell is recorded in `cells/paths.toml`, and `doc/cell_paths.md` lists it with the reason. The build follows the record and stops with a message where the recorded path cannot run, so it never switches path by itself. To try the first path again and renew the record, run `adtally paths --update` and commit the result.
 
-At the default template c4m-flexcell draws both cells, but it places each rail inside the cell rather than centred on the row edge, so both cells fall back to klayout.db.
+At the default template c4m-flexcell draws the inverter and the tap, but it places each rail inside the cell rather than centred on the row edge, so both fall back to klayout.db. It has no recipe for a TSPC flip-flop, so `adtally_dfrtn_1` is drawn with klayout.db as well.
 
 ## Views
 
@@ -71,7 +74,7 @@ At the default template c4m-flexcell draws both cells, but it places each rail i
 | `verilog/` | behavioural models |
 | `benches/` | SPICE benches for the sign-off specification |
 | `signoff/` | sign-off configuration and the list of open items |
-| `doc/` | design review table and the layout path report |
+| `doc/` | design review table, the layout path report and the flip-flop's schematic proof |
 
 After a change to a recipe or the template, run `make views` to copy the built LEF and path report over the committed ones.
 
