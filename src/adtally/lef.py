@@ -82,9 +82,9 @@ def write(gds_path, schematic, template, block=False, welltap=False):
         if shape.is_empty():
             raise LefError(f"{schematic.name}: label {net} is not on a Metal1 pin shape")
         found = _connected(metal, vias, metal["Metal1"].interacting(shape))
-        ports.setdefault(net, {name: db.Region() for name in METALS})
-        for name in METALS:
-            ports[net][name] += found[name]
+        ports.setdefault(net, {layer: db.Region() for layer in METALS})
+        for layer in METALS:
+            ports[net][layer] += found[layer]
     missing = [net for net in schematic.ports if net not in ports]
     if missing:
         raise LefError(f"{schematic.name}: no labelled pin for {', '.join(missing)}")

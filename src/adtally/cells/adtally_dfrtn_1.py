@@ -31,7 +31,7 @@ COLUMNS = [
     (8190, "MP13", "MN13"), # Q
 ]
 
-# Contacted sources and drains by x; a node shared by two gates with nothing else on it has none
+# Contacted sources and drains by x. A node that only joins two gates in series has none.
 N_CONTACTS = {255: "VSS", 1785: "XX", 2805: "VSS", 3315: "YY", 3825: "Y", 4335: "VSS",
               5355: "Z", 6375: "VSS", 7425: "Q", 7935: "VSS", 8445: "Q_N"}
 P_CONTACTS = {255: "VDD", 765: "XX", 1275: "VDD", 2295: "XX", 2805: "YY", 3315: "VDD",
@@ -113,7 +113,7 @@ def layout(canvas, schematic):
     t5 = t4 + template.metal1_track(1)
     t7 = template.height - template.metal1_track(1)
 
-    # Strips: NMOS NW_d below the well edge; PMOS contacts one Metal1 space above t5
+    # NMOS strip NW_d below the well edge, PMOS contacts one Metal1 space above t5
     n_high = template.well_edge - kit.rule_nm("NW_d")
     n_low = n_high - parameters["n_width"]
     p_high = t5 + 80 + space + 2 * half + enclosure
@@ -178,7 +178,7 @@ def layout(canvas, schematic):
         m1(x - 150, t1 - 105, x + 150, t1 + 205)
         canvas.via1(x, t1)
 
-    # Pads between the strips; MN13/MP13's pad sits right of its gate, clear of MN12/MP12
+    # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
     for x in PADS_T4:
         canvas.gate_pad(x, t4)
         reach_pad(x, t4)
