@@ -69,9 +69,6 @@ class Shifted:
     def via1(self, x, y):
         self.canvas.via1(x + self.dx, y)
 
-    def landing(self, layer, x, y):
-        self.canvas.landing(layer, x + self.dx, y)
-
     def pin(self, net, x1, y1, x2, y2):
         self.canvas.pin(net, x1 + self.dx, y1, x2 + self.dx, y2)
 
@@ -248,7 +245,7 @@ def layout(canvas, schematic):
     # Q: drains joined, MP13/MN13's pad on t4, MP10/MN10's pad over Metal2
     strap(7425, n_contact_y, p_contact_y)
     m1(7345, t4 - 80, 8160, t4 + 80)
-    canvas.landing("Metal1.drawing", 7425, n_contact_y)
+    m1(7425 - 145, n_contact_y - 105, 7425 + 145, n_contact_y + 105)
     canvas.via1(7425, n_contact_y)
     m2(5610 - 100, n_contact_y - 100, 7425 + 145, n_contact_y + 100)
     m2(5610 - 100, t1 - 145, 5610 + 100, n_contact_y + 100)

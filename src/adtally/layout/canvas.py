@@ -45,15 +45,6 @@ class Canvas:
         half = kit.rule_nm("V1_a") // 2
         self.box("Via1.drawing", x - half, y - half, x + half, y + half)
 
-    def landing(self, layer, x, y):
-        """Metal around a Via1, with the kit's endcap along x"""
-        half = kit.rule_nm("V1_a") // 2
-        if layer == "Metal1.drawing":
-            side, cap = kit.rule_nm("V1_c"), kit.rule_nm("V1_c1")
-        else:
-            side, cap = kit.rule_nm("Vn_c"), kit.rule_nm("Vn_c1")
-        self.box(layer, x - half - cap, y - half - side, x + half + cap, y + half + side)
-
     def contacts_along(self, low, high, at, vertical=True):
         """Centres of the most contacts that fit in low..high with their Activ enclosure"""
         size, space = self.contact_size, self.contact_space
