@@ -8,7 +8,7 @@ CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
 KIT_CELLS := sg13g2_inv_1
 SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -o -name '*.toml')
 
-.PHONY: all setup cells views extract compare test pending signoff clean
+.PHONY: all setup cells views extract compare test pending signoff study clean
 
 all: cells
 
@@ -43,6 +43,12 @@ compare: extract
 
 test: extract
 	$(BIN)/python -m pytest -v tests
+
+# BiCMOS driver study, outside CI: driver table, bipolar pair alone, npn13G2 footprint
+study: setup
+	$(BIN)/python -m adtally.busstudy table --out build/busstudy --markdown doc/bicmos_driver_table.md
+	$(BIN)/python -m adtally.busstudy bipolar --out build/busstudy
+	$(BIN)/python -m adtally.busstudy npn
 
 pending:
 	@echo "Open items in signoff/pending:"

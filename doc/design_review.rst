@@ -16,12 +16,12 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The BiCMOS latch cannot write at 1.2 V. The npn13G2 pull-up stops near 0.42 V and the quasi-complementary pull-down near 0.7 V to 0.8 V, while a keeper trips near 0.58 V.
      - high
      - Each transition is finished at the rail by a MOS path that the N section drives while CLK is high, shown on the schematic at 1.08 V and -40 C before layout.
-     - Latch write bench, pending as ``plan:bench:latch_write``, with the BiCMOS schematic work.
+     - The latch-write bench ``benches/bnlatch_write.sp`` (rows ``bnlatch_write_50f`` and ``bnlatch_write_bus``: 1 over 0 and 0 over 1 into 50 fF and from the far pixel of the 256-pixel line, at tt and ss with -40 C, 25 C and 125 C), met on the schematic and pending on the extracted netlist as ``adtally:spec:bnlatch_write_50f`` and ``adtally:spec:bnlatch_write_bus``. ``doc/bicmos_study.md`` gives the levels of the bipolar pair alone (``python -m adtally.busstudy bipolar``).
    * - 2
      - One driver against 255 pixel keepers leaves a shared bit line at 0.08 V, and two pixels holding opposite bits overwrite each other.
      - high
      - Q is three-state and released while CLK is low. One ``adtally_buskeep_1`` per line sits at the column foot. The bench load uses extracted released drivers holding the opposite value.
-     - Bus-sharing bench, pending as ``plan:bench:bus_sharing``.
+     - The bus-sharing bench ``benches/bus_sharing.sp`` (row ``bus_sharing_16``: each pixel of a 16-pixel line read in turn against 15 released pixels holding the opposite value) and the 256-pixel read of ``benches/bnlatch_write.sp`` (row ``bus_hold``: the line held by ``adtally_buskeep_1`` against 255 released pixels), at tt and ss with -40 C, 25 C and 125 C. Both are met on the schematic and pending on the extracted netlist. The extracted reads at four positions of the 256-pixel line are pending as ``plan:bench:bus_sharing``.
    * - 3
      - Characterising both corners at full grids takes 144 minutes on two cores, and a 1 ms hold at a 1 ns step takes 10.5 minutes.
      - high
@@ -56,17 +56,17 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The kit recommends at most 4,000 npn13G2 emitters per chip (rule npn13G2.bR), and one 256-pixel column of 8-bit drivers already has 4,096.
      - medium
      - The datasheet states the budget of 2,000 drivers, and the slice prints its emitter count.
-     - Pending as ``plan:bench:emitter_count``, with the slice.
+     - ``doc/bicmos_study.md`` states the budget from the kit's rule value and what it allows for a pixel matrix. ``adtally.busstudy.emitters`` counts the emitters of a schematic, checked against a count by hand in ``tests/test_busstudy.py``. The slice's printed count is pending as ``plan:bench:emitter_count``.
    * - 10
      - The bus driver's load reaches 2.59 pF at 256 pixels, far past a 0.18 pF Liberty index, so its delay would be extrapolated.
      - medium
      - The driver's Liberty load index reaches 3 pF.
-     - Sign-off ``arcs`` on the driver, pending as ``plan:view:bnlatch_liberty``.
+     - Sign-off ``arcs`` on the driver, pending as ``plan:view:bnlatch_liberty``. The schematic study puts the 256-pixel load at 1.31 pF of line and about 2.3 pF of released drivers (``doc/bicmos_study.md``), so the index must reach beyond 3 pF.
    * - 11
      - A TSPC N section clocks only its pull-down, so after writing 1 the node that turns on the pull-up PMOS stays low when CLK falls, and the pixel goes on driving the shared line against every later reader.
      - high
      - Devices force every output pull-up and pull-down path off while CLK is low, whatever was last written. Release is checked on the schematic after writing 1 and after writing 0 before layout.
-     - Pending as ``plan:bench:bus_release`` and in ``plan:cell:adtally_bnlatch_1``.
+     - The release bench ``benches/bus_release.sp`` (row ``bus_release`` at tt and ss, 125 C, and the fast hot point ff, 1.32 V, 125 C in ``tests/test_busstudy.py``, which sign-off has no corner for). It holds the released driver with D at 1 and at 0, the two states after writing 1 and writing 0. Met on the schematic and pending on the extracted netlist as ``adtally:spec:bus_release``.
    * - 12
      - The hit latch has no clear apart from RESET_B, so once set it gives no further rising edge and the pixel counts one hit per reset.
      - high

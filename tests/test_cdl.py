@@ -44,7 +44,14 @@ def test_missing_ends_fails():
 
 def test_unknown_line_fails():
     with pytest.raises(cdl.CdlError, match="cannot read"):
-        cdl.parse(INVERTER.replace("MN0", "QN0"))
+        cdl.parse(INVERTER.replace("MN0", "YN0"))
+
+
+def test_bipolar_device():
+    text = INVERTER.replace(".ENDS", "Q1 VDD A Y VSS npn13G2 le=0.9u we=0.07u m=1\n.ENDS")
+    npn = cdl.parse(text)["inv"].device("Q1")
+    assert npn.nets == ["VDD", "A", "Y", "VSS"] and npn.model == "npn13G2"
+    assert npn.size_nm("le") == 900 and npn.size_nm("we") == 70
 
 
 def test_unknown_pin_direction_fails():

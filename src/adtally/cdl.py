@@ -81,7 +81,7 @@ def parse(text, source="<cdl>"):
             subcircuits[current.name] = current
         elif head == ".ENDS":
             current = None
-        elif head[0] in "MX" and current is not None:
+        elif head[0] in "MQX" and current is not None:
             nets, params = [], {}
             for word in words[1:]:
                 if "=" in word:

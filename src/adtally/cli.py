@@ -6,7 +6,7 @@ import sys
 import tempfile
 import time
 
-from adtally import build, paths
+from adtally import build, busload, paths
 from adtally.cdl import CdlError
 from adtally.kit import KitError
 from adtally.layout import FLEXCELL, KLAYOUT, PathError
@@ -57,6 +57,32 @@ def run_template(arguments):
         Path(arguments.tracks).write_text(template.make_tracks())
 
 
+def run_bus(arguments):
+    template = _template(arguments)
+    files = arguments.update or arguments.check
+    if not files:
+        if arguments.pixels is None:
+            raise busload.BusError("bus needs --pixels N, or --update or --check with decks")
+        print(busload.generate(arguments, template), end="")
+        return
+    if arguments.pixels is not None:
+        raise busload.BusError("--pixels does not apply with --update or --check; "
+                               "each block carries its own options")
+
+    stale = []
+    for name in files:
+        blocks = busload.refresh(name, template, check=bool(arguments.check))
+        found = [f"{name}:{block.line}" for block in blocks if block.stale]
+        stale += found
+        if arguments.check:
+            print(f"adtally bus: {name}: {len(found)} of {len(blocks)} blocks stale")
+        else:
+            print(f"adtally bus: {name}: rewrote {len(found)} of {len(blocks)} blocks")
+    if arguments.check and stale:
+        raise busload.BusError(f"stale generated blocks at {', '.join(stale)}; "
+                               "renew them with adtally bus --update")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="adtally")
     parser.add_argument("--pitch", type=str, default=str(DEFAULT_PITCH_UM),
@@ -79,10 +105,20 @@ def main(argv=None):
     command.add_argument("--tracks", help="write the block's make_tracks commands here")
     command.set_defaults(run=run_template)
 
+    command = commands.add_parser("bus", help="print the column bus load or renew it in decks")
+    busload.add_options(command)
+    renew = command.add_mutually_exclusive_group()
+    renew.add_argument("--update", nargs="+", metavar="FILE",
+                       help="rewrite the generated blocks in these decks")
+    renew.add_argument("--check", nargs="+", metavar="FILE",
+                       help="fail if a generated block in these decks is stale")
+    command.set_defaults(run=run_bus)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (TemplateError, build.BuildError, paths.RecordError, CdlError, KitError) as error:
+    except (TemplateError, build.BuildError, paths.RecordError, CdlError, KitError,
+            busload.BusError) as error:
         print(f"adtally: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,8 @@
+# a corner without its supply
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 25

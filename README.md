@@ -57,7 +57,11 @@ The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with a
 
 The flip-flop is a TSPC flip-flop with keepers on every node that floats while the clock is stopped, so it holds either value for 1 ms with CLK stopped high or low. Its circuit, the study behind its full-swing first stage, and the schematic proof at tt and at ss with -40 C and 125 C are in `doc/dfrtn_schematic.md`. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its extracted netlist gives 109 ps from CLK to Q rising and 145 ps to Q falling. The kit's sg13g2_dfrbp_1, extracted the same way and driven by the same deck, gives 161 ps and 160 ps. These figures come from the sign-off bench `dfrtn_delay` (`signoff sim signoff/adtally.toml dfrtn_delay --corner tt`), and two goals of `signoff run` keep the flip-flop no slower than the kit's. The flip-flop routes CLK, RESET_B and two inner nets partly on Metal2. Its LEF lists the Metal2 of CLK and RESET_B in their pins and the rest as obstruction.
 
-The toggle counter bit, the BiCMOS column-bus driver and the other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
+The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` exist as schematics so far. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the schematic in every `signoff run`. The circuit, the bench results and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`. Their layout comes later, so their drawn checks and extracted rows stand in `signoff/pending`.
+
+The toggle counter bit and the other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
+
+`adtally bus --pixels 256 --own 0` prints the column-bus load that the benches use: a 20-section RC ladder from the technology LEF's Metal2 figures over 256 pixels at the template's pitch, with the other pixels as released drivers and the keeper at the foot. The bench decks hold it in a generated block, and `adtally bus --update benches/*.sp` renews them after a change of pitch or ladder.
 
 ## Layout paths
 
@@ -74,7 +78,7 @@ At the default template c4m-flexcell draws the inverter and the tap, but it plac
 | `verilog/` | behavioural models |
 | `benches/` | SPICE benches for the sign-off specification |
 | `signoff/` | sign-off configuration and the list of open items |
-| `doc/` | design review table, the layout path report and the flip-flop's schematic proof |
+| `doc/` | design review table, the layout path report, the flip-flop's schematic proof and the BiCMOS driver study |
 
 After a change to a recipe or the template, run `make views` to copy the built LEF and path report over the committed ones.
 
