@@ -22,7 +22,7 @@ Xbus foot p0 clk d drel vddb 0 adtally_bus_256_own0
 
 .control
 define larger(a, b) (a + b + abs(a - b)) / 2
-tran 50p 246n
+tran 100p 246n
 
 * levels at the end of each write and 20 ns after each release
 let supply = v(vdd)[0]

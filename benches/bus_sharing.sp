@@ -45,7 +45,7 @@ Xbus foot
 
 .control
 define larger(a, b) (a + b + abs(a - b)) / 2
-tran 50p 174n
+tran 100p 174n
 
 * foot at the end of each read and after the next slot's data change, 2 ns before the next read
 let supply = v(vdd)[0]
