@@ -1,7 +1,5 @@
 """Column-bus study tests"""
 
-import shutil
-
 import pytest
 
 from adtally import busstudy, cdl
@@ -169,11 +167,17 @@ def test_emitter_budget_from_the_kit():
 # Simulations
 
 def test_a_deck_with_an_error_fails(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH; the study cannot run")
     corner = busstudy.corners()["tt"]
     with pytest.raises(busstudy.StudyError, match="ngspice failed"):
         busstudy.run_deck("Xbad a b no_such_cell\n.tran 1n 2n\n", corner, "", tmp_path / "bad")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    print("running with an empty PATH")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    corner = busstudy.corners()["tt"]
+    with pytest.raises(busstudy.StudyError, match="ngspice not found"):
+        busstudy.run_deck(".tran 1n 2n\n", corner, "", tmp_path / "none")
 
 
 def test_release_at_the_fast_hot_point(tmp_path, capsys):

@@ -6,7 +6,6 @@ import math
 import os
 from pathlib import Path
 import re
-import resource
 import shutil
 import subprocess
 import tomllib
@@ -156,9 +155,11 @@ def run_deck(body, corner, netlist, folder, title="adtally bus study"):
     deck = f"* {title}\n{corner.header()}.option seed=1\n{netlist}\n{body}\n.end\n"
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder,
-                            env=environment, capture_output=True, text=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder,
+                                env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise StudyError(f"{folder}: ngspice not found on PATH") from None
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
     if result.returncode != 0 or errors:
@@ -172,8 +173,6 @@ def run_deck(body, corner, netlist, folder, title="adtally bus study"):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError as error:
                 raise StudyError(f"{folder}: cannot read {line.strip()!r}") from error
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
     return figures
 
 
@@ -248,12 +247,15 @@ def mean(times, values, start, stop):
     if inner_start is None or inner_stop is None or inner_start >= inner_stop:
         raise MeasureError(f"mean window {start:.4g} s to {stop:.4g} s lies outside the waveform")
     start, stop = inner_start, inner_stop
+    # trapezoids of each sample interval, clipped to the window
     area = 0.0
     for index in range(1, len(times)):
-        left, right = max(times[index - 1], start), min(times[index], stop)
+        before, after = times[index - 1], times[index]
+        left, right = max(before, start), min(after, stop)
         if right > left:
-            middle = (left + right) / 2
-            area += value_at(times, values, middle) * (right - left)
+            slope = (values[index] - values[index - 1]) / (after - before)
+            middle = values[index - 1] + slope * ((left + right) / 2 - before)
+            area += middle * (right - left)
     return area / (stop - start)
 
 
