@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Cases 15 to 18 come from one more review of the changed plan, which worked them with small ngspice runs on the kit's models. Cases 19 to 21 come from two probes made outside the project at the same time: a routing run of the inverter and tap in OpenROAD, merged and run through the kit's DRC deck, and a schematic study of a reset TSPC flip-flop with keepers. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
+Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Cases 15 to 18 come from one more review of the changed plan, which worked them with small ngspice runs on the kit's models. Cases 19 to 21 come from two probes made outside the project at the same time: a routing run of the inverter and tap in OpenROAD, merged and run through the kit's DRC deck, and a schematic study of a reset TSPC flip-flop with keepers. Cases 22 to 29 come from a third review, made after the flip-flop, the tap repair and the BiCMOS study, which worked by reading and arithmetic and checked case 22 with one ngspice run at ff, 1.32 V and 125 C. Two of them, 28 and 29, come from probes of the built flip-flop made outside the project: a routed ripple counter and a draw of single-shape deletions in its layout. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,43 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - medium
      - The flip-flop's schematic proof settles with numbers whether the split-output stage can be sized to work at ss, -40 C, or makes it full-swing and says why. A keeper that fights the capture is clocked off while its node is evaluated, or the clock-slew limit states the cost.
      - The split-output study ``benches/split_study.sh`` in ``doc/dfrtn_schematic.md``: no size in its sweep captures a 1 at ss, -40 C, so the first stage is full-swing. Every keeper of ``adtally_dfrtn_1`` is off while a device of its stage drives the node the other way. The clock-slew sweep is pending as ``plan:bench:clock_slew``.
+   * - 22
+     - A CMOS column-bus driver whose first stage is static has only its clock PMOS off between VDD and the line once it is released with D at 1. That one 2.5 um PMOS leaks 33 nA at ff, 1.32 V and 125 C, so 255 released drivers push 8.5 uA into a line that the keeper holds with 9.36 uA, a ratio of 3.6 where the release rule allows 1.
+     - high
+     - The data PMOS of the output stage is driven by NAND(D, CLK) and the data NMOS by NOR(D, inverted CLK), so while CLK is low both devices of each output path are off and the stack leaks 7.3 nA.
+     - The release bench on the schematic of ``adtally_busdrv_1`` at ss and at ff, 1.32 V and 125 C, then on its extracted netlist, pending as ``plan:cell:adtally_busdrv_1``.
+   * - 23
+     - The CMOS driver's 256-pixel rows (writes at two corners and three temperatures, the kit's pair on the same ladder and four reads per corner) cost at least 12 CPU-minutes at the study's 36 CPU-seconds a run, on top of at least 17 for the BiCMOS rows, against the 25 of the whole sign-off run.
+     - high
+     - The kit's pair enters as fixed limits from a committed study run, the 256-pixel rows run only at the conditions that govern them, and one deck is timed before its rows are added.
+     - The sign-off stage time that ``.ci/run`` prints, pending as ``plan:goal:ci_budget`` and ``plan:cell:adtally_busdrv_1``.
+   * - 24
+     - The driver stores nothing, yet its area limit was half of ``sg13g2_dlhq_1`` with ``sg13g2_ebufn_2`` (24.5 um2), which a driver larger than the kit's own three-state buffer with its enable inverter (23.59 um2) would meet.
+     - medium
+     - The driver may take no more than the area of ``sg13g2_ebufn_2`` alone (18.14 um2, so 11 sites), and its delay and released capacitance are compared with ``sg13g2_ebufn_2`` enabled through ``sg13g2_inv_1``.
+     - The driver's area row and datasheet, pending as ``plan:cell:adtally_busdrv_1``.
+   * - 25
+     - The counting bench cleared the count at 11110000, where bits 0 to 3 are already 0, so a reset fault on those bits left no trace. A toggle bit chained on Q counts down, and then a fixed pulse number lands on another count.
+     - medium
+     - The reset comes at the count 11111111, so every bit is cleared from 1, and the reference count follows the count direction that the toggle bit states.
+     - The counting bench on the extracted slice, pending as ``plan:bench:counting``, with the planted case of bit 0's RESET_B left open, pending as ``plan:fault:slice_bit0_reset_open``.
+   * - 26
+     - Half of ``sg13g2_dfrbp_1`` with ``sg13g2_inv_1`` is 29.0304 um2, exactly an 18-site toggle bit, so a limit of 17 sites or fewer rested on a rounded figure.
+     - low
+     - The exact value is used. The locked limit of 29.0 um2 allows 17 sites (27.42 um2) or fewer.
+     - The locked area row ``tbit_area``, pending as ``adtally:spec:tbit_area`` until ``adtally_tbit_1`` exists.
+   * - 27
+     - The BiCMOS latch's Liberty load index ended at 3 pF while a 256-pixel line with its released drivers is 3.61 pF, and the wire delay quoted for the line came from an older load.
+     - low
+     - The load index of ``adtally_bnlatch_1`` reaches 4 pF. The line alone is 7.25 kohm and 1.31 pF, so the wire adds 3.6 ns at 50 % (0.38 RC) and 9.5 ns at 90 % (1.0 RC).
+     - ``tests/test_busload.py`` checks the 256-pixel ladder's resistance, capacitance and 50 % wire delay against these hand figures. The Liberty and the ``arcs`` check of the latch are pending as ``plan:view:bnlatch_liberty``.
+   * - 28
+     - A routed ripple counter of eight ``adtally_dfrtn_1`` had no router violations, but the merged GDS failed V1.a four times and M2.c1 twice. The router's Via1 for Q overlapped the cell's own Via1 under Q's Metal2, which the LEF did not show. OpenROAD's pin access also found no point on a Metal2 track for D or Q_N.
+     - high
+     - Every LEF pin port carries the Via1 cuts of its net and the obstruction carries the rest, and the build refuses a LEF that leaves a cut out. D and Q_N are redrawn so that each has Via1 positions on the Metal2 tracks.
+     - ``tests/test_lef.py`` (every cut of every built cell is in its LEF under the right owner, and a LEF with a cut left out, moved or added fails). ``tests/test_pinaccess.py`` (OpenROAD's pin access on the lone flip-flop finds at least two on-grid points for D and Q_N). The project's own pin-access count is pending as ``plan:bench:pin_access`` and the routed block as ``adtally:routed``.
+   * - 29
+     - A draw of sixteen single-shape deletions in the flip-flop's layout found fifteen caught by lvs or drc. The one that passed removed one of two identical Metal1 rectangles on Q_N, so no deletion there could ever be caught.
+     - low
+     - The canvas refuses a shape that repeats one already drawn on the same layer, and the flip-flop draws each of its pin wires once.
+     - ``tests/test_canvas.py`` (an exact repeat is refused, overlapping unequal shapes and the same box on another layer are accepted).

@@ -63,6 +63,20 @@ def test_ladder_totals_match_the_kit_figures():
     assert len(elements(text, "R")) == 20 and len(elements(text, "C")) == 21
 
 
+def test_full_line_matches_the_hand_figures():
+    # 256 pixels at 55 um: L = 14080 um
+    # R = 0.103 x 14080 / 0.2 = 7251.2 ohm, C = 9.302e-5 x 14080 = 1.30972 pF, RC = 9.497 ns
+    # The wire alone then adds 0.38 RC = 3.6 ns at 50 % and 1.0 RC = 9.5 ns at 90 %.
+    text = busload.netlist(256)
+    resistance = sum(cdl.value(words[3]) for words in elements(text, "R"))
+    capacitance = sum(cdl.value(words[3]) for words in elements(text, "C"))
+    print(f"256-pixel line: {resistance:.1f} ohm, {capacitance * 1e12:.5f} pF, "
+          f"RC {resistance * capacitance * 1e9:.3f} ns")
+    assert resistance == pytest.approx(7251.2, rel=1e-5)
+    assert capacitance == pytest.approx(1.30972e-12, rel=1e-5)
+    assert 0.38 * resistance * capacitance == pytest.approx(3.6e-9, rel=0.01)
+
+
 @pytest.mark.parametrize("lumped", [True, False])
 def test_released_counts_add_up(lumped):
     text = busload.netlist(256, own={0, 5}, lumped=lumped)

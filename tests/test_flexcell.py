@@ -7,7 +7,7 @@ import pytest
 
 from adtally import kit
 from adtally.layout import PathError, flexcell
-from adtally.template import Template
+from adtally.template import Template, template_problems
 
 
 def stack_importable():
@@ -85,7 +85,7 @@ def test_template_check_accepts_a_conforming_cell(tmp_path):
     gds_path = tmp_path / "adtally_fill_2.gds"
     layout.write(str(gds_path))
 
-    problems = flexcell.template_problems(gds_path, "adtally_fill_2", template)
+    problems = template_problems(gds_path, "adtally_fill_2", template)
     print(f"problems: {problems}")
     assert problems == []
 
@@ -113,7 +113,7 @@ def draw_strips(path, strips, psd=((0, 1680, 960, 3360),)):
 def test_template_check_takes_the_strip_nearest_each_edge(strips, tmp_path):
     print(f"strips drawn in the order {strips}")
     gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", strips)
-    assert flexcell.template_problems(gds_path, "adtally_fill_2", Template()) == []
+    assert template_problems(gds_path, "adtally_fill_2", Template()) == []
 
 
 @pytest.mark.parametrize("strips", [
@@ -123,14 +123,14 @@ def test_template_check_takes_the_strip_nearest_each_edge(strips, tmp_path):
 def test_template_check_refuses_a_rail_5_nm_off(strips, tmp_path):
     print(f"VSS rail 5 nm high, strips in the order {strips}")
     gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", strips)
-    problems = flexcell.template_problems(gds_path, "adtally_fill_2", Template())
+    problems = template_problems(gds_path, "adtally_fill_2", Template())
     assert problems == ["VSS rail on Metal1 at y=-125..135 nm, want y=-130..130 nm "
                         "(260 nm centred on y=0)"]
 
 
 def test_template_check_refuses_a_missing_cell(tmp_path):
     gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)])
-    assert flexcell.template_problems(gds_path, "adtally_fill_4", Template()) == [
+    assert template_problems(gds_path, "adtally_fill_4", Template()) == [
         "no top cell named adtally_fill_4"]
 
 
@@ -140,7 +140,7 @@ def test_template_check_refuses_a_missing_cell(tmp_path):
 ])
 def test_template_check_accepts_a_band_just_deep_enough(psd, tmp_path):
     gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)], psd)
-    assert flexcell.template_problems(gds_path, "adtally_fill_2", Template()) == []
+    assert template_problems(gds_path, "adtally_fill_2", Template()) == []
 
 
 @pytest.mark.parametrize("psd", [
@@ -154,5 +154,5 @@ def test_template_check_accepts_a_band_just_deep_enough(psd, tmp_path):
 def test_template_check_refuses_a_band_off_the_vdd_edge(psd, tmp_path):
     print(f"pSD drawn as {psd}")
     gds_path = draw_strips(tmp_path / "adtally_fill_2.gds", [(-130, 130), (3230, 3490)], psd)
-    problems = flexcell.template_problems(gds_path, "adtally_fill_2", Template())
+    problems = template_problems(gds_path, "adtally_fill_2", Template())
     assert problems == ["pSD does not cover the VDD edge 310 nm deep over the full width"]

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from adtally import cdl, kit, lef
+from conftest import ROOT
 from adtally.template import Template
 
 SCHEMATIC = """.SUBCKT cell A VDD VSS
@@ -102,3 +103,97 @@ def test_pins_follow_via1_onto_metal2(tmp_path):
     obstruction = text[text.index("  OBS"):]
     assert "LAYER Metal1" not in obstruction
     assert "LAYER Metal2 ;\n        RECT 0.7 2.8 0.9 3 ;" in obstruction
+
+
+def test_cuts_go_to_their_pin_and_the_rest_to_obs(tmp_path):
+    text = lef.write(draw(tmp_path / "cell.gds", bridge=True), schematic(), Template())
+    pin = text[text.index("PIN A"):text.index("END A")]
+    assert "LAYER Via1 ;\n        RECT 0.405 1.555 0.595 1.745 ;\n        RECT 0.105 2.305 0.295 2.495 ;" in pin
+    assert lef.cut_problems(tmp_path / "cell.gds", "cell", text) == []
+
+
+# Built cells and their cuts
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    from adtally import build
+    out = tmp_path_factory.mktemp("built")
+    print("building every recorded cell into", out)
+    build.build(out=out, root=ROOT, say=print)
+    return out
+
+
+def cells_with_cuts(built):
+    return [path.stem for path in sorted((built / "gds").glob("*.gds"))]
+
+
+def test_every_built_cut_is_in_its_lef(built):
+    checked = 0
+    for cell in cells_with_cuts(built):
+        text = (built / "lef" / f"{cell}.lef").read_text()
+        problems = lef.cut_problems(built / "gds" / f"{cell}.gds", cell, text)
+        print(cell, text.count("LAYER Via1"), "Via1 groups", problems or "")
+        assert problems == []
+        checked += text.count("LAYER Via1")
+    assert checked > 0
+
+
+def first_obs_cut(text):
+    section = text.index("  OBS")
+    start = text.index("LAYER Via1 ;\n", section) + len("LAYER Via1 ;\n")
+    return text[start:text.index("\n", start) + 1]
+
+
+# The cut under Q's Metal2 that a router once overlapped, unseen
+Q_CUT = "        RECT 7.405 1.125 7.595 1.315 ;\n"
+
+
+def test_a_cut_left_out_fails(built):
+    gds = built / "gds" / "adtally_dfrtn_1.gds"
+    text = (built / "lef" / "adtally_dfrtn_1.lef").read_text()
+    line = Q_CUT
+    assert line in text[text.index("PIN Q\n"):text.index("END Q\n")]
+    print("dropping", line.strip())
+    problems = lef.cut_problems(gds, "adtally_dfrtn_1", text.replace(line, "", 1))
+    assert problems == ["Via1 at (7.5, 1.22) is not in the LEF"]
+
+
+def test_a_cut_under_the_wrong_owner_fails(built):
+    gds = built / "gds" / "adtally_dfrtn_1.gds"
+    text = (built / "lef" / "adtally_dfrtn_1.lef").read_text()
+    line = Q_CUT
+    moved = text.replace(line, "", 1).replace("  OBS\n", "  OBS\n      LAYER Via1 ;\n" + line, 1)
+    assert lef.cut_problems(gds, "adtally_dfrtn_1", moved) == [
+        "Via1 at (7.5, 1.22) is listed under OBS, not Q"]
+    line = first_obs_cut(text)
+    moved = text.replace(line, "", 1).replace(
+        "  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n",
+        "  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Via1 ;\n" + line, 1)
+    problems = lef.cut_problems(gds, "adtally_dfrtn_1", moved)
+    print(problems)
+    assert len(problems) == 1 and problems[0].endswith("is listed under D, not OBS")
+
+
+def test_a_cut_that_is_not_drawn_fails(built):
+    gds = built / "gds" / "adtally_inv_1.gds"
+    text = (built / "lef" / "adtally_inv_1.lef").read_text()
+    extra = text.replace("  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n",
+                         "  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n"
+                         "      LAYER Via1 ;\n        RECT 0.2 1.585 0.39 1.775 ;\n", 1)
+    assert lef.cut_problems(gds, "adtally_inv_1", extra) == [
+        "Via1 0.2 1.585 0.39 1.775 under A is not drawn"]
+
+
+def test_garbled_rect_fails(built):
+    text = (built / "lef" / "adtally_inv_1.lef").read_text()
+    garbled = text.replace("RECT 0 3.23 1.44 3.49 ;", "RECT 0 3.23 1.44x 3.49 ;")
+    with pytest.raises(lef.LefError, match="cannot read"):
+        lef.cut_problems(built / "gds" / "adtally_inv_1.gds", "adtally_inv_1", garbled)
+    with pytest.raises(lef.LefError, match="line 36: cannot read"):
+        lef.read(text.replace("RECT 0 3.23 1.44 3.49 ;", "RECT 0 3.23 1.44 ;"))
+
+
+def test_missing_gds_cell_is_a_problem(built):
+    text = (built / "lef" / "adtally_inv_1.lef").read_text()
+    assert lef.cut_problems(built / "gds" / "adtally_inv_1.gds", "adtally_nand9_1", text) == [
+        f"{built / 'gds' / 'adtally_inv_1.gds'} has no cell adtally_nand9_1"]

@@ -45,9 +45,9 @@ def place(gds_folder, out):
     layout.write(str(out))
 
 
-def drc(gds, run_dir):
+def drc(gds, run_dir, topcell="diagonal_taps"):
     runner = kit.klayout_tech() / "drc" / "run_drc.py"
-    command = [sys.executable, str(runner), f"--path={gds}", "--topcell=diagonal_taps",
+    command = [sys.executable, str(runner), f"--path={gds}", f"--topcell={topcell}",
                "--no_density", f"--run_dir={run_dir}"]
     print("running the kit's DRC deck on", gds.name)
     result = subprocess.run(command, capture_output=True, text=True)

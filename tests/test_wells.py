@@ -5,8 +5,7 @@ import pytest
 
 from conftest import ROOT
 from adtally import build, kit, paths
-from adtally.layout import flexcell
-from adtally.template import Template
+from adtally.template import Template, template_problems
 
 PITCHES = [(55, 16), (70, 16)]
 
@@ -36,7 +35,7 @@ def built(request, tmp_path_factory):
 def test_every_cell_meets_the_template(built):
     template, out = built
     for cell in paths.read(ROOT / paths.RECORD):
-        problems = flexcell.template_problems(out / "gds" / f"{cell}.gds", cell, template)
+        problems = template_problems(out / "gds" / f"{cell}.gds", cell, template)
         print(f"  {cell}: {problems or 'on the template'}")
         assert problems == [], f"{cell} is off the {template.pitch_um:g} um template"
 

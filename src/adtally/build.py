@@ -5,7 +5,7 @@ from pathlib import Path
 import time
 
 from adtally import cdl, lef, paths
-from adtally.layout import FLEXCELL, KLAYOUT, PathError
+from adtally.layout import FLEXCELL, KLAYOUT, DrawError, PathError
 from adtally.layout.canvas import Canvas
 from adtally.template import Template
 
@@ -81,7 +81,10 @@ def build(cells=None, template=None, out=Path("build"), root=Path("."), say=prin
             draw(cell, entries[cell], template, gds_path, root)
             text = lef.write(gds_path, schematic(cell, root), template,
                              welltap=cell.startswith("adtally_tap"))
-        except (BuildError, PathError, cdl.CdlError, lef.LefError) as error:
+            problems = lef.cut_problems(gds_path, cell, text)
+            if problems:
+                raise lef.LefError("; ".join(problems))
+        except (BuildError, DrawError, PathError, cdl.CdlError, lef.LefError) as error:
             gds_path.unlink(missing_ok=True)
             lef_path.unlink(missing_ok=True)
             failures.append(f"{cell}: {error}")

@@ -7,6 +7,8 @@ from adtally.template import SITE_NAME, um
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ("Metal1", "Metal2")
+LAYERS = ("Metal1", "Via1", "Metal2")
+OBSTRUCTION = "OBS"
 
 
 class LefError(ValueError):
@@ -54,8 +56,29 @@ def _connected(metal, vias, start):
         found = grown
 
 
+def _cuts(region):
+    cuts = []
+    for polygon in region.each():
+        if not polygon.is_box():
+            raise LefError(f"Via1 cuts overlap into {polygon}, which is not one rectangle")
+        cuts.append(polygon.bbox())
+    return sorted(cuts, key=lambda box: (box.bottom, box.left))
+
+
 def _rect_line(box):
     return f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
+
+
+def _layer_lines(shapes):
+    lines = []
+    for layer in LAYERS:
+        if shapes[layer].is_empty():
+            continue
+        lines.append(f"      LAYER {layer} ;")
+        merged = shapes[layer].merged()
+        boxes = _cuts(merged) if layer == "Via1" else _rects(merged)
+        lines += [_rect_line(box) for box in boxes]
+    return lines
 
 
 def write(gds_path, schematic, template, block=False, welltap=False):
@@ -75,6 +98,9 @@ def write(gds_path, schematic, template, block=False, welltap=False):
 
     metal = {name: _region(layout, cell, f"{name}.drawing").merged() for name in METALS}
     vias = _region(layout, cell, "Via1.drawing")
+    for cut in vias.each():
+        if not cut.is_box():
+            raise LefError(f"{schematic.name}: Via1 shape {cut} is not a rectangle")
     pins = _region(layout, cell, "Metal1.pin")
     ports = {}
     for net, position in _labels(layout, cell):
@@ -82,8 +108,9 @@ def write(gds_path, schematic, template, block=False, welltap=False):
         if shape.is_empty():
             raise LefError(f"{schematic.name}: label {net} is not on a Metal1 pin shape")
         found = _connected(metal, vias, metal["Metal1"].interacting(shape))
-        ports.setdefault(net, {layer: db.Region() for layer in METALS})
-        for layer in METALS:
+        found["Via1"] = vias.interacting(found["Metal1"])
+        ports.setdefault(net, {layer: db.Region() for layer in LAYERS})
+        for layer in LAYERS:
             ports[net][layer] += found[layer]
     missing = [net for net in schematic.ports if net not in ports]
     if missing:
@@ -110,23 +137,103 @@ def write(gds_path, schematic, template, block=False, welltap=False):
         if net in POWER and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for layer in METALS:
-            if not ports[net][layer].is_empty():
-                lines.append(f"      LAYER {layer} ;")
-                lines += [_rect_line(box) for box in _rects(ports[net][layer].merged())]
+        lines += _layer_lines(ports[net])
         lines += ["    END", f"  END {net}"]
+
+    # Obstruction: every shape and cut that no pin claims
     obstruction = {}
-    for layer in METALS:
+    for layer in LAYERS:
         covered = db.Region()
         for found in ports.values():
             covered += found[layer]
-        obstruction[layer] = metal[layer] - covered
+        if layer == "Via1":
+            obstruction[layer] = vias.not_interacting(covered)
+        else:
+            obstruction[layer] = metal[layer] - covered
     if any(not region.is_empty() for region in obstruction.values()):
         lines.append("  OBS")
-        for layer in METALS:
-            if not obstruction[layer].is_empty():
-                lines.append(f"      LAYER {layer} ;")
-                lines += [_rect_line(box) for box in _rects(obstruction[layer].merged())]
+        lines += _layer_lines(obstruction)
         lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+# Reading a cell LEF back
+KEYWORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "CLASS", "ORIGIN", "FOREIGN", "SIZE",
+            "SYMMETRY", "SITE", "DIRECTION", "USE", "SHAPE"}
+
+
+def _nm(word, line):
+    try:
+        return round(float(word) * 1000)
+    except ValueError:
+        raise LefError(f"cannot read {line!r}") from None
+
+
+def read(text):
+    """Pins and obstruction of a one-macro LEF, as {owner: {layer: [Box]}}"""
+    shapes = {}
+    owner = layer = None
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("#")[0].strip()
+        if not line:
+            continue
+        words = line.replace(";", " ; ").split()
+        keyword = words[0]
+        if keyword in ("PIN", "MACRO") and len(words) == 2:
+            owner = words[1] if keyword == "PIN" else None
+            if owner is not None:
+                shapes[owner] = {}
+        elif keyword == OBSTRUCTION and len(words) == 1:
+            owner = OBSTRUCTION
+            shapes[owner] = {}
+        elif keyword == "LAYER" and words[2:] == [";"] and owner is not None:
+            layer = words[1]
+            shapes[owner].setdefault(layer, [])
+        elif keyword == "RECT":
+            if words[5:] != [";"] or owner is None or layer is None:
+                raise LefError(f"line {number}: cannot read {raw.strip()!r}")
+            x1, y1, x2, y2 = (_nm(word, raw.strip()) for word in words[1:5])
+            shapes[owner][layer].append(db.Box(x1, y1, x2, y2))
+        elif keyword == "END" or keyword == "PORT":
+            layer = None
+            if keyword == "END" and owner == OBSTRUCTION:
+                owner = None
+        elif keyword not in KEYWORDS:
+            raise LefError(f"line {number}: cannot read {raw.strip()!r}")
+    return shapes
+
+
+def cut_problems(gds_path, cell_name, text):
+    """Every Via1 cut of the GDS must be in the LEF, in the port of the pin whose Metal1 it
+    lands on, or else in the obstruction"""
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        return [f"{gds_path} has no cell {cell_name}"]
+    drawn = [polygon.bbox() for polygon in _region(layout, cell, "Via1.drawing").each()]
+    shapes = read(text)
+    listed = {}
+    for owner, layers in shapes.items():
+        for box in layers.get("Via1", []):
+            listed.setdefault((box.left, box.bottom, box.right, box.top), []).append(owner)
+
+    problems = []
+    for cut in sorted(drawn, key=lambda box: (box.left, box.bottom)):
+        key = (cut.left, cut.bottom, cut.right, cut.top)
+        place = f"Via1 at ({um(cut.center().x)}, {um(cut.center().y)})"
+        owners = [pin for pin, layers in shapes.items() if pin != OBSTRUCTION
+                  and (db.Region(cut) - db.Region(layers.get("Metal1", []))).is_empty()]
+        want = owners[0] if len(owners) == 1 else OBSTRUCTION
+        found = listed.pop(key, [])
+        if len(owners) > 1:
+            problems.append(f"{place} lands on the Metal1 of {', '.join(owners)}")
+        elif not found:
+            problems.append(f"{place} is not in the LEF")
+        elif found != [want]:
+            problems.append(f"{place} is listed under {', '.join(found)}, not {want}")
+    for key, owners in sorted(listed.items()):
+        problems.append(f"Via1 {' '.join(um(value) for value in key)} under "
+                        f"{', '.join(owners)} is not drawn")
+    return problems

@@ -197,6 +197,64 @@ class Template:
         ]
 
 
+# Template check of a built cell
+
+def _rails(top, layout, width, height, db):
+    """Metal1 strips that run the full cell width, as (bottom, top) in nm"""
+    metal1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Metal1.drawing"))))
+    span = db.Box(0, -height, width, 2 * height)
+    # Pass the sizing mode too: with two integers klayout reads sized(d, mode).
+    strips = (metal1 & db.Region(span)).merged().sized(-(width // 2 - 1), 0, 2)
+    return sorted((box.bottom, box.top) for box in (polygon.bbox() for polygon in strips.each()))
+
+
+def template_problems(gds_path, cell, template):
+    """What keeps a cell's GDS off the row template, one phrase each"""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell)
+    if top is None:
+        return [f"no top cell named {cell}"]
+
+    # Measure the boundary
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("prBoundary.boundary"))))
+    if boundary.is_empty():
+        return ["no prBoundary"]
+    frame = boundary.bbox()
+    problems = []
+    if frame.bottom != 0 or frame.height() != template.height:
+        problems.append(
+            f"height {frame.height()} nm from y={frame.bottom}, "
+            f"want {template.height} nm from y=0")
+    if frame.left != 0 or not template.is_width(frame.width()):
+        problems.append(
+            f"width {frame.width()} nm from x={frame.left}, "
+            f"want a multiple of the {template.site_width} nm site from x=0")
+
+    # Compare each rail with the nearest full-width Metal1 strip
+    strips = _rails(top, layout, frame.right, template.height, db)
+    for name, want, edge in (
+            ("VSS", template.vss_rail, 0), ("VDD", template.vdd_rail, template.height)):
+        if not strips:
+            problems.append(f"no full-width Metal1 rail for {name}")
+            continue
+        got = min(strips, key=lambda strip: abs(strip[0] + strip[1] - 2 * edge))
+        if got != want:
+            problems.append(
+                f"{name} rail on Metal1 at y={got[0]}..{got[1]} nm, "
+                f"want y={want[0]}..{want[1]} nm ({RAIL_WIDTH} nm centred on y={edge})")
+
+    # Check the pSD band along the VDD edge
+    depth = kit.rule_nm("pSD_a")
+    psd = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("pSD.drawing"))))
+    edge = db.Region(db.Box(0, template.height - depth, frame.right, template.height))
+    if not (edge - psd).is_empty():
+        problems.append(f"pSD does not cover the VDD edge {depth} nm deep over the full width")
+    return problems
+
+
 def um(nm):
     text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
     return "0" if text in ("", "-0") else text

@@ -72,6 +72,9 @@ class Shifted:
     def pin(self, net, x1, y1, x2, y2):
         self.canvas.pin(net, x1 + self.dx, y1, x2 + self.dx, y2)
 
+    def label(self, net, x1, y1, x2, y2):
+        self.canvas.label(net, x1 + self.dx, y1, x2 + self.dx, y2)
+
 
 def _widths(schematic):
     """Width of every drawn device, read from the schematic"""
@@ -172,7 +175,11 @@ def layout(canvas, schematic):
         reach_pad(x, t1)
     m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
     for x in VIAS_T1:
-        m1(x - 150, t1 - 105, x + 150, t1 + 205)
+        # Stretch the first CLK landing right instead of up, which leaves D room for a via
+        if x == 2040:
+            m1(x - 150, t1 - 105, x + 280, t1 + 105)
+        else:
+            m1(x - 150, t1 - 105, x + 150, t1 + 205)
         canvas.via1(x, t1)
 
     # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
@@ -228,12 +235,13 @@ def layout(canvas, schematic):
         m2(x - 100, t4 - 145, x + 100, t7 + 100)
     m2(510 - 100, t7 - 100, 6660 + 100, t7 + 100)
 
-    # CLK: three pads below the NMOS on Metal2 along t1
-    m2(2040 - 145, t1 - 100, 5100 + 145, t1 + 100)
+    # CLK: three pads below the NMOS on Metal2 along t1, the first landing enclosed along y
+    # so the strip ends 0.235 um from the Metal2 track at 1.68 um, which serves D
+    m2(2040 - 100, t1 - 145, 2040 + 100, t1 + 145)
+    m2(2040 - 100, t1 - 100, 5100 + 145, t1 + 100)
 
-    # D: pad below the NMOS, pin on t2
-    m1(1450, t1, 1610, t2 + 80)
-    m1(1150, t2 - 80, 1730, t2 + 80)
+    # D: pad below the NMOS, pin on t2 across the Metal2 tracks at 1.20 um and 1.68 um
+    m1(1450, t1, 1610, t2 - 80)
 
     # Z: NMOS drain up to t5 with both PMOS drains, then to MP12/MN12's pad on t7
     strap(5355, n_contact_y, t5 + 80)
@@ -250,12 +258,13 @@ def layout(canvas, schematic):
     m2(5610 - 100, n_contact_y - 100, 7425 + 145, n_contact_y + 100)
     m2(5610 - 100, t1 - 145, 5610 + 100, n_contact_y + 100)
 
-    # Q_N: drains joined
-    strap(8445, n_contact_y, p_contact_y)
+    # Q_N: drains joined along the Metal2 track at 8.88 um, the one track whose vias clear Q
+    for y in (n_contact_y, p_contact_y):
+        m1(8445 + 130, y - half, 8885, y + half)
 
     # Pins
-    canvas.pin("D", 1150, t2 - 80, 1730, t2 + 80)
-    canvas.pin("CLK", 3570 - 150, t1 - 105, 3570 + 150, t1 + 205)
-    canvas.pin("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
-    canvas.pin("Q", 7345, t4 - 80, 8160, t4 + 80)
-    canvas.pin("Q_N", 8365, n_contact_y, 8525, p_contact_y)
+    canvas.pin("D", 980, t2 - 80, 1750, t2 + 80)
+    canvas.label("CLK", 3570 - 150, t1 - 105, 3570 + 150, t1 + 205)
+    canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
+    canvas.label("Q", 7345, t4 - 80, 8160, t4 + 80)
+    canvas.pin("Q_N", 8725, n_contact_y - half, 8885, p_contact_y + half)

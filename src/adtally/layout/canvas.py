@@ -3,12 +3,13 @@
 import klayout.db as db
 
 from adtally import kit
+from adtally.layout import DrawError
 
 
 class Canvas:
     def __init__(self, name, template, width):
         if not template.is_width(width):
-            raise ValueError(f"{name}: width {width} nm is not a whole number of sites")
+            raise DrawError(f"{name}: width {width} nm is not a whole number of sites")
         self.name = name
         self.template = template
         self.width = width
@@ -17,6 +18,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self._layers = {}
+        self._drawn = set()
         self.contact_size = kit.rule_nm("Cnt_a")
         self.contact_space = kit.rule_nm("Cnt_b")
         self.contact_enclosure = kit.rule_nm("Cnt_c")
@@ -28,8 +30,12 @@ class Canvas:
         return self._layers[name]
 
     def box(self, layer, x1, y1, x2, y2):
-        self.cell.shapes(self._layer(layer)).insert(
-            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        # Refuse exact repeats, because deleting one copy of a doubled shape changes nothing
+        shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        if (layer, shape) in self._drawn:
+            raise DrawError(f"{self.name}: {layer} {shape} is drawn twice")
+        self._drawn.add((layer, shape))
+        self.cell.shapes(self._layer(layer)).insert(shape)
 
     def contact(self, x, y):
         half = self.contact_size // 2
@@ -62,6 +68,10 @@ class Canvas:
 
     def pin(self, net, x1, y1, x2, y2):
         self.box("Metal1.drawing", x1, y1, x2, y2)
+        self.label(net, x1, y1, x2, y2)
+
+    def label(self, net, x1, y1, x2, y2):
+        """Pin shape and text over Metal1 drawn already"""
         self.box("Metal1.pin", x1, y1, x2, y2)
         text = db.Text(net, db.Trans((x1 + x2) // 2, (y1 + y2) // 2))
         self.cell.shapes(self._layer("Metal1.text")).insert(text)

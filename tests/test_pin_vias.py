@@ -1,0 +1,94 @@
+"""Router vias on the flip-flop's D and Q_N, in the kit's DRC"""
+
+import klayout.db as db
+
+from conftest import ROOT
+from adtally import build, kit
+from adtally.template import Template
+from test_tap_rows import drc
+
+# On-grid Via1 positions of D and Q_N in the cell (nm), with the way Metal2 leaves along its track
+POSITIONS = [
+    ("D", 1200, 840, "down"),
+    ("D", 1680, 840, "down"),
+    ("Q_N", 8880, 1260, "up"),
+    ("Q_N", 8880, 1680, "up"),
+    ("Q_N", 8880, 2520, "down"),
+]
+
+# Known bad: a router via on Q that overlaps the cell's own cut, as a routed counter once had,
+# and one on Q_N at t5, whose pad leaves a 0.155 um notch under Q_N's PMOS contact patch
+OVERLAP = ("Q", 7440, 1260, "down")
+NOTCH = ("Q_N", 8880, 2100, "down")
+
+ROW_GAP = 20000
+
+
+def router_via(cell, layout, x, y, way):
+    """Via1 with the kit's Via1_XX Metal1 pad and a 0.72 um Metal2 stub along the track"""
+    def put(name, box):
+        cell.shapes(layout.layer(*kit.layer(name))).insert(box)
+
+    put("Via1.drawing", db.Box(x - 95, y - 95, x + 95, y + 95))
+    put("Metal1.drawing", db.Box(x - 145, y - 105, x + 145, y + 105))
+    if way == "up":
+        put("Metal2.drawing", db.Box(x - 100, y - 145, x + 100, y + 575))
+    else:
+        put("Metal2.drawing", db.Box(x - 100, y - 575, x + 100, y + 145))
+
+
+def rows(gds_folder, cases, out):
+    """One row per case, tap, flip-flop and tap, each row far from the next"""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("pin_vias")
+    masters = {}
+    for name in ("adtally_tap_1", "adtally_dfrtn_1"):
+        source = db.Layout()
+        source.read(str(gds_folder / f"{name}.gds"))
+        masters[name] = layout.create_cell(name)
+        masters[name].copy_tree(source.cell(name))
+    boundary = layout.layer(*kit.layer("prBoundary.boundary"))
+    tap = masters["adtally_tap_1"].bbox_per_layer(boundary).width()
+    flop = masters["adtally_dfrtn_1"].bbox_per_layer(boundary).width()
+    for row, (pin, x, y, way) in enumerate(cases):
+        base = row * ROW_GAP
+        for name, at in (("adtally_tap_1", 0), ("adtally_dfrtn_1", tap),
+                         ("adtally_tap_1", tap + flop)):
+            top.insert(db.CellInstArray(masters[name].cell_index(), db.Trans(at, base)))
+        router_via(top, layout, tap + x, base + y, way)
+    layout.write(str(out))
+
+
+def rule_rows(run_dir):
+    """Rows of the array that hold each rule's markers"""
+    import klayout.rdb as rdb
+    found = {}
+    for report in sorted(run_dir.glob("*.lyrdb")):
+        database = rdb.ReportDatabase("")
+        database.load(str(report))
+        for item in database.each_item():
+            rule = database.category_by_id(item.category_id()).name()
+            for value in item.each_value():
+                box = value.box() if value.is_box() else value.polygon().bbox() \
+                    if value.is_polygon() else value.edge_pair().bbox()
+                row = round(box.center().y / (ROW_GAP / 1000))
+                found.setdefault(rule, set()).add(row)
+    return found
+
+
+def test_router_vias_on_d_and_q_n_are_drc_clean(tmp_path):
+    out = tmp_path / "built"
+    build.build(["adtally_tap_1", "adtally_dfrtn_1"], Template(), out, ROOT, say=print)
+    gds = tmp_path / "pin_vias.gds"
+    rows(out / "gds", [*POSITIONS, OVERLAP, NOTCH], gds)
+    code, counts = drc(gds, tmp_path / "drc", "pin_vias")
+    found = rule_rows(tmp_path / "drc")
+    print("rules by row:", found)
+    overlap_row, notch_row = len(POSITIONS), len(POSITIONS) + 1
+    clean = {rule: sorted(rows - {overlap_row, notch_row}) for rule, rows in found.items()
+             if rows - {overlap_row, notch_row}}
+    assert clean == {}, f"rows of D and Q_N vias with DRC markers: {clean}"
+    assert found.get("V1.a") == {overlap_row}, "the overlapping via on Q was not seen"
+    assert found.get("M1.b") == {notch_row}, "the notch under Q_N's contact patch was not seen"
+    assert code != 0
