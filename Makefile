@@ -39,7 +39,7 @@ build/extracted/extract.stamp: build/cells.stamp
 	touch $@
 
 compare: extract
-	sh benches/inv_compare.sh
+	$(BIN)/python -m adtally.compare
 
 test: extract
 	$(BIN)/python -m pytest -v tests

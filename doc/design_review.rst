@@ -116,7 +116,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A reset TSPC flip-flop with a minimum-size split-output first stage did not capture a 1 at ss, 1.08 V, -40 C. With a full-swing first stage it worked at every corner, but its keepers gated by the stored value fought the capture on slow edges and limited the toggle bit to a 0.41 ns CLK rise at ss, -40 C.
      - medium
      - The flip-flop's schematic proof settles with numbers whether the split-output stage can be sized to work at ss, -40 C, or makes it full-swing and says why. A keeper that fights the capture is clocked off while its node is evaluated, or the clock-slew limit states the cost.
-     - The split-output study ``benches/split_study.sh`` in ``doc/dfrtn_schematic.md``: no size in its sweep captures a 1 at ss, -40 C, so the first stage is full-swing. Every keeper of ``adtally_dfrtn_1`` is off while a device of its stage drives the node the other way. The clock-slew sweep is pending as ``plan:bench:clock_slew``.
+     - The split-output study ``python -m adtally.splitstudy`` in ``doc/dfrtn_schematic.md``: no size in its sweep captures a 1 at ss, -40 C, so the first stage is full-swing. Every keeper of ``adtally_dfrtn_1`` is off while a device of its stage drives the node the other way. The clock-slew sweep is pending as ``plan:bench:clock_slew``.
    * - 22
      - A CMOS column-bus driver whose first stage is static has only its clock PMOS off between VDD and the line once it is released with D at 1. That one 2.5 um PMOS leaks 33 nA at ff, 1.32 V and 125 C, so 255 released drivers push 8.5 uA into a line that the keeper holds with 9.36 uA, a ratio of 3.6 where the release rule allows 1.
      - high

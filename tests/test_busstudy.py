@@ -126,16 +126,6 @@ def test_waves_read_and_garbled(tmp_path):
         busstudy.read_waves(good, ["foot", "supply", "extra"])
 
 
-def test_corners_from_the_lock_and_a_garbled_one():
-    found = busstudy.corners()
-    assert (found["tt"].process, found["tt"].vdd, found["tt"].temp, found["tt"].hbt) == (
-        "tt", 1.2, 25, "typ")
-    assert (found["ss"].process, found["ss"].vdd, found["ss"].temp, found["ss"].hbt) == (
-        "ss", 1.08, 125, "wcs")
-    with pytest.raises(busstudy.StudyError, match="lacks a readable"):
-        busstudy.corners(ROOT / "tests" / "cases" / "limits_corner_no_vdd.toml")
-
-
 def test_devices_become_subcircuit_calls():
     text = busstudy.spice_from_cdl("MN1 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
                                    "Q1 VDD B Y VSS npn13G2 le=0.9u we=0.07u m=1\n"
@@ -165,20 +155,6 @@ def test_emitter_budget_from_the_kit():
 
 
 # Simulations
-
-def test_a_deck_with_an_error_fails(tmp_path):
-    corner = busstudy.corners()["tt"]
-    with pytest.raises(busstudy.StudyError, match="ngspice failed"):
-        busstudy.run_deck("Xbad a b no_such_cell\n.tran 1n 2n\n", corner, "", tmp_path / "bad")
-
-
-def test_missing_ngspice_fails(tmp_path, monkeypatch):
-    print("running with an empty PATH")
-    monkeypatch.setenv("PATH", str(tmp_path))
-    corner = busstudy.corners()["tt"]
-    with pytest.raises(busstudy.StudyError, match="ngspice not found"):
-        busstudy.run_deck(".tran 1n 2n\n", corner, "", tmp_path / "none")
-
 
 def test_release_at_the_fast_hot_point(tmp_path, capsys):
     print("release bench of sign-off at ff, 1.32 V, 125 C, which has no sign-off corner")

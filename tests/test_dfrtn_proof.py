@@ -1,12 +1,11 @@
 """Flip-flop proof deck tests"""
 
-import os
 import re
-import subprocess
 import time
 
 import pytest
 
+from adtally import ngspice
 from conftest import CASES, ROOT
 
 DECK = ROOT / "benches" / "dfrtn_proof.sp"
@@ -22,58 +21,24 @@ GROUPS = {
 FIGURES = list(dict.fromkeys(
     [*(name for members in GROUPS.values() for name in members), *GROUPS]))
 
-NAMED_LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=(.*)$", re.IGNORECASE)
-NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-VALUE = re.compile(rf"\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*")
-TROUBLE = re.compile(r"error|failed|singular matrix|timestep too small|ignored", re.IGNORECASE)
-
-
-class DeckError(Exception):
-    pass
-
 
 def run_proof(folder, stub, body=None):
     if body is None:
         body = DECK.read_text()
 
-    # stand in for the sign-off tool's header
-    lines = ["* adtally_dfrtn_1 proof on a stand-in", ".param vdd=1.2",
-             f".include {CASES / stub}", *body.splitlines()[1:]]
-    (folder / "proof.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-
-    # simulate
-    print(f"running the proof on {stub}")
+    # stand in for the sign-off tool's header with the tt corner and the stub
+    corner = ngspice.corners()["tt"]
+    print(f"running the proof on {stub} at {corner.name}")
     started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "proof.sp"], cwd=folder,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            capture_output=True, text=True, timeout=300)
-    elapsed = time.monotonic() - started
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    print(f"ngspice finished in {elapsed:.2f} s")
+    figures = ngspice.run(folder, ngspice.body(body), corner, f".include {CASES / stub}\n",
+                          needed=FIGURES, title="adtally_dfrtn_1 proof on a stand-in")
+    print(f"ngspice finished in {time.monotonic() - started:.2f} s")
+    return figures
 
-    # refuse failed runs
-    trouble = [line.strip() for line in log.splitlines() if TROUBLE.search(line)]
-    if result.returncode != 0 or trouble:
-        raise DeckError(f"ngspice failed (exit code {result.returncode}), see {folder / 'run.log'}:\n"
-                        + "\n".join(trouble[:5]))
 
-    # read every "name = number" line
-    figures = {}
-    for line in log.splitlines():
-        named = NAMED_LINE.match(line)
-        if named is None:
-            continue
-        value = VALUE.fullmatch(named[2])
-        if value is None:
-            raise DeckError(f"cannot read {line!r}")
-        figures[named[1].lower()] = float(value[1])
-
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise DeckError(f"missing figures: {', '.join(missing)}")
-    return figures, elapsed
+def data_rows(folder):
+    return [int(rows) for rows in
+            re.findall(r"No\. of Data Rows : (\d+)", (folder / ngspice.LOG).read_text())]
 
 
 def level_errors(q_high=1.0, q_low=0.0, q_n_high=1.0, q_n_low=0.0):
@@ -104,15 +69,21 @@ def check_groups(figures):
 
 
 def test_ideal_stub_passes(tmp_path):
-    figures, elapsed = run_proof(tmp_path, "dfrtn_stub_ideal.sp")
+    figures = run_proof(tmp_path, "dfrtn_stub_ideal.sp")
     for name in FIGURES:
         assert figures[name] < 1e-6, name
-    assert elapsed < 30, f"one proof run took {elapsed:.0f} s"
+
+    # The largest steps alone give 4,800 and 4,000 points (24 ns at 5 ps, 4 ms at 1 us).
+    # The run is bounded by its point count, at twice these, to keep the proof cheap.
+    rows = data_rows(tmp_path)
+    print(f"time points per transient: {rows}")
+    assert len(rows) == 2
+    assert rows[0] <= 2 * 4800 and rows[1] <= 2 * 4000, rows
 
 
 @pytest.mark.parametrize("level, above", [(89, True), (91, False)])
 def test_q_high_level_at_limit(tmp_path, level, above):
-    figures, _ = run_proof(tmp_path, f"dfrtn_stub_q_high_{level}.sp")
+    figures = run_proof(tmp_path, f"dfrtn_stub_q_high_{level}.sp")
     for name in ("capture_pct", "hold_pct", "worst_pct"):
         print(f"{name} = {figures[name]:.4f}")
         assert figures[name] == pytest.approx(100 - level, abs=1e-4)
@@ -126,14 +97,14 @@ def test_q_high_level_at_limit(tmp_path, level, above):
     ("dfrtn_stub_q_n_levels.sp", {"q_n_high": 0.96, "q_n_low": 0.02}),
 ])
 def test_worst_picks(tmp_path, stub, levels):
-    figures, _ = run_proof(tmp_path, stub)
+    figures = run_proof(tmp_path, stub)
     for name, expected in level_errors(**levels).items():
         assert figures[name] == pytest.approx(expected, abs=1e-4), name
     check_groups(figures)
 
 
 def test_reset_error_reaches_worst(tmp_path):
-    figures, _ = run_proof(tmp_path, "dfrtn_stub_no_reset.sp")
+    figures = run_proof(tmp_path, "dfrtn_stub_no_reset.sp")
     for name in ("reset_clk_low_pct", "reset_clk_high_pct", "released_clk_high_pct"):
         assert figures[name] == pytest.approx(100, abs=1e-4), name
     assert figures["capture_pct"] < 1e-6
@@ -143,7 +114,7 @@ def test_reset_error_reaches_worst(tmp_path):
 
 
 def test_capture_after_holds_is_limited(tmp_path):
-    figures, _ = run_proof(tmp_path, "dfrtn_stub_weak_after_holds.sp")
+    figures = run_proof(tmp_path, "dfrtn_stub_weak_after_holds.sp")
     assert figures["after_holds_pct"] == pytest.approx(50, abs=1e-4)
     assert figures["hold_pct"] == pytest.approx(50, abs=1e-4)
     assert figures["worst_pct"] == pytest.approx(50, abs=1e-4)
@@ -172,6 +143,7 @@ def test_broken_input_raises(tmp_path, stub, change, message):
     if change is not None:
         print(f"changing the deck with {change.__name__}")
         body = change(body)
-    with pytest.raises(DeckError, match=f"(?i){message}") as raised:
+    with pytest.raises(ngspice.SpiceError, match=f"(?i){message}") as raised:
         run_proof(tmp_path, stub, body)
     print(raised.value)
+    assert str(tmp_path / ngspice.DECK) in str(raised.value)

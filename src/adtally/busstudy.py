@@ -6,17 +6,12 @@ import math
 import os
 from pathlib import Path
 import re
-import shutil
-import subprocess
-import tomllib
 
-from adtally import busload, kit
+from adtally import busload, kit, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
-LIMITS = ROOT / "signoff" / "adtally.limits.toml"
+TITLE = "adtally bus study"
 LEVEL = 0.1
-HBT = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s+=\s+(\S+)(\s.*)?$")
 
 
 class StudyError(RuntimeError):
@@ -29,47 +24,6 @@ class MeasureError(StudyError):
 
 class NoRate(MeasureError):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    hbt: str
-
-    def at(self, temp):
-        return Corner(f"{self.name}{temp:+g}C", self.process, self.vdd, temp, self.hbt)
-
-    def header(self):
-        return (f".lib cornerMOSlv.lib mos_{self.process}\n"
-                f".lib cornerHBT.lib hbt_{self.hbt}\n"
-                f".temp {self.temp:g}\n"
-                f".param vdd={self.vdd:g}\n")
-
-
-# fast hot point of the release check, not a corner of the specification
-FF_HOT = Corner("ff", "ff", 1.32, 125, "bcs")
-
-
-def corners(path=LIMITS):
-    """Corners of the locked limits"""
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"cannot read the corners in {path}: {error}") from error
-    found = {}
-    for entry in table.get("corner", []):
-        try:
-            process = entry["process"]
-            found[entry["name"]] = Corner(entry["name"], process, float(entry["vdd"]),
-                                          float(entry["temp"]), entry.get("hbt", HBT[process]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise StudyError(f"{path}: corner {entry!r} lacks a readable {error}") from error
-    if not found:
-        raise StudyError(f"{path} names no corner")
-    return found
 
 
 @dataclass(frozen=True)
@@ -143,38 +97,6 @@ def emitter_budget():
 
 
 # Runs
-
-def run_deck(body, corner, netlist, folder, title="adtally bus study"):
-    """Run one deck in its own folder with one thread and return its printed figures"""
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    spiceinit = kit.root() / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "set num_threads=1\n")
-    deck = f"* {title}\n{corner.header()}.option seed=1\n{netlist}\n{body}\n.end\n"
-    (folder / "deck.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "-o", "run.log", "deck.sp"], cwd=folder,
-                                env=environment, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise StudyError(f"{folder}: ngspice not found on PATH") from None
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit {result.returncode}"
-        raise StudyError(f"{folder}: ngspice failed: {reason.strip()}")
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise StudyError(f"{folder}: cannot read {line.strip()!r}") from error
-    return figures
-
 
 def read_waves(path, names):
     """Columns of an ngspice wrdata file: time, then each vector after its own time column"""
@@ -327,7 +249,7 @@ def write_point(design, pixels, corner, folder, phase_ns, step_ps=50):
             + f"Xbus foot p0 clk d drel vdd 0 {busload.subcircuit_name(pixels, own=(0,))}\n"
             + f".control\ntran {step_ps:g}p {stop:g}n\n"
             + "wrdata waves.txt v(clk) v(foot) i(vdd)\n.endc\n")
-    run_deck(body, corner, design.netlist, folder)
+    ngspice.run(folder, body, corner, design.netlist, title=TITLE)
     waves = read_waves(Path(folder) / "waves.txt", ["clk", "foot", "supply"])
     times, foot, clk = waves["time"], waves["foot"], waves["clk"]
     vdd = corner.vdd
@@ -360,7 +282,7 @@ def toggle_run(design, pixels, corner, folder, period, cycles=3):
             + f"Xbus foot p0 clk d drel vdd 0 {busload.subcircuit_name(pixels, own=(0,))}\n"
             + f".control\ntran 50p {stop * 1e9:g}n\nwrdata waves.txt v(foot) i(vdd)\n.endc\n")
     period = float(f"{period * 1e9:g}") * 1e-9
-    run_deck(body, corner, design.netlist, folder)
+    ngspice.run(folder, body, corner, design.netlist, title=TITLE)
     waves = read_waves(Path(folder) / "waves.txt", ["foot", "supply"])
     times = waves["time"]
     passed = toggle_passes(times, waves["foot"], period, first, cycles, corner.vdd)
@@ -377,7 +299,8 @@ def released_capacitance(design, corner, folder):
             ".control\ntran 10p 13n\n"
             "meas tran charge_zero integ i(vq0) from=4n to=12n\n"
             "meas tran charge_one integ i(vq1) from=4n to=12n\n.endc\n")
-    figures = run_deck(body, corner, design.netlist, folder)
+    figures = ngspice.run(folder, body, corner, design.netlist,
+                          needed=("charge_zero", "charge_one"), title=TITLE)
     swing = corner.vdd * 0.8
     return 1e15 * (abs(figures["charge_zero"]) + abs(figures["charge_one"])) / 2 / swing
 
@@ -441,7 +364,7 @@ def bipolar_only(netlist):
 def bipolar_check(folder):
     """Levels that the bipolar pair reaches alone, into 50 fF and the bus keeper"""
     design = designs()["bicmos"]
-    found = corners()
+    found = ngspice.corners()
     levels = {}
     for corner in (found["tt"], found["ss"].at(-40)):
         reached = []
@@ -453,8 +376,8 @@ def bipolar_check(folder):
                     "Xkeep q vdd 0 adtally_buskeep_1\nCq q 0 50f\n"
                     f".ic v(q)={start} v(xkeep.zi)={keeper}\n"
                     ".control\ntran 10p 30n\nmeas tran level find v(q) at=23.9n\n.endc\n")
-            figures = run_deck(body, corner, bipolar_only(design.netlist),
-                               Path(folder) / f"{corner.name}_{value}")
+            figures = ngspice.run(Path(folder) / f"{corner.name}_{value}", body, corner,
+                                  bipolar_only(design.netlist), needed=("level",), title=TITLE)
             reached.append(figures["level"])
         levels[corner.name] = tuple(reached)
         print(f"busstudy: bipolar pair alone at {corner.name}, {corner.vdd:g} V: "
@@ -547,7 +470,7 @@ def main(argv=None):
             print(f"busstudy: npn13G2 PCell {width:.2f} x {height:.2f} um = "
                   f"{width * height:.1f} um2, two per driver {2 * width * height:.1f} um2")
             return 0
-        found = corners()
+        found = ngspice.corners()
         points = [(design, int(pixels), found[name].at(temp))
                   for design in arguments.designs.split(",")
                   for pixels in arguments.pixels.split(",")
@@ -561,7 +484,7 @@ def main(argv=None):
             command = "python -m adtally.busstudy " + " ".join(argv or sys.argv[1:])
             Path(arguments.markdown).write_text(table_markdown(results, command))
             print(f"busstudy: wrote {arguments.markdown}")
-    except (StudyError, busload.BusError, kit.KitError) as error:
+    except (StudyError, ngspice.SpiceError, busload.BusError, kit.KitError) as error:
         print(f"busstudy: {error}", file=sys.stderr)
         return 1
     return 0
@@ -569,17 +492,15 @@ def main(argv=None):
 
 def release_check(folder):
     """The release bench of sign-off at the fast hot point, which sign-off has no corner for"""
-    deck = (ROOT / "benches" / "bus_release.sp").read_text()
-    body = "\n".join(line for line in deck.splitlines()[1:] if line.strip() != ".end")
+    body = ngspice.body((ROOT / "benches" / "bus_release.sp").read_text())
     design = designs()["bicmos"]
-    figures = run_deck(body, FF_HOT, design.netlist, folder, title="bus release at ff")
     needed = ("release_up_na", "release_down_na", "keep_sink_ua", "keep_source_ua",
               "release_ratio")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise StudyError(f"{folder}: the release bench printed no {', '.join(missing)}")
+    hot = ngspice.FF_HOT
+    figures = ngspice.run(folder, body, hot, design.netlist, needed=needed,
+                          title="bus release at ff")
     for name in needed:
-        print(f"busstudy: ff {FF_HOT.vdd:g} V {FF_HOT.temp:g} C {name} = {figures[name]:.4g}")
+        print(f"busstudy: ff {hot.vdd:g} V {hot.temp:g} C {name} = {figures[name]:.4g}")
     if figures["release_ratio"] >= 1:
         print("busstudy: release ratio at ff is 1 or more, the keeper cannot hold the line")
         return 1
@@ -588,7 +509,7 @@ def release_check(folder):
 
 def step_check(folder):
     """The 16-pixel write at tt, 25 C at the study's step and at a ten times finer one"""
-    corner = corners()["tt"]
+    corner = ngspice.corners()["tt"]
     design = designs()["bicmos"]
     coarse = write_point(design, 16, corner, Path(folder) / "coarse", PHASE_NS[16], 50)
     fine = write_point(design, 16, corner, Path(folder) / "fine", PHASE_NS[16], 5)

@@ -6,7 +6,7 @@ The library is generated. Each cell has a hand-written schematic (`cells/CELL.cd
 
 ## Quick start
 
-You need Python 3.11, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout and the `signoff` command on your `PATH`.
+You need Python 3.11, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout, OpenROAD and the `signoff` command on your `PATH`.
 
 To set up a virtual environment and build the library with the default template (55 um pitch, 16 rows):
 
@@ -53,9 +53,25 @@ Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed di
 | `adtally_tap_1` | NWell and substrate ties | 0.96 x 3.36 um | none |
 | `adtally_dfrtn_1` | positive-edge D flip-flop, asynchronous low-true reset, outputs Q and Q_N | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1, 13.92 x 3.78 um (52.62 um2) |
 
-The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare`, which runs the same circuit in plain ngspice at a 10 times finer time step.
+The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare` (`python -m adtally.compare`), which runs the same circuit straight in ngspice, outside sign-off, at a 10 times finer time step.
 
 The flip-flop is a TSPC flip-flop with keepers on every node that floats while the clock is stopped, so it holds either value for 1 ms with CLK stopped high or low. Its circuit, the study behind its full-swing first stage, and the schematic proof at tt and at ss with -40 C and 125 C are in `doc/dfrtn_schematic.md`. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its extracted netlist gives 109 ps from CLK to Q rising and 145 ps to Q falling. The kit's sg13g2_dfrbp_1, extracted the same way and driven by the same deck, gives 161 ps and 160 ps. These figures come from the sign-off bench `dfrtn_delay` (`signoff sim signoff/adtally.toml dfrtn_delay --corner tt`), and two goals of `signoff run` keep the flip-flop no slower than the kit's. The flip-flop routes CLK, RESET_B and two inner nets partly on Metal2. Its LEF lists the Metal2 of CLK and RESET_B in their pins and the rest as obstruction.
+
+### Pin access
+
+Every cell LEF carries the cell's own Via1 cuts, each in the port of the pin whose Metal1 it lands on or else in the obstruction, so a router never places a cut that overlaps or crowds one it cannot see. The build stops when a drawn cut is missing from the LEF or listed under the wrong owner.
+
+The table gives the Via1 positions on the template's track grid (Metal2 track x, Metal1 track y, in um in the cell) that OpenROAD's pin access finds on the flip-flop placed alone, in a plain and in a flipped row. A router lands on CLK and RESET_B on their own Metal2.
+
+| Pin | On-grid access points |
+|---|---|
+| D | (1.20, 0.84), (1.68, 0.84) |
+| Q | (7.44, 1.68), (7.44, 2.52) |
+| Q_N | (8.88, 1.26), (8.88, 1.68), (8.88, 2.52) |
+| CLK | Metal2 at y = 0.42, x = 2.16 to 5.04 |
+| RESET_B | Metal2 at y = 2.94, x = 0.72 to 6.48 |
+
+These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (8.88, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` exist as schematics so far. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the schematic in every `signoff run`. The circuit, the bench results and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`. Their layout comes later, so their drawn checks and extracted rows stand in `signoff/pending`.
 

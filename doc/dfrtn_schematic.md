@@ -20,7 +20,7 @@ The third stage writes Z, the inverse of the stored value, while CLK is high. MP
 
 ## Why the first stage is full-swing
 
-In the split-output flip-flop of the lecture notes, X drives the PMOS of the second stage. X is pulled low only through the clock PMOS MP2, so it stops near the PMOS threshold. At ss, 1.08 V and -40 C that leaves the second stage too little gate drive to capture a 1. The study deck `benches/split_study.sp` builds that flip-flop without reset or keepers and sweeps its sizes. The table below is the output of `sh benches/split_study.sh`, less its column of Q before the edge, which is 0.000 V at every point.
+In the split-output flip-flop of the lecture notes, X drives the PMOS of the second stage. X is pulled low only through the clock PMOS MP2, so it stops near the PMOS threshold. At ss, 1.08 V and -40 C that leaves the second stage too little gate drive to capture a 1. The study deck `benches/split_study.sp` builds that flip-flop without reset or keepers and sweeps its sizes. The table below is the output of `python -m adtally.splitstudy`, less its column of Q before the edge, which is 0.000 V at every point.
 
 | Corner | VDD (V) | Temp (C) | MPA W (um) | MP2 W (um) | Low phase (ns) | X min (V) | Y at edge (V) | YY max after edge (V) | Q at edge + 1.9 ns (V) | Captured 1 |
 |---|---|---|---|---|---|---|---|---|---|---|
