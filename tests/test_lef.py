@@ -112,6 +112,18 @@ def test_cuts_go_to_their_pin_and_the_rest_to_obs(tmp_path):
     assert lef.cut_problems(tmp_path / "cell.gds", "cell", text) == []
 
 
+def test_overlapping_cuts_fail(tmp_path):
+    gds = draw(tmp_path / "cell.gds", bridge=True)
+    layout = db.Layout()
+    layout.read(str(gds))
+    print("adding a cut 60 nm off the one at (0.5, 1.65)")
+    layout.top_cell().shapes(layout.layer(*kit.layer("Via1.drawing"))).insert(
+        db.Box(465, 1555, 655, 1745))
+    layout.write(str(gds))
+    with pytest.raises(lef.LefError, match=r"Via1 cuts overlap or touch at \(405,1555;655,1745\)"):
+        lef.write(gds, schematic(), Template())
+
+
 # Built cells and their cuts
 
 @pytest.fixture(scope="module")

@@ -34,14 +34,18 @@ def _labels(layout, cell):
     return labels
 
 
-def _rects(region):
-    boxes = region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
-    rects = []
-    for polygon in boxes.each():
+def _boxes(region, what):
+    boxes = []
+    for polygon in region.each():
         if not polygon.is_box():
-            raise LefError(f"metal shape {polygon} is not Manhattan")
-        rects.append(polygon.bbox())
-    return sorted(rects, key=lambda box: (box.bottom, box.left))
+            raise LefError(f"{what} {polygon} is not one rectangle")
+        boxes.append(polygon.bbox())
+    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+
+def _rects(region):
+    return _boxes(region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids),
+                  "metal shape")
 
 
 def _connected(metal, vias, start):
@@ -56,15 +60,6 @@ def _connected(metal, vias, start):
         found = grown
 
 
-def _cuts(region):
-    cuts = []
-    for polygon in region.each():
-        if not polygon.is_box():
-            raise LefError(f"Via1 cuts overlap into {polygon}, which is not one rectangle")
-        cuts.append(polygon.bbox())
-    return sorted(cuts, key=lambda box: (box.bottom, box.left))
-
-
 def _rect_line(box):
     return f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;"
 
@@ -76,7 +71,7 @@ def _layer_lines(shapes):
             continue
         lines.append(f"      LAYER {layer} ;")
         merged = shapes[layer].merged()
-        boxes = _cuts(merged) if layer == "Via1" else _rects(merged)
+        boxes = _boxes(merged, "Via1 cut") if layer == "Via1" else _rects(merged)
         lines += [_rect_line(box) for box in boxes]
     return lines
 
@@ -101,6 +96,10 @@ def write(gds_path, schematic, template, block=False, welltap=False):
     for cut in vias.each():
         if not cut.is_box():
             raise LefError(f"{schematic.name}: Via1 shape {cut} is not a rectangle")
+    if vias.merged().count() != vias.count():
+        joined = [str(group.bbox()) for group in vias.merged().each()
+                  if sum(cut.bbox().inside(group.bbox()) for cut in vias.each()) > 1]
+        raise LefError(f"{schematic.name}: Via1 cuts overlap or touch at {', '.join(joined)}")
     pins = _region(layout, cell, "Metal1.pin")
     ports = {}
     for net, position in _labels(layout, cell):
