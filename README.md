@@ -71,7 +71,7 @@ The table gives the Via1 positions on the template's track grid (Metal2 track x,
 | CLK | Metal2 at y = 0.42, x = 2.16 to 5.04 |
 | RESET_B | Metal2 at y = 2.94, x = 0.72 to 6.48 |
 
-These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (8.88, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
+These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. Pin access stops looking once a pin has three points, so a pin may have more legal positions than it lists. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (8.88, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` exist as schematics so far. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the schematic in every `signoff run`. The circuit, the bench results and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`. Their layout comes later, so their drawn checks and extracted rows stand in `signoff/pending`.
 
