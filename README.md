@@ -90,9 +90,10 @@ At the default template c4m-flexcell draws the inverter and the tap, but it plac
 | Folder | Contents |
 |---|---|
 | `cells/` | CDL schematics and the layout path record |
-| `lef/` | site and cell LEF, written from the built GDS |
+| `lef/` | site and cell LEF, written from the built GDS with every Via1 cut |
 | `verilog/` | behavioural models |
 | `benches/` | SPICE benches for the sign-off specification |
+| `block/` | OpenROAD scripts, so far the pin-access run of one placed cell |
 | `signoff/` | sign-off configuration and the list of open items |
 | `doc/` | design review table, the layout path report, the flip-flop's schematic proof and the BiCMOS driver study |
 
