@@ -205,6 +205,18 @@ def test_garbled_rect_fails(built):
         lef.read(text.replace("RECT 0 3.23 1.44 3.49 ;", "RECT 0 3.23 1.44 ;"))
 
 
+def test_read_macro_and_refuse_two(built):
+    text = (built / "lef" / "adtally_dfrtn_1.lef").read_text()
+    macro = lef.read(text)
+    assert (macro.name, macro.width, macro.height) == ("adtally_dfrtn_1", 9120, 3360)
+    assert macro.signals == ["CLK", "D", "RESET_B", "Q", "Q_N"]
+    assert macro.uses["VSS"] == "GROUND"
+    with pytest.raises(lef.LefError, match="exactly one MACRO, this one 2"):
+        lef.read(text + text.replace("MACRO adtally_dfrtn_1", "MACRO adtally_copy_1"))
+    with pytest.raises(lef.LefError, match="has no SIZE"):
+        lef.read(text.replace("  SIZE 9.12 BY 3.36 ;\n", ""))
+
+
 def test_missing_gds_cell_is_a_problem(built):
     text = (built / "lef" / "adtally_inv_1.lef").read_text()
     assert lef.cut_problems(built / "gds" / "adtally_inv_1.gds", "adtally_nand9_1", text) == [

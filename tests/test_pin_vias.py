@@ -5,7 +5,7 @@ import klayout.db as db
 from conftest import ROOT
 from adtally import build, kit
 from adtally.template import Template
-from test_tap_rows import drc
+from test_tap_rows import copy_cells, drc
 
 # On-grid Via1 positions of D and Q_N in the cell (nm), with the way Metal2 leaves along its track
 POSITIONS = [
@@ -42,12 +42,8 @@ def rows(gds_folder, cases, out):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pin_vias")
-    masters = {}
-    for name in ("adtally_tap_1", "adtally_dfrtn_1"):
-        source = db.Layout()
-        source.read(str(gds_folder / f"{name}.gds"))
-        masters[name] = layout.create_cell(name)
-        masters[name].copy_tree(source.cell(name))
+    names = ["adtally_tap_1", "adtally_dfrtn_1"]
+    masters = dict(zip(names, copy_cells(layout, gds_folder, names)))
     boundary = layout.layer(*kit.layer("prBoundary.boundary"))
     tap = masters["adtally_tap_1"].bbox_per_layer(boundary).width()
     flop = masters["adtally_dfrtn_1"].bbox_per_layer(boundary).width()

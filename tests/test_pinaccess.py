@@ -71,18 +71,21 @@ def test_missing_lef_fails(tmp_path):
     assert "adtally_none_1.lef does not exist" in result.stderr
 
 
-def test_garbled_lef_fails(tmp_path):
-    print("pin access of an inverter LEF with a broken RECT")
-    text = INVERTER.read_text()
-    broken, count = re.subn(r"RECT (\S+) (\S+) (\S+) (\S+) ;", r"RECT \1 \2 \3 banana ;",
-                            text, count=1)
+# A broken RECT stops the project's own reader, a layer the kit lacks stops OpenROAD
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r"RECT (\S+) (\S+) (\S+) (\S+) ;", r"RECT \1 \2 \3 banana ;", "cannot read 'RECT"),
+    (r"LAYER Metal1 ;", "LAYER Metal9 ;", "openroad failed"),
+])
+def test_garbled_lef_fails(tmp_path, pattern, replacement, message):
+    print(f"pin access of an inverter LEF with {pattern!r} made {replacement!r}")
+    broken, count = re.subn(pattern, replacement, INVERTER.read_text(), count=1)
     assert count == 1
     lef = tmp_path / "adtally_inv_1.lef"
     lef.write_text(broken)
     result = run_module(tmp_path, str(lef), "--orient", "N")
     print(result.stdout, result.stderr)
     assert result.returncode != 0
-    assert "openroad failed" in result.stderr
+    assert message in result.stderr
     assert "On grid" not in result.stdout
 
 

@@ -17,18 +17,24 @@ ROWS = (
 )
 
 
+def copy_cells(layout, gds_folder, names):
+    """Built cells copied into layout, in the order named"""
+    cells = []
+    for name in names:
+        source = db.Layout()
+        source.read(str(gds_folder / f"{name}.gds"))
+        cells.append(layout.create_cell(name))
+        cells[-1].copy_tree(source.cell(name))
+    return cells
+
+
 def place(gds_folder, out):
     height = Template().height
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("diagonal_taps")
-    masters = {}
-    for short in ("inv", "tap"):
-        name = f"adtally_{short}_1"
-        source = db.Layout()
-        source.read(str(gds_folder / f"{name}.gds"))
-        masters[short] = layout.create_cell(name)
-        masters[short].copy_tree(source.cell(name))
+    masters = {short: cell for short, cell in zip(
+        ("inv", "tap"), copy_cells(layout, gds_folder, ["adtally_inv_1", "adtally_tap_1"]))}
     boundary = layout.layer(*kit.layer("prBoundary.boundary"))
 
     # Second row mirrored onto the first row's VDD rail

@@ -1,5 +1,7 @@
 """LEF abstract from a built GDS"""
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from adtally import kit
@@ -158,8 +160,21 @@ def write(gds_path, schematic, template, block=False, welltap=False):
 
 
 # Reading a cell LEF back
-KEYWORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "CLASS", "ORIGIN", "FOREIGN", "SIZE",
-            "SYMMETRY", "SITE", "DIRECTION", "USE", "SHAPE"}
+KEYWORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "CLASS", "ORIGIN", "FOREIGN",
+            "SYMMETRY", "SITE", "DIRECTION", "SHAPE"}
+
+
+@dataclass
+class Macro:
+    name: str
+    width: int
+    height: int
+    shapes: dict
+    uses: dict
+
+    @property
+    def signals(self):
+        return [pin for pin, use in self.uses.items() if use not in ("POWER", "GROUND")]
 
 
 def _nm(word, line):
@@ -170,8 +185,8 @@ def _nm(word, line):
 
 
 def read(text):
-    """Pins and obstruction of a one-macro LEF, as {owner: {layer: [Box]}}"""
-    shapes = {}
+    """The one macro of a cell LEF, its shapes as {owner: {layer: [Box]}} with OBS as an owner"""
+    names, size, shapes, uses = [], None, {}, {}
     owner = layer = None
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#")[0].strip()
@@ -179,13 +194,20 @@ def read(text):
             continue
         words = line.replace(";", " ; ").split()
         keyword = words[0]
-        if keyword in ("PIN", "MACRO") and len(words) == 2:
-            owner = words[1] if keyword == "PIN" else None
-            if owner is not None:
-                shapes[owner] = {}
+        if keyword == "MACRO" and len(words) == 2:
+            names.append(words[1])
+            owner = None
+        elif keyword == "PIN" and len(words) == 2:
+            owner = words[1]
+            shapes[owner] = {}
+            uses[owner] = "SIGNAL"
         elif keyword == OBSTRUCTION and len(words) == 1:
             owner = OBSTRUCTION
             shapes[owner] = {}
+        elif keyword == "SIZE" and len(words) == 5 and words[2] == "BY" and words[4] == ";":
+            size = (_nm(words[1], raw.strip()), _nm(words[3], raw.strip()))
+        elif keyword == "USE" and words[2:] == [";"] and owner in uses:
+            uses[owner] = words[1]
         elif keyword == "LAYER" and words[2:] == [";"] and owner is not None:
             layer = words[1]
             shapes[owner].setdefault(layer, [])
@@ -200,7 +222,11 @@ def read(text):
                 owner = None
         elif keyword not in KEYWORDS:
             raise LefError(f"line {number}: cannot read {raw.strip()!r}")
-    return shapes
+    if len(names) != 1:
+        raise LefError(f"a cell LEF holds exactly one MACRO, this one {len(names)}")
+    if size is None:
+        raise LefError(f"{names[0]} has no SIZE")
+    return Macro(names[0], *size, shapes, uses)
 
 
 def cut_problems(gds_path, cell_name, text):
@@ -212,7 +238,7 @@ def cut_problems(gds_path, cell_name, text):
     if cell is None:
         return [f"{gds_path} has no cell {cell_name}"]
     drawn = [polygon.bbox() for polygon in _region(layout, cell, "Via1.drawing").each()]
-    shapes = read(text)
+    shapes = read(text).shapes
     listed = {}
     for owner, layers in shapes.items():
         for box in layers.get("Via1", []):

@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 from pathlib import Path
-import re
 import shutil
 import subprocess
 import sys
@@ -12,6 +11,7 @@ from typing import NamedTuple
 
 from adtally import kit
 from adtally.kit import KitError
+from adtally.lef import LefError, read as read_lef
 from adtally.template import (METAL1_PITCH, METAL2_OFFSET, METAL2_PITCH, SITE_NAME, Template,
                               um)
 
@@ -61,28 +61,13 @@ def read_cell(lef):
     lef = Path(lef)
     if not lef.is_file():
         raise PinAccessError(f"{lef} does not exist")
-    text = lef.read_text()
-
-    # Find the one macro and its size
-    macros = re.findall(r"^\s*MACRO\s+(\S+)", text, re.M)
-    if len(macros) != 1:
-        raise PinAccessError(f"{lef} must hold exactly one MACRO, found {len(macros)}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", text, re.M)
-    if not size:
-        raise PinAccessError(f"{lef}: {macros[0]} has no SIZE")
     try:
-        width, height = (round(float(value) * 1000) for value in size.groups())
-    except ValueError:
-        raise PinAccessError(
-            f"{lef}: cannot read SIZE {size.group(1)} BY {size.group(2)}") from None
-
-    # List the signal pins
-    pins = re.findall(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S)
-    signals = [name for name, body in pins
-               if not re.search(r"^\s*USE\s+(POWER|GROUND)\s*;", body, re.M)]
-    if not signals:
-        raise PinAccessError(f"{lef}: {macros[0]} has no signal pin")
-    return Cell(macros[0], width, height, signals)
+        macro = read_lef(lef.read_text())
+    except LefError as error:
+        raise PinAccessError(f"{lef}: {error}") from None
+    if not macro.signals:
+        raise PinAccessError(f"{lef}: {macro.name} has no signal pin")
+    return Cell(macro.name, macro.width, macro.height, macro.signals)
 
 
 def write_def(cell, orientation, path):
