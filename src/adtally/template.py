@@ -4,6 +4,8 @@ from dataclasses import dataclass
 import math
 import numbers
 
+import klayout.db as db
+
 from adtally import kit
 
 # All lengths are integer nanometres, the GDS database unit.
@@ -199,7 +201,7 @@ class Template:
 
 # Template check of a built cell
 
-def _rails(top, layout, width, height, db):
+def _rails(top, layout, width, height):
     """Metal1 strips that run the full cell width, as (bottom, top) in nm"""
     metal1 = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Metal1.drawing"))))
     span = db.Box(0, -height, width, 2 * height)
@@ -210,8 +212,6 @@ def _rails(top, layout, width, height, db):
 
 def template_problems(gds_path, cell, template):
     """What keeps a cell's GDS off the row template, one phrase each"""
-    import klayout.db as db
-
     layout = db.Layout()
     layout.read(str(gds_path))
     top = layout.cell(cell)
@@ -234,7 +234,7 @@ def template_problems(gds_path, cell, template):
             f"want a multiple of the {template.site_width} nm site from x=0")
 
     # Compare each rail with the nearest full-width Metal1 strip
-    strips = _rails(top, layout, frame.right, template.height, db)
+    strips = _rails(top, layout, frame.right, template.height)
     for name, want, edge in (
             ("VSS", template.vss_rail, 0), ("VDD", template.vdd_rail, template.height)):
         if not strips:
