@@ -1,0 +1,1 @@
+"""Own characterisation: ngspice decks, a worker pool and the Liberty writer"""
