@@ -93,8 +93,11 @@ def read_figures(text, source):
     return figures
 
 
-def run(folder, text, corner, netlist="", needed=(), title="adtally deck"):
-    """Run one deck in its own emptied folder on one thread and return its printed figures"""
+def run(folder, text, corner, netlist="", needed=(), title="adtally deck", usage=None):
+    """Run one deck in its own emptied folder on one thread and return its printed figures
+
+    With a list as `usage`, the run's CPU seconds (user and system) are appended to it.
+    """
     folder = Path(folder)
     deck = folder / DECK
     log = folder / LOG
@@ -116,20 +119,24 @@ def run(folder, text, corner, netlist="", needed=(), title="adtally deck"):
     environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
         with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment,
-                                    stdin=subprocess.DEVNULL, stdout=output,
-                                    stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", DECK], cwd=folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            _, status, resources = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
     except FileNotFoundError:
         raise SpiceError(f"{deck}: ngspice not found on PATH") from None
+    if usage is not None:
+        usage.append(resources.ru_utime + resources.ru_stime)
 
     # refuse a failed run
     # The deck's title comes back on ngspice's Circuit line and is not searched.
     lines = log.read_text(errors="replace").splitlines()
     trouble = [line.strip() for line in lines
                if TROUBLE.search(line) and not line.startswith("Circuit:")]
-    if result.returncode != 0 or trouble:
-        if result.returncode != 0:
-            reason = f"ngspice exited with code {result.returncode}"
+    if process.returncode != 0 or trouble:
+        if process.returncode != 0:
+            reason = f"ngspice exited with code {process.returncode}"
         else:
             reason = "ngspice reported trouble"
         shown = "".join(f"\n{line}" for line in trouble[:5])

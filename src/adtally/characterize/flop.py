@@ -1,0 +1,486 @@
+"""Characterisation of the reset TSPC flip-flop"""
+
+from dataclasses import dataclass
+import itertools
+
+from adtally.characterize import liberty
+from adtally.characterize.bisect import Search
+from adtally.characterize.cells import (BISECTION_STEPS, GLITCH, LOADS, PUSH_OUT, SIDE_LOAD,
+                                        SLEWS, CharacteriseError, energy, ramp,
+                                        table)
+from adtally.characterize.decks import Point, Wave, deck, inner_nodes, op_deck
+
+PINS = ["CLK", "D", "RESET_B"]
+OUTPUTS = ["Q", "Q_N"]
+DATA_SLEWS = [SLEWS[0], SLEWS[2]]       # constrained pin of the 2 x 2 constraint grid
+
+
+@dataclass
+class Preamble:
+    waves: dict
+    ready: float        # ns, when the cell holds its state and the event may start
+
+
+def preamble(ctx, q, clk, d, reset_held=False, load=SIDE_LOAD):
+    """Release reset, store q, then set CLK and D to their side levels"""
+    s = ctx.scale
+
+    # Z's keeper takes its feedback from Q, so CLK stays high until Q has crossed
+    extra = ctx.settle(load) - ctx.settle(SIDE_LOAD)
+    reset = Wave(0) if reset_held else Wave(0).to(0.1 * s, 1)
+    clock = Wave(0)
+    data = Wave(q)
+    if q and not reset_held:
+        clock.to(0.3 * s, 1).to(0.7 * s + extra, 0)
+    if clk:
+        clock.to(1.0 * s + extra, 1)
+    if d != q:
+        data.to(1.2 * s + extra, d)
+    return Preamble({"CLK": clock, "D": data, "RESET_B": reset}, 1.5 * s + extra)
+
+
+def fetch(figures, name):
+    try:
+        return figures[name]
+    except KeyError:
+        raise CharacteriseError(f"no figure {name} in the run") from None
+
+
+# --- CLK to Q and Q_N -------------------------------------------------------
+
+def capture_points(ctx, out, clock_slews):
+    """Capture 1 then 0, with `out` loaded; the other output carries the side load"""
+    vdd, s = ctx.vdd, ctx.scale
+    other = "Q_N" if out == "Q" else "Q"
+    first, second = ("rise", "fall") if out == "Q" else ("fall", "rise")
+    points = []
+    for i, slew in enumerate(clock_slews):
+        for j, load in enumerate(LOADS):
+            start = preamble(ctx, 0, 0, 1)
+            r = ramp(slew)
+            settle = ctx.settle(load, slew)
+            edge_1 = start.ready + r / 2
+            fall = edge_1 + r / 2 + settle + r / 2
+            data = fall + r / 2 + 0.3 * s
+            edge_2 = data + 0.5 * s + r / 2
+            stop = edge_2 + settle
+            start.waves["CLK"].to(edge_1, 1, slew).to(fall, 0, slew).to(edge_2, 1, slew)
+            start.waves["D"].to(data, 0)
+            point = Point(f"p{i}{j}", start.waves, {out: load, other: SIDE_LOAD}, stop)
+            point.delay("first", "clk", "rise", edge_1 - r, out.lower(), first, edge_1 - r, vdd)
+            point.delay("second", "clk", "rise", edge_2 - r, out.lower(), second, edge_2 - r, vdd)
+            point.charge("e_first", "vvdd", edge_1 - r / 2 - 0.01, fall - r / 2 - 0.01)
+            point.charge("e_second", "vvdd", edge_2 - r / 2 - 0.01, stop)
+            points.append(point)
+    return points
+
+
+# --- RESET_B to Q and Q_N ---------------------------------------------------
+
+SIDE_STATES = list(itertools.product((0, 1), (0, 1)))      # (CLK, D)
+
+
+def clear_points(ctx, out):
+    vdd = ctx.vdd
+    other = "Q_N" if out == "Q" else "Q"
+    edge = "fall" if out == "Q" else "rise"
+    points = []
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            for clk, d in SIDE_STATES:
+                start = preamble(ctx, 1, clk, d, load=load)
+                r = ramp(slew)
+                event = start.ready + r / 2
+                stop = event + r / 2 + ctx.settle(load, slew)
+                start.waves["RESET_B"].to(event, 0, slew)
+                point = Point(f"p{i}{j}c{clk}d{d}", start.waves, {out: load, other: SIDE_LOAD},
+                              stop)
+                point.delay("clear", "reset_b", "fall", event - r, out.lower(), edge, event - r,
+                            vdd)
+                point.charge("e_clear", "vvdd", event - r / 2 - 0.01, stop)
+                points.append(point)
+    return points
+
+
+# --- input pins with no output change ---------------------------------------
+
+def passive_points(ctx, clock_slews):
+    s = ctx.scale
+    points = []
+    cases = [("CLK", q, 0, q) for q in (0, 1)] + [("D", 0, clk, 0) for clk in (0, 1)] + \
+            [("RESET_B", 0, 0, 0)]
+    for pin, q, clk, d in cases:
+        slews = clock_slews if pin == "CLK" else SLEWS
+        for i, slew in enumerate(slews):
+            start = preamble(ctx, q, clk, d)
+            r = ramp(slew)
+            first = start.ready + r / 2
+            second = first + r + 1.0 * s
+            stop = second + r / 2 + 1.0 * s
+            wave = start.waves[pin]
+            if pin == "RESET_B":
+                wave.to(first, 0, slew).to(second, 1, slew)
+            else:
+                wave.to(first, 1, slew).to(second, 0, slew)
+            point = Point(f"{pin.lower()}_q{q}c{clk}_{i}", start.waves, {}, stop)
+            point.charge("q_first", f"v{pin.lower()}", first - r / 2 - 0.01, second - r / 2 - 0.01)
+            point.charge("q_second", f"v{pin.lower()}", second - r / 2 - 0.01, stop)
+            point.charge("e_first", "vvdd", first - r / 2 - 0.01, second - r / 2 - 0.01)
+            point.charge("e_second", "vvdd", second - r / 2 - 0.01, stop)
+            point.level("q_end", "q", stop - 0.01)
+            points.append(point)
+    return cases, points
+
+
+# --- leakage ----------------------------------------------------------------
+
+def leakage_states():
+    states = [(clk, d, 0, 0) for clk in (0, 1) for d in (0, 1)]
+    states += [(clk, d, 1, q) for clk in (0, 1) for d in (0, 1) for q in (0, 1)]
+    return states
+
+
+def leakage_points(ctx, nodes):
+    """Transients that store each state; their last node voltages seed the operating points"""
+    s = ctx.scale
+    points = []
+    for clk, d, reset_b, q in leakage_states():
+        start = preamble(ctx, q, clk, d, reset_held=not reset_b)
+        stop = start.ready + 0.5 * s
+        point = Point(f"s{clk}{d}{reset_b}{q}", start.waves, {}, stop)
+        for k, node in enumerate(nodes):
+            point.level(f"n{k}", f"xdut.{node}", stop - 0.01)
+        point.level("q", "q", stop - 0.01)
+        point.level("q_n", "q_n", stop - 0.01)
+        points.append(point)
+    return points
+
+
+def leakage_deck(ctx, nodes, figures):
+    states = []
+    for clk, d, reset_b, q in leakage_states():
+        name = f"s{clk}{d}{reset_b}{q}"
+        guesses = {node: fetch(figures, f"{name}_n{k}") for k, node in enumerate(nodes)}
+        guesses["q"] = fetch(figures, f"{name}_q")
+        guesses["q_n"] = fetch(figures, f"{name}_q_n")
+        states.append((name, {"CLK": clk, "D": d, "RESET_B": reset_b}, guesses))
+    return op_deck(f"{ctx.cell}/{ctx.corner.name}/leakage", ctx.cell, ctx.netlist, ctx.corner,
+                   states)
+
+
+def when(clk, d, reset_b, q):
+    terms = [("CLK", clk), ("D", d), ("RESET_B", reset_b), ("Q", q), ("Q_N", 1 - q)]
+    return "&".join(name if level else f"!{name}" for name, level in terms)
+
+
+# --- constraints --------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str            # constrained pin
+    related: str
+    timing_type: str
+    kind: str           # rise_constraint or fall_constraint
+    expect: str         # the output edge that shows a good capture, or "hold" for none
+    good: float         # ns, scaled by the corner
+    bad: float
+
+
+CONSTRAINTS = [
+    Constraint("D", "CLK", "setup_rising", "rise_constraint", "rise", 0.6, -0.3),
+    Constraint("D", "CLK", "setup_rising", "fall_constraint", "fall", 0.6, -0.3),
+    Constraint("D", "CLK", "hold_rising", "rise_constraint", "fall", 0.6, -0.3),
+    Constraint("D", "CLK", "hold_rising", "fall_constraint", "rise", 0.6, -0.3),
+    Constraint("RESET_B", "CLK", "recovery_rising", "rise_constraint", "rise", 0.6, -0.3),
+    Constraint("RESET_B", "CLK", "removal_rising", "rise_constraint", "hold", 0.6, -0.3),
+    Constraint("CLK", "CLK", "min_pulse_width", "rise_constraint", "rise", 1.0, 0.01),
+    Constraint("CLK", "CLK", "min_pulse_width", "fall_constraint", "rise", 1.0, 0.01),
+    Constraint("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", "fall", 1.0, 0.01),
+]
+
+
+def constraint_grid(constraint, clock_slews):
+    """(related slew, constrained slew) points of one constraint"""
+    related = [clock_slews[0], clock_slews[-1]] if constraint.related == "CLK" else DATA_SLEWS
+    if constraint.timing_type == "min_pulse_width":
+        return [(slew, slew) for slew in related]
+    return list(itertools.product(related, DATA_SLEWS))
+
+
+def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, reference=None):
+    """One trial: the event, and what the output must do"""
+    vdd, s = ctx.vdd, ctx.scale
+    c = constraint
+    room = max(abs(c.good), abs(c.bad)) * s + ramp(max(related_slew, pin_slew))
+    if c.timing_type in ("setup_rising", "hold_rising"):
+        q_before = 1 if c.expect == "fall" else 0
+        d_before = {"setup_rising": 1 - int(c.kind == "rise_constraint"),
+                    "hold_rising": int(c.kind == "fall_constraint")}[c.timing_type]
+        start = preamble(ctx, q_before, 0, d_before)
+        clock_at = start.ready + room + ramp(related_slew) / 2
+        start.waves["CLK"].to(clock_at, 1, related_slew)
+        data_at = clock_at - value if c.timing_type == "setup_rising" else clock_at + value
+        start.waves["D"].to(data_at, 1 - d_before, pin_slew)
+        event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, data_at)
+    elif c.timing_type in ("recovery_rising", "removal_rising"):
+        start = preamble(ctx, 0, 0, 1, reset_held=True)
+        clock_at = start.ready + room + ramp(related_slew) / 2
+        start.waves["CLK"].to(clock_at, 1, related_slew)
+        reset_at = clock_at - value if c.timing_type == "recovery_rising" else clock_at + value
+        start.waves["RESET_B"].to(reset_at, 1, pin_slew)
+        event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, reset_at)
+    elif c.pin == "CLK" and c.kind == "rise_constraint":
+        start = preamble(ctx, 0, 0, 1)
+        clock_at = start.ready + ramp(related_slew) / 2
+        start.waves["CLK"].pulse(clock_at, value, related_slew)
+        event, trigger, last = clock_at, ("clk", "rise"), clock_at + value
+    elif c.pin == "CLK":
+        start = preamble(ctx, 0, 1, 1)
+        fall_at = start.ready + ramp(related_slew) / 2
+        start.waves["CLK"].pulse(fall_at, value, related_slew)
+        event, trigger, last = fall_at + value, ("clk", "rise"), fall_at + value
+    else:
+        start = preamble(ctx, 1, 1, 1)
+        reset_at = start.ready + ramp(related_slew) / 2
+        start.waves["RESET_B"].pulse(reset_at, value, related_slew)
+        event, trigger, last = reset_at, ("reset_b", "fall"), reset_at + value
+
+    stop = last + ramp(max(related_slew, pin_slew)) + ctx.settle(SIDE_LOAD) + 1.0 * s
+    point = Point(name, start.waves, {"Q": SIDE_LOAD, "Q_N": SIDE_LOAD}, stop)
+    point.level("q_end", "q", stop - 0.01)
+    point.level("q_n_end", "q_n", stop - 0.01)
+    if c.expect == "hold":
+        point.extreme("q_max", "max", "q", event - ramp(related_slew), stop - 0.01)
+        point.extreme("q_n_min", "min", "q_n", event - ramp(related_slew), stop - 0.01)
+    elif reference is None:
+        before = event - ramp(related_slew)
+        point.delay("ref", trigger[0], trigger[1], before, "q", c.expect, before, vdd)
+    else:
+        delay, slew = reference
+        check = event + (1 + PUSH_OUT) * delay
+        late = check + 2 * slew
+        point.level("q_check", "q", check)
+        point.extreme("q_min", "min", "q", min(late, stop - 0.02), stop - 0.01)
+        point.extreme("q_max", "max", "q", min(late, stop - 0.02), stop - 0.01)
+    return point, event
+
+
+def judge(ctx, constraint, figures, name, reference):
+    """True when the trial works: the right value, in time, and no glitch"""
+    vdd = ctx.vdd
+    low, high = GLITCH * vdd, (1 - GLITCH) * vdd
+    q_end, q_n_end = fetch(figures, f"{name}_q_end"), fetch(figures, f"{name}_q_n_end")
+    if constraint.expect == "hold":
+        return (fetch(figures, f"{name}_q_max") < low and fetch(figures, f"{name}_q_n_min") > high
+                and q_end < low and q_n_end > high)
+    rising = constraint.expect == "rise"
+    settled = (q_end > high and q_n_end < low) if rising else (q_end < low and q_n_end > high)
+    if reference is None:
+        return settled
+    check = fetch(figures, f"{name}_q_check")
+    in_time = check > vdd / 2 if rising else check < vdd / 2
+    if rising:
+        steady = fetch(figures, f"{name}_q_min") > high
+    else:
+        steady = fetch(figures, f"{name}_q_max") < low
+    return settled and in_time and steady
+
+
+def constraints(ctx, run, tally, clock_slews):
+    """Every constraint by bisection, all searches of a round in one deck per constraint"""
+    s = ctx.scale
+    searches = {}
+    references = {}
+    for number, c in enumerate(CONSTRAINTS):
+        for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
+            key = (number, k)
+            searches[key] = Search(c.good * s, c.bad * s, BISECTION_STEPS,
+                                   name=f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/"
+                                        f"{c.kind}/{related:g}/{pin:g}")
+    while any(search.value() is not None for search in searches.values()):
+        decks, plans = [], []
+        for number, c in enumerate(CONSTRAINTS):
+            points, keys = [], []
+            for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
+                search = searches[(number, k)]
+                value = search.value()
+                if value is None:
+                    continue
+                point, _ = constraint_point(ctx, c, f"g{k}", value, related, pin,
+                                            references.get((number, k)))
+                points.append(point)
+                keys.append((number, k))
+            if points:
+                decks.append(deck(f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}_"
+                                  f"{c.kind}", ctx.cell, ctx.netlist, ctx.corner, points,
+                                  OUTPUTS))
+                plans.append((c, keys))
+        for figures, (c, keys) in zip(run(decks, tally), plans):
+            for number, k in keys:
+                name = f"g{k}"
+                reference = references.get((number, k))
+                passed = judge(ctx, c, figures, name, reference)
+                if reference is None and c.expect != "hold" and passed:
+                    references[(number, k)] = (fetch(figures, f"{name}_ref_delay") * 1e9,
+                                               fetch(figures, f"{name}_ref_slew") * 1e9)
+                searches[(number, k)].judge(passed)
+
+    # tables
+    found = {}
+    for number, c in enumerate(CONSTRAINTS):
+        grid = constraint_grid(c, clock_slews)
+        edges = [searches[(number, k)].edge() for k in range(len(grid))]
+        for edge, (related, pin) in zip(edges, grid):
+            if edge.beyond:
+                raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: {c.timing_type} "
+                                        f"{c.kind} still works at {edge.passing:g} ns "
+                                        f"(CLK {related:g} ns, pin {pin:g} ns), past its range")
+        values = [edge.passing for edge in edges]
+        if c.timing_type == "min_pulse_width":
+            tab = liberty.Table("mpw_template", [g[0] for g in grid], values)
+        else:
+            related = sorted({g[0] for g in grid})
+            tab = liberty.Table("constraint_template", related,
+                                [values[r * 2:(r + 1) * 2] for r in range(len(related))],
+                                list(DATA_SLEWS))
+        found.setdefault((c.pin, c.related, c.timing_type), {})[c.kind] = tab
+    return found
+
+
+# --- the cell ---------------------------------------------------------------
+
+def dfrtn(ctx, run, tally):
+    vdd = ctx.vdd
+    clock_slews = ctx.clock_slews()
+    name = f"{ctx.cell}/{ctx.corner.name}"
+    decks = [deck(f"{name}/clk_to_{out.lower()}", ctx.cell, ctx.netlist, ctx.corner,
+                  capture_points(ctx, out, clock_slews), OUTPUTS) for out in OUTPUTS]
+    decks += [deck(f"{name}/reset_b_to_{out.lower()}", ctx.cell, ctx.netlist, ctx.corner,
+                   clear_points(ctx, out), OUTPUTS) for out in OUTPUTS]
+    cases, passive = passive_points(ctx, clock_slews)
+    decks.append(deck(f"{name}/passive", ctx.cell, ctx.netlist, ctx.corner, passive, OUTPUTS))
+    nodes = inner_nodes(ctx.netlist, ctx.cell)
+    decks.append(deck(f"{name}/states", ctx.cell, ctx.netlist, ctx.corner,
+                      leakage_points(ctx, nodes), OUTPUTS))
+    capture_q, capture_q_n, clear_q, clear_q_n, passive_figures, states = run(decks, tally)
+    (leak,) = run([leakage_deck(ctx, nodes, states)], tally)
+
+    # leakage in every state
+    leakage = []
+    for clk, d, reset_b, q in leakage_states():
+        point = f"s{clk}{d}{reset_b}{q}"
+        held = fetch(leak, f"{point}_q")
+        if (held > vdd / 2) != bool(q):
+            raise CharacteriseError(f"{name}/leakage: state {point} holds Q at {held:.3f} V")
+        leakage.append((when(clk, d, reset_b, q), fetch(leak, f"{point}_power") * 1e12))
+    mean_leak = sum(value for _, value in leakage) / len(leakage) * 1e-12
+
+    # CLK to Q and Q_N
+    def capture_tables(figures, out):
+        first, second = ("rise", "fall") if out == "Q" else ("fall", "rise")
+        grids = {k: [[0.0] * len(LOADS) for _ in clock_slews] for k in
+                 ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                  "rise_power", "fall_power")}
+        for i, _ in enumerate(clock_slews):
+            for j, load in enumerate(LOADS):
+                p = f"p{i}{j}"
+                for edge, tag in ((first, "first"), (second, "second")):
+                    grids[f"cell_{edge}"][i][j] = fetch(figures, f"{p}_{tag}_delay") * 1e9
+                    grids[f"{edge}_transition"][i][j] = fetch(figures, f"{p}_{tag}_slew") * 1e9
+                    charged = load if edge == "rise" else SIDE_LOAD
+                    grids[f"{edge}_power"][i][j] = energy(figures, f"{p}_e_{tag}", vdd,
+                                                          mean_leak, 0, charged)
+        delays = {k: table("delay_template", grids[k], clock_slews, LOADS)
+                  for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+        power = {k: table("energy_template", grids[k], clock_slews, LOADS)
+                 for k in ("rise_power", "fall_power")}
+        return delays, power
+
+    q_delays, q_power = capture_tables(capture_q, "Q")
+    q_n_delays, q_n_power = capture_tables(capture_q_n, "Q_N")
+
+    # RESET_B to Q and Q_N at the slowest side state
+    def clear_tables(figures, out):
+        edge = "fall" if out == "Q" else "rise"
+        delay = [[0.0] * len(LOADS) for _ in SLEWS]
+        slew_grid = [[0.0] * len(LOADS) for _ in SLEWS]
+        power = [[0.0] * len(LOADS) for _ in SLEWS]
+        for i, _ in enumerate(SLEWS):
+            for j, load in enumerate(LOADS):
+                trials = []
+                for clk, d in SIDE_STATES:
+                    p = f"p{i}{j}c{clk}d{d}"
+                    charged = load if edge == "rise" else SIDE_LOAD
+                    trials.append((fetch(figures, f"{p}_clear_delay") * 1e9,
+                                   fetch(figures, f"{p}_clear_slew") * 1e9,
+                                   energy(figures, f"{p}_e_clear", vdd, mean_leak, 0, charged)))
+                delay[i][j], slew_grid[i][j], power[i][j] = max(trials)
+        return ({f"cell_{edge}": table("delay_template", delay, SLEWS, LOADS),
+                 f"{edge}_transition": table("delay_template", slew_grid, SLEWS, LOADS)},
+                {f"{edge}_power": table("energy_template", power, SLEWS, LOADS)})
+
+    clear_q_delays, clear_q_power = clear_tables(clear_q, "Q")
+    clear_q_n_delays, clear_q_n_power = clear_tables(clear_q_n, "Q_N")
+
+    # input pins: capacitance and energy with no output change
+    charges = {pin: [] for pin in PINS}
+    passive_power = {}
+    for pin, q, clk, d in cases:
+        slews = clock_slews if pin == "CLK" else SLEWS
+        for i, _ in enumerate(slews):
+            p = f"{pin.lower()}_q{q}c{clk}_{i}"
+            end = fetch(passive_figures, f"{p}_q_end")
+            if (end > vdd / 2) != bool(q):
+                raise CharacteriseError(f"{name}/passive: {p} changed Q to {end:.3f} V")
+            first = fetch(passive_figures, f"{p}_q_first") / vdd
+            second = fetch(passive_figures, f"{p}_q_second") / vdd
+            rise, fall = (-first, second) if pin != "RESET_B" else (-second, first)
+            charges[pin].append((rise * 1e12, fall * 1e12))
+            e_first = energy(passive_figures, f"{p}_e_first", vdd, mean_leak, 0, 0)
+            e_second = energy(passive_figures, f"{p}_e_second", vdd, mean_leak, 0, 0)
+            e_rise, e_fall = (e_first, e_second) if pin != "RESET_B" else (e_second, e_first)
+            passive_power.setdefault(pin, {}).setdefault(i, []).append((e_rise, e_fall))
+
+    def passive_tables(pin):
+        slews = clock_slews if pin == "CLK" else SLEWS
+        rows = [passive_power[pin][i] for i in range(len(slews))]
+        rise = [sum(r for r, _ in row) / len(row) for row in rows]
+        fall = [sum(f for _, f in row) / len(row) for row in rows]
+        return {"rise_power": liberty.Table("passive_energy_template", list(slews), rise),
+                "fall_power": liberty.Table("passive_energy_template", list(slews), fall)}
+
+    def capacitance(pin):
+        rise = sum(r for r, _ in charges[pin]) / len(charges[pin])
+        fall = sum(f for _, f in charges[pin]) / len(charges[pin])
+        return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
+
+    # constraints
+    found = constraints(ctx, run, tally, clock_slews)
+
+    def timings_of(pin):
+        result = []
+        for (constrained, related, timing_type), tables in found.items():
+            if constrained == pin:
+                result.append(liberty.Timing(related, timing_type, tables))
+        return result
+
+    pins = [
+        liberty.Pin("CLK", "input", clock=True, max_transition=ctx.clock_slew,
+                    timings=timings_of("CLK"),
+                    powers=[liberty.Power(passive_tables("CLK"))], **capacitance("CLK")),
+        liberty.Pin("D", "input", nextstate_type="data", timings=timings_of("D"),
+                    powers=[liberty.Power(passive_tables("D"))], **capacitance("D")),
+        liberty.Pin("RESET_B", "input", timings=timings_of("RESET_B"),
+                    powers=[liberty.Power(passive_tables("RESET_B"))], **capacitance("RESET_B")),
+        liberty.Pin("Q", "output", function="IQ", max_capacitance=LOADS[-1], timings=[
+            liberty.Timing("CLK", "rising_edge", q_delays, "non_unate"),
+            liberty.Timing("RESET_B", "clear", clear_q_delays, "positive_unate")],
+            powers=[liberty.Power(q_power, "CLK"), liberty.Power(clear_q_power, "RESET_B")]),
+        liberty.Pin("Q_N", "output", function="IQN", max_capacitance=LOADS[-1], timings=[
+            liberty.Timing("CLK", "rising_edge", q_n_delays, "non_unate"),
+            liberty.Timing("RESET_B", "preset", clear_q_n_delays, "negative_unate")],
+            powers=[liberty.Power(q_n_power, "CLK"), liberty.Power(clear_q_n_power, "RESET_B")]),
+    ]
+    return liberty.Cell(ctx.cell, ctx.area, pins, leakage=leakage,
+                        ff={"names": ("IQ", "IQN"), "clear": "!RESET_B", "clocked_on": "CLK",
+                            "next_state": "D"}, footprint="dfrtn")
