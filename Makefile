@@ -5,7 +5,7 @@ VENV ?= .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/adtally.toml
 CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
-KIT_CELLS := sg13g2_inv_1
+KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -o -name '*.toml')
 
 .PHONY: all setup cells views extract compare test pending signoff study clean

@@ -1,6 +1,6 @@
 """Characterisation points of each cell"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 import itertools
 
 from adtally.characterize import liberty
@@ -28,6 +28,9 @@ class Context:
     corner: object
     area: float
     clock_slew: float | None = None     # ns, the CLK max_transition of a clocked cell
+    slews: list = field(default_factory=lambda: list(SLEWS))
+    loads: list = field(default_factory=lambda: list(LOADS))
+    constraints: bool = True
 
     @property
     def vdd(self):
@@ -44,7 +47,7 @@ class Context:
     def clock_slews(self):
         if self.clock_slew is None:
             raise CharacteriseError(f"{self.cell}: no clock-slew limit to trim the CLK index to")
-        kept = [slew for slew in SLEWS if slew <= self.clock_slew]
+        kept = [slew for slew in self.slews if slew <= self.clock_slew]
         if len(kept) < 2:
             raise CharacteriseError(f"{self.cell}: the clock-slew limit {self.clock_slew:g} ns "
                                     "leaves fewer than two CLK slews")
@@ -71,8 +74,8 @@ def inverter(ctx, run, tally):
     """Y = !A: delays, slews, energy, capacitance and leakage"""
     vdd = ctx.vdd
     points = []
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
+    for i, slew in enumerate(ctx.slews):
+        for j, load in enumerate(ctx.loads):
             settle = ctx.settle(load, slew)
             rise_at = 0.5 + ramp(slew) / 2
             fall_at = rise_at + settle + ramp(slew)
@@ -95,12 +98,12 @@ def inverter(ctx, run, tally):
 
     leakage = {level: figures[f"s{level}_power"] * 1e12 for level in (0, 1)}
     mean_leak = sum(leakage.values()) / 2 * 1e-12
-    grid = {kind: [[0.0] * len(LOADS) for _ in SLEWS] for kind in
+    grid = {kind: [[0.0] * len(ctx.loads) for _ in ctx.slews] for kind in
             ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
              "fall_power")}
     charges = []
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
+    for i, slew in enumerate(ctx.slews):
+        for j, load in enumerate(ctx.loads):
             p = f"p{i}{j}"
             settle = ctx.settle(load, slew)
             grid["cell_rise"][i][j] = figures[f"{p}_rise_delay"] * 1e9
@@ -117,17 +120,17 @@ def inverter(ctx, run, tally):
     fall_cap = sum(c[1] for c in charges) / len(charges) * 1e12
 
     def t(kind):
-        return table("delay_template", grid[kind], SLEWS, LOADS)
+        return table("delay_template", grid[kind], ctx.slews, ctx.loads)
 
     def e(kind):
-        return table("energy_template", grid[kind], SLEWS, LOADS)
+        return table("energy_template", grid[kind], ctx.slews, ctx.loads)
 
     timing = liberty.Timing("A", "combinational",
                             {k: t(k) for k in ("cell_rise", "rise_transition", "cell_fall",
                                                "fall_transition")}, "negative_unate")
     pins = [liberty.Pin("A", "input", capacitance=(rise_cap + fall_cap) / 2,
                         rise_capacitance=rise_cap, fall_capacitance=fall_cap),
-            liberty.Pin("Y", "output", function="!A", max_capacitance=LOADS[-1],
+            liberty.Pin("Y", "output", function="!A", max_capacitance=ctx.loads[-1],
                         timings=[timing],
                         powers=[liberty.Power({"rise_power": e("rise_power"),
                                                "fall_power": e("fall_power")}, "A")])]

@@ -5,7 +5,7 @@ import itertools
 
 from adtally.characterize import liberty
 from adtally.characterize.bisect import Search
-from adtally.characterize.cells import (BISECTION_STEPS, GLITCH, LOADS, PUSH_OUT, SIDE_LOAD,
+from adtally.characterize.cells import (BISECTION_STEPS, GLITCH, PUSH_OUT, SIDE_LOAD,
                                         SLEWS, CharacteriseError, energy, ramp,
                                         table)
 from adtally.characterize.decks import Point, Wave, deck, inner_nodes, op_deck
@@ -55,7 +55,7 @@ def capture_points(ctx, out, clock_slews):
     first, second = ("rise", "fall") if out == "Q" else ("fall", "rise")
     points = []
     for i, slew in enumerate(clock_slews):
-        for j, load in enumerate(LOADS):
+        for j, load in enumerate(ctx.loads):
             start = preamble(ctx, 0, 0, 1)
             r = ramp(slew)
             settle = ctx.settle(load, slew)
@@ -85,8 +85,8 @@ def clear_points(ctx, out):
     other = "Q_N" if out == "Q" else "Q"
     edge = "fall" if out == "Q" else "rise"
     points = []
-    for i, slew in enumerate(SLEWS):
-        for j, load in enumerate(LOADS):
+    for i, slew in enumerate(ctx.slews):
+        for j, load in enumerate(ctx.loads):
             for clk, d in SIDE_STATES:
                 start = preamble(ctx, 1, clk, d, load=load)
                 r = ramp(slew)
@@ -110,7 +110,7 @@ def passive_points(ctx, clock_slews):
     cases = [("CLK", q, 0, q) for q in (0, 1)] + [("D", 0, clk, 0) for clk in (0, 1)] + \
             [("RESET_B", 0, 0, 0)]
     for pin, q, clk, d in cases:
-        slews = clock_slews if pin == "CLK" else SLEWS
+        slews = clock_slews if pin == "CLK" else ctx.slews
         for i, slew in enumerate(slews):
             start = preamble(ctx, q, clk, d)
             r = ramp(slew)
@@ -166,6 +166,13 @@ def leakage_deck(ctx, nodes, figures):
         states.append((name, {"CLK": clk, "D": d, "RESET_B": reset_b}, guesses))
     return op_deck(f"{ctx.cell}/{ctx.corner.name}/leakage", ctx.cell, ctx.netlist, ctx.corner,
                    states)
+
+
+def slowest(trials):
+    """The (delay, slew, energy) of the side state with the longest delay"""
+    if not trials:
+        raise CharacteriseError("no side state to pick the slowest from")
+    return max(trials, key=lambda trial: trial[0])
 
 
 def when(clk, d, reset_b, q):
@@ -378,11 +385,11 @@ def dfrtn(ctx, run, tally):
     # CLK to Q and Q_N
     def capture_tables(figures, out):
         first, second = ("rise", "fall") if out == "Q" else ("fall", "rise")
-        grids = {k: [[0.0] * len(LOADS) for _ in clock_slews] for k in
+        grids = {k: [[0.0] * len(ctx.loads) for _ in clock_slews] for k in
                  ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                   "rise_power", "fall_power")}
         for i, _ in enumerate(clock_slews):
-            for j, load in enumerate(LOADS):
+            for j, load in enumerate(ctx.loads):
                 p = f"p{i}{j}"
                 for edge, tag in ((first, "first"), (second, "second")):
                     grids[f"cell_{edge}"][i][j] = fetch(figures, f"{p}_{tag}_delay") * 1e9
@@ -390,9 +397,9 @@ def dfrtn(ctx, run, tally):
                     charged = load if edge == "rise" else SIDE_LOAD
                     grids[f"{edge}_power"][i][j] = energy(figures, f"{p}_e_{tag}", vdd,
                                                           mean_leak, 0, charged)
-        delays = {k: table("delay_template", grids[k], clock_slews, LOADS)
+        delays = {k: table("delay_template", grids[k], clock_slews, ctx.loads)
                   for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
-        power = {k: table("energy_template", grids[k], clock_slews, LOADS)
+        power = {k: table("energy_template", grids[k], clock_slews, ctx.loads)
                  for k in ("rise_power", "fall_power")}
         return delays, power
 
@@ -402,11 +409,11 @@ def dfrtn(ctx, run, tally):
     # RESET_B to Q and Q_N at the slowest side state
     def clear_tables(figures, out):
         edge = "fall" if out == "Q" else "rise"
-        delay = [[0.0] * len(LOADS) for _ in SLEWS]
-        slew_grid = [[0.0] * len(LOADS) for _ in SLEWS]
-        power = [[0.0] * len(LOADS) for _ in SLEWS]
-        for i, _ in enumerate(SLEWS):
-            for j, load in enumerate(LOADS):
+        delay = [[0.0] * len(ctx.loads) for _ in ctx.slews]
+        slew_grid = [[0.0] * len(ctx.loads) for _ in ctx.slews]
+        power = [[0.0] * len(ctx.loads) for _ in ctx.slews]
+        for i, _ in enumerate(ctx.slews):
+            for j, load in enumerate(ctx.loads):
                 trials = []
                 for clk, d in SIDE_STATES:
                     p = f"p{i}{j}c{clk}d{d}"
@@ -414,10 +421,10 @@ def dfrtn(ctx, run, tally):
                     trials.append((fetch(figures, f"{p}_clear_delay") * 1e9,
                                    fetch(figures, f"{p}_clear_slew") * 1e9,
                                    energy(figures, f"{p}_e_clear", vdd, mean_leak, 0, charged)))
-                delay[i][j], slew_grid[i][j], power[i][j] = max(trials)
-        return ({f"cell_{edge}": table("delay_template", delay, SLEWS, LOADS),
-                 f"{edge}_transition": table("delay_template", slew_grid, SLEWS, LOADS)},
-                {f"{edge}_power": table("energy_template", power, SLEWS, LOADS)})
+                delay[i][j], slew_grid[i][j], power[i][j] = slowest(trials)
+        return ({f"cell_{edge}": table("delay_template", delay, ctx.slews, ctx.loads),
+                 f"{edge}_transition": table("delay_template", slew_grid, ctx.slews, ctx.loads)},
+                {f"{edge}_power": table("energy_template", power, ctx.slews, ctx.loads)})
 
     clear_q_delays, clear_q_power = clear_tables(clear_q, "Q")
     clear_q_n_delays, clear_q_n_power = clear_tables(clear_q_n, "Q_N")
@@ -426,7 +433,7 @@ def dfrtn(ctx, run, tally):
     charges = {pin: [] for pin in PINS}
     passive_power = {}
     for pin, q, clk, d in cases:
-        slews = clock_slews if pin == "CLK" else SLEWS
+        slews = clock_slews if pin == "CLK" else ctx.slews
         for i, _ in enumerate(slews):
             p = f"{pin.lower()}_q{q}c{clk}_{i}"
             end = fetch(passive_figures, f"{p}_q_end")
@@ -442,7 +449,7 @@ def dfrtn(ctx, run, tally):
             passive_power.setdefault(pin, {}).setdefault(i, []).append((e_rise, e_fall))
 
     def passive_tables(pin):
-        slews = clock_slews if pin == "CLK" else SLEWS
+        slews = clock_slews if pin == "CLK" else ctx.slews
         rows = [passive_power[pin][i] for i in range(len(slews))]
         rise = [sum(r for r, _ in row) / len(row) for row in rows]
         fall = [sum(f for _, f in row) / len(row) for row in rows]
@@ -455,7 +462,7 @@ def dfrtn(ctx, run, tally):
         return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
 
     # constraints
-    found = constraints(ctx, run, tally, clock_slews)
+    found = constraints(ctx, run, tally, clock_slews) if ctx.constraints else {}
 
     def timings_of(pin):
         result = []
@@ -472,11 +479,11 @@ def dfrtn(ctx, run, tally):
                     powers=[liberty.Power(passive_tables("D"))], **capacitance("D")),
         liberty.Pin("RESET_B", "input", timings=timings_of("RESET_B"),
                     powers=[liberty.Power(passive_tables("RESET_B"))], **capacitance("RESET_B")),
-        liberty.Pin("Q", "output", function="IQ", max_capacitance=LOADS[-1], timings=[
+        liberty.Pin("Q", "output", function="IQ", max_capacitance=ctx.loads[-1], timings=[
             liberty.Timing("CLK", "rising_edge", q_delays, "non_unate"),
             liberty.Timing("RESET_B", "clear", clear_q_delays, "positive_unate")],
             powers=[liberty.Power(q_power, "CLK"), liberty.Power(clear_q_power, "RESET_B")]),
-        liberty.Pin("Q_N", "output", function="IQN", max_capacitance=LOADS[-1], timings=[
+        liberty.Pin("Q_N", "output", function="IQN", max_capacitance=ctx.loads[-1], timings=[
             liberty.Timing("CLK", "rising_edge", q_n_delays, "non_unate"),
             liberty.Timing("RESET_B", "preset", clear_q_n_delays, "negative_unate")],
             powers=[liberty.Power(q_n_power, "CLK"), liberty.Power(clear_q_n_power, "RESET_B")]),
