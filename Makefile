@@ -7,8 +7,10 @@ CONFIG := signoff/adtally.toml
 CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -o -name '*.toml')
+WORKERS ?= $(shell nproc)
+CLOCKED := adtally_dfrtn_1
 
-.PHONY: all setup cells views extract compare test pending signoff study clean
+.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean
 
 all: cells
 
@@ -27,9 +29,11 @@ build/cells.stamp: $(SOURCES) | setup
 	touch $@
 
 # Copy the built views over the committed ones
-views: cells
+views: cells lib
 	cp build/lef/*.lef lef/
 	cp build/doc/cell_paths.md doc/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # Extract once per build; tests and benches simulate these netlists
 extract: build/extracted/extract.stamp
@@ -38,10 +42,25 @@ build/extracted/extract.stamp: build/cells.stamp
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 	touch $@
 
+# Slowest CLK edges of each clocked cell, the CLK max_transition of the Liberty
+clockslew: $(CLOCKED:%=build/clock_slew/%.json)
+
+build/clock_slew/%.json: build/extracted/extract.stamp
+	$(BIN)/python -m adtally.characterize.clockslew --out build/clock_slew --workers $(WORKERS)
+
+# Liberty at both corners, the kit cells at the datasheet points, and the specify blocks
+lib: build/lib/lib.stamp
+
+build/lib/lib.stamp: build/extracted/extract.stamp $(CLOCKED:%=build/clock_slew/%.json)
+	$(BIN)/python -m adtally.characterize --out build/lib --workers $(WORKERS)
+	$(BIN)/python -m adtally.characterize --kit --out build/kit --workers $(WORKERS)
+	$(BIN)/python -m adtally.verilog --out build/verilog
+	touch $@
+
 compare: extract
 	$(BIN)/python -m adtally.compare
 
-test: extract
+test: extract lib
 	$(BIN)/python -m pytest -v tests
 
 # BiCMOS driver study, outside CI: driver table, bipolar pair alone, npn13G2 footprint
