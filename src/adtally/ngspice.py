@@ -93,8 +93,10 @@ def read_figures(text, source):
     return figures
 
 
-def run(folder, text, corner, netlist="", needed=(), title="adtally deck"):
+def run(folder, text, corner, netlist="", needed=(), title="adtally deck", header=None):
     """Run one deck in its own emptied folder on one thread and return its printed figures"""
+    if header is None:
+        header = f"{corner.header()}.option seed=1\n"
     folder = Path(folder)
     deck = folder / DECK
     log = folder / LOG
@@ -110,7 +112,7 @@ def run(folder, text, corner, netlist="", needed=(), title="adtally deck"):
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
 
     # write the deck
-    deck.write_text(f"* {title}\n{corner.header()}.option seed=1\n{netlist}\n{text}\n.end\n")
+    deck.write_text(f"* {title}\n{header}{netlist}\n{text}\n.end\n")
 
     # simulate
     environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
