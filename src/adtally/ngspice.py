@@ -93,11 +93,14 @@ def read_figures(text, source):
     return figures
 
 
-def run(folder, text, corner, netlist="", needed=(), title="adtally deck", usage=None):
+def run(folder, text, corner, netlist="", needed=(), title="adtally deck", header=None,
+        usage=None):
     """Run one deck in its own emptied folder on one thread and return its printed figures
 
     With a list as `usage`, the run's CPU seconds (user and system) are appended to it.
     """
+    if header is None:
+        header = f"{corner.header()}.option seed=1\n"
     folder = Path(folder)
     deck = folder / DECK
     log = folder / LOG
@@ -113,7 +116,7 @@ def run(folder, text, corner, netlist="", needed=(), title="adtally deck", usage
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
 
     # write the deck
-    deck.write_text(f"* {title}\n{corner.header()}.option seed=1\n{netlist}\n{text}\n.end\n")
+    deck.write_text(f"* {title}\n{header}{netlist}\n{text}\n.end\n")
 
     # simulate
     environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
