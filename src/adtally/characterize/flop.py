@@ -252,7 +252,7 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
         start.waves["RESET_B"].pulse(reset_at, value, related_slew)
         event, trigger, last = reset_at, ("reset_b", "fall"), reset_at + value
 
-    stop = last + ramp(max(related_slew, pin_slew)) + ctx.settle(SIDE_LOAD) + 1.0 * s
+    stop = last + ramp(max(related_slew, pin_slew)) + ctx.settle(SIDE_LOAD) + 0.3 * s
     point = Point(name, start.waves, {"Q": SIDE_LOAD, "Q_N": SIDE_LOAD}, stop)
     point.level("q_end", "q", stop - 0.01)
     point.level("q_n_end", "q_n", stop - 0.01)
