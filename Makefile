@@ -50,6 +50,11 @@ study: setup
 	$(BIN)/python -m adtally.busstudy bipolar --out build/busstudy
 	$(BIN)/python -m adtally.busstudy npn
 
+# One page per library cell into doc/datasheets; it reads the characteriser's Liberty files
+.PHONY: datasheets
+datasheets: cells
+	$(BIN)/python -m adtally.datasheet --out doc/datasheets
+
 pending:
 	@echo "Open items in signoff/pending:"
 	@cat signoff/pending

@@ -95,9 +95,15 @@ At the default template c4m-flexcell draws the inverter and the tap, but it plac
 | `benches/` | SPICE benches for the sign-off specification |
 | `block/` | OpenROAD scripts, so far the pin-access run of one placed cell |
 | `signoff/` | sign-off configuration and the list of open items |
-| `doc/` | design review table, the layout path report, the flip-flop's schematic proof and the BiCMOS driver study |
+| `doc/` | design review table, the layout path report, the flip-flop's schematic proof, the BiCMOS driver study and the cell datasheets |
 
 After a change to a recipe or the template, run `make views` to copy the built LEF and path report over the committed ones.
+
+### Datasheets
+
+Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. Every table names the file it was read from.
+
+`make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/lib/`, the clock-slew sweep in `build/clock_slew/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.
 
 ## Sign-off
 
