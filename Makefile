@@ -71,7 +71,7 @@ study: setup
 
 # One page per library cell into doc/datasheets; it reads the characteriser's Liberty files
 .PHONY: datasheets
-datasheets: cells
+datasheets: cells lib
 	$(BIN)/python -m adtally.datasheet --out doc/datasheets
 
 pending:
