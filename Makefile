@@ -8,7 +8,7 @@ CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
 KIT_CELLS := sg13g2_inv_1
 SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -o -name '*.toml')
 
-.PHONY: all setup cells views extract compare test pending signoff study clean
+.PHONY: all setup cells views extract clockslew compare test pending signoff study clean
 
 all: cells
 
@@ -38,10 +38,16 @@ build/extracted/extract.stamp: build/cells.stamp
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 	touch $@
 
+# Clock-slew limit of the flip-flop, which the tests and the sign-off bench follow
+clockslew: build/clock_slew/adtally_dfrtn_1.json
+
+build/clock_slew/adtally_dfrtn_1.json: build/extracted/extract.stamp src/adtally/characterize/clockslew.py
+	$(BIN)/python -m adtally.characterize.clockslew --out build/clock_slew
+
 compare: extract
 	$(BIN)/python -m adtally.compare
 
-test: extract
+test: extract clockslew
 	$(BIN)/python -m pytest -v tests
 
 # BiCMOS driver study, outside CI: driver table, bipolar pair alone, npn13G2 footprint

@@ -53,6 +53,9 @@ class Corner:
 # fast hot point of the bus release check, not a corner of the specification
 FF_HOT = Corner("ff", "ff", 1.32, 125, "bcs")
 
+# fast cold point of the clock-slew sweep, also outside the specification's corners
+FF_COLD = Corner("ff", "ff", 1.32, -40, "bcs")
+
 
 def corners(path=LIMITS):
     """Corners of the locked limits"""

@@ -1,0 +1,352 @@
+"""Clock-slew limit of the TSPC flip-flop"""
+
+from concurrent.futures import ProcessPoolExecutor
+import json
+import math
+import multiprocessing
+from pathlib import Path
+import resource
+import sys
+
+from adtally import ngspice
+from adtally.characterize.bisect import BisectError, bisect
+
+ROOT = Path(__file__).resolve().parents[3]
+CELL = "adtally_dfrtn_1"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+BENCH = ROOT / "benches" / "dfrtn_clock_slew.sp"
+TITLE = f"{CELL} toggle loop with one slow CLK edge"
+EDGES = ("rise", "fall")
+
+FAST_SLEW = 18.6e-12
+SETTLE = 2e-9
+CYCLES = 4
+LEVEL = 0.1
+FASTEST = 0.05e-9
+SLOWEST = 20e-9
+STEPS = 8
+Q_N_LOAD_FF = 1
+
+# Q and Q_N before each of the 2 CYCLES + 1 edges, then the toggles after each edge
+CHECKS = 2 * (2 * CYCLES + 1) + 2 * CYCLES
+
+BENCH_NOTE = "CLK max_transition of both Liberty files, rounded down to 10 ps"
+SWEEP_NOTE = "slow CLK edge under test, 20 % to 80 %"
+
+
+class SlewError(RuntimeError):
+    pass
+
+
+def conditions():
+    found = ngspice.corners()
+    return [found["tt"], found["ss"].at(-40), found["ss"].at(125),
+            ngspice.FF_COLD.at(-40), ngspice.FF_HOT.at(125)]
+
+
+def describe(corner):
+    return f"{corner.process} {corner.vdd:.2f} V {corner.temp:g} C"
+
+
+# Deck
+
+def spice_time(seconds):
+    if seconds >= 1e-9:
+        return f"{seconds * 1e9:.6g}n"
+    return f"{seconds * 1e12:.6g}p"
+
+
+def deck(edges, slew, note=SWEEP_NOTE):
+    """Deck body below its title: one flip-flop with D tied to Q_N for each slow edge"""
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        "",
+        f"* {note}",
+        f".param clk_slew={spice_time(slew)}",
+        "",
+        "* ramps are straight from 0 to 100 %, so they last slew / 0.6",
+        f".param fast_slew={spice_time(FAST_SLEW)} settle={spice_time(SETTLE)} cycles={CYCLES}",
+        ".param slow_ramp={clk_slew / 0.6} fast_ramp={fast_slew / 0.6}",
+        ".param release=200p first={release + fast_ramp + settle}",
+        ".param period={slow_ramp + fast_ramp + 2 * settle}",
+        ".csparam period={period} first={first} settle={settle} cycles={cycles}",
+        ".csparam up_rise={slow_ramp} up_fall={fast_ramp}",
+        ".csparam stop={first + cycles * period}",
+        "",
+        "* release reset with CLK low",
+        "Vrb rb 0 pwl(0 0 {release} 0 {release + fast_ramp} {vdd})",
+    ]
+    for edge in edges:
+        rise, fall = ("slow_ramp", "fast_ramp") if edge == "rise" else ("fast_ramp", "slow_ramp")
+        lines += [
+            "",
+            f"* slow {edge}, Q open, Q_N with {Q_N_LOAD_FF:g} fF and its own D",
+            f"Vclk_{edge} clk_{edge} 0 pulse(0 {{vdd}} {{first}} {{{rise}}} {{{fall}}} "
+            "{settle} {period})",
+            f"X{edge} clk_{edge} q_n_{edge} rb q_{edge} q_n_{edge} vdd 0 {CELL}",
+            f"C{edge} q_n_{edge} 0 {Q_N_LOAD_FF:g}f",
+        ]
+    lines += [
+        "",
+        ".control",
+        "tran 1p $&stop 0 5p",
+        "",
+        "* set thresholds from the supply",
+        "let supply = v(vdd)[0]",
+        "let half = 0.5 * supply",
+        f"let margin = {LEVEL:g} * supply",
+        "let last = length(time) - 1",
+        "let later = time[1, last]",
+        "define off(level, high) abs(level - high * supply) gt margin",
+        "define toggles(steps, t1, t2) mean(steps * (later gt t1) * (later le t2)) * length(steps)",
+        "",
+        f"foreach edge {' '.join(edges)}",
+        "  * mark every step in which Q crosses half the supply",
+        "  let above = v(q_$edge) gt half",
+        "  let crossed = abs(above[1, last] - above[0, last - 1])",
+        "  let up = up_$edge",
+        "  let wrong_levels = 0",
+        "  let wrong_edges = 0",
+        "  let checks = 0",
+        "  let stored = 0",
+        "  let cycle = 0",
+        "",
+        "  * sample 10 ps before each edge starts, count the crossings after it",
+        "  while cycle le cycles",
+        "    let rising = first + cycle * period",
+        "    let falling = rising + up + settle",
+        "    let sample = rising - 10p",
+        "    meas tran q_level find v(q_$edge) at=$&sample",
+        "    meas tran q_n_level find v(q_n_$edge) at=$&sample",
+        "    let wrong_levels = wrong_levels + off(q_level, stored) + off(q_n_level, 1 - stored)",
+        "    let checks = checks + 2",
+        "    if cycle lt cycles",
+        "      let wrong_edges = wrong_edges + (abs(toggles(crossed, rising, falling) - 1) gt 0.5)",
+        "      let stored = 1 - stored",
+        "      let sample = falling - 10p",
+        "      meas tran q_level find v(q_$edge) at=$&sample",
+        "      meas tran q_n_level find v(q_n_$edge) at=$&sample",
+        "      let wrong_levels = wrong_levels + off(q_level, stored) + off(q_n_level, 1 - stored)",
+        "      let wrong_edges = wrong_edges + (toggles(crossed, falling, rising + period) gt 0.5)",
+        "      let checks = checks + 4",
+        "    end",
+        "    let cycle = cycle + 1",
+        "  end",
+        "",
+        "  * print the counts for this edge",
+        "  let {$edge}_wrong_levels = wrong_levels",
+        "  let {$edge}_wrong_edges = wrong_edges",
+        "  let {$edge}_wrong = wrong_levels + wrong_edges",
+        "  let {$edge}_checks = checks",
+        "  let {$edge}_toggles = mean(crossed) * length(crossed)",
+        "  print {$edge}_wrong_levels {$edge}_wrong_edges {$edge}_wrong {$edge}_checks"
+        " {$edge}_toggles",
+        "end",
+        ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(slew):
+    title = f"* {CELL} toggle loops, one with a slow CLK rise and one with a slow CLK fall\n"
+    return title + deck(EDGES, slew, BENCH_NOTE) + ".end\n"
+
+
+def figure_names(edge):
+    return tuple(f"{edge}_{name}" for name in
+                 ("wrong_levels", "wrong_edges", "wrong", "checks", "toggles"))
+
+
+def count(figures, name, source):
+    value = figures.get(name)
+    if value is None:
+        raise SlewError(f"{source}: no figure {name}")
+    if not math.isfinite(value) or value < 0 or abs(value - round(value)) > 1e-6:
+        raise SlewError(f"{source}: {name} = {value!r} is not a count")
+    return round(value)
+
+
+def verdict(figures, edge, source):
+    """True when every check of one edge held; refuses figures that are not whole counts"""
+    checks = count(figures, f"{edge}_checks", source)
+    if checks != CHECKS:
+        raise SlewError(f"{source}: {checks} checks made, not {CHECKS}")
+    levels = count(figures, f"{edge}_wrong_levels", source)
+    edges = count(figures, f"{edge}_wrong_edges", source)
+    wrong = count(figures, f"{edge}_wrong", source)
+    if wrong != levels + edges:
+        raise SlewError(f"{source}: {edge}_wrong = {wrong} is not {levels} + {edges}")
+    return wrong == 0
+
+
+def judge(folder, corner, edge, slew, netlist=NETLIST):
+    """One ngspice run of the toggle loop with the given edge slowed to `slew` seconds"""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SlewError(f"{netlist} missing, run make extract first")
+    figures = ngspice.run(folder, deck((edge,), slew), corner, f".include {netlist.resolve()}\n",
+                          needed=figure_names(edge), title=TITLE)
+    return verdict(figures, edge, Path(folder) / ngspice.DECK)
+
+
+# Worker pool
+
+_folder = None
+
+
+def _start_worker(numbers, out):
+    global _folder
+    _folder = Path(out) / f"worker{numbers.get()}"
+
+
+def search(arguments):
+    """Bisect one edge at one condition in this worker's own run folder"""
+    corner, edge, netlist, slowest = arguments
+    name = f"{corner.name} {edge}"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    def passes(slew):
+        passed = judge(_folder, corner, edge, slew, netlist)
+        print(f"clockslew: {name:12} {slew * 1e9:8.4f} ns {'pass' if passed else 'fail'}",
+              flush=True)
+        return passed
+
+    try:
+        found = bisect(passes, FASTEST, slowest, STEPS, log=True, name=f"{CELL} {name}")
+        error = None
+    except (BisectError, SlewError, ngspice.SpiceError) as failure:
+        found, error = None, str(failure)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return corner, edge, found, error, seconds
+
+
+def sweep(out, workers, netlist=NETLIST, slowest=SLOWEST):
+    jobs = [(corner, edge, netlist, slowest) for corner in conditions() for edge in EDGES]
+    numbers = multiprocessing.Queue()
+    for number in range(workers):
+        numbers.put(number)
+    with ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
+                             initargs=(numbers, out)) as pool:
+        yield from pool.map(search, jobs)
+
+
+# Results
+
+def shortest(results):
+    """The (condition, edge, Edge) whose passing end is the lowest"""
+    if not results:
+        raise SlewError("no limit to choose from")
+    return min(results, key=lambda result: result[2].passing)
+
+
+def rounded_down(seconds):
+    return math.floor(seconds * 1e11 + 1e-6) / 1e11
+
+
+def shown(found):
+    text = f"{found.passing * 1e9:.3f}"
+    return f"at least {text}" if found.beyond else text
+
+
+def table(results):
+    lines = ["| Condition | CLK rise limit (ns) | CLK fall limit (ns) | Runs |",
+             "|---|---|---|---|"]
+    rows = {}
+    for corner, edge, found in results:
+        rows.setdefault(corner.name, {"corner": corner})[edge] = found
+    for row in rows.values():
+        runs = sum(row[edge].runs for edge in EDGES)
+        lines.append(f"| {describe(row['corner'])} | {shown(row['rise'])} "
+                     f"| {shown(row['fall'])} | {runs} |")
+    return "\n".join(lines)
+
+
+def record(results, seconds, slowest=SLOWEST):
+    found_at = {}
+    for corner, edge, found in results:
+        entry = found_at.setdefault(corner.name, {
+            "process": corner.process, "vdd": corner.vdd, "temp": corner.temp})
+        entry[edge] = {"limit_ns": found.passing * 1e9,
+                       "failing_ns": None if found.beyond else found.failing * 1e9,
+                       "beyond": found.beyond, "runs": found.runs}
+    corner, edge, found = shortest(results)
+    return {
+        "cell": CELL,
+        "range_ns": [FASTEST * 1e9, slowest * 1e9],
+        "steps": STEPS,
+        "fast_slew_ns": FAST_SLEW * 1e9,
+        "cycles": CYCLES,
+        "load": f"Q open, Q_N {Q_N_LOAD_FF:g} fF plus its own D pin",
+        "conditions": found_at,
+        "shortest": {"limit_ns": found.passing * 1e9, "condition": corner.name, "edge": edge,
+                     "beyond": found.beyond,
+                     "max_transition_ns": round(rounded_down(found.passing) * 1e9, 2)},
+        "runs": sum(found.runs for _, _, found in results),
+        "cpu_s": seconds,
+    }
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(prog="python -m adtally.characterize.clockslew")
+    parser.add_argument("--out", default=str(ROOT / "build" / "clock_slew"))
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--slowest", type=float, default=SLOWEST * 1e9,
+                        help="slow end of the search in ns")
+    parser.add_argument("--bench", help="write the sign-off bench here at the rounded limit")
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    result = out / f"{CELL}.json"
+    slowest = arguments.slowest * 1e-9
+
+    # start without an old result
+    out.mkdir(parents=True, exist_ok=True)
+    result.unlink(missing_ok=True)
+    if not Path(arguments.netlist).is_file():
+        print(f"clockslew: {arguments.netlist} missing, run make extract first", file=sys.stderr)
+        return 1
+
+    # bisect every edge at every condition
+    print(f"clockslew: {CELL}, {2 * len(conditions())} searches of {STEPS} steps from "
+          f"{FASTEST * 1e9:g} ns to {slowest * 1e9:g} ns on {arguments.workers} workers in {out}",
+          flush=True)
+    results, errors, seconds = [], [], 0.0
+    searches = sweep(out, arguments.workers, arguments.netlist, slowest)
+    for corner, edge, found, error, cpu in searches:
+        seconds += cpu
+        if error:
+            errors.append(f"{corner.name} {edge}: {error}")
+            print(f"clockslew: {corner.name} {edge} failed: {error}", flush=True)
+            continue
+        results.append((corner, edge, found))
+        if found.beyond:
+            ending = "the slow end passed"
+        else:
+            ending = f"fails at {found.failing * 1e9:.3f} ns"
+        print(f"clockslew: {corner.name} {edge} limit {shown(found)} ns, {ending}, "
+              f"{found.runs} runs", flush=True)
+    print(f"clockslew: ngspice used {seconds:.1f} CPU seconds")
+    if errors:
+        print("clockslew: no limit, because a search failed:\n" + "\n".join(errors),
+              file=sys.stderr)
+        return 1
+
+    # report and record
+    data = record(results, seconds, slowest)
+    best = data["shortest"]
+    print(table(results))
+    print(f"clockslew: shortest limit {'at least ' if best['beyond'] else ''}"
+          f"{best['limit_ns']:.3f} ns, CLK {best['edge']} at {best['condition']}; "
+          f"max_transition {best['max_transition_ns']:.2f} ns; {data['runs']} runs")
+    result.write_text(json.dumps(data, indent=1) + "\n")
+    print(f"clockslew: wrote {result}")
+    if arguments.bench:
+        Path(arguments.bench).write_text(bench_text(best["max_transition_ns"] * 1e-9))
+        print(f"clockslew: wrote {arguments.bench}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

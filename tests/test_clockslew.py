@@ -1,0 +1,150 @@
+"""Clock-slew sweep tests"""
+
+import json
+import math
+import re
+
+import pytest
+
+from adtally import ngspice
+from adtally.characterize import clockslew
+from adtally.characterize.bisect import Edge
+from conftest import CASES, ROOT
+
+RESULT = ROOT / "build" / "clock_slew" / f"{clockslew.CELL}.json"
+TT = ngspice.corners()["tt"]
+
+
+def counts(edge="rise", **changes):
+    figures = {f"{edge}_wrong_levels": 0.0, f"{edge}_wrong_edges": 0.0, f"{edge}_wrong": 0.0,
+               f"{edge}_checks": float(clockslew.CHECKS), f"{edge}_toggles": 4.0}
+    for name, value in changes.items():
+        if value is None:
+            figures.pop(f"{edge}_{name}")
+        else:
+            figures[f"{edge}_{name}"] = value
+    return figures
+
+
+def sweep_result():
+    if not RESULT.is_file():
+        pytest.fail(f"{RESULT} missing, run python -m adtally.characterize.clockslew first")
+    return json.loads(RESULT.read_text())
+
+
+# Shortest limit
+
+LIMITS = [("tt", "rise", Edge(3e-9, 3.1e-9, False, 10)),
+          ("ff-40C", "fall", Edge(0.4e-9, 0.41e-9, False, 10)),
+          ("ss+125C", "rise", Edge(20e-9, 20e-9, True, 2))]
+
+
+@pytest.mark.parametrize("limits", [LIMITS, LIMITS[::-1]])
+def test_shortest_limit_in_either_order(limits):
+    print(f"choosing from {[(name, edge, found.passing) for name, edge, found in limits]}")
+    assert clockslew.shortest(limits) == LIMITS[1]
+
+
+def test_rounding_down_to_10_ps():
+    assert clockslew.rounded_down(0.4179e-9) == pytest.approx(0.41e-9)
+    assert clockslew.rounded_down(20e-9) == pytest.approx(20e-9)
+
+
+# Figures of a run
+
+def test_clean_counts_pass():
+    assert clockslew.verdict(counts(), "rise", "stand-in")
+    assert not clockslew.verdict(counts(wrong_edges=1.0, wrong=1.0), "rise", "stand-in")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"wrong": None}, "no figure rise_wrong"),
+    ({"checks": None}, "no figure rise_checks"),
+    ({"wrong": 0.5}, "not a count"),
+    ({"wrong_levels": math.nan}, "not a count"),
+    ({"wrong_edges": -1.0}, "not a count"),
+    ({"checks": clockslew.CHECKS - 1.0}, "checks made"),
+    ({"wrong": 1.0}, "is not 0 \\+ 0"),
+])
+def test_garbled_or_missing_counts_fail(changes, message):
+    with pytest.raises(clockslew.SlewError, match=message) as raised:
+        clockslew.verdict(counts(**changes), "rise", "stand-in")
+    print(raised.value)
+
+
+def drop_print(text):
+    assert "\n  print {$edge}_wrong_levels" in text
+    return re.sub(r"\n  print \{\$edge\}_wrong_levels[^\n]*", "", text)
+
+
+def garble_print(text):
+    return text.replace("\n  print {$edge}_wrong_levels",
+                        "\n  echo {$edge}_wrong = 0.0.0\n  print {$edge}_wrong_levels")
+
+
+@pytest.mark.parametrize("change, message", [
+    (drop_print, "missing figures: rise_wrong_levels"),
+    (garble_print, "cannot read the printed line"),
+])
+def test_broken_print_in_a_run_fails(tmp_path, monkeypatch, change, message):
+    original = clockslew.deck
+    monkeypatch.setattr(clockslew, "deck", lambda *arguments: change(original(*arguments)))
+    print(f"running the ideal stand-in with {change.__name__}")
+    with pytest.raises(ngspice.SpiceError, match=message) as raised:
+        clockslew.judge(tmp_path, TT, "rise", 0.2e-9, CASES / "dfrtn_stub_ideal.sp")
+    print(raised.value)
+
+
+# Judging on stand-ins
+
+@pytest.mark.parametrize("stub, passes", [
+    ("dfrtn_stub_ideal.sp", True),
+    ("dfrtn_stub_latch.sp", False),
+    ("dfrtn_stub_falling.sp", False),
+])
+@pytest.mark.parametrize("edge", clockslew.EDGES)
+def test_stand_ins(tmp_path, stub, passes, edge):
+    print(f"{stub}, slow {edge} at 2 ns")
+    assert clockslew.judge(tmp_path, TT, edge, 2e-9, CASES / stub) == passes
+
+
+# Sign-off bench
+
+def bench_slew(text):
+    found = re.search(r"^\.param clk_slew=(\d+(?:\.\d+)?)([np])$", text, re.M)
+    assert found, "no .param clk_slew in ns or ps"
+    return float(found[1]) * (1e-9 if found[2] == "n" else 1e-12)
+
+
+def test_bench_is_the_sweep_deck():
+    text = clockslew.BENCH.read_text()
+    slew = bench_slew(text)
+    print(f"bench clk_slew {slew * 1e9:g} ns")
+    assert text == clockslew.bench_text(slew), (
+        "the bench differs from the sweep's deck; rewrite it with "
+        "python -m adtally.characterize.clockslew --bench benches/dfrtn_clock_slew.sp")
+
+
+def test_bench_at_the_measured_limit():
+    best = sweep_result()["shortest"]
+    slew = bench_slew(clockslew.BENCH.read_text())
+    print(f"sweep max_transition {best['max_transition_ns']:g} ns, bench {slew * 1e9:g} ns")
+    assert slew * 1e9 == pytest.approx(best["max_transition_ns"], abs=1e-6)
+
+
+# Hand check
+
+def test_hand_check_at_the_limit(tmp_path):
+    best = sweep_result()["shortest"]
+    corner = {found.name: found for found in clockslew.conditions()}[best["condition"]]
+    edge, limit = best["edge"], best["limit_ns"] * 1e-9
+    if best["beyond"]:
+        print(f"the limit at {corner.name}, CLK {edge}, is beyond the range; "
+              f"checking that its far end {limit * 1e9:g} ns passes")
+        assert limit == pytest.approx(sweep_result()["range_ns"][1] * 1e-9)
+        assert clockslew.judge(tmp_path / "far", corner, edge, limit)
+        return
+    for factor, passes in ((0.9, True), (1.1, False)):
+        print(f"{corner.name}, CLK {edge} at {factor} x {limit * 1e9:.4f} ns, "
+              f"expecting {'a pass' if passes else 'a fail'}")
+        assert clockslew.judge(tmp_path / f"at{factor}", corner, edge, factor * limit) == passes
