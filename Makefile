@@ -45,7 +45,7 @@ build/extracted/extract.stamp: build/cells.stamp
 # Slowest CLK edges of each clocked cell, the CLK max_transition of the Liberty
 clockslew: $(CLOCKED:%=build/clock_slew/%.json)
 
-build/clock_slew/%.json: build/extracted/extract.stamp
+build/clock_slew/%.json: build/extracted/extract.stamp src/adtally/characterize/clockslew.py
 	$(BIN)/python -m adtally.characterize.clockslew --out build/clock_slew --workers $(WORKERS)
 
 # Liberty at both corners, the kit cells at the datasheet points, and the specify blocks
