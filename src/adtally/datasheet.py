@@ -12,6 +12,7 @@ import tomllib
 
 from adtally import kit, lef
 from adtally.characterize import liberty
+from adtally.characterize.cells import SLEWS
 from adtally.template import Template
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -648,11 +649,12 @@ def clock_section(cell, libraries, corners, folder):
     if not 0 <= limit - rounded < 0.01 + 1e-9:
         raise DatasheetError(f"{where}: max_transition {rounded:g} ns is not the shortest limit "
                              f"{limit:g} ns rounded down to 10 ps")
+    capped = min(rounded, SLEWS[-1])
     for library in libraries:
         found = corners[library.corner].pin(clock).max_transition
-        if found is None or not math.isclose(found, rounded, rel_tol=1e-6):
+        if found is None or not math.isclose(found, capped, rel_tol=1e-6):
             raise DatasheetError(f"{shown_path(library.path)}: {cell.name}/{clock} max_transition "
-                                 f"is {found}, but {where} gives {rounded:g} ns")
+                                 f"is {found}, but {where} gives {capped:g} ns")
 
     def shown(value, past):
         return f"at least {value:.3f}" if past else f"{value:.3f}"
@@ -670,9 +672,15 @@ def clock_section(cell, libraries, corners, folder):
                       f"({reach[1]:g} ns), so the real limit lies beyond it.")
     lines += ["", table(["Condition", f"{clock} rise (ns)", f"{clock} fall (ns)"], rows), "",
               f"The shortest limit is {shown(limit, beyond)} ns, for a slow {clock} {edge} at "
-              f"{label}. Both Liberty files give {clock} a max_transition of {rounded:g} ns, "
-              f"which is this limit rounded down to 10 ps. You must keep the {clock} slew "
-              f"below it at every corner."]
+              f"{label}."]
+    if capped < rounded:
+        lines[-1] += (f" Both Liberty files give {clock} a max_transition of {capped:g} ns, "
+                      f"the slowest slew of the characterised tables, because timing tools "
+                      f"would have to extrapolate the tables beyond it.")
+    else:
+        lines[-1] += (f" Both Liberty files give {clock} a max_transition of {capped:g} ns, "
+                      f"which is this limit rounded down to 10 ps.")
+    lines[-1] += f" You must keep the {clock} slew below it at every corner."
     return lines
 
 
