@@ -1,6 +1,7 @@
 """ngspice decks of characterisation points"""
 
 from dataclasses import dataclass, field
+import math
 import re
 
 from adtally.characterize.pool import Deck
@@ -137,7 +138,8 @@ def deck(name, cell, netlist, corner, points, outputs):
         for pin in outputs:
             load = point.loads.get(pin, 0.001)
             lines.append(f"alter cload_{pin.lower()} = {load * 1e-12:.6g}")
-        lines.append(f"tran 1p {point.stop:.6g}n 0 {MAX_STEP:g}n")
+        # ngspice can fail its last step when the stop time is no whole count of print steps
+        lines.append(f"tran 1p {math.ceil(point.stop * 1000) / 1000:.6g}n 0 {MAX_STEP:g}n")
         for measure in point.measures:
             words = measure.split()
             lines.append(" ".join(words[:2] + [f"{point.name}_{words[2]}"] + words[3:]))

@@ -218,7 +218,7 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
     """One trial: the event, and what the output must do"""
     vdd, s = ctx.vdd, ctx.scale
     c = constraint
-    room = max(abs(c.good), abs(c.bad)) * s + ramp(max(related_slew, pin_slew))
+    room = max(abs(c.good), abs(c.bad)) * s + 1.5 * ramp(max(related_slew, pin_slew))
     if c.timing_type in ("setup_rising", "hold_rising"):
         q_before = 1 if c.expect == "fall" else 0
         d_before = {"setup_rising": 1 - int(c.kind == "rise_constraint"),
@@ -301,7 +301,9 @@ def constraints(ctx, run, tally, clock_slews):
     for number, c in enumerate(CONSTRAINTS):
         for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
             key = (number, k)
-            searches[key] = Search(c.good * s, c.bad * s, BISECTION_STEPS,
+            # a slow edge moves the cell's trip point up to half its ramp from 50 %
+            widen = 0 if c.timing_type == "min_pulse_width" else ramp(related) / 2
+            searches[key] = Search(c.good * s + widen, c.bad * s - widen, BISECTION_STEPS,
                                    name=f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/"
                                         f"{c.kind}/{related:g}/{pin:g}")
     while any(search.value() is not None for search in searches.values()):
