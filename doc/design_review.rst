@@ -25,8 +25,8 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
    * - 3
      - Characterising both corners at full grids takes 144 minutes on two cores, and a 1 ms hold at a 1 ns step takes 10.5 minutes.
      - high
-     - CI characterises tt only while the ss Liberty is open, kit cells get only datasheet points, constraints use a 2 x 2 grid with 8 bisection steps, and the time step is bounded per deck kind.
-     - ``.ci/run`` prints the wall and CPU time of every stage. The characteriser's deck count is pending with ``plan:view:tt_liberty``.
+     - CI characterises every built cell at tt and ss. One ngspice process runs every grid point of an arc, each transient ends once its slowest edge has settled, and every bisection search of a round shares one deck per constraint. Constraints use a 2 x 2 grid with 8 bisection steps, kit cells get only the datasheet points, and the 1 ms holds of the retention bench run at a 1 us step.
+     - ``.ci/run`` prints the wall and CPU time of every stage, and ``python -m adtally.characterize`` prints its deck count, run count and CPU time for each cell and corner. The projection for every cell of the plan is over the budget and stays open as ``plan:goal:ci_budget``.
    * - 4
      - A Via1 pad on track 1 beside a 0.30 um rail clears it by 0.165 um, under rule M1.b.
      - medium
@@ -75,13 +75,13 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
    * - 13
      - The clock-slew limit is found at tt and ss only, but at ff and 1.32 V the toggle loop is faster while the external edge is as slow, so a bit can toggle twice.
      - medium
-     - The sweep also runs at ff, 1.32 V, -40 C and 125 C with Q_N lightly loaded, and the shortest limit becomes the CLK max_transition in the Liberty.
-     - Pending as ``plan:bench:clock_slew``.
+     - The sweep also runs at ff, 1.32 V, -40 C and 125 C with Q_N lightly loaded, and the shortest limit becomes the CLK max_transition in the Liberty, capped at the slowest slew of the tables (1.263 ns).
+     - ``python -m adtally.characterize.clockslew`` runs in CI. ``adtally_dfrtn_1`` still toggles correctly at the slow end of the search (20 ns) on both edges at all five conditions, and the rows ``dfrtn_clock_slew_rise`` and ``dfrtn_clock_slew_fall`` hold it there at tt and ss, -40 C and 125 C. The latches are pending as ``plan:bench:clock_slew``.
    * - 14
      - The budget lists 117 of 120 CPU-minutes for the central cells at tt, but no release can be cut while the ss Liberty is pending, so the first release needs both corners.
      - medium
-     - Not fixed yet. The ss Liberty belongs to the first release, and the CI budget must be planned for every cell at both corners.
-     - Pending as ``plan:view:ss_liberty`` and ``plan:goal:ci_budget``.
+     - Both Liberty files are written in every CI run and checked by ``[[rebuilt]]``, so the ss Liberty is part of the first release.
+     - ``lib/adtally_tt_1p20V_25C.lib`` and ``lib/adtally_ss_1p08V_125C.lib`` pass liberty and arcs for every built cell. The budget for every cell of the plan at both corners is pending as ``plan:goal:ci_budget``.
    * - 15
      - A set-dominant hit latch computes Q = HIT + Q !CLEAR, so while CLEAR is high Q simply follows HIT. A 100 ns HIT fall became a 0.69 ns fall at bit 0's CLK, and a second hit 0.44 ns to 0.50 ns after the first gave runt pulses of 0.47 V down to 0.28 V at tt.
      - high

@@ -187,3 +187,23 @@ def test_one_leakage_state_against_a_settled_transient(tmp_path):
     print(f"leakage with A high: Liberty {value:.2f} pW, transient {transient:.2f} pW")
     assert transient == pytest.approx(value, rel=0.03)
     assert not math.isclose(value, 0.0)
+
+
+# --- CLK max_transition ---------------------------------------------------------
+
+@pytest.mark.parametrize("limit, expected", [(0.5, 0.5), (20.0, 1.263), (1.263, 1.263)])
+def test_clock_limit_is_capped_at_the_slowest_slew(tmp_path, limit, expected):
+    from adtally.characterize.__main__ import clock_limit
+    path = tmp_path / "sweep.json"
+    path.write_text(f'{{"shortest": {{"max_transition_ns": {limit}}}}}')
+    assert clock_limit(path, "adtally_dfrtn_1") == expected
+
+
+@pytest.mark.parametrize("text", ['{"shortest": {}}', '{"shortest": {"max_transition_ns": "x"}}',
+                                  "not json"])
+def test_clock_limit_refuses_a_broken_sweep(tmp_path, text):
+    from adtally.characterize.__main__ import clock_limit
+    path = tmp_path / "sweep.json"
+    path.write_text(text)
+    with pytest.raises(CharacteriseError, match="no clock-slew limit"):
+        clock_limit(path, "adtally_dfrtn_1")

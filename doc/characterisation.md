@@ -1,0 +1,40 @@
+# Characterisation
+
+The Liberty files in `lib/` are measured on the netlists that `signoff extract` writes, with the kit's device models, at the two sign-off corners (tt at 1.20 V and 25 C, ss at 1.08 V and 125 C). Sign-off simulates the same netlists again and holds every table to ngspice within 5 % or 2 ps, so you can trust a table entry as far as the extraction goes.
+
+## Running it
+
+    make clockslew lib WORKERS=4
+
+`python -m adtally.characterize` builds one ngspice deck for each arc. A deck runs every grid point of its arc in one process, one transient after another, and each transient stops once the slowest edge it measures has settled. The decks go to a pool of workers, each with its own run folder and one single-threaded ngspice at a time. A failed deck, a failed measure or a printed line that cannot be read stops the run with the deck's name. The command prints each deck with its run count and CPU time, then a table of decks, runs and CPU seconds for every cell and corner.
+
+## What is measured
+
+| Table | How it is measured |
+|---|---|
+| Delay and transition | straight input ramps (20 % to 80 % is the index slew), delay from 50 % to 50 %, transition from 20 % to 80 % of the output; an output that is not measured carries 1 fF |
+| Clear and preset | every level of CLK and D beside RESET_B, and the slowest of them |
+| Input capacitance | charge drawn from the input source over its edge, divided by the supply, in states where no output moves |
+| Internal energy | supply energy of the event, less leakage and the CV2 that it puts on the loads; both outputs of the flip-flop carry the whole energy of an event |
+| Leakage | operating point of every state, each seeded with the node voltages of a transient that stored it |
+| Setup, hold, recovery, removal | bisection in 8 steps on a 2 x 2 grid of slews; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
+| Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
+
+Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The characteriser holds CLK high that long when it stores a value into a loaded output.
+
+## Clock slew
+
+`python -m adtally.characterize.clockslew` ties D to Q_N, as the toggle bit does, and slows one CLK edge at a time until the flip-flop fails to toggle exactly once per rising edge. The search runs at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, in 8 geometric steps from 0.05 ns to 20 ns. `adtally_dfrtn_1` passes at 20 ns everywhere. CLK's max_transition is the shortest limit, capped at 1.263 ns, the slowest slew of the tables. The characteriser never uses a slower CLK edge.
+
+## Cost
+
+The run of `make lib` on this machine gave these CPU times (ngspice processes only):
+
+| Cell | Corner | Decks | Runs | CPU (s) |
+|---|---|---|---|---|
+| adtally_inv_1 | tt | 2 | 17 | 1.4 |
+| adtally_inv_1 | ss | 2 | 17 | 1.3 |
+| adtally_dfrtn_1 | tt | 97 | 493 | 326 |
+| adtally_dfrtn_1 | ss | 97 | 493 | 424 |
+
+The kit cells at the datasheet points took 73 s and the clock-slew sweep 113 s. The constraint searches take about 60 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states about 25 %.
