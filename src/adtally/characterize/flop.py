@@ -218,22 +218,27 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
     """One trial: the event, and what the output must do"""
     vdd, s = ctx.vdd, ctx.scale
     c = constraint
-    room = max(abs(c.good), abs(c.bad)) * s + 1.5 * ramp(max(related_slew, pin_slew))
+
+    # place the earlier of the two edges just after the state is ready
+    def pair(ready, offset):
+        first = ready + max(ramp(related_slew), ramp(pin_slew)) / 2 + 0.01
+        return (first - offset, first) if offset < 0 else (first, first + offset)
+
     if c.timing_type in ("setup_rising", "hold_rising"):
         q_before = 1 if c.expect == "fall" else 0
         d_before = {"setup_rising": 1 - int(c.kind == "rise_constraint"),
                     "hold_rising": int(c.kind == "fall_constraint")}[c.timing_type]
         start = preamble(ctx, q_before, 0, d_before)
-        clock_at = start.ready + room + ramp(related_slew) / 2
+        offset = -value if c.timing_type == "setup_rising" else value
+        clock_at, data_at = pair(start.ready, offset)
         start.waves["CLK"].to(clock_at, 1, related_slew)
-        data_at = clock_at - value if c.timing_type == "setup_rising" else clock_at + value
         start.waves["D"].to(data_at, 1 - d_before, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, data_at)
     elif c.timing_type in ("recovery_rising", "removal_rising"):
         start = preamble(ctx, 0, 0, 1, reset_held=True)
-        clock_at = start.ready + room + ramp(related_slew) / 2
+        offset = -value if c.timing_type == "recovery_rising" else value
+        clock_at, reset_at = pair(start.ready, offset)
         start.waves["CLK"].to(clock_at, 1, related_slew)
-        reset_at = clock_at - value if c.timing_type == "recovery_rising" else clock_at + value
         start.waves["RESET_B"].to(reset_at, 1, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, reset_at)
     elif c.pin == "CLK" and c.kind == "rise_constraint":

@@ -91,9 +91,9 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 | setup | D rise | CLK rise | 18.6 | 18.6 | 161 | 270 |
 | setup | D fall | CLK rise | 18.6 | 18.6 | 215 | 341 |
 | hold | D rise | CLK rise | 18.6 | 18.6 | 91.8 | 154 |
-| hold | D fall | CLK rise | 18.6 | 18.6 | -79.1 | -123 |
+| hold | D fall | CLK rise | 18.6 | 18.6 | -75.5 | -123 |
 | recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 172 | 283 |
-| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -31.8 | -52.5 |
+| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -31.8 | -46.0 |
 | minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 258 | 373 |
 
 ## Clock slew
