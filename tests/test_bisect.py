@@ -56,3 +56,26 @@ def test_never_passing_raises(good, bad):
         bisect(fails, good, bad, STEPS, log=True)
     print(raised.value)
     assert calls == [good]
+
+
+def test_stepped_search_matches_the_callback_form():
+    from adtally.characterize.bisect import Search
+    search = Search(0.6, -0.3, STEPS)
+    while (value := search.value()) is not None:
+        search.judge(value > 0.1234)
+    assert search.edge() == bisect(lambda value: value > 0.1234, 0.6, -0.3, STEPS)
+    assert search.edge().failing < 0.1234 < search.edge().passing
+
+
+def test_stepped_search_refuses_a_verdict_after_its_end_or_a_non_boolean():
+    from adtally.characterize.bisect import Search
+    search = Search(0.6, -0.3, 1)
+    with pytest.raises(BisectError, match="not a pass or a fail"):
+        search.judge(None)
+    search.judge(True)
+    search.judge(False)
+    search.judge(True)
+    with pytest.raises(BisectError, match="after it ended"):
+        search.judge(True)
+    with pytest.raises(BisectError, match="before it ended"):
+        Search(0.6, -0.3, 1).edge()
