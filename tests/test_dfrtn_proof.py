@@ -22,18 +22,20 @@ FIGURES = list(dict.fromkeys(
     [*(name for members in GROUPS.values() for name in members), *GROUPS]))
 
 
-def run_proof(folder, stub, body=None):
-    if body is None:
-        body = DECK.read_text()
-
-    # stand in for the sign-off tool's header with the tt corner and the stub
+def run_on_stub(folder, body, stub, needed, what):
+    """A flip-flop deck on a stand-in cell, with the tt corner in place of the sign-off header"""
     corner = ngspice.corners()["tt"]
-    print(f"running the proof on {stub} at {corner.name}")
+    print(f"running the {what} deck on {stub} at {corner.name}")
     started = time.monotonic()
     figures = ngspice.run(folder, ngspice.body(body), corner, f".include {CASES / stub}\n",
-                          needed=FIGURES, title="adtally_dfrtn_1 proof on a stand-in")
+                          needed=needed, title=f"adtally_dfrtn_1 {what} on a stand-in")
     print(f"ngspice finished in {time.monotonic() - started:.2f} s")
     return figures
+
+
+def run_proof(folder, stub, body=None):
+    return run_on_stub(folder, DECK.read_text() if body is None else body, stub, FIGURES,
+                       "proof")
 
 
 def data_rows(folder):

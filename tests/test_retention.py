@@ -4,12 +4,12 @@ import os
 import re
 import subprocess
 import sys
-import time
 
 import pytest
 
 from adtally import fasthot, kit, ngspice
 from conftest import CASES, ROOT
+from test_dfrtn_proof import run_on_stub
 
 DECK = ROOT / "benches" / "dfrtn_retention.sp"
 LIMIT = 10
@@ -23,15 +23,8 @@ STEPS = "steps.txt"
 
 
 def run_deck(folder, stub, body=None):
-    if body is None:
-        body = DECK.read_text()
-    corner = ngspice.corners()["tt"]
-    print(f"running the retention deck on {stub} at {corner.name}")
-    started = time.monotonic()
-    figures = ngspice.run(folder, ngspice.body(body), corner, f".include {CASES / stub}\n",
-                          needed=FIGURES, title="adtally_dfrtn_1 retention on a stand-in")
-    print(f"ngspice finished in {time.monotonic() - started:.2f} s")
-    return figures
+    return run_on_stub(folder, DECK.read_text() if body is None else body, stub, FIGURES,
+                       "retention")
 
 
 def check_groups(figures):

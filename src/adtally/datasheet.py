@@ -543,12 +543,9 @@ def power_section(cell, libraries, corners):
         for kind in ("rise_power", "fall_power"):
             if kind not in first.tables:
                 continue
-            tables = {}
-            for library in libraries:
-                if kind not in found[library.corner].tables:
-                    raise DatasheetError(f"{shown_path(library.path)}: {cell.name}/{first.pin} "
-                                         f"has no {kind} from {first.related or 'itself'}")
-                tables[library.corner] = found[library.corner].tables[kind]
+            tables = corner_tables(found, libraries, kind,
+                                   f"{cell.name}/{first.pin} has no {kind} from "
+                                   f"{first.related or 'itself'}")
             where = f"{cell.name}/{first.pin} {kind} from {first.related or 'itself'}"
             spot = same_points(where, tables)
             event = f"{first.pin} {'rises' if kind == 'rise_power' else 'falls'}"
@@ -601,12 +598,8 @@ def check_section(cell, libraries, corners):
         for kind in liberty.CONSTRAINT_KINDS:
             if kind not in first.tables:
                 continue
-            tables = {}
-            for library in libraries:
-                if kind not in found[library.corner].tables:
-                    raise DatasheetError(f"{shown_path(library.path)}: {cell.name}/{first.pin} "
-                                         f"{first.kind} has no {kind}")
-                tables[library.corner] = found[library.corner].tables[kind]
+            tables = corner_tables(found, libraries, kind,
+                                   f"{cell.name}/{first.pin} {first.kind} has no {kind}")
             spot = same_points(f"{cell.name}/{first.pin} {first.kind} {kind}", tables)
             high = kind == "rise_constraint"
             slews = [point(value * 1000) for value in spot if value is not None]
@@ -682,6 +675,16 @@ def clock_section(cell, libraries, corners, folder):
                       f"which is this limit rounded down to 10 ps.")
     lines[-1] += f" You must keep the {clock} slew below it at every corner."
     return lines
+
+
+def corner_tables(found, libraries, kind, missing):
+    """One kind of table from the same group at every corner"""
+    tables = {}
+    for library in libraries:
+        if kind not in found[library.corner].tables:
+            raise DatasheetError(f"{shown_path(library.path)}: {missing}")
+        tables[library.corner] = found[library.corner].tables[kind]
+    return tables
 
 
 def grid_index(values, value, where):
