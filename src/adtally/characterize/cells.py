@@ -1,10 +1,8 @@
 """Characterisation points of each cell"""
 
 from dataclasses import dataclass, field
-import itertools
 
 from adtally.characterize import liberty
-from adtally.characterize.bisect import Search
 from adtally.characterize.decks import FAST_SLEW, RAMP_PER_SLEW, Point, Wave, deck, op_deck
 
 SLEWS = [0.0186, 0.0966, 0.3294, 1.263]         # ns, 20 % to 80 %
@@ -58,10 +56,13 @@ def ramp(slew):
     return slew * RAMP_PER_SLEW
 
 
-def energy(figures, name, vdd, leakage_w, window_ns, charged_pf):
-    """Internal energy (pJ) of one event: the supply's, less leakage and the CV2 it charged"""
+def energy(figures, name, vdd, charged_pf):
+    """Internal energy (pJ) of one event: the supply's, less the CV2 it charged
+
+    Leakage over an event window of a few ns is under 0.01 fJ and is left in.
+    """
     supplied = -figures[name] * vdd                     # C x V = J
-    return (supplied - leakage_w * window_ns * 1e-9 - charged_pf * 1e-12 * vdd ** 2) * 1e12
+    return (supplied - charged_pf * 1e-12 * vdd ** 2) * 1e12
 
 
 def table(template, rows, index_1, index_2=None):
@@ -97,7 +98,6 @@ def inverter(ctx, run, tally):
         figures.update(result)
 
     leakage = {level: figures[f"s{level}_power"] * 1e12 for level in (0, 1)}
-    mean_leak = sum(leakage.values()) / 2 * 1e-12
     grid = {kind: [[0.0] * len(ctx.loads) for _ in ctx.slews] for kind in
             ("cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power",
              "fall_power")}
@@ -105,15 +105,12 @@ def inverter(ctx, run, tally):
     for i, slew in enumerate(ctx.slews):
         for j, load in enumerate(ctx.loads):
             p = f"p{i}{j}"
-            settle = ctx.settle(load, slew)
             grid["cell_rise"][i][j] = figures[f"{p}_rise_delay"] * 1e9
             grid["rise_transition"][i][j] = figures[f"{p}_rise_slew"] * 1e9
             grid["cell_fall"][i][j] = figures[f"{p}_fall_delay"] * 1e9
             grid["fall_transition"][i][j] = figures[f"{p}_fall_slew"] * 1e9
-            window = settle + 0.01
-            grid["rise_power"][i][j] = energy(figures, f"{p}_e_rise", vdd, mean_leak, window,
-                                              load + 0)
-            grid["fall_power"][i][j] = energy(figures, f"{p}_e_fall", vdd, mean_leak, window, 0)
+            grid["rise_power"][i][j] = energy(figures, f"{p}_e_rise", vdd, load)
+            grid["fall_power"][i][j] = energy(figures, f"{p}_e_fall", vdd, 0)
             if i == 0:
                 charges.append((-figures[f"{p}_q_rise"] / vdd, figures[f"{p}_q_fall"] / vdd))
     rise_cap = sum(c[0] for c in charges) / len(charges) * 1e12

@@ -387,7 +387,6 @@ def dfrtn(ctx, run, tally):
         if (held > vdd / 2) != bool(q):
             raise CharacteriseError(f"{name}/leakage: state {point} holds Q at {held:.3f} V")
         leakage.append((when(clk, d, reset_b, q), fetch(leak, f"{point}_power") * 1e12))
-    mean_leak = sum(value for _, value in leakage) / len(leakage) * 1e-12
 
     # CLK to Q and Q_N
     def capture_tables(figures, out):
@@ -402,8 +401,7 @@ def dfrtn(ctx, run, tally):
                     grids[f"cell_{edge}"][i][j] = fetch(figures, f"{p}_{tag}_delay") * 1e9
                     grids[f"{edge}_transition"][i][j] = fetch(figures, f"{p}_{tag}_slew") * 1e9
                     charged = load if edge == "rise" else SIDE_LOAD
-                    grids[f"{edge}_power"][i][j] = energy(figures, f"{p}_e_{tag}", vdd,
-                                                          mean_leak, 0, charged)
+                    grids[f"{edge}_power"][i][j] = energy(figures, f"{p}_e_{tag}", vdd, charged)
         delays = {k: table("delay_template", grids[k], clock_slews, ctx.loads)
                   for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
         power = {k: table("energy_template", grids[k], clock_slews, ctx.loads)
@@ -427,7 +425,7 @@ def dfrtn(ctx, run, tally):
                     charged = load if edge == "rise" else SIDE_LOAD
                     trials.append((fetch(figures, f"{p}_clear_delay") * 1e9,
                                    fetch(figures, f"{p}_clear_slew") * 1e9,
-                                   energy(figures, f"{p}_e_clear", vdd, mean_leak, 0, charged)))
+                                   energy(figures, f"{p}_e_clear", vdd, charged)))
                 delay[i][j], slew_grid[i][j], power[i][j] = slowest(trials)
         return ({f"cell_{edge}": table("delay_template", delay, ctx.slews, ctx.loads),
                  f"{edge}_transition": table("delay_template", slew_grid, ctx.slews, ctx.loads)},
@@ -450,8 +448,8 @@ def dfrtn(ctx, run, tally):
             second = fetch(passive_figures, f"{p}_q_second") / vdd
             rise, fall = (-first, second) if pin != "RESET_B" else (-second, first)
             charges[pin].append((rise * 1e12, fall * 1e12))
-            e_first = energy(passive_figures, f"{p}_e_first", vdd, mean_leak, 0, 0)
-            e_second = energy(passive_figures, f"{p}_e_second", vdd, mean_leak, 0, 0)
+            e_first = energy(passive_figures, f"{p}_e_first", vdd, 0)
+            e_second = energy(passive_figures, f"{p}_e_second", vdd, 0)
             e_rise, e_fall = (e_first, e_second) if pin != "RESET_B" else (e_second, e_first)
             passive_power.setdefault(pin, {}).setdefault(i, []).append((e_rise, e_fall))
 

@@ -1,8 +1,4 @@
-"""Liberty tables: the library model, its writer and a reader for the text it writes
-
-Units follow the kit's Liberty: ns, pF, V, uA, pW for leakage and pJ (pF x V^2) for
-internal energy. Thresholds are the kit's: delay at 50 %, slew from 20 % to 80 %.
-"""
+"""Liberty model, writer and reader"""
 
 from dataclasses import dataclass, field
 import math
@@ -13,7 +9,8 @@ class LibertyError(ValueError):
     pass
 
 
-# delay and slew tables rise with the load; a table that does not is refused
+# Units are the kit's (ns, pF, V, uA, pW, and pJ for internal energy). Delay and slew
+# tables must rise with the load, and one that does not is refused.
 RISES_WITH_LOAD = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_KINDS = RISES_WITH_LOAD
 CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")

@@ -15,7 +15,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Delay and transition | straight input ramps (20 % to 80 % is the index slew), delay from 50 % to 50 %, transition from 20 % to 80 % of the output; an output that is not measured carries 1 fF |
 | Clear and preset | every level of CLK and D beside RESET_B, and the slowest of them |
 | Input capacitance | charge drawn from the input source over its edge, divided by the supply, in states where no output moves |
-| Internal energy | supply energy of the event, less leakage and the CV2 that it puts on the loads; both outputs of the flip-flop carry the whole energy of an event |
+| Internal energy | supply energy of the event, less the CV2 that it puts on the loads (leakage over the event, under 0.01 fJ, is left in); both outputs of the flip-flop carry the whole energy of an event, as in the kit's Liberty of sg13g2_dfrbp_1 |
 | Leakage | operating point of every state, each seeded with the node voltages of a transient that stored it |
 | Setup, hold, recovery, removal | bisection in 8 steps on a 2 x 2 grid of slews; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
