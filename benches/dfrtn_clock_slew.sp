@@ -1,8 +1,8 @@
 * adtally_dfrtn_1 toggle loops, one with a slow CLK rise and one with a slow CLK fall
 Vdd vdd 0 {vdd}
 
-* CLK max_transition of both Liberty files, rounded down to 10 ps
-.param clk_slew=20n
+* CLK max_transition of both Liberty files
+.param clk_slew=1.263n
 
 * ramps are straight from 0 to 100 %, so they last slew / 0.6
 .param fast_slew=18.6p settle=2n cycles=4

@@ -148,3 +148,9 @@ def test_hand_check_at_the_limit(tmp_path):
         print(f"{corner.name}, CLK {edge} at {factor} x {limit * 1e9:.4f} ns, "
               f"expecting {'a pass' if passes else 'a fail'}")
         assert clockslew.judge(tmp_path / f"at{factor}", corner, edge, factor * limit) == passes
+
+
+@pytest.mark.parametrize("limit, expected", [(0.405e-9, 0.40e-9), (1.2649e-9, 1.26e-9),
+                                             (1.3e-9, 1.263e-9), (20e-9, 1.263e-9)])
+def test_max_transition_is_the_rounded_limit_capped_at_the_tables(limit, expected):
+    assert clockslew.max_transition(limit) == pytest.approx(expected, abs=1e-15)

@@ -638,11 +638,11 @@ def clock_section(cell, libraries, corners, folder):
     if not math.isclose(stated, limit, rel_tol=1e-9) or stated_beyond != beyond:
         raise DatasheetError(f"{where}: the stated shortest limit {stated:g} ns is not the "
                              f"least of its conditions, {limit:g} ns at {label} CLK {edge}")
-    rounded = sweep["max_transition"]
-    if not 0 <= limit - rounded < 0.01 + 1e-9:
-        raise DatasheetError(f"{where}: max_transition {rounded:g} ns is not the shortest limit "
-                             f"{limit:g} ns rounded down to 10 ps")
-    capped = min(rounded, SLEWS[-1])
+    capped = sweep["max_transition"]
+    rounded = math.floor(limit * 100 + 1e-6) / 100
+    if not math.isclose(capped, min(rounded, SLEWS[-1]), rel_tol=1e-9):
+        raise DatasheetError(f"{where}: max_transition {capped:g} ns is not the shortest limit "
+                             f"{limit:g} ns rounded down to 10 ps and capped at {SLEWS[-1]:g} ns")
     for library in libraries:
         found = corners[library.corner].pin(clock).max_transition
         if found is None or not math.isclose(found, capped, rel_tol=1e-6):

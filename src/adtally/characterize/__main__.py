@@ -56,13 +56,12 @@ def kit_area(cell):
 
 
 def clock_limit(path, cell):
-    """CLK max_transition: the sweep's shortest limit, but never past the slew index"""
+    """CLK max_transition from the clock-slew sweep"""
     try:
         record = json.loads(Path(path).read_text())
-        limit = float(record["shortest"]["max_transition_ns"])
+        return float(record["shortest"]["max_transition_ns"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CharacteriseError(f"{cell}: no clock-slew limit in {path}: {error}") from None
-    return min(limit, cells.SLEWS[-1])
 
 
 def main(argv=None):

@@ -30,7 +30,9 @@ Q_N_LOAD_FF = 1
 # Q and Q_N before each of the 2 CYCLES + 1 edges, then the toggles after each edge
 CHECKS = 2 * (2 * CYCLES + 1) + 2 * CYCLES
 
-BENCH_NOTE = "CLK max_transition of both Liberty files, rounded down to 10 ps"
+BENCH_NOTE = "CLK max_transition of both Liberty files"
+# the slowest slew of the Liberty tables, past which timing tools would extrapolate
+TABLE_TOP = 1.263e-9
 SWEEP_NOTE = "slow CLK edge under test, 20 % to 80 %"
 
 
@@ -244,6 +246,11 @@ def rounded_down(seconds):
     return math.floor(seconds * 1e11 + 1e-6) / 1e11
 
 
+def max_transition(limit):
+    """CLK max_transition (s): the limit rounded down to 10 ps, never past the tables"""
+    return min(rounded_down(limit), TABLE_TOP)
+
+
 def shown(found):
     text = f"{found.passing * 1e9:.3f}"
     return f"at least {text}" if found.beyond else text
@@ -281,7 +288,8 @@ def record(results, seconds, slowest=SLOWEST):
         "conditions": found_at,
         "shortest": {"limit_ns": found.passing * 1e9, "condition": corner.name, "edge": edge,
                      "beyond": found.beyond,
-                     "max_transition_ns": round(rounded_down(found.passing) * 1e9, 2)},
+                     "rounded_ns": round(rounded_down(found.passing) * 1e9, 2),
+                     "max_transition_ns": round(max_transition(found.passing) * 1e9, 4)},
         "runs": sum(found.runs for _, _, found in results),
         "cpu_s": seconds,
     }
@@ -339,7 +347,7 @@ def main(argv=None):
     print(table(results))
     print(f"clockslew: shortest limit {'at least ' if best['beyond'] else ''}"
           f"{best['limit_ns']:.3f} ns, CLK {best['edge']} at {best['condition']}; "
-          f"max_transition {best['max_transition_ns']:.2f} ns; {data['runs']} runs")
+          f"max_transition {best['max_transition_ns']:g} ns; {data['runs']} runs")
     result.write_text(json.dumps(data, indent=1) + "\n")
     print(f"clockslew: wrote {result}")
     if arguments.bench:
