@@ -28,13 +28,13 @@ Note that the flip-flop's clear from RESET_B is slower with CLK high at light lo
 
 ## Cost
 
-The run of `make lib` on this machine gave these CPU times (ngspice processes only):
+A clean run of `.ci/run` at commit 1075cae on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:
 
 | Cell | Corner | Decks | Runs | CPU (s) |
 |---|---|---|---|---|
-| adtally_inv_1 | tt | 2 | 17 | 1.4 |
+| adtally_inv_1 | tt | 2 | 17 | 1.3 |
 | adtally_inv_1 | ss | 2 | 17 | 1.3 |
-| adtally_dfrtn_1 | tt | 97 | 493 | 326 |
-| adtally_dfrtn_1 | ss | 97 | 493 | 424 |
+| adtally_dfrtn_1 | tt | 97 | 493 | 215 |
+| adtally_dfrtn_1 | ss | 97 | 493 | 269 |
 
-The kit cells at the datasheet points took 73 s and the clock-slew sweep 113 s. The constraint searches take about 60 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states about 25 %.
+The kit cells at the datasheet points took 55 s and the clock-slew sweep 111 s. The constraint searches take 57 % to 59 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 26 % to 28 %. The whole run took 823 s and 22.5 CPU-minutes.
