@@ -107,7 +107,7 @@ class Point:
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
-def deck(name, cell, netlist, corner, points, outputs):
+def deck(name, cell, netlist, corner, points, outputs, nodeset=None):
     """One ngspice deck that runs every point in turn on one netlist"""
     order = ports(netlist, cell)
     if not points:
@@ -125,6 +125,11 @@ def deck(name, cell, netlist, corner, points, outputs):
     lines.append(f"Xdut {' '.join(supplies.get(p, p.lower()) for p in order)} {cell}")
     for pin in outputs:
         lines.append(f"Cload_{pin.lower()} {pin.lower()} 0 1f")
+    # seed the operating point of every transient with a stored state
+    outer = {port.lower() for port in order}
+    for node, volts in (nodeset or {}).items():
+        path = node if node in outer else f"xdut.{node}"
+        lines.append(f".nodeset v({path})={volts:.6g}")
     lines += [".option method=gear", ".control"]
 
     for point in points:

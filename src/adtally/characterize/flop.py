@@ -21,22 +21,57 @@ class Preamble:
     ready: float        # ns, when the cell holds its state and the event may start
 
 
-def preamble(ctx, q, clk, d, reset_held=False, load=SIDE_LOAD):
+def preamble(ctx, q, clk, d, reset_held=False):
     """Release reset, store q, then set CLK and D to their side levels"""
     s = ctx.scale
-
-    # Z's keeper takes its feedback from Q, so CLK stays high until Q has crossed
-    extra = ctx.settle(load) - ctx.settle(SIDE_LOAD)
     reset = Wave(0) if reset_held else Wave(0).to(0.1 * s, 1)
     clock = Wave(0)
     data = Wave(q)
     if q and not reset_held:
-        clock.to(0.3 * s, 1).to(0.7 * s + extra, 0)
+        clock.to(0.3 * s, 1).to(0.7 * s, 0)
     if clk:
-        clock.to(1.0 * s + extra, 1)
+        clock.to(1.0 * s, 1)
     if d != q:
-        data.to(1.2 * s + extra, d)
-    return Preamble({"CLK": clock, "D": data, "RESET_B": reset}, 1.5 * s + extra)
+        data.to(1.2 * s, d)
+    return Preamble({"CLK": clock, "D": data, "RESET_B": reset}, 1.5 * s)
+
+
+def stored(ctx, q, clk, d, reset_b=1):
+    """Inputs held at a stored state from the start, where the operating point is seeded
+
+    Returns the waves and the state's key into the seeds of `State.seeds`.
+    """
+    waves = {"CLK": Wave(clk), "D": Wave(d), "RESET_B": Wave(reset_b)}
+    return Preamble(waves, 0.05 * ctx.scale), (clk, d, reset_b, q)
+
+
+class State:
+    """Node voltages of every stored state, from the transients of the states deck"""
+
+    def __init__(self, ctx, nodes, figures):
+        self.vdd = ctx.vdd
+        self.seeds = {}
+        for key in leakage_states():
+            name = "s{}{}{}{}".format(*key)
+            seed = {node: fetch(figures, f"{name}_n{k}") for k, node in enumerate(nodes)}
+            seed["q"] = fetch(figures, f"{name}_q")
+            seed["q_n"] = fetch(figures, f"{name}_q_n")
+            self.seeds[key] = seed
+
+    def deck(self, name, ctx, key, points):
+        """A deck whose every transient starts in one stored state, checked at its start"""
+        for point in points:
+            point.level("q_start", "q", 0.01 * ctx.scale)
+        return deck(name, ctx.cell, ctx.netlist, ctx.corner, points, OUTPUTS,
+                    nodeset=self.seeds[key])
+
+    def check(self, figures, key, name):
+        q = key[3]
+        for figure, level in figures.items():
+            if figure.endswith("_q_start") and (level > self.vdd / 2) != bool(q):
+                raise CharacteriseError(f"{name}: {figure[:-8]} starts with Q at {level:.3f} V, "
+                                        f"not in its stored state {key}")
+        return figures
 
 
 def fetch(figures, name):
@@ -48,6 +83,9 @@ def fetch(figures, name):
 
 # --- CLK to Q and Q_N -------------------------------------------------------
 
+CAPTURE_STATE = (0, 1, 1, 0)
+
+
 def capture_points(ctx, out, clock_slews):
     """Capture 1 then 0, with `out` loaded; the other output carries the side load"""
     vdd, s = ctx.vdd, ctx.scale
@@ -56,7 +94,7 @@ def capture_points(ctx, out, clock_slews):
     points = []
     for i, slew in enumerate(clock_slews):
         for j, load in enumerate(ctx.loads):
-            start = preamble(ctx, 0, 0, 1)
+            start, _ = stored(ctx, 0, 0, 1)
             r = ramp(slew)
             settle = ctx.settle(load, slew)
             edge_1 = start.ready + r / 2
@@ -80,56 +118,56 @@ def capture_points(ctx, out, clock_slews):
 SIDE_STATES = list(itertools.product((0, 1), (0, 1)))      # (CLK, D)
 
 
-def clear_points(ctx, out):
+def clear_points(ctx, out, clk, d):
+    """RESET_B falls with Q high and CLK and D at one side state"""
     vdd = ctx.vdd
     other = "Q_N" if out == "Q" else "Q"
     edge = "fall" if out == "Q" else "rise"
     points = []
     for i, slew in enumerate(ctx.slews):
         for j, load in enumerate(ctx.loads):
-            for clk, d in SIDE_STATES:
-                start = preamble(ctx, 1, clk, d, load=load)
-                r = ramp(slew)
-                event = start.ready + r / 2
-                stop = event + r / 2 + ctx.settle(load, slew)
-                start.waves["RESET_B"].to(event, 0, slew)
-                point = Point(f"p{i}{j}c{clk}d{d}", start.waves, {out: load, other: SIDE_LOAD},
-                              stop)
-                point.delay("clear", "reset_b", "fall", event - r, out.lower(), edge, event - r,
-                            vdd)
-                point.charge("e_clear", "vvdd", event - r / 2 - 0.01, stop)
-                points.append(point)
+            start, _ = stored(ctx, 1, clk, d)
+            r = ramp(slew)
+            event = start.ready + r / 2
+            stop = event + r / 2 + ctx.settle(load, slew)
+            start.waves["RESET_B"].to(event, 0, slew)
+            point = Point(f"p{i}{j}", start.waves, {out: load, other: SIDE_LOAD}, stop)
+            point.delay("clear", "reset_b", "fall", event - r, out.lower(), edge, event - r, vdd)
+            point.charge("e_clear", "vvdd", event - r / 2 - 0.01, stop)
+            points.append(point)
     return points
 
 
 # --- input pins with no output change ---------------------------------------
 
-def passive_points(ctx, clock_slews):
+PASSIVE_CASES = [("CLK", q, 0, q) for q in (0, 1)] + [("D", 0, clk, 0) for clk in (0, 1)] + \
+    [("RESET_B", 0, 0, 0)]          # pin, Q, CLK, D
+
+
+def passive_points(ctx, clock_slews, pin, q, clk, d):
+    """The pin toggles at each slew of its index while Q holds"""
     s = ctx.scale
     points = []
-    cases = [("CLK", q, 0, q) for q in (0, 1)] + [("D", 0, clk, 0) for clk in (0, 1)] + \
-            [("RESET_B", 0, 0, 0)]
-    for pin, q, clk, d in cases:
-        slews = clock_slews if pin == "CLK" else ctx.slews
-        for i, slew in enumerate(slews):
-            start = preamble(ctx, q, clk, d)
-            r = ramp(slew)
-            first = start.ready + r / 2
-            second = first + r + 1.0 * s
-            stop = second + r / 2 + 1.0 * s
-            wave = start.waves[pin]
-            if pin == "RESET_B":
-                wave.to(first, 0, slew).to(second, 1, slew)
-            else:
-                wave.to(first, 1, slew).to(second, 0, slew)
-            point = Point(f"{pin.lower()}_q{q}c{clk}_{i}", start.waves, {}, stop)
-            point.charge("q_first", f"v{pin.lower()}", first - r / 2 - 0.01, second - r / 2 - 0.01)
-            point.charge("q_second", f"v{pin.lower()}", second - r / 2 - 0.01, stop)
-            point.charge("e_first", "vvdd", first - r / 2 - 0.01, second - r / 2 - 0.01)
-            point.charge("e_second", "vvdd", second - r / 2 - 0.01, stop)
-            point.level("q_end", "q", stop - 0.01)
-            points.append(point)
-    return cases, points
+    slews = clock_slews if pin == "CLK" else ctx.slews
+    for i, slew in enumerate(slews):
+        start, _ = stored(ctx, q, clk, d)
+        r = ramp(slew)
+        first = start.ready + r / 2
+        second = first + r + 1.0 * s
+        stop = second + r / 2 + 1.0 * s
+        wave = start.waves[pin]
+        if pin == "RESET_B":
+            wave.to(first, 0, slew).to(second, 1, slew)
+        else:
+            wave.to(first, 1, slew).to(second, 0, slew)
+        point = Point(f"p{i}", start.waves, {}, stop)
+        point.charge("q_first", f"v{pin.lower()}", first - r / 2 - 0.01, second - r / 2 - 0.01)
+        point.charge("q_second", f"v{pin.lower()}", second - r / 2 - 0.01, stop)
+        point.charge("e_first", "vvdd", first - r / 2 - 0.01, second - r / 2 - 0.01)
+        point.charge("e_second", "vvdd", second - r / 2 - 0.01, stop)
+        point.level("q_end", "q", stop - 0.01)
+        points.append(point)
+    return points
 
 
 # --- leakage ----------------------------------------------------------------
@@ -228,31 +266,31 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
         q_before = 1 if c.expect == "fall" else 0
         d_before = {"setup_rising": 1 - int(c.kind == "rise_constraint"),
                     "hold_rising": int(c.kind == "fall_constraint")}[c.timing_type]
-        start = preamble(ctx, q_before, 0, d_before)
+        start, key = stored(ctx, q_before, 0, d_before)
         offset = -value if c.timing_type == "setup_rising" else value
         clock_at, data_at = pair(start.ready, offset)
         start.waves["CLK"].to(clock_at, 1, related_slew)
         start.waves["D"].to(data_at, 1 - d_before, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, data_at)
     elif c.timing_type in ("recovery_rising", "removal_rising"):
-        start = preamble(ctx, 0, 0, 1, reset_held=True)
+        start, key = stored(ctx, 0, 0, 1, reset_b=0)
         offset = -value if c.timing_type == "recovery_rising" else value
         clock_at, reset_at = pair(start.ready, offset)
         start.waves["CLK"].to(clock_at, 1, related_slew)
         start.waves["RESET_B"].to(reset_at, 1, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, reset_at)
     elif c.pin == "CLK" and c.kind == "rise_constraint":
-        start = preamble(ctx, 0, 0, 1)
+        start, key = stored(ctx, 0, 0, 1)
         clock_at = start.ready + ramp(related_slew) / 2
         start.waves["CLK"].pulse(clock_at, value, related_slew)
         event, trigger, last = clock_at, ("clk", "rise"), clock_at + value
     elif c.pin == "CLK":
-        start = preamble(ctx, 0, 1, 1)
+        start, key = stored(ctx, 0, 1, 1)
         fall_at = start.ready + ramp(related_slew) / 2
         start.waves["CLK"].pulse(fall_at, value, related_slew)
         event, trigger, last = fall_at + value, ("clk", "rise"), fall_at + value
     else:
-        start = preamble(ctx, 1, 1, 1)
+        start, key = stored(ctx, 1, 1, 1)
         reset_at = start.ready + ramp(related_slew) / 2
         start.waves["RESET_B"].pulse(reset_at, value, related_slew)
         event, trigger, last = reset_at, ("reset_b", "fall"), reset_at + value
@@ -274,7 +312,7 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
         point.level("q_check", "q", check)
         point.extreme("q_min", "min", "q", min(late, stop - 0.02), stop - 0.01)
         point.extreme("q_max", "max", "q", min(late, stop - 0.02), stop - 0.01)
-    return point, event
+    return point, event, key
 
 
 def judge(ctx, constraint, figures, name, reference):
@@ -298,7 +336,7 @@ def judge(ctx, constraint, figures, name, reference):
     return settled and in_time and steady
 
 
-def constraints(ctx, run, tally, clock_slews):
+def constraints(ctx, run, tally, clock_slews, state):
     """Every constraint by bisection, all searches of a round in one deck per constraint"""
     s = ctx.scale
     searches = {}
@@ -314,22 +352,22 @@ def constraints(ctx, run, tally, clock_slews):
     while any(search.value() is not None for search in searches.values()):
         decks, plans = [], []
         for number, c in enumerate(CONSTRAINTS):
-            points, keys = [], []
+            points, keys, start = [], [], None
             for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
                 search = searches[(number, k)]
                 value = search.value()
                 if value is None:
                     continue
-                point, _ = constraint_point(ctx, c, f"g{k}", value, related, pin,
-                                            references.get((number, k)))
+                point, _, start = constraint_point(ctx, c, f"g{k}", value, related, pin,
+                                                   references.get((number, k)))
                 points.append(point)
                 keys.append((number, k))
             if points:
-                decks.append(deck(f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}_"
-                                  f"{c.kind}", ctx.cell, ctx.netlist, ctx.corner, points,
-                                  OUTPUTS))
-                plans.append((c, keys))
-        for figures, (c, keys) in zip(run(decks, tally), plans):
+                name = f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}_{c.kind}"
+                decks.append(state.deck(name, ctx, start, points))
+                plans.append((c, keys, start, name))
+        for figures, (c, keys, start, name) in zip(run(decks, tally), plans):
+            state.check(figures, start, name)
             for number, k in keys:
                 name = f"g{k}"
                 reference = references.get((number, k))
@@ -367,17 +405,30 @@ def dfrtn(ctx, run, tally):
     vdd = ctx.vdd
     clock_slews = ctx.clock_slews()
     name = f"{ctx.cell}/{ctx.corner.name}"
-    decks = [deck(f"{name}/clk_to_{out.lower()}", ctx.cell, ctx.netlist, ctx.corner,
-                  capture_points(ctx, out, clock_slews), OUTPUTS) for out in OUTPUTS]
-    decks += [deck(f"{name}/reset_b_to_{out.lower()}", ctx.cell, ctx.netlist, ctx.corner,
-                   clear_points(ctx, out), OUTPUTS) for out in OUTPUTS]
-    cases, passive = passive_points(ctx, clock_slews)
-    decks.append(deck(f"{name}/passive", ctx.cell, ctx.netlist, ctx.corner, passive, OUTPUTS))
+
+    # store every state once; each later transient starts from one of them
     nodes = inner_nodes(ctx.netlist, ctx.cell)
-    decks.append(deck(f"{name}/states", ctx.cell, ctx.netlist, ctx.corner,
-                      leakage_points(ctx, nodes), OUTPUTS))
-    capture_q, capture_q_n, clear_q, clear_q_n, passive_figures, states = run(decks, tally)
-    (leak,) = run([leakage_deck(ctx, nodes, states)], tally)
+    (states,) = run([deck(f"{name}/states", ctx.cell, ctx.netlist, ctx.corner,
+                          leakage_points(ctx, nodes), OUTPUTS)], tally)
+    state = State(ctx, nodes, states)
+
+    # arcs, input pins and leakage
+    plans = [(CAPTURE_STATE, f"{name}/clk_to_{out.lower()}", capture_points(ctx, out, clock_slews))
+             for out in OUTPUTS]
+    plans += [((clk, d, 1, 1), f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}",
+               clear_points(ctx, out, clk, d)) for out in OUTPUTS for clk, d in SIDE_STATES]
+    plans += [((clk, d, 1, q), f"{name}/{pin.lower()}_q{q}c{clk}",
+               passive_points(ctx, clock_slews, pin, q, clk, d))
+              for pin, q, clk, d in PASSIVE_CASES]
+    decks = [state.deck(title, ctx, key, points) for key, title, points in plans]
+    results = run(decks + [leakage_deck(ctx, nodes, states)], tally)
+    for (key, title, _), figures in zip(plans, results):
+        state.check(figures, key, title)
+    capture_q, capture_q_n = results[:2]
+    clear = {(out, clk, d): results[2 + n] for n, (out, (clk, d)) in
+             enumerate(itertools.product(OUTPUTS, SIDE_STATES))}
+    passive = results[2 + 2 * len(SIDE_STATES):-1]
+    leak = results[-1]
 
     # leakage in every state
     leakage = []
@@ -412,7 +463,7 @@ def dfrtn(ctx, run, tally):
     q_n_delays, q_n_power = capture_tables(capture_q_n, "Q_N")
 
     # RESET_B to Q and Q_N at the slowest side state
-    def clear_tables(figures, out):
+    def clear_tables(out):
         edge = "fall" if out == "Q" else "rise"
         delay = [[0.0] * len(ctx.loads) for _ in ctx.slews]
         slew_grid = [[0.0] * len(ctx.loads) for _ in ctx.slews]
@@ -421,7 +472,7 @@ def dfrtn(ctx, run, tally):
             for j, load in enumerate(ctx.loads):
                 trials = []
                 for clk, d in SIDE_STATES:
-                    p = f"p{i}{j}c{clk}d{d}"
+                    figures, p = clear[(out, clk, d)], f"p{i}{j}"
                     charged = load if edge == "rise" else SIDE_LOAD
                     trials.append((fetch(figures, f"{p}_clear_delay") * 1e9,
                                    fetch(figures, f"{p}_clear_slew") * 1e9,
@@ -431,19 +482,20 @@ def dfrtn(ctx, run, tally):
                  f"{edge}_transition": table("delay_template", slew_grid, ctx.slews, ctx.loads)},
                 {f"{edge}_power": table("energy_template", power, ctx.slews, ctx.loads)})
 
-    clear_q_delays, clear_q_power = clear_tables(clear_q, "Q")
-    clear_q_n_delays, clear_q_n_power = clear_tables(clear_q_n, "Q_N")
+    clear_q_delays, clear_q_power = clear_tables("Q")
+    clear_q_n_delays, clear_q_n_power = clear_tables("Q_N")
 
     # input pins: capacitance and energy with no output change
     charges = {pin: [] for pin in PINS}
     passive_power = {}
-    for pin, q, clk, d in cases:
+    for (pin, q, clk, d), passive_figures in zip(PASSIVE_CASES, passive):
         slews = clock_slews if pin == "CLK" else ctx.slews
         for i, _ in enumerate(slews):
-            p = f"{pin.lower()}_q{q}c{clk}_{i}"
+            p = f"p{i}"
             end = fetch(passive_figures, f"{p}_q_end")
             if (end > vdd / 2) != bool(q):
-                raise CharacteriseError(f"{name}/passive: {p} changed Q to {end:.3f} V")
+                raise CharacteriseError(f"{name}/{pin.lower()}_q{q}c{clk}: {p} changed Q to "
+                                        f"{end:.3f} V")
             first = fetch(passive_figures, f"{p}_q_first") / vdd
             second = fetch(passive_figures, f"{p}_q_second") / vdd
             rise, fall = (-first, second) if pin != "RESET_B" else (-second, first)
@@ -467,7 +519,7 @@ def dfrtn(ctx, run, tally):
         return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
 
     # constraints
-    found = constraints(ctx, run, tally, clock_slews) if ctx.constraints else {}
+    found = constraints(ctx, run, tally, clock_slews, state) if ctx.constraints else {}
 
     def timings_of(pin):
         result = []

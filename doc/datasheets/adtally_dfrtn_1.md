@@ -11,8 +11,8 @@ The cell is 9.12 um wide (19 sites) and 3.36 um high, 30.64 um2, from `build/lef
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Limits |
 |---|---|---|---|---|
-| CLK | input, clock | 4.57 | 4.44 | max transition 1.263 ns |
-| D | input | 1.56 | 1.52 | none |
+| CLK | input, clock | 4.56 | 4.44 | max transition 1.263 ns |
+| D | input | 1.57 | 1.53 | none |
 | RESET_B | input | 3.16 | 3.07 | none |
 | Q | output | n/a | n/a | max load 180 fF |
 | Q_N | output | n/a | n/a | max load 180 fF |
@@ -37,10 +37,10 @@ At an input slew of 18.6 ps, in ps:
 | CLK rise to Q | fall delay | ss | 233 | 323 | 476 | 899 |
 | CLK rise to Q | fall transition | tt | 25.8 | 90.4 | 214 | 555 |
 | CLK rise to Q | fall transition | ss | 40.6 | 148 | 353 | 920 |
-| RESET_B to Q (clear) | fall delay | tt | 261 | 314 | 422 | 854 |
-| RESET_B to Q (clear) | fall delay | ss | 388 | 477 | 630 | 1293 |
-| RESET_B to Q (clear) | fall transition | tt | 26.9 | 88.0 | 253 | 637 |
-| RESET_B to Q (clear) | fall transition | ss | 44.2 | 145 | 349 | 1032 |
+| RESET_B to Q (clear) | fall delay | tt | 261 | 314 | 422 | 861 |
+| RESET_B to Q (clear) | fall delay | ss | 389 | 477 | 630 | 1295 |
+| RESET_B to Q (clear) | fall transition | tt | 27.3 | 88.8 | 253 | 637 |
+| RESET_B to Q (clear) | fall transition | ss | 44.8 | 146 | 350 | 1032 |
 | CLK rise to Q_N | rise delay | tt | 172 | 299 | 529 | 1169 |
 | CLK rise to Q_N | rise delay | ss | 278 | 477 | 839 | 1846 |
 | CLK rise to Q_N | rise transition | tt | 19.7 | 196 | 527 | 1448 |
@@ -49,10 +49,10 @@ At an input slew of 18.6 ps, in ps:
 | CLK rise to Q_N | fall delay | ss | 229 | 392 | 672 | 1449 |
 | CLK rise to Q_N | fall transition | tt | 21.0 | 136 | 360 | 987 |
 | CLK rise to Q_N | fall transition | ss | 33.2 | 227 | 605 | 1659 |
-| RESET_B to Q_N (preset) | rise delay | tt | 288 | 414 | 645 | 1284 |
-| RESET_B to Q_N (preset) | rise delay | ss | 433 | 632 | 994 | 2001 |
-| RESET_B to Q_N (preset) | rise transition | tt | 19.6 | 196 | 527 | 1448 |
-| RESET_B to Q_N (preset) | rise transition | ss | 30.1 | 305 | 819 | 2251 |
+| RESET_B to Q_N (preset) | rise delay | tt | 288 | 415 | 645 | 1285 |
+| RESET_B to Q_N (preset) | rise delay | ss | 434 | 633 | 995 | 2001 |
+| RESET_B to Q_N (preset) | rise transition | tt | 19.8 | 196 | 527 | 1448 |
+| RESET_B to Q_N (preset) | rise transition | ss | 30.5 | 305 | 819 | 2251 |
 
 ## Power
 
@@ -61,17 +61,17 @@ Internal energy per event in fJ, at the fastest input slew and, for an output ev
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
 | CLK rises | none | 18.6 | n/a | -1.17 | -0.84 |
-| CLK falls | none | 18.6 | n/a | 5.33 | 4.23 |
-| D rises | none | 18.6 | n/a | 3.16 | 2.59 |
-| D falls | none | 18.6 | n/a | 3.74 | 2.99 |
+| CLK falls | none | 18.6 | n/a | 5.32 | 4.22 |
+| D rises | none | 18.6 | n/a | 3.03 | 2.48 |
+| D falls | none | 18.6 | n/a | 3.72 | 2.98 |
 | RESET_B rises | none | 18.6 | n/a | -3.12 | -2.46 |
 | RESET_B falls | none | 18.6 | n/a | 3.10 | 2.45 |
 | Q rises | CLK | 18.6 | 1 | 7.07 | 5.79 |
 | Q falls | CLK | 18.6 | 1 | 10.4 | 8.44 |
-| Q falls | RESET_B | 18.6 | 1 | 57.3 | 43.7 |
+| Q falls | RESET_B | 18.6 | 1 | 57.4 | 43.7 |
 | Q_N rises | CLK | 18.6 | 1 | 10.4 | 8.44 |
 | Q_N falls | CLK | 18.6 | 1 | 7.07 | 5.79 |
-| Q_N rises | RESET_B | 18.6 | 1 | 57.3 | 43.7 |
+| Q_N rises | RESET_B | 18.6 | 1 | 57.4 | 43.7 |
 
 Leakage in pW, the mean over the states of the Liberty entry and its range, from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, written by `python -m adtally.characterize`:
 
@@ -87,13 +87,13 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 | Check | Pin | Reference | Reference slew (ps) | Pin slew (ps) | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
 | minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 98.9 | 150 |
-| minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 227 | 366 |
+| minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 230 | 373 |
 | setup | D rise | CLK rise | 18.6 | 18.6 | 161 | 270 |
 | setup | D fall | CLK rise | 18.6 | 18.6 | 215 | 341 |
-| hold | D rise | CLK rise | 18.6 | 18.6 | 91.8 | 154 |
-| hold | D fall | CLK rise | 18.6 | 18.6 | -75.5 | -123 |
-| recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 172 | 283 |
-| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -31.8 | -46.0 |
+| hold | D rise | CLK rise | 18.6 | 18.6 | 88.2 | 154 |
+| hold | D fall | CLK rise | 18.6 | 18.6 | -79.1 | -123 |
+| recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 175 | 289 |
+| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -52.5 |
 | minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 258 | 373 |
 
 ## Clock slew
@@ -116,37 +116,37 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 
 | Arc | Figure | Corner | 18.6 ps, 1 fF | 18.6 ps, 23.4 fF | 96.6 ps, 1 fF | 96.6 ps, 23.4 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 109 / 159 | 217 / 224 | 140 / 192 | 248 / 257 |
-| CLK rise to Q | rise delay | ss | 176 / 250 | 345 / 352 | 208 / 286 | 377 / 388 |
-| CLK rise to Q | rise transition | tt | 48.0 / 20.1 | 193 / 103 | 48.1 / 20.2 | 193 / 103 |
-| CLK rise to Q | rise transition | ss | 73.8 / 30.6 | 299 / 160 | 73.8 / 30.7 | 299 / 160 |
+| CLK rise to Q | rise delay | tt | 109 / 158 | 217 / 223 | 140 / 192 | 248 / 257 |
+| CLK rise to Q | rise delay | ss | 176 / 250 | 345 / 351 | 208 / 285 | 377 / 387 |
+| CLK rise to Q | rise transition | tt | 48.0 / 19.9 | 193 / 103 | 48.1 / 20.3 | 193 / 103 |
+| CLK rise to Q | rise transition | ss | 73.8 / 30.5 | 299 / 160 | 73.8 / 30.6 | 299 / 160 |
 | CLK rise to Q | fall delay | tt | 145 / 158 | 200 / 212 | 177 / 192 | 232 / 246 |
 | CLK rise to Q | fall delay | ss | 233 / 255 | 323 / 344 | 266 / 290 | 357 / 379 |
 | CLK rise to Q | fall transition | tt | 25.8 / 16.7 | 90.4 / 78.6 | 26.3 / 16.7 | 90.7 / 78.6 |
 | CLK rise to Q | fall transition | ss | 40.6 / 26.1 | 148 / 130 | 41.0 / 26.0 | 149 / 130 |
-| RESET_B to Q (clear) | fall delay | tt | 261 / 238 | 314 / 292 | 304 / 272 | 357 / 326 |
-| RESET_B to Q (clear) | fall delay | ss | 388 / 382 | 477 / 471 | 430 / 418 | 519 / 506 |
-| RESET_B to Q (clear) | fall transition | tt | 26.9 / 16.4 | 88.0 / 78.5 | 26.9 / 16.4 | 88.1 / 78.5 |
-| RESET_B to Q (clear) | fall transition | ss | 44.2 / 25.4 | 145 / 130 | 44.2 / 25.5 | 145 / 130 |
+| RESET_B to Q (clear) | fall delay | tt | 261 / 241 | 314 / 294 | 304 / 275 | 358 / 328 |
+| RESET_B to Q (clear) | fall delay | ss | 389 / 385 | 477 / 474 | 430 / 421 | 519 / 510 |
+| RESET_B to Q (clear) | fall transition | tt | 27.3 / 16.2 | 88.8 / 78.5 | 27.3 / 16.2 | 88.8 / 78.5 |
+| RESET_B to Q (clear) | fall transition | ss | 44.8 / 25.3 | 146 / 130 | 44.8 / 25.3 | 146 / 130 |
 | CLK rise to Q_N | rise delay | tt | 172 / 126 | 299 / 206 | 205 / 160 | 332 / 240 |
 | CLK rise to Q_N | rise delay | ss | 278 / 202 | 477 / 328 | 311 / 238 | 511 / 363 |
 | CLK rise to Q_N | rise transition | tt | 19.7 / 26.0 | 196 / 111 | 20.1 / 26.0 | 196 / 111 |
 | CLK rise to Q_N | rise transition | ss | 30.4 / 41.4 | 305 / 173 | 30.4 / 41.3 | 305 / 173 |
-| CLK rise to Q_N | fall delay | tt | 141 / 121 | 238 / 208 | 172 / 155 | 270 / 241 |
-| CLK rise to Q_N | fall delay | ss | 229 / 191 | 392 / 329 | 262 / 227 | 424 / 364 |
-| CLK rise to Q_N | fall transition | tt | 21.0 / 30.6 | 136 / 103 | 21.0 / 30.5 | 136 / 103 |
-| CLK rise to Q_N | fall transition | ss | 33.2 / 48.6 | 227 / 165 | 33.2 / 48.6 | 227 / 165 |
-| RESET_B to Q_N (preset) | rise delay | tt | 288 / 207 | 414 / 284 | 331 / 241 | 458 / 318 |
-| RESET_B to Q_N (preset) | rise delay | ss | 433 / 332 | 632 / 453 | 475 / 367 | 673 / 488 |
-| RESET_B to Q_N (preset) | rise transition | tt | 19.6 / 26.4 | 196 / 110 | 19.7 / 26.3 | 196 / 110 |
-| RESET_B to Q_N (preset) | rise transition | ss | 30.1 / 41.3 | 305 / 170 | 30.2 / 41.3 | 305 / 170 |
+| CLK rise to Q_N | fall delay | tt | 141 / 121 | 238 / 207 | 172 / 155 | 270 / 241 |
+| CLK rise to Q_N | fall delay | ss | 229 / 191 | 392 / 328 | 262 / 226 | 424 / 363 |
+| CLK rise to Q_N | fall transition | tt | 21.0 / 30.4 | 136 / 102 | 21.0 / 30.3 | 136 / 102 |
+| CLK rise to Q_N | fall transition | ss | 33.2 / 48.3 | 227 / 165 | 33.2 / 48.4 | 227 / 165 |
+| RESET_B to Q_N (preset) | rise delay | tt | 288 / 209 | 415 / 286 | 332 / 243 | 458 / 321 |
+| RESET_B to Q_N (preset) | rise delay | ss | 434 / 335 | 633 / 456 | 475 / 371 | 674 / 492 |
+| RESET_B to Q_N (preset) | rise transition | tt | 19.8 / 26.4 | 196 / 110 | 19.8 / 26.4 | 196 / 110 |
+| RESET_B to Q_N (preset) | rise transition | ss | 30.5 / 41.3 | 305 / 170 | 30.5 / 41.3 | 305 / 170 |
 
 Input capacitance and leakage, adtally_dfrtn_1 first, from the same files:
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK capacitance (fF) | 4.57 / 3.31 | 4.44 / 3.20 |
-| D capacitance (fF) | 1.56 / 2.05 | 1.52 / 2.00 |
+| CLK capacitance (fF) | 4.56 / 3.31 | 4.44 / 3.20 |
+| D capacitance (fF) | 1.57 / 2.05 | 1.53 / 2.00 |
 | RESET_B capacitance (fF) | 3.16 / 5.71 | 3.07 / 5.56 |
 | leakage mean (pW) | 279 / 508 | 1265 / 2595 |
 | leakage least (pW) | 209 / 432 | 757 / 2139 |
