@@ -206,3 +206,12 @@ def test_clock_limit_refuses_a_broken_sweep(tmp_path, text):
     path.write_text(text)
     with pytest.raises(CharacteriseError, match="no clock-slew limit"):
         clock_limit(path, "adtally_dfrtn_1")
+
+
+@pytest.mark.parametrize("level, key", [(0.05, (0, 1, 1, 1)), (1.15, (0, 1, 1, 0))])
+def test_a_transient_that_starts_out_of_its_state_is_refused(level, key):
+    state = flop.State.__new__(flop.State)
+    state.vdd = VDD
+    with pytest.raises(CharacteriseError, match="stored state"):
+        state.check({"p00_q_start": level}, key, "adtally_dfrtn_1/tt/test")
+    assert state.check({"p00_q_start": VDD - level}, key, "adtally_dfrtn_1/tt/test")

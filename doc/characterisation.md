@@ -6,7 +6,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 
     make clockslew lib WORKERS=4
 
-`python -m adtally.characterize` builds one ngspice deck for each arc. A deck runs every grid point of its arc in one process, one transient after another, and each transient stops once the slowest edge it measures has settled. The decks go to a pool of workers, each with its own run folder and one single-threaded ngspice at a time. A failed deck, a failed measure or a printed line that cannot be read stops the run with the deck's name. The command prints each deck with its run count and CPU time, then a table of decks, runs and CPU seconds for every cell and corner.
+`python -m adtally.characterize` first stores every state of a cell once in a short transient. It then builds one ngspice deck for each arc and starting state. A deck runs every grid point of its arc in one process, one transient after another. Each transient starts in its stored state, an operating point seeded with that state's node voltages, and stops once the slowest edge it measures has settled. The decks go to a pool of workers, each with its own run folder and one single-threaded ngspice at a time. A failed deck, a failed measure or a printed line that cannot be read stops the run with the deck's name. The command prints each deck with its run count and CPU time, then a table of decks, runs and CPU seconds for every cell and corner.
 
 ## What is measured
 
@@ -20,7 +20,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Setup, hold, recovery, removal | bisection in 8 steps on a 2 x 2 grid of slews; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
 
-Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The characteriser holds CLK high that long when it stores a value into a loaded output.
+Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
 
 ## Clock slew
 
