@@ -54,7 +54,7 @@ lib: build/lib/lib.stamp
 build/lib/lib.stamp: build/extracted/extract.stamp $(CLOCKED:%=build/clock_slew/%.json)
 	$(BIN)/python -m adtally.characterize --out build/lib --workers $(WORKERS)
 	$(BIN)/python -m adtally.characterize --kit --out build/kit --workers $(WORKERS)
-	$(BIN)/python -m adtally.verilog --out build/verilog
+	$(BIN)/python -m adtally.verilog --lib build/lib/adtally_tt_1p20V_25C.lib --out build/verilog
 	touch $@
 
 compare: extract

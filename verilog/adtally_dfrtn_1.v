@@ -16,16 +16,16 @@ module adtally_dfrtn_1 (Q, Q_N, CLK, D, RESET_B);
   not (Q_N, state);
 
   specify
-    // written by python -m adtally.verilog from lib/adtally_tt_1p20V_25C.lib,
+    // written by python -m adtally.verilog from build/lib/adtally_tt_1p20V_25C.lib,
     // delays at 96.6 ps input slew and 23.4 fF load, checks at the fastest slews
     (posedge CLK => (Q +: D)) = (0.248, 0.232);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.357;
+    (negedge RESET_B => (Q +: 1'b0)) = 0.358;
     (posedge CLK => (Q_N -: D)) = (0.332, 0.270);
     (negedge RESET_B => (Q_N +: 1'b1)) = 0.458;
-    $setuphold(posedge CLK, D, 0.215, 0.092);
-    $recrem(posedge RESET_B, posedge CLK, 0.172, -0.032);
+    $setuphold(posedge CLK, D, 0.215, 0.088);
+    $recrem(posedge RESET_B, posedge CLK, 0.175, -0.035);
     $width(posedge CLK, 0.099);
-    $width(negedge CLK, 0.227);
+    $width(negedge CLK, 0.230);
     $width(negedge RESET_B, 0.258);
   endspecify
 endmodule
