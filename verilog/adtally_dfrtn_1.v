@@ -16,7 +16,7 @@ module adtally_dfrtn_1 (Q, Q_N, CLK, D, RESET_B);
   not (Q_N, state);
 
   specify
-    // written by python -m adtally.verilog from build/lib/adtally_tt_1p20V_25C.lib,
+    // written by python -m adtally.verilog from adtally_tt_1p20V_25C.lib,
     // delays at 96.6 ps input slew and 23.4 fF load, checks at the fastest slews
     (posedge CLK => (Q +: D)) = (0.248, 0.232);
     (negedge RESET_B => (Q +: 1'b0)) = 0.358;

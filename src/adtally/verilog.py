@@ -96,7 +96,7 @@ def rewrite(text, lines, source):
         if lines:
             raise VerilogError(f"{cell_name(text)}: the model has no specify block for its arcs")
         return text
-    body = (f"    // written by python -m adtally.verilog from {source},\n"
+    body = (f"    // written by python -m adtally.verilog from {Path(source).name},\n"
             "    // delays at 96.6 ps input slew and 23.4 fF load, checks at the fastest slews\n"
             + "\n".join(lines) + "\n")
     return text[:found.start(2)] + body + text[found.end(2):]
