@@ -28,13 +28,13 @@ Note that the flip-flop's clear from RESET_B is slower with CLK high at light lo
 
 ## Cost
 
-A clean run of `.ci/run` at commit 1075cae on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:
+A clean run of `.ci/run` at commit 19dde1b on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:
 
 | Cell | Corner | Decks | Runs | CPU (s) |
 |---|---|---|---|---|
-| adtally_inv_1 | tt | 2 | 17 | 1.3 |
-| adtally_inv_1 | ss | 2 | 17 | 1.3 |
-| adtally_dfrtn_1 | tt | 97 | 493 | 215 |
-| adtally_dfrtn_1 | ss | 97 | 493 | 269 |
+| adtally_inv_1 | tt | 2 | 17 | 0.8 |
+| adtally_inv_1 | ss | 2 | 17 | 1.2 |
+| adtally_dfrtn_1 | tt | 107 | 493 | 129 |
+| adtally_dfrtn_1 | ss | 107 | 493 | 160 |
 
-The kit cells at the datasheet points took 55 s and the clock-slew sweep 111 s. The constraint searches take 57 % to 59 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 26 % to 28 %. The whole run took 823 s and 22.5 CPU-minutes.
+The kit cells at the datasheet points took 32 s and the clock-slew sweep 121 s. The constraint searches take 57 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %. The whole run took 672 s and 18.6 CPU-minutes.
