@@ -154,3 +154,23 @@ def test_hand_check_at_the_limit(tmp_path):
                                              (1.3e-9, 1.263e-9), (20e-9, 1.263e-9)])
 def test_max_transition_is_the_rounded_limit_capped_at_the_tables(limit, expected):
     assert clockslew.max_transition(limit) == pytest.approx(expected, abs=1e-15)
+
+
+# Sweep on the worker pool
+
+def test_sweep_on_the_ideal_stand_in_ends_beyond_its_range(tmp_path):
+    results, seconds = clockslew.sweep(tmp_path, 2, CASES / "dfrtn_stub_ideal.sp", 0.5e-9)
+    print(clockslew.table(results), f"\n{seconds:.1f} s CPU")
+    assert len(results) == 2 * len(clockslew.conditions())
+    assert all(found.beyond and found.passing == pytest.approx(0.5e-9) and found.runs == 2
+               for _, _, found in results)
+
+
+def test_sweep_on_a_latch_fails_rather_than_giving_a_limit(tmp_path):
+    with pytest.raises(clockslew.BisectError, match="must pass"):
+        clockslew.sweep(tmp_path, 2, CASES / "dfrtn_stub_latch.sp", 0.5e-9)
+
+
+def test_sweep_without_a_netlist_fails(tmp_path):
+    with pytest.raises(clockslew.SlewError, match="missing"):
+        clockslew.sweep(tmp_path, 1, tmp_path / "nothing.sp")

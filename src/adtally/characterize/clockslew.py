@@ -1,15 +1,13 @@
 """Clock-slew limit of the TSPC flip-flop"""
 
-from concurrent.futures import ProcessPoolExecutor
 import json
 import math
-import multiprocessing
 from pathlib import Path
-import resource
 import sys
 
 from adtally import ngspice
-from adtally.characterize.bisect import BisectError, bisect
+from adtally.characterize.bisect import BisectError, Search
+from adtally.characterize.pool import Deck, Pool, Tally
 
 ROOT = Path(__file__).resolve().parents[3]
 CELL = "adtally_dfrtn_1"
@@ -191,46 +189,38 @@ def judge(folder, corner, edge, slew, netlist=NETLIST):
     return verdict(figures, edge, Path(folder) / ngspice.DECK)
 
 
-# Worker pool
-
-_folder = None
-
-
-def _start_worker(numbers, out):
-    global _folder
-    _folder = Path(out) / f"worker{numbers.get()}"
-
-
-def search(arguments):
-    """Bisect one edge at one condition in this worker's own run folder"""
-    corner, edge, netlist, slowest = arguments
-    name = f"{corner.name} {edge}"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    def passes(slew):
-        passed = judge(_folder, corner, edge, slew, netlist)
-        print(f"clockslew: {name:12} {slew * 1e9:8.4f} ns {'pass' if passed else 'fail'}",
-              flush=True)
-        return passed
-
-    try:
-        found = bisect(passes, FASTEST, slowest, STEPS, log=True, name=f"{CELL} {name}")
-        error = None
-    except (BisectError, SlewError, ngspice.SpiceError) as failure:
-        found, error = None, str(failure)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return corner, edge, found, error, seconds
-
+# Sweep
 
 def sweep(out, workers, netlist=NETLIST, slowest=SLOWEST):
-    jobs = [(corner, edge, netlist, slowest) for corner in conditions() for edge in EDGES]
-    numbers = multiprocessing.Queue()
-    for number in range(workers):
-        numbers.put(number)
-    with ProcessPoolExecutor(max_workers=workers, initializer=_start_worker,
-                             initargs=(numbers, out)) as pool:
-        yield from pool.map(search, jobs)
+    """Bisect every edge at every condition, each round of all searches on one worker pool
+
+    Returns (condition, edge, Edge) for each search and the CPU seconds of ngspice.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SlewError(f"{netlist} missing, run make extract first")
+    include = f".include {netlist.resolve()}\n"
+    searches = {(corner, edge): Search(FASTEST, slowest, STEPS, log=True,
+                                       name=f"{CELL} {corner.name} {edge}")
+                for corner in conditions() for edge in EDGES}
+    pool = Pool(Path(out), workers)
+    tally = Tally()
+    try:
+        while pending := [(key, search.value()) for key, search in searches.items()
+                          if search.value() is not None]:
+            decks = [Deck(f"clockslew/{corner.name}/{edge}/{slew * 1e9:.4f}ns",
+                          deck((edge,), slew), include, corner, figure_names(edge))
+                     for (corner, edge), slew in pending]
+            for ((corner, edge), slew), run, figures in zip(pending, decks,
+                                                             pool.run(decks, tally)):
+                passed = verdict(figures, edge, run.name)
+                print(f"clockslew: {corner.name} {edge:4} {slew * 1e9:8.4f} ns "
+                      f"{'pass' if passed else 'fail'}", flush=True)
+                searches[(corner, edge)].judge(passed)
+    finally:
+        pool.close()
+    return [(corner, edge, search.edge()) for (corner, edge), search in searches.items()], \
+        tally.cpu
 
 
 # Results
@@ -312,23 +302,17 @@ def main(argv=None):
     # start without an old result
     out.mkdir(parents=True, exist_ok=True)
     result.unlink(missing_ok=True)
-    if not Path(arguments.netlist).is_file():
-        print(f"clockslew: {arguments.netlist} missing, run make extract first", file=sys.stderr)
-        return 1
 
     # bisect every edge at every condition
     print(f"clockslew: {CELL}, {2 * len(conditions())} searches of {STEPS} steps from "
           f"{FASTEST * 1e9:g} ns to {slowest * 1e9:g} ns on {arguments.workers} workers in {out}",
           flush=True)
-    results, errors, seconds = [], [], 0.0
-    searches = sweep(out, arguments.workers, arguments.netlist, slowest)
-    for corner, edge, found, error, cpu in searches:
-        seconds += cpu
-        if error:
-            errors.append(f"{corner.name} {edge}: {error}")
-            print(f"clockslew: {corner.name} {edge} failed: {error}", flush=True)
-            continue
-        results.append((corner, edge, found))
+    try:
+        results, seconds = sweep(out, arguments.workers, arguments.netlist, slowest)
+    except (BisectError, SlewError, ngspice.SpiceError) as failure:
+        print(f"clockslew: no limit, because a search failed: {failure}", file=sys.stderr)
+        return 1
+    for corner, edge, found in results:
         if found.beyond:
             ending = "the slow end passed"
         else:
@@ -336,10 +320,6 @@ def main(argv=None):
         print(f"clockslew: {corner.name} {edge} limit {shown(found)} ns, {ending}, "
               f"{found.runs} runs", flush=True)
     print(f"clockslew: ngspice used {seconds:.1f} CPU seconds")
-    if errors:
-        print("clockslew: no limit, because a search failed:\n" + "\n".join(errors),
-              file=sys.stderr)
-        return 1
 
     # report and record
     data = record(results, seconds, slowest)
