@@ -421,14 +421,13 @@ def dfrtn(ctx, run, tally):
                passive_points(ctx, clock_slews, pin, q, clk, d))
               for pin, q, clk, d in PASSIVE_CASES]
     decks = [state.deck(title, ctx, key, points) for key, title, points in plans]
-    results = run(decks + [leakage_deck(ctx, nodes, states)], tally)
-    for (key, title, _), figures in zip(plans, results):
-        state.check(figures, key, title)
-    capture_q, capture_q_n = results[:2]
-    clear = {(out, clk, d): results[2 + n] for n, (out, (clk, d)) in
-             enumerate(itertools.product(OUTPUTS, SIDE_STATES))}
-    passive = results[2 + 2 * len(SIDE_STATES):-1]
-    leak = results[-1]
+    *results, leak = run(decks + [leakage_deck(ctx, nodes, states)], tally)
+    found = {title: state.check(figures, key, title)
+             for (key, title, _), figures in zip(plans, results)}
+    capture_q, capture_q_n = (found[f"{name}/clk_to_{out.lower()}"] for out in OUTPUTS)
+    clear = {(out, clk, d): found[f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}"]
+             for out in OUTPUTS for clk, d in SIDE_STATES}
+    passive = [found[f"{name}/{pin.lower()}_q{q}c{clk}"] for pin, q, clk, d in PASSIVE_CASES]
 
     # leakage in every state
     leakage = []
