@@ -80,7 +80,8 @@ def build(cells=None, template=None, out=Path("build"), root=Path("."), say=prin
         try:
             draw(cell, entries[cell], template, gds_path, root)
             text = lef.write(gds_path, schematic(cell, root), template,
-                             welltap=cell.startswith("adtally_tap"))
+                             welltap=cell.startswith("adtally_tap"),
+                             spacer=cell.startswith("adtally_fill"))
             problems = lef.cut_problems(gds_path, cell, text)
             if problems:
                 raise lef.LefError("; ".join(problems))

@@ -31,6 +31,7 @@ CORNERS = {
 KIT_CELLS = {
     "adtally_inv_1": "sg13g2_inv_1",
     "adtally_tap_1": None,
+    "adtally_fill_1": None,
     "adtally_dfrtn_1": "sg13g2_dfrbp_1",
 }
 
@@ -856,7 +857,7 @@ def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder):
              f"# {cell_name}", "",
              function_text(cell), "",
              f"![Layout of {cell_name}]({cell_name}.png)", "",
-             f"The cell is {um(width)} um wide ({sites:g} sites) and {um(height)} um high, "
+             f"The cell is {um(width)} um wide ({sites:g} site{'' if sites == 1 else 's'}) and {um(height)} um high, "
              f"{area:.2f} um2, from `{shown_path(lef_path)}`, written by `adtally build`. The "
              f"picture is drawn from `{shown_path(gds)}` in the kit's layer colours and shows "
              f"{', '.join(layers[:-1])} and {layers[-1]}.", ""]

@@ -21,7 +21,7 @@ BUILDERS = {
     "adtally_inv_1": cells.inverter,
     "adtally_dfrtn_1": flop.dfrtn,
 }
-PHYSICAL = {"adtally_tap_1": "tap"}
+PHYSICAL = {"adtally_tap_1": "tap", "adtally_fill_1": "fill"}
 CLOCKED = {"adtally_dfrtn_1"}
 
 # kit cells, only at the points that the datasheets print

@@ -17,11 +17,13 @@ GATE_LENGTH = 0.13
 RECIPES = {
     "adtally_inv_1": lambda factory: factory.inv(drive=0),
     "adtally_tap_1": lambda factory: factory.fill(well_tie=True),
+    "adtally_fill_1": lambda factory: factory.fill(),
 }
 
 PINS = {
     "adtally_inv_1": {"i": "A", "nq": "Y", "vdd": "VDD", "vss": "VSS"},
     "adtally_tap_1": {"vdd": "VDD", "vss": "VSS"},
+    "adtally_fill_1": {"vdd": "VDD", "vss": "VSS"},
 }
 
 

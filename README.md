@@ -41,7 +41,7 @@ The row height is the largest whole number of Metal1 tracks (0.42 um pitch) for 
 | NWell tie | Activ y = 1.99 to 2.50 um |
 | Tap spacing | at most 40 um, and a tap at both ends of every row |
 
-Logic cells contain no well ties, so every row needs `adtally_tap_1` at both ends and at most 40 um apart. The site LEF is `lef/adtally_site.lef`.
+Logic cells contain no well ties, so every row needs `adtally_tap_1` at both ends and at most 40 um apart. Every gap in a row must hold `adtally_fill_1`, one site wide, because a gap breaks the NWell band and leaves the next cell's PMOS without a tie (rule LU.a) and its P+ Activ without NWell enclosure (rule NW.c). The site LEF is `lef/adtally_site.lef`.
 
 Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed diagonally across a shared VDD edge therefore still leave the pSD bands of the logic cells beside them joined, where a tap without the band would make them meet only at a corner (rules pSD.a and pSD.b). The tap's NWell tie sits low in the well to make room for the band. Its bottom is rule NW.c above the well edge, level with the logic cells' PMOS Activ, and its top is 0.18 um (rule pSD.d) below the band. The tie and band figures are derived from the well edge and the rule values in the kit's DRC deck, so they follow the pitch (at 70 um, 10 tracks: tie 2.41 to 2.92 um, band 3.10 to 4.20 um).
 
@@ -51,6 +51,7 @@ Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed di
 |---|---|---|---|
 | `adtally_inv_1` | Y = !A | 1.44 x 3.36 um (4.84 um2) | sg13g2_inv_1, 1.44 x 3.78 um (5.44 um2) |
 | `adtally_tap_1` | NWell and substrate ties | 0.96 x 3.36 um | none |
+| `adtally_fill_1` | fill, rails and well bands only | 0.48 x 3.36 um | none |
 | `adtally_dfrtn_1` | positive-edge D flip-flop, asynchronous low-true reset, outputs Q and Q_N | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1, 13.92 x 3.78 um (52.62 um2) |
 
 The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare` (`python -m adtally.compare`), which runs the same circuit straight in ngspice, outside sign-off, at a 10 times finer time step.
