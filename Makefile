@@ -10,7 +10,7 @@ SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -
 WORKERS ?= $(shell nproc)
 CLOCKED := adtally_dfrtn_1
 
-.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean
+.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block
 
 all: cells
 
@@ -56,6 +56,18 @@ build/lib/lib.stamp: build/extracted/extract.stamp $(CLOCKED:%=build/clock_slew/
 	$(BIN)/python -m adtally.characterize --kit --out build/kit --workers $(WORKERS)
 	$(BIN)/python -m adtally.verilog --lib build/lib/adtally_tt_1p20V_25C.lib --out build/verilog
 	touch $@
+
+# Place and route the test block, then merge its GDS; each step prints its time
+BLOCK := build/block
+step = /usr/bin/time -f "block $(1): %e s wall, %U s user + %S s system CPU"
+
+block: cells
+	@mkdir -p $(BLOCK)
+	$(call step,placement) $(BIN)/python -m adtally.block --out $(BLOCK)/placement.tcl
+	$(call step,tracks) $(BIN)/adtally template --tracks $(BLOCK)/tracks.tcl --top-layer Metal4 >/dev/null
+	$(call step,route) sh -c 'openroad -exit -no_init -threads 2 block/flow.tcl >$(BLOCK)/flow.log 2>&1; \
+		status=$$?; grep -E "^(block|fill count):|ERROR" $(BLOCK)/flow.log; exit $$status'
+	$(call step,merge) $(BIN)/python block/merge.py
 
 compare: extract
 	$(BIN)/python -m adtally.compare

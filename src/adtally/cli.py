@@ -54,7 +54,7 @@ def run_template(arguments):
     if arguments.site:
         Path(arguments.site).write_text(template.site_lef())
     if arguments.tracks:
-        Path(arguments.tracks).write_text(template.make_tracks())
+        Path(arguments.tracks).write_text(template.make_tracks(arguments.top_layer))
 
 
 def run_bus(arguments):
@@ -103,6 +103,8 @@ def main(argv=None):
     command = commands.add_parser("template", help="print the row template")
     command.add_argument("--site", help="write the site LEF here")
     command.add_argument("--tracks", help="write the block's make_tracks commands here")
+    command.add_argument("--top-layer", default="Metal2",
+                         help="highest layer that gets tracks (Metal2 to Metal4)")
     command.set_defaults(run=run_template)
 
     command = commands.add_parser("bus", help="print the column bus load or renew it in decks")

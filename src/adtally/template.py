@@ -170,12 +170,20 @@ class Template:
             f"END {SITE_NAME}\n"
             "END LIBRARY\n")
 
-    def make_tracks(self):
-        return (
-            f"make_tracks Metal1 -x_offset 0 -x_pitch {um(METAL2_PITCH)} "
-            f"-y_offset 0 -y_pitch {um(METAL1_PITCH)}\n"
-            f"make_tracks Metal2 -x_offset {um(METAL2_OFFSET)} -x_pitch {um(METAL2_PITCH)} "
-            f"-y_offset 0 -y_pitch {um(METAL1_PITCH)}\n")
+    def make_tracks(self, top_layer="Metal2"):
+        # Repeat the Metal1 rows on Metal3 and the Metal2 columns on Metal4
+        grids = {"Metal1": (0, METAL2_PITCH), "Metal2": (METAL2_OFFSET, METAL2_PITCH),
+                 "Metal3": (METAL2_OFFSET, METAL2_PITCH), "Metal4": (METAL2_OFFSET, METAL2_PITCH)}
+        if top_layer not in grids:
+            raise TemplateError(f"the template has tracks on {', '.join(grids)}, "
+                                f"not up to {top_layer}")
+        lines = []
+        for layer, (offset, pitch) in grids.items():
+            lines.append(f"make_tracks {layer} -x_offset {um(offset)} -x_pitch {um(pitch)} "
+                         f"-y_offset 0 -y_pitch {um(METAL1_PITCH)}\n")
+            if layer == top_layer:
+                break
+        return "".join(lines)
 
     def table(self):
         return [
