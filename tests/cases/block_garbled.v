@@ -1,0 +1,3 @@
+// not a netlist
+
+adtally_inv_1 inverter (.A(A), .Y(Y));
