@@ -151,7 +151,7 @@ if {[catch {
 
   step detailed_route
 
-  detailed_route -output_drc $drc_report -verbose 0
+  detailed_route -output_drc $drc_report -verbose 1
   if {![file exists $drc_report]} {
     fail "the router wrote no violation report $drc_report"
   }
