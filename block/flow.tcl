@@ -1,6 +1,6 @@
 # adtally_block place and route
 
-source [file join [file dirname [info script]] fill_count.tcl]
+source [file join [file dirname [info script]] checks.tcl]
 
 proc setting {name default} {
   if {[info exists ::env($name)] && $::env($name) != ""} {
@@ -134,6 +134,13 @@ if {[catch {
     -extend_to_boundary
   add_pdn_connect -grid core -layers {Metal1 Metal2}
   pdngen
+
+  # Check every rail for its via, because LVS joins VSS rails through the substrate ties
+  # and would pass a rail left off its strap
+  set unjoined [unjoined_rails]
+  if {[llength $unjoined] > 0} {
+    fail "no via to a strap on the [join $unjoined {, }]"
+  }
 
   step pins
 

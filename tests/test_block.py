@@ -171,35 +171,55 @@ def test_tracks_reach_metal4():
     assert "make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48" in lines[3]
 
 
-# Fill count
+# Fill count and rail vias
 
-def fill_check(tmp_path, case):
+def check_def(tmp_path, case, checks):
     lefs = [TECH_LEF, BUILT / "adtally_site.lef", BUILT / "adtally_tap_1.lef",
             BUILT / "adtally_inv_1.lef", BUILT / "adtally_fill_1.lef"]
-    result = run_openroad(ROOT / "block" / "fill_check.tcl",
-                          {"FILL_CHECK_DEF": str(CASES / case),
-                           "FILL_CHECK_LEFS": " ".join(str(lef) for lef in lefs)}, tmp_path)
+    result = run_openroad(ROOT / "block" / "check_def.tcl",
+                          {"CHECK_DEF": str(CASES / case), "CHECKS": checks,
+                           "CHECK_LEFS": " ".join(str(lef) for lef in lefs)}, tmp_path)
     print(result.stdout + result.stderr)
     return result
 
 
 def test_filled_rows_pass_the_fill_count(tmp_path):
-    result = fill_check(tmp_path, "block_filled.def")
+    result = check_def(tmp_path, "block_filled.def", "fill")
     assert result.returncode == 0
     assert "fill count: ROW_1 0 of 8 sites empty" in result.stdout
+    assert "every site is filled" in result.stdout
 
 
 def test_one_empty_site_stops_the_fill_count(tmp_path):
-    result = fill_check(tmp_path, "block_one_gap.def")
+    result = check_def(tmp_path, "block_one_gap.def", "fill")
     assert result.returncode != 0
     assert "fill count: ROW_0 0 of 8 sites empty" in result.stdout
     assert "fill count: ROW_1 1 of 8 sites empty" in result.stdout
 
 
 def test_missing_placement_fails_the_fill_count(tmp_path):
-    result = fill_check(tmp_path, "no_such_placement.def")
+    result = check_def(tmp_path, "no_such_placement.def", "fill")
     assert result.returncode != 0
     assert "every site is filled" not in result.stdout
+
+
+def test_every_rail_on_its_strap_passes(tmp_path):
+    result = check_def(tmp_path, "block_filled.def", "rails")
+    assert result.returncode == 0
+    assert "every rail has a via to its strap" in result.stdout
+
+
+def test_rail_without_its_via_is_named(tmp_path):
+    result = check_def(tmp_path, "block_rail_no_via.def", "rails")
+    assert result.returncode != 0
+    assert "no via to a strap on the VSS rail at y = 3360 nm" in result.stdout
+    assert "strap on the VSS rail at y = 10080" not in result.stdout
+
+
+def test_via_of_the_other_supply_does_not_count(tmp_path):
+    result = check_def(tmp_path, "block_rail_wrong_net.def", "rails")
+    assert result.returncode != 0
+    assert "no via to a strap on the VDD rail at y = 6720 nm" in result.stdout
 
 
 # Flow

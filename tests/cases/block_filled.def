@@ -20,4 +20,13 @@ COMPONENTS 12 ;
   - spare_0 adtally_fill_1 + UNPLACED ;
   - spare_1 adtally_fill_1 + UNPLACED ;
 END COMPONENTS
+SPECIALNETS 2 ;
+  - VDD + USE POWER
+    + ROUTED Metal2 260 + SHAPE STRIPE ( 3600 3360 ) ( 3600 10080 )
+    NEW Metal1 0 + SHAPE STRIPE ( 3600 6720 ) Via1_YY ;
+  - VSS + USE GROUND
+    + ROUTED Metal2 260 + SHAPE STRIPE ( 4080 3360 ) ( 4080 10080 )
+    NEW Metal1 0 + SHAPE STRIPE ( 4080 3360 ) Via1_YY
+    NEW Metal1 0 + SHAPE STRIPE ( 4080 10080 ) Via1_YY ;
+END SPECIALNETS
 END DESIGN
