@@ -66,7 +66,7 @@ block: cells
 	$(call step,placement) $(BIN)/python -m adtally.block --out $(BLOCK)/placement.tcl
 	$(call step,tracks) $(BIN)/adtally template --tracks $(BLOCK)/tracks.tcl --top-layer Metal4 >/dev/null
 	$(call step,route) sh -c 'openroad -exit -no_init -threads 2 block/flow.tcl >$(BLOCK)/flow.log 2>&1; \
-		status=$$?; grep -E "^(block|fill count):|ERROR" $(BLOCK)/flow.log; exit $$status'
+		status=$$?; grep -E "^(block|fill count|rail check):|ERROR" $(BLOCK)/flow.log; exit $$status'
 	$(call step,merge) $(BIN)/python block/merge.py
 
 compare: extract

@@ -87,3 +87,18 @@ proc unjoined_rails {} {
   }
   return $missing
 }
+
+# Count the violations in the detailed router's report
+proc count_violations {path} {
+  if {![file exists $path]} {
+    error "the router wrote no violation report $path"
+  }
+  set handle [open $path]
+  set report [read $handle]
+  close $handle
+  set count [regexp -all -line {^\s*violation type:} $report]
+  if {$count == 0 && [string trim $report] != ""} {
+    error "cannot read the violation report $path"
+  }
+  return $count
+}

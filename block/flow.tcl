@@ -159,16 +159,7 @@ if {[catch {
   step detailed_route
 
   detailed_route -output_drc $drc_report -verbose 1
-  if {![file exists $drc_report]} {
-    fail "the router wrote no violation report $drc_report"
-  }
-  set handle [open $drc_report]
-  set report [read $handle]
-  close $handle
-  set violations [regexp -all -line {^\s*violation type:} $report]
-  if {$violations == 0 && [string trim $report] != ""} {
-    fail "cannot read the violation report $drc_report"
-  }
+  set violations [count_violations $drc_report]
   puts "block: detailed routing left $violations violations"
   if {$violations > 0} {
     fail "detailed routing left $violations violations, listed in $drc_report"

@@ -222,6 +222,40 @@ def test_via_of_the_other_supply_does_not_count(tmp_path):
     assert "no via to a strap on the VDD rail at y = 6720 nm" in result.stdout
 
 
+# Router's violation report
+
+def count_violations(path, folder):
+    # Run a script file, because tclsh reading stdin exits 0 after an error
+    script = folder / "count.tcl"
+    script.write_text(f"source {ROOT / 'block' / 'checks.tcl'}\n"
+                      f"puts [count_violations {{{path}}}]\n")
+    result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_violations_are_counted(tmp_path):
+    # The first four violations that detailed_route -droute_end_iter 1 left in this block
+    result = count_violations(ROOT / "tests" / "fixtures" / "block_router_violations.drc",
+                              tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.strip() == "4"
+
+
+def test_empty_report_counts_none(tmp_path):
+    (tmp_path / "empty.drc").write_text("")
+    result = count_violations(tmp_path / "empty.drc", tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.strip() == "0"
+
+
+@pytest.mark.parametrize("path", [CASES / "block_garbled.drc", CASES / "no_such_report.drc"])
+def test_garbled_or_missing_report_fails(path, tmp_path):
+    result = count_violations(path, tmp_path)
+    assert result.returncode != 0
+    assert "violation report" in result.stderr
+
+
 # Flow
 
 def test_openroad_error_leaves_no_database(tmp_path):

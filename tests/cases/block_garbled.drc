@@ -1,0 +1,1 @@
+violation count: 4
