@@ -106,7 +106,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A routed block of 32 inverters and 12 taps left gaps between cells. Every gap broke the NWell band, so each inverter lost its tie (32 times LU.a), and P+ Activ 0.195 um from a cell edge lost its NWell enclosure (15 times NW.c, 3 times NW.b1). Every abutted pair had passed.
      - high
      - ``adtally_fill_1`` comes with the first routed block, and every gap is filled.
-     - Sign-off ``routed`` on the block, pending as ``adtally:routed`` and ``plan:cell:adtally_fill_1``.
+     - ``make block`` counts the empty sites of every row after filling and stops on any, and ``tests/test_block.py`` holds a placement with one empty site that must stop it. Sign-off ``drc``, ``abutment`` and ``lvs`` of ``adtally_fill_1``, and ``routed`` on the block, pending as ``adtally:routed`` until the toggle bit is built.
    * - 20
      - In the same block with its gaps filled, two taps sat diagonally across a shared VDD edge, and the pSD bands of the logic cells beside them met only at a corner (pSD.a and pSD.b, twice each). Pulling the band back 0.155 um from the edge breaks the 0.30 um pSD enclosure of the 1.00 um PMOS gate (rule pSD.i).
      - high
