@@ -21,7 +21,7 @@ The target draws the cells if needed, writes the placement (`python -m adtally.b
 | Power | Metal1 followpins on the rails, joined by one 0.26 um Metal2 strap each for VDD and VSS on the two tracks of the left tap column, which are the VDD and VSS block pins |
 | Block pins | Q[7:0] on Metal2 tracks at the top edge, every other signal pin on Metal2 tracks at the bottom edge |
 
-`python -m adtally.block` refuses a slice with more rows than the template's rows per pixel (16 at the default 55 um pitch), a pattern that names a cell the netlist lacks, a netlist cell that the pattern does not place, and a row whose taps would be more than 40 um apart. After filling, the flow counts the empty sites of each row from the database, prints them, and stops if any is left. It also stops on any OpenROAD error and on any violation in the detailed router's report. The database and the DEF are written under temporary names and renamed only at the end, and the outputs of an earlier run are deleted first, so a failed run leaves none.
+`python -m adtally.block` refuses a slice with more rows than the template's rows per pixel (16 at the default 55 um pitch), a pattern that names a cell the netlist lacks, a netlist cell that the pattern does not place, and a row whose taps would be more than 40 um apart. After filling, the flow counts the empty sites of each row from the database, prints them, and stops if any is left. After the power grid is built, it checks that every rail has a via of its own supply to a strap. LVS alone would pass a VSS rail left off its strap, because the substrate ties join every VSS rail. The flow also stops on any OpenROAD error and on any violation in the detailed router's report. The database and the DEF are written under temporary names and renamed only at the end, and the outputs of an earlier run are deleted first, so a failed run leaves none.
 
 ## Slice area
 
@@ -37,7 +37,7 @@ The slice fits the default 55 um pitch. It takes 8 of the 16 rows (26.88 um of t
 
 ## Routed block
 
-The figures below come from `make block` at commit c0c1f15 on branch `block`. The toggle bit's layout was not built yet, so that run used a stand-in made in `build/` only: the flip-flop's GDS and LEF renamed to `adtally_tbit_1`, with D turned into an obstruction in the LEF and its label removed. The real cell replaces it in `build/lef` and `build/gds` with no change to the scripts, and will change the block's width by up to 2 sites and its routing.
+The figures below come from `make block` at commit 8a3a40c on branch `block`. The toggle bit's layout was not built yet, so that run used a stand-in made in `build/` only: the flip-flop's GDS and LEF renamed to `adtally_tbit_1`, with D turned into an obstruction in the LEF and its label removed. The real cell replaces it in `build/lef` and `build/gds` with no change to the scripts, and will change the block's width by up to 2 sites and its routing. Two runs gave the same DEF.
 
 | Item | Value |
 |---|---|
@@ -45,7 +45,8 @@ The figures below come from `make block` at commit c0c1f15 on branch `block`. Th
 | Core | 12.48 x 30.24 um, 9 rows of 26 sites |
 | Instances | 10 cells, 18 taps and 24 fills |
 | Empty sites after filling | 0 in every row |
-| Detailed routing | 6.2 s wall, 0 violations in the final iteration (2 in the first) |
-| Whole `make block` | 7.4 s wall, 10.7 s CPU |
+| Rails with a via to their strap | 10 of 10 |
+| Detailed routing | 8.0 s wall, 0 violations after 6 iterations (12 after the first) |
+| Whole `make block` | 9.3 s wall, 13.2 s CPU |
 
 Run at the same commit, `signoff run signoff/adtally.toml --only routed -v` found no DRC violation in the merged GDS and judged the placed flip-flop, inverter, tap and fill as now drawn. Its LVS item stays open until `adtally_tbit_1` is listed in the library's cells. A copy of the configuration that lists the stand-in with its own schematic (the flip-flop's with D left as an inner net) passed LVS of the block, with 236 devices matched. The check also reports `adtally_buskeep_1`, which has a schematic but no layout yet, so the block cannot place it.
