@@ -63,6 +63,7 @@ step = /usr/bin/time -f "block $(1): %e s wall, %U s user + %S s system CPU"
 
 block: cells
 	@mkdir -p $(BLOCK)
+	rm -f $(BLOCK)/adtally_block.odb $(BLOCK)/adtally_block.def $(BLOCK)/adtally_block.gds
 	$(call step,placement) $(BIN)/python -m adtally.block --out $(BLOCK)/placement.tcl
 	$(call step,tracks) $(BIN)/adtally template --tracks $(BLOCK)/tracks.tcl --top-layer Metal4 >/dev/null
 	$(call step,route) sh -c 'openroad -exit -no_init -threads 2 block/flow.tcl >$(BLOCK)/flow.log 2>&1; \
