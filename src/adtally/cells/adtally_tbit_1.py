@@ -1,0 +1,275 @@
+"""Toggle counter bit recipe"""
+
+from adtally import kit
+from adtally.cdl import CdlError
+
+parameters = {
+    "sites": 19,
+    "gate_length": 130,
+    "n_width": 420,
+    "p_width": 550,
+    "shift": 75,
+}
+
+# Gate columns left to right: reset and first stage, second stage, third stage, outputs.
+# Each entry is (x, PMOS, NMOS), with None where the column has one device only.
+COLUMNS = [
+    (510, "MP4", "MN5"),    # RESET_B
+    (1020, "MP3", "MN2"),   # Y
+    (1530, "MP1", "MN1"),   # Q_N
+    (2040, "MP2", "MN3"),   # CLK
+    (2550, None, "MN4"),    # YY
+    (3060, "MP7", "MN7"),   # XX
+    (3570, "MP5", "MN6"),   # CLK
+    (4080, "MP6", None),    # XX
+    (4590, None, "MN9"),    # YY
+    (5100, "MP11", "MN8"),  # CLK
+    (5610, "MP10", "MN10"), # Q
+    (6120, "MP8", "MN11"),  # Y
+    (6660, "MP9", None),    # RESET_B
+    (7680, "MP12", "MN12"), # Z
+    (8190, "MP13", "MN13"), # Q
+]
+
+# Contacted sources and drains by x. A node that only joins two gates in series has none.
+N_CONTACTS = {255: "VSS", 1785: "XX", 2805: "VSS", 3315: "YY", 3825: "Y", 4335: "VSS",
+              5355: "Z", 6375: "VSS", 7425: "Q", 7935: "VSS", 8445: "Q_N"}
+P_CONTACTS = {255: "VDD", 765: "XX", 1275: "VDD", 2295: "XX", 2805: "YY", 3315: "VDD",
+              3825: "Y", 4335: "VDD", 5865: "Z", 6390: "VDD", 6915: "Z", 7425: "Q",
+              7935: "VDD", 8445: "Q_N"}
+
+# Diffusion strips, each from its first to its last contact
+N_STRIPS = [(255, 3825), (4335, 6375), (7425, 8445)]
+P_STRIPS = [(255, 2295), (2805, 6915), (7425, 8445)]
+
+# Gate pads below the NMOS (t1), between the strips (t4) and above the PMOS (t7), by gate x
+PADS_T1 = (1530, 2040, 3570, 5100, 5610)
+PADS_T4 = (510, 1020, 2550, 4590, 6120, 6660)
+PADS_T7 = {3060: 2925, 7680: 7540}
+VIAS_T1 = (2040, 3570, 5100, 5610)
+FEEDBACK_X = (1530, 8805)
+VIAS_T4 = (510, 1020, 6120, 6660)
+
+
+class Shifted:
+    """Canvas moved along x, so the strips keep their pSD and NWell margins to the cell edge"""
+
+    def __init__(self, canvas, dx):
+        self.canvas = canvas
+        self.dx = dx
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.canvas.box(layer, x1 + self.dx, y1, x2 + self.dx, y2)
+
+    def contact(self, x, y):
+        self.canvas.contact(x + self.dx, y)
+
+    def gate_pad(self, x, y):
+        self.canvas.gate_pad(x + self.dx, y)
+
+    def via1(self, x, y):
+        self.canvas.via1(x + self.dx, y)
+
+    def pin(self, net, x1, y1, x2, y2):
+        self.canvas.pin(net, x1 + self.dx, y1, x2 + self.dx, y2)
+
+    def label(self, net, x1, y1, x2, y2):
+        self.canvas.label(net, x1 + self.dx, y1, x2 + self.dx, y2)
+
+
+def _widths(schematic):
+    """Width of every drawn device, read from the schematic"""
+    widths = {}
+    for _, pmos, nmos in COLUMNS:
+        for name, least in ((pmos, parameters["p_width"]), (nmos, parameters["n_width"])):
+            if name is None:
+                continue
+            device = schematic.device(name)
+            if device.size_nm("l") != parameters["gate_length"]:
+                raise CdlError(f"{schematic.name}: {name} has l={device.params['l']:g}, "
+                               f"the recipe draws {parameters['gate_length']} nm")
+            if device.size_nm("w") < least:
+                raise CdlError(f"{schematic.name}: {name} is narrower than its {least} nm strip")
+            widths[name] = device.size_nm("w")
+    listed = {device.name for device in schematic.devices}
+    if set(widths) != listed:
+        raise CdlError(f"{schematic.name}: the recipe draws {sorted(widths)}, "
+                       f"the schematic has {sorted(listed)}")
+    return widths
+
+
+def layout(canvas, schematic):
+    template = canvas.template
+    widths = _widths(schematic)
+    length = parameters["gate_length"]
+    half = kit.rule_nm("Cnt_a") // 2
+    enclosure = kit.rule_nm("Cnt_c")
+    endcap = kit.rule_nm("Gat_c")
+    space = kit.rule_nm("M1_b")
+    pad_half = half + kit.rule_nm("Cnt_d")
+
+    # Routing levels on the template's tracks: pads on t1, t4 and t7, plain wires on t2 and t5
+    t1, t2 = template.metal1_track(1), template.metal1_track(2)
+    t4 = template.well_edge
+    t5 = t4 + template.metal1_track(1)
+    t7 = template.height - template.metal1_track(1)
+
+    # NMOS strip NW_d below the well edge, PMOS contacts one Metal1 space above t5
+    n_high = template.well_edge - kit.rule_nm("NW_d")
+    n_low = n_high - parameters["n_width"]
+    p_high = t5 + 80 + space + 2 * half + enclosure
+    p_low = p_high - parameters["p_width"]
+    n_contact_y = n_high - enclosure - half
+    p_contact_y = p_high - enclosure - half
+
+    canvas = Shifted(canvas, parameters["shift"])
+    m1 = lambda x1, y1, x2, y2: canvas.box("Metal1.drawing", x1, y1, x2, y2)
+    m2 = lambda x1, y1, x2, y2: canvas.box("Metal2.drawing", x1, y1, x2, y2)
+    poly = lambda x1, y1, x2, y2: canvas.box("GatPoly.drawing", x1, y1, x2, y2)
+    strap = lambda x, y1, y2: m1(x - 80, y1, x + 80, y2)
+
+    # Diffusion strips
+    reach = half + enclosure
+    for low, high in N_STRIPS:
+        canvas.box("Activ.drawing", low - reach, n_low, high + reach, n_high)
+    for low, high in P_STRIPS:
+        canvas.box("Activ.drawing", low - reach, p_low, high + reach, p_high)
+
+    # Wider devices grow their strip away from the well edge, Act_c past the gate each side
+    grow = length // 2 + kit.rule_nm("Act_c")
+    for x, pmos, nmos in COLUMNS:
+        if nmos and widths[nmos] > parameters["n_width"]:
+            canvas.box("Activ.drawing", x - grow, n_high - widths[nmos], x + grow, n_low)
+        if pmos and widths[pmos] > parameters["p_width"]:
+            canvas.box("Activ.drawing", x - grow, p_high, x + grow, p_low + widths[pmos])
+
+    # Source and drain contacts, each with a Metal1 patch capped along x
+    for x in N_CONTACTS:
+        canvas.contact(x, n_contact_y)
+        m1(x - 130, n_contact_y - half, x + 130, n_contact_y + half)
+    for x in P_CONTACTS:
+        canvas.contact(x, p_contact_y)
+        m1(x - 130, p_contact_y - half, x + 130, p_contact_y + half)
+
+    # Rail straps
+    for x, net in N_CONTACTS.items():
+        if net == "VSS":
+            strap(x, template.vss_rail[0], n_contact_y + half)
+    for x, net in P_CONTACTS.items():
+        if net == "VDD":
+            strap(x, p_contact_y - half, template.vdd_rail[1])
+
+    # Gates reach Gat_c past each strip they cross and on to their pads
+    gates = {}
+    for x, pmos, nmos in COLUMNS:
+        bottom = n_high - widths[nmos] - endcap if nmos else p_low - endcap
+        top = p_low + widths[pmos] + endcap if pmos else n_high + endcap
+        gates[x] = [bottom, top]
+
+    def reach_pad(x, y):
+        gates[x][0] = min(gates[x][0], y - pad_half)
+        gates[x][1] = max(gates[x][1], y + pad_half)
+
+    # Pads below the NMOS
+    for x in PADS_T1:
+        canvas.gate_pad(x, t1)
+        reach_pad(x, t1)
+    m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
+    for x in VIAS_T1:
+        # Stretch the first CLK landing right instead of up, which leaves room for the feedback via
+        if x == 2040:
+            m1(x - 150, t1 - 105, x + 280, t1 + 105)
+        else:
+            m1(x - 150, t1 - 105, x + 150, t1 + 205)
+        canvas.via1(x, t1)
+
+    # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
+    for x in PADS_T4:
+        canvas.gate_pad(x, t4)
+        reach_pad(x, t4)
+    canvas.gate_pad(8080, t4)
+    poly(8080, t4 - pad_half, 8190 + length // 2, t4 + pad_half)
+    m1(8000, t4 - half - 50, 8160, t4 + half + 50)
+    for x in (2550, 4590):
+        m1(x - 130, t4 - half, x + 130, t4 + half)
+    for x in VIAS_T4:
+        m1(x - 150, t4 - 155, x + 150, t4 + 155)
+        canvas.via1(x, t4)
+
+    # Pads above the PMOS, left of their gates and clear of the VDD straps
+    for x, pad_x in PADS_T7.items():
+        canvas.gate_pad(pad_x, t7)
+        poly(pad_x, t7 - pad_half, x + length // 2, t7 + pad_half)
+        gates[x][1] = max(gates[x][1], t7 + pad_half)
+        m1(pad_x - 130, t7 - half, pad_x + 130, t7 + half)
+
+    # XX gate carried over the CLK column to the lone PMOS MP6
+    poly(3060, t7 + pad_half - length, 4080 + length // 2, t7 + pad_half)
+    gates[4080][1] = t7 + pad_half
+
+    for x, (bottom, top) in gates.items():
+        poly(x - length // 2, bottom, x + length // 2, top)
+
+    # XX: PMOS drains on t5, NMOS drain up through the X node to t7 and MP7's pad
+    m1(685, t5 - 80, 2375, t5 + 80)
+    strap(765, t5 - 80, p_contact_y)
+    strap(2295, t5 - 80, p_contact_y)
+    strap(1785, n_contact_y, t7 + 80)
+    m1(1705, t7 - 80, 3055, t7 + 80)
+
+    # YY: NMOS drain up to t4 and t5, PMOS drain down to t5, both YY gates on t4
+    m1(2420, t4 - 80, 4720, t4 + 80)
+    strap(3315, n_contact_y, t5 + 80)
+    m1(2725, t5 - 80, 3395, t5 + 80)
+    strap(2805, t5 - 80, p_contact_y)
+
+    # Y: drains joined on Metal2, which runs along t4 to both Y gates, far from RESET_B.
+    # Lift the NMOS via above the contact, so the Metal2 clears the Q_N feedback on t2,
+    # and widen its landing to keep M1.d under t4.
+    lift = t2 + 100 + kit.rule_nm("Mn_b") + 145
+    m1(3825 - 180, n_contact_y - half, 3825 + 180, lift + 105)
+    canvas.via1(3825, lift)
+    m1(3825 - 150, p_contact_y - 155, 3825 + 150, p_contact_y + 155)
+    canvas.via1(3825, p_contact_y)
+    m2(3725, lift - 145, 3925, p_contact_y + 145)
+    m2(1020 - 145, t4 - 100, 6120 + 145, t4 + 100)
+
+    # RESET_B: both gates joined on Metal2 along t7
+    for x in (510, 6660):
+        m2(x - 100, t4 - 145, x + 100, t7 + 100)
+    m2(510 - 100, t7 - 100, 6660 + 100, t7 + 100)
+
+    # CLK: three pads below the NMOS on Metal2 along t1
+    m2(2040 - 145, t1 - 100, 5100 + 145, t1 + 100)
+
+    # Z: NMOS drain up to t5 with both PMOS drains, then to MP12/MN12's pad on t7
+    strap(5355, n_contact_y, t5 + 80)
+    m1(5275, t5 - 80, 6995, t5 + 80)
+    strap(5865, t5 - 80, p_contact_y)
+    strap(6915, t5 - 80, t7 + 80)
+    m1(6835, t7 - 80, 7670, t7 + 80)
+
+    # Q: drains joined down to t1, MP13/MN13's pad on t4, MP10/MN10's pad on Metal2 along t1
+    strap(7425, t1, p_contact_y)
+    m1(7345, t4 - 80, 8160, t4 + 80)
+    m1(7425 - 150, t1 - 105, 7425 + 150, t1 + 105)
+    canvas.via1(7425, t1)
+    m2(5610 - 145, t1 - 100, 7425 + 145, t1 + 100)
+
+    # Q_N: drains joined along the Metal2 track at 8.88 um, fed back on Metal2 along t2
+    # to the MP1/MN1 pad below the NMOS
+    gate, bar = FEEDBACK_X
+    for y in (n_contact_y, p_contact_y):
+        m1(8445 + 130, y - half, bar - 105, y + half)
+    m1(gate - 80, t1, gate + 80, t2)
+    m1(gate - 150, t2 - 105, gate + 150, t2 + 105)
+    canvas.via1(gate, t2)
+    canvas.via1(bar, t2)
+    m2(gate - 145, t2 - 100, bar + 100, t2 + 100)
+    m2(bar - 100, t2 - 145, bar + 100, t2 + 145)
+
+    # Pins
+    canvas.label("CLK", 3570 - 150, t1 - 105, 3570 + 150, t1 + 205)
+    canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
+    canvas.label("Q", 7345, t4 - 80, 8160, t4 + 80)
+    canvas.pin("Q_N", bar - 105, t2 - 145, bar + 105, p_contact_y + half)

@@ -9,3 +9,4 @@ Each cell is drawn by the path recorded in `cells/paths.toml`. A cell on the kla
 | `adtally_dfrtn_1` | klayout.db | flexcell generate: no flexcell recipe for adtally_dfrtn_1 |
 | `adtally_inv_1` | klayout.db | flexcell template: adtally_inv_1 VSS rail on Metal1 at y=0..260 nm, want y=-130..130 nm (260 nm centred on y=0); VDD rail on Metal1 at y=3100..3360 nm, want y=3230..3490 nm (260 nm centred on y=3360) |
 | `adtally_tap_1` | klayout.db | flexcell template: adtally_tap_1 VSS rail on Metal1 at y=0..260 nm, want y=-130..130 nm (260 nm centred on y=0); VDD rail on Metal1 at y=3100..3360 nm, want y=3230..3490 nm (260 nm centred on y=3360) |
+| `adtally_tbit_1` | klayout.db | flexcell generate: no flexcell recipe for adtally_tbit_1 |
