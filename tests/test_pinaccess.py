@@ -15,6 +15,7 @@ from adtally.pinaccess import PinAccessError
 ROOT = Path(__file__).resolve().parent.parent
 INVERTER = ROOT / "build" / "lef" / "adtally_inv_1.lef"
 FLOP = ROOT / "build" / "lef" / "adtally_dfrtn_1.lef"
+TOGGLE = ROOT / "build" / "lef" / "adtally_tbit_1.lef"
 
 
 def run_module(folder, *arguments, path=None):
@@ -60,6 +61,20 @@ def test_flop_pins_have_two_on_grid_points(tmp_path, orientation):
         print(f"  {pin}: {points}")
     assert grid["D"] == [(1.2, 0.84), (1.68, 0.84)]
     assert grid["Q_N"] == [(8.88, 1.26), (8.88, 1.68), (8.88, 2.52)]
+    assert all(len(points) >= 2 for points in grid.values())
+
+
+@pytest.mark.parametrize("orientation", ["N", "FS"])
+def test_toggle_bit_pins_have_two_on_grid_points(tmp_path, orientation):
+    print(f"pin access of {TOGGLE} in orientation {orientation}")
+    table = pinaccess.run(TOGGLE, orientation, tmp_path)
+    grid = {pin: sorted((point.x, point.y) for point in points if point.on_grid)
+            for pin, points in table.items()}
+    for pin, points in grid.items():
+        print(f"  {pin}: {points}")
+    assert sorted(grid) == ["CLK", "Q", "Q_N", "RESET_B"]
+    assert grid["Q"] == [(7.44, 1.68), (7.44, 2.52)]
+    assert grid["Q_N"] == [(8.88, 0.84), (8.88, 1.26), (8.88, 1.68), (8.88, 2.1), (8.88, 2.52)]
     assert all(len(points) >= 2 for points in grid.values())
 
 
