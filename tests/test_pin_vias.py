@@ -1,4 +1,4 @@
-"""Router vias on the flip-flop's D and Q_N, in the kit's DRC"""
+"""Router vias on the pins of the flip-flop and the toggle bit, in the kit's DRC"""
 
 import klayout.db as db
 
@@ -21,6 +21,17 @@ POSITIONS = [
 OVERLAP = ("Q", 7440, 1260, "down")
 NOTCH = ("Q_N", 8880, 2100, "down")
 
+# Toggle bit access points as OpenROAD lists them, the Metal2 pins left out
+TOGGLE = [
+    ("Q", 7440, 1680, "up"),
+    ("Q", 7440, 2520, "down"),
+    ("Q_N", 8880, 840, "down"),
+    ("Q_N", 8880, 1260, "up"),
+    ("Q_N", 8880, 1680, "up"),
+    ("Q_N", 8880, 2100, "down"),
+    ("Q_N", 8880, 2520, "down"),
+]
+
 ROW_GAP = 20000
 
 
@@ -37,20 +48,19 @@ def router_via(cell, layout, x, y, way):
         put("Metal2.drawing", db.Box(x - 100, y - 575, x + 100, y + 145))
 
 
-def rows(gds_folder, cases, out):
-    """One row per case, tap, flip-flop and tap, each row far from the next"""
+def rows(gds_folder, cases, out, cell="adtally_dfrtn_1"):
+    """One row per case, tap, cell and tap, each row far from the next"""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("pin_vias")
-    names = ["adtally_tap_1", "adtally_dfrtn_1"]
+    names = ["adtally_tap_1", cell]
     masters = dict(zip(names, copy_cells(layout, gds_folder, names)))
     boundary = layout.layer(*kit.layer("prBoundary.boundary"))
     tap = masters["adtally_tap_1"].bbox_per_layer(boundary).width()
-    flop = masters["adtally_dfrtn_1"].bbox_per_layer(boundary).width()
+    width = masters[cell].bbox_per_layer(boundary).width()
     for row, (pin, x, y, way) in enumerate(cases):
         base = row * ROW_GAP
-        for name, at in (("adtally_tap_1", 0), ("adtally_dfrtn_1", tap),
-                         ("adtally_tap_1", tap + flop)):
+        for name, at in (("adtally_tap_1", 0), (cell, tap), ("adtally_tap_1", tap + width)):
             top.insert(db.CellInstArray(masters[name].cell_index(), db.Trans(at, base)))
         router_via(top, layout, tap + x, base + y, way)
     layout.write(str(out))
@@ -88,3 +98,17 @@ def test_router_vias_on_d_and_q_n_are_drc_clean(tmp_path):
     assert found.get("V1.a") == {overlap_row}, "the overlapping via on Q was not seen"
     assert found.get("M1.b") == {notch_row}, "the notch under Q_N's contact patch was not seen"
     assert code != 0
+
+
+def test_router_vias_on_toggle_bit_pins(tmp_path):
+    out = tmp_path / "built"
+    build.build(["adtally_tap_1", "adtally_tbit_1"], Template(), out, ROOT, say=print)
+    gds = tmp_path / "pin_vias.gds"
+    rows(out / "gds", TOGGLE, gds, cell="adtally_tbit_1")
+    code, counts = drc(gds, tmp_path / "drc", "pin_vias")
+    found = rule_rows(tmp_path / "drc")
+    print("rules by row:", {rule: sorted(rows) for rule, rows in found.items()})
+    for row, case in enumerate(TOGGLE):
+        print(f"  {case}: {sorted(rule for rule, rows in found.items() if row in rows) or 'clean'}")
+    assert found == {}
+    assert code == 0

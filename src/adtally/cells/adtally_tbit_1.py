@@ -48,6 +48,10 @@ PADS_T4 = (510, 1020, 2550, 4590, 6120, 6660)
 PADS_T7 = {3060: 2925, 7680: 7540}
 VIAS_T1 = (2040, 3570, 5100, 5610)
 FEEDBACK_X = (1530, 8805)
+
+# Z's PMOS contact at 6915 is enclosed by its strap alone, which keeps a router via
+# on Q at t6 0.18 um clear
+NARROW_PATCH = 6915
 VIAS_T4 = (510, 1020, 6120, 6660)
 
 
@@ -149,7 +153,8 @@ def layout(canvas, schematic):
         m1(x - 130, n_contact_y - half, x + 130, n_contact_y + half)
     for x in P_CONTACTS:
         canvas.contact(x, p_contact_y)
-        m1(x - 130, p_contact_y - half, x + 130, p_contact_y + half)
+        if x != NARROW_PATCH:
+            m1(x - 130, p_contact_y - half, x + 130, p_contact_y + half)
 
     # Rail straps
     for x, net in N_CONTACTS.items():
@@ -257,19 +262,21 @@ def layout(canvas, schematic):
     m2(5610 - 145, t1 - 100, 7425 + 145, t1 + 100)
 
     # Q_N: drains joined along the Metal2 track at 8.88 um, fed back on Metal2 along t2
-    # to the MP1/MN1 pad below the NMOS
+    # to the MP1/MN1 pad below the NMOS. The bar is as wide as a router's via pad on its
+    # left, so a via at t5 leaves no notch under the PMOS contact, and its Metal2 runs
+    # up the track to t6, so a router's stub from any of its vias joins it.
     gate, bar = FEEDBACK_X
     for y in (n_contact_y, p_contact_y):
-        m1(8445 + 130, y - half, bar - 105, y + half)
+        m1(8445 + 130, y - half, bar - 145, y + half)
     m1(gate - 80, t1, gate + 80, t2)
     m1(gate - 150, t2 - 105, gate + 150, t2 + 105)
     canvas.via1(gate, t2)
     canvas.via1(bar, t2)
     m2(gate - 145, t2 - 100, bar + 100, t2 + 100)
-    m2(bar - 100, t2 - 145, bar + 100, t2 + 145)
+    m2(bar - 100, t2 - 145, bar + 100, template.metal1_track(6) + 145)
 
     # Pins
     canvas.label("CLK", 3570 - 150, t1 - 105, 3570 + 150, t1 + 205)
     canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
     canvas.label("Q", 7345, t4 - 80, 8160, t4 + 80)
-    canvas.pin("Q_N", bar - 105, t2 - 145, bar + 105, p_contact_y + half)
+    canvas.pin("Q_N", bar - 145, t2 - 145, bar + 105, p_contact_y + half)
