@@ -1,7 +1,7 @@
 """Toggle counter bit recipe"""
 
 from adtally import kit
-from adtally.cdl import CdlError
+from adtally.layout.columns import Columns
 
 parameters = {
     "sites": 19,
@@ -55,130 +55,22 @@ NARROW_PATCH = 6915
 VIAS_T4 = (510, 1020, 6120, 6660)
 
 
-class Shifted:
-    """Canvas moved along x, so the strips keep their pSD and NWell margins to the cell edge"""
-
-    def __init__(self, canvas, dx):
-        self.canvas = canvas
-        self.dx = dx
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.canvas.box(layer, x1 + self.dx, y1, x2 + self.dx, y2)
-
-    def contact(self, x, y):
-        self.canvas.contact(x + self.dx, y)
-
-    def gate_pad(self, x, y):
-        self.canvas.gate_pad(x + self.dx, y)
-
-    def via1(self, x, y):
-        self.canvas.via1(x + self.dx, y)
-
-    def pin(self, net, x1, y1, x2, y2):
-        self.canvas.pin(net, x1 + self.dx, y1, x2 + self.dx, y2)
-
-    def label(self, net, x1, y1, x2, y2):
-        self.canvas.label(net, x1 + self.dx, y1, x2 + self.dx, y2)
-
-
-def _widths(schematic):
-    """Width of every drawn device, read from the schematic"""
-    widths = {}
-    for _, pmos, nmos in COLUMNS:
-        for name, least in ((pmos, parameters["p_width"]), (nmos, parameters["n_width"])):
-            if name is None:
-                continue
-            device = schematic.device(name)
-            if device.size_nm("l") != parameters["gate_length"]:
-                raise CdlError(f"{schematic.name}: {name} has l={device.params['l']:g}, "
-                               f"the recipe draws {parameters['gate_length']} nm")
-            if device.size_nm("w") < least:
-                raise CdlError(f"{schematic.name}: {name} is narrower than its {least} nm strip")
-            widths[name] = device.size_nm("w")
-    listed = {device.name for device in schematic.devices}
-    if set(widths) != listed:
-        raise CdlError(f"{schematic.name}: the recipe draws {sorted(widths)}, "
-                       f"the schematic has {sorted(listed)}")
-    return widths
-
-
 def layout(canvas, schematic):
-    template = canvas.template
-    widths = _widths(schematic)
-    length = parameters["gate_length"]
-    half = kit.rule_nm("Cnt_a") // 2
-    enclosure = kit.rule_nm("Cnt_c")
-    endcap = kit.rule_nm("Gat_c")
-    space = kit.rule_nm("M1_b")
-    pad_half = half + kit.rule_nm("Cnt_d")
+    cell = Columns(canvas, schematic, parameters, COLUMNS)
+    template = cell.template
+    t1, t2, t4, t5, t7 = cell.t1, cell.t2, cell.t4, cell.t5, cell.t7
+    n_contact_y, p_contact_y = cell.n_contact_y, cell.p_contact_y
+    half, pad_half, length = cell.half, cell.pad_half, cell.length
+    canvas = cell.canvas
+    m1, m2, poly, strap = cell.m1, cell.m2, cell.poly, cell.strap
 
-    # Routing levels on the template's tracks: pads on t1, t4 and t7, plain wires on t2 and t5
-    t1, t2 = template.metal1_track(1), template.metal1_track(2)
-    t4 = template.well_edge
-    t5 = t4 + template.metal1_track(1)
-    t7 = template.height - template.metal1_track(1)
-
-    # NMOS strip NW_d below the well edge, PMOS contacts one Metal1 space above t5
-    n_high = template.well_edge - kit.rule_nm("NW_d")
-    n_low = n_high - parameters["n_width"]
-    p_high = t5 + 80 + space + 2 * half + enclosure
-    p_low = p_high - parameters["p_width"]
-    n_contact_y = n_high - enclosure - half
-    p_contact_y = p_high - enclosure - half
-
-    canvas = Shifted(canvas, parameters["shift"])
-    m1 = lambda x1, y1, x2, y2: canvas.box("Metal1.drawing", x1, y1, x2, y2)
-    m2 = lambda x1, y1, x2, y2: canvas.box("Metal2.drawing", x1, y1, x2, y2)
-    poly = lambda x1, y1, x2, y2: canvas.box("GatPoly.drawing", x1, y1, x2, y2)
-    strap = lambda x, y1, y2: m1(x - 80, y1, x + 80, y2)
-
-    # Diffusion strips
-    reach = half + enclosure
-    for low, high in N_STRIPS:
-        canvas.box("Activ.drawing", low - reach, n_low, high + reach, n_high)
-    for low, high in P_STRIPS:
-        canvas.box("Activ.drawing", low - reach, p_low, high + reach, p_high)
-
-    # Wider devices grow their strip away from the well edge, Act_c past the gate each side
-    grow = length // 2 + kit.rule_nm("Act_c")
-    for x, pmos, nmos in COLUMNS:
-        if nmos and widths[nmos] > parameters["n_width"]:
-            canvas.box("Activ.drawing", x - grow, n_high - widths[nmos], x + grow, n_low)
-        if pmos and widths[pmos] > parameters["p_width"]:
-            canvas.box("Activ.drawing", x - grow, p_high, x + grow, p_low + widths[pmos])
-
-    # Source and drain contacts, each with a Metal1 patch capped along x
-    for x in N_CONTACTS:
-        canvas.contact(x, n_contact_y)
-        m1(x - 130, n_contact_y - half, x + 130, n_contact_y + half)
-    for x in P_CONTACTS:
-        canvas.contact(x, p_contact_y)
-        if x != NARROW_PATCH:
-            m1(x - 130, p_contact_y - half, x + 130, p_contact_y + half)
-
-    # Rail straps
-    for x, net in N_CONTACTS.items():
-        if net == "VSS":
-            strap(x, template.vss_rail[0], n_contact_y + half)
-    for x, net in P_CONTACTS.items():
-        if net == "VDD":
-            strap(x, p_contact_y - half, template.vdd_rail[1])
-
-    # Gates reach Gat_c past each strip they cross and on to their pads
-    gates = {}
-    for x, pmos, nmos in COLUMNS:
-        bottom = n_high - widths[nmos] - endcap if nmos else p_low - endcap
-        top = p_low + widths[pmos] + endcap if pmos else n_high + endcap
-        gates[x] = [bottom, top]
-
-    def reach_pad(x, y):
-        gates[x][0] = min(gates[x][0], y - pad_half)
-        gates[x][1] = max(gates[x][1], y + pad_half)
+    # Strips and contacts
+    cell.strips(N_STRIPS, P_STRIPS)
+    cell.contacts(N_CONTACTS, P_CONTACTS, bare=(NARROW_PATCH,))
 
     # Pads below the NMOS
     for x in PADS_T1:
-        canvas.gate_pad(x, t1)
-        reach_pad(x, t1)
+        cell.pad(x, t1)
     m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
     for x in VIAS_T1:
         # Stretch the first CLK landing right instead of up, which leaves room for the feedback via
@@ -190,10 +82,8 @@ def layout(canvas, schematic):
 
     # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
     for x in PADS_T4:
-        canvas.gate_pad(x, t4)
-        reach_pad(x, t4)
-    canvas.gate_pad(8080, t4)
-    poly(8080, t4 - pad_half, 8190 + length // 2, t4 + pad_half)
+        cell.pad(x, t4)
+    cell.pad_beside(8080, t4, 8190)
     m1(8000, t4 - half - 50, 8160, t4 + half + 50)
     for x in (2550, 4590):
         m1(x - 130, t4 - half, x + 130, t4 + half)
@@ -203,17 +93,13 @@ def layout(canvas, schematic):
 
     # Pads above the PMOS, left of their gates and clear of the VDD straps
     for x, pad_x in PADS_T7.items():
-        canvas.gate_pad(pad_x, t7)
-        poly(pad_x, t7 - pad_half, x + length // 2, t7 + pad_half)
-        gates[x][1] = max(gates[x][1], t7 + pad_half)
+        cell.pad_beside(pad_x, t7, x)
         m1(pad_x - 130, t7 - half, pad_x + 130, t7 + half)
 
     # XX gate carried over the CLK column to the lone PMOS MP6
     poly(3060, t7 + pad_half - length, 4080 + length // 2, t7 + pad_half)
-    gates[4080][1] = t7 + pad_half
-
-    for x, (bottom, top) in gates.items():
-        poly(x - length // 2, bottom, x + length // 2, top)
+    cell.gates[4080][1] = t7 + pad_half
+    cell.draw_gates()
 
     # XX: PMOS drains on t5, NMOS drain up through the X node to t7 and MP7's pad
     m1(685, t5 - 80, 2375, t5 + 80)
