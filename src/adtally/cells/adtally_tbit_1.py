@@ -47,12 +47,14 @@ PADS_T1 = (1530, 2040, 3570, 5100, 5610)
 PADS_T4 = (510, 1020, 2550, 4590, 6120, 6660)
 PADS_T7 = {3060: 2925, 7680: 7540}
 VIAS_T1 = (2040, 3570, 5100, 5610)
+VIAS_T4 = (510, 1020, 6120, 6660)
+
+# Q_N fed back from its bar to the MP1/MN1 gate, by x
 FEEDBACK_X = (1530, 8805)
 
 # Z's PMOS contact at 6915 is enclosed by its strap alone, which keeps a router via
-# on Q at t6 0.18 um clear
+# on Q at t6 0.18 um clear of it
 NARROW_PATCH = 6915
-VIAS_T4 = (510, 1020, 6120, 6660)
 
 
 def layout(canvas, schematic):
