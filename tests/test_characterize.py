@@ -12,6 +12,7 @@ from adtally.characterize import decks, flop, liberty
 from adtally.characterize.cells import GLITCH, CharacteriseError, Context
 from adtally.characterize.decks import Point, Wave, deck
 from adtally.characterize.pool import Pool, Tally
+from conftest import CASES
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -215,3 +216,78 @@ def test_a_transient_that_starts_out_of_its_state_is_refused(level, key):
     with pytest.raises(CharacteriseError, match="stored state"):
         state.check({"p00_q_start": level}, key, "adtally_dfrtn_1/tt/test")
     assert state.check({"p00_q_start": VDD - level}, key, "adtally_dfrtn_1/tt/test")
+
+
+# --- toggle bit -------------------------------------------------------------------
+
+def rising_edges(wave):
+    level, count = wave.start, 0
+    for _, new, _, _ in wave.edges:
+        count += new > level
+        level = new
+    return count, level
+
+
+@pytest.mark.parametrize("q, clk", [(0, 0), (0, 1), (1, 0), (1, 1)])
+def test_toggle_preamble_counts_its_rising_edges(q, clk):
+    start = flop.preamble(context(), q, clk, 1 - q, internal_d=True)
+    assert set(start.waves) == {"CLK", "RESET_B"}
+    edges, level = rising_edges(start.waves["CLK"])
+    print(f"Q {q}, CLK {clk}: {edges} rising edges, CLK ends at {level}")
+    assert edges % 2 == q and level == clk
+
+
+def test_toggle_states_keep_d_opposite_to_q():
+    states = flop.leakage_states(internal_d=True)
+    print(states)
+    assert len(states) == 6 and len(set(states)) == 6
+    assert all(d == 1 - q for _, d, _, q in states)
+    assert flop.when(1, 0, 1, 1, internal_d=True) == "CLK&RESET_B&Q&!Q_N"
+    assert flop.when(1, 0, 1, 1) == "CLK&!D&RESET_B&Q&!Q_N"
+
+
+def test_toggle_bit_has_no_setup_or_hold():
+    kinds = {(c.pin, c.timing_type) for c in flop.constraint_list(internal_d=True)}
+    print(sorted(kinds))
+    assert not any(pin == "D" for pin, _ in kinds)
+    assert ("RESET_B", "recovery_rising") in kinds and ("RESET_B", "removal_rising") in kinds
+    assert ("CLK", "min_pulse_width") in kinds and ("RESET_B", "min_pulse_width") in kinds
+
+
+def toggle_stand_in(stub):
+    """The extracted flip-flop and a toggle bit made from it, as one netlist text"""
+    return (EXTRACTED / "adtally_dfrtn_1.spice").read_text() + (CASES / stub).read_text()
+
+
+class Stored(Exception):
+    pass
+
+
+def states_only(pool):
+    """A run that simulates the states deck and stops before the decks that follow it"""
+    batches = []
+
+    def run(decks, tally):
+        batches.append([deck.name for deck in decks])
+        if len(batches) > 1:
+            raise Stored(batches)
+        return pool.run(decks, tally)
+    return run
+
+
+@pytest.mark.parametrize("stub, stores", [("tbit_from_dfrtn.sp", True),
+                                          ("tbit_from_dfrtn_holds_q.sp", False)])
+def test_toggle_builder_refuses_a_cell_that_does_not_toggle(tmp_path, stub, stores):
+    ctx = Context("adtally_tbit_1", toggle_stand_in(stub), TT, 29.0, 1.263)
+    pool = Pool(tmp_path, 1)
+    try:
+        if stores:
+            with pytest.raises(Stored) as raised:
+                flop.tbit(ctx, states_only(pool), Tally())
+            print(f"{stub} stored every state; the next batch was {raised.value.args[0][1][:3]}")
+        else:
+            with pytest.raises(CharacteriseError, match="not storing 1") as raised:
+                flop.tbit(ctx, states_only(pool), Tally())
+            print(raised.value)
+    finally:
+        pool.close()

@@ -20,9 +20,10 @@ ROOT = Path(__file__).resolve().parents[3]
 BUILDERS = {
     "adtally_inv_1": cells.inverter,
     "adtally_dfrtn_1": flop.dfrtn,
+    "adtally_tbit_1": flop.tbit,
 }
 PHYSICAL = {"adtally_tap_1": "tap", "adtally_fill_1": "fill"}
-CLOCKED = {"adtally_dfrtn_1"}
+CLOCKED = {"adtally_dfrtn_1", "adtally_tbit_1"}
 
 # kit cells, only at the points that the datasheets print
 KIT = {"sg13g2_inv_1": cells.inverter, "sg13g2_dfrbp_1": flop.dfrtn}

@@ -1,6 +1,7 @@
-"""Characterisation of the reset TSPC flip-flop"""
+"""Characterisation of the reset TSPC flip-flop and toggle bit"""
 
 from dataclasses import dataclass
+from functools import partial
 import itertools
 
 from adtally.characterize import liberty
@@ -14,6 +15,9 @@ PINS = ["CLK", "D", "RESET_B"]
 OUTPUTS = ["Q", "Q_N"]
 DATA_SLEWS = [SLEWS[0], SLEWS[2]]       # constrained pin of the 2 x 2 constraint grid
 
+# With internal_d set, D is Q_N inside the cell, as in the toggle bit. The cell then has no
+# D pin, and the D of every state is the opposite of its Q.
+
 
 @dataclass
 class Preamble:
@@ -21,11 +25,22 @@ class Preamble:
     ready: float        # ns, when the cell holds its state and the event may start
 
 
-def preamble(ctx, q, clk, d, reset_held=False):
+def preamble(ctx, q, clk, d, reset_held=False, internal_d=False):
     """Release reset, store q, then set CLK and D to their side levels"""
     s = ctx.scale
     reset = Wave(0) if reset_held else Wave(0).to(0.1 * s, 1)
     clock = Wave(0)
+    if internal_d:
+        # count the rising edges, since each one toggles Q
+        if not reset_held and (q or clk):
+            clock.to(0.3 * s, 1)
+            if not (q and clk):
+                clock.to(0.7 * s, 0)
+            if clk and not q:
+                clock.to(1.0 * s, 1)
+        elif clk:
+            clock.to(1.0 * s, 1)
+        return Preamble({"CLK": clock, "RESET_B": reset}, 1.5 * s)
     data = Wave(q)
     if q and not reset_held:
         clock.to(0.3 * s, 1).to(0.7 * s, 0)
@@ -36,26 +51,37 @@ def preamble(ctx, q, clk, d, reset_held=False):
     return Preamble({"CLK": clock, "D": data, "RESET_B": reset}, 1.5 * s)
 
 
-def stored(ctx, q, clk, d, reset_b=1):
+def stored(ctx, q, clk, d, reset_b=1, internal_d=False):
     """Inputs held at a stored state from the start, where the operating point is seeded
 
     Returns the waves and the state's key into the seeds of `State.seeds`.
     """
-    waves = {"CLK": Wave(clk), "D": Wave(d), "RESET_B": Wave(reset_b)}
+    if internal_d:
+        d = 1 - q
+        waves = {"CLK": Wave(clk), "RESET_B": Wave(reset_b)}
+    else:
+        waves = {"CLK": Wave(clk), "D": Wave(d), "RESET_B": Wave(reset_b)}
     return Preamble(waves, 0.05 * ctx.scale), (clk, d, reset_b, q)
 
 
 class State:
     """Node voltages of every stored state, from the transients of the states deck"""
 
-    def __init__(self, ctx, nodes, figures):
+    def __init__(self, ctx, nodes, figures, internal_d=False):
         self.vdd = ctx.vdd
         self.seeds = {}
-        for key in leakage_states():
+        for key in leakage_states(internal_d):
             name = "s{}{}{}{}".format(*key)
             seed = {node: fetch(figures, f"{name}_n{k}") for k, node in enumerate(nodes)}
             seed["q"] = fetch(figures, f"{name}_q")
             seed["q_n"] = fetch(figures, f"{name}_q_n")
+
+            # refuse a cell that did not store the state, before any deck starts from it
+            if (seed["q"] > self.vdd / 2) != bool(key[3]) or \
+                    (seed["q_n"] > self.vdd / 2) == bool(key[3]):
+                raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}/states: {name} ends with "
+                                        f"Q at {seed['q']:.3f} V and Q_N at {seed['q_n']:.3f} V, "
+                                        f"not storing {key[3]}")
             self.seeds[key] = seed
 
     def deck(self, name, ctx, key, points):
@@ -86,7 +112,7 @@ def fetch(figures, name):
 CAPTURE_STATE = (0, 1, 1, 0)
 
 
-def capture_points(ctx, out, clock_slews):
+def capture_points(ctx, out, clock_slews, internal_d=False):
     """Capture 1 then 0, with `out` loaded; the other output carries the side load"""
     vdd, s = ctx.vdd, ctx.scale
     other = "Q_N" if out == "Q" else "Q"
@@ -94,7 +120,7 @@ def capture_points(ctx, out, clock_slews):
     points = []
     for i, slew in enumerate(clock_slews):
         for j, load in enumerate(ctx.loads):
-            start, _ = stored(ctx, 0, 0, 1)
+            start, _ = stored(ctx, 0, 0, 1, internal_d=internal_d)
             r = ramp(slew)
             settle = ctx.settle(load, slew)
             edge_1 = start.ready + r / 2
@@ -103,7 +129,8 @@ def capture_points(ctx, out, clock_slews):
             edge_2 = data + 0.5 * s + r / 2
             stop = edge_2 + settle
             start.waves["CLK"].to(edge_1, 1, slew).to(fall, 0, slew).to(edge_2, 1, slew)
-            start.waves["D"].to(data, 0)
+            if not internal_d:
+                start.waves["D"].to(data, 0)
             point = Point(f"p{i}{j}", start.waves, {out: load, other: SIDE_LOAD}, stop)
             point.delay("first", "clk", "rise", edge_1 - r, out.lower(), first, edge_1 - r, vdd)
             point.delay("second", "clk", "rise", edge_2 - r, out.lower(), second, edge_2 - r, vdd)
@@ -118,7 +145,12 @@ def capture_points(ctx, out, clock_slews):
 SIDE_STATES = list(itertools.product((0, 1), (0, 1)))      # (CLK, D)
 
 
-def clear_points(ctx, out, clk, d):
+def side_states(internal_d):
+    """(CLK, D) beside RESET_B with Q high, where D of the toggle bit is Q_N"""
+    return [(clk, 0) for clk in (0, 1)] if internal_d else SIDE_STATES
+
+
+def clear_points(ctx, out, clk, d, internal_d=False):
     """RESET_B falls with Q high and CLK and D at one side state"""
     vdd = ctx.vdd
     other = "Q_N" if out == "Q" else "Q"
@@ -126,7 +158,7 @@ def clear_points(ctx, out, clk, d):
     points = []
     for i, slew in enumerate(ctx.slews):
         for j, load in enumerate(ctx.loads):
-            start, _ = stored(ctx, 1, clk, d)
+            start, _ = stored(ctx, 1, clk, d, internal_d=internal_d)
             r = ramp(slew)
             event = start.ready + r / 2
             stop = event + r / 2 + ctx.settle(load, slew)
@@ -140,17 +172,28 @@ def clear_points(ctx, out, clk, d):
 
 # --- input pins with no output change ---------------------------------------
 
-PASSIVE_CASES = [("CLK", q, 0, q) for q in (0, 1)] + [("D", 0, clk, 0) for clk in (0, 1)] + \
-    [("RESET_B", 0, 0, 0)]          # pin, Q, CLK, D
+PASSIVE_CASES = [("CLK", q, 0, q, 1) for q in (0, 1)] + \
+    [("D", 0, clk, 0, 1) for clk in (0, 1)] + [("RESET_B", 0, 0, 0, 1)]  # pin, Q, CLK, D, RESET_B
+
+# Every rising CLK edge of the toggle bit moves Q, so its CLK is measured with RESET_B low.
+TOGGLE_PASSIVE_CASES = [("CLK", 0, 0, 1, 0), ("RESET_B", 0, 0, 1, 1)]
 
 
-def passive_points(ctx, clock_slews, pin, q, clk, d):
+def passive_cases(internal_d):
+    return TOGGLE_PASSIVE_CASES if internal_d else PASSIVE_CASES
+
+
+def passive_name(pin, q, clk, reset_b):
+    return f"{pin.lower()}_q{q}c{clk}" + ("" if reset_b else "r0")
+
+
+def passive_points(ctx, clock_slews, pin, q, clk, d, reset_b=1, internal_d=False):
     """The pin toggles at each slew of its index while Q holds"""
     s = ctx.scale
     points = []
     slews = clock_slews if pin == "CLK" else ctx.slews
     for i, slew in enumerate(slews):
-        start, _ = stored(ctx, q, clk, d)
+        start, _ = stored(ctx, q, clk, d, reset_b, internal_d)
         r = ramp(slew)
         first = start.ready + r / 2
         second = first + r + 1.0 * s
@@ -172,18 +215,22 @@ def passive_points(ctx, clock_slews, pin, q, clk, d):
 
 # --- leakage ----------------------------------------------------------------
 
-def leakage_states():
+def leakage_states(internal_d=False):
+    """(CLK, D, RESET_B, Q) of every stored state"""
+    if internal_d:
+        return [(clk, 1, 0, 0) for clk in (0, 1)] + \
+            [(clk, 1 - q, 1, q) for clk in (0, 1) for q in (0, 1)]
     states = [(clk, d, 0, 0) for clk in (0, 1) for d in (0, 1)]
     states += [(clk, d, 1, q) for clk in (0, 1) for d in (0, 1) for q in (0, 1)]
     return states
 
 
-def leakage_points(ctx, nodes):
+def leakage_points(ctx, nodes, internal_d=False):
     """Transients that store each state; their last node voltages seed the operating points"""
     s = ctx.scale
     points = []
-    for clk, d, reset_b, q in leakage_states():
-        start = preamble(ctx, q, clk, d, reset_held=not reset_b)
+    for clk, d, reset_b, q in leakage_states(internal_d):
+        start = preamble(ctx, q, clk, d, reset_held=not reset_b, internal_d=internal_d)
         stop = start.ready + 0.5 * s
         point = Point(f"s{clk}{d}{reset_b}{q}", start.waves, {}, stop)
         for k, node in enumerate(nodes):
@@ -194,14 +241,16 @@ def leakage_points(ctx, nodes):
     return points
 
 
-def leakage_deck(ctx, nodes, figures):
+def leakage_deck(ctx, nodes, figures, internal_d=False):
     states = []
-    for clk, d, reset_b, q in leakage_states():
+    for clk, d, reset_b, q in leakage_states(internal_d):
         name = f"s{clk}{d}{reset_b}{q}"
         guesses = {node: fetch(figures, f"{name}_n{k}") for k, node in enumerate(nodes)}
         guesses["q"] = fetch(figures, f"{name}_q")
         guesses["q_n"] = fetch(figures, f"{name}_q_n")
-        states.append((name, {"CLK": clk, "D": d, "RESET_B": reset_b}, guesses))
+        levels = {"CLK": clk, "RESET_B": reset_b} if internal_d else \
+            {"CLK": clk, "D": d, "RESET_B": reset_b}
+        states.append((name, levels, guesses))
     return op_deck(f"{ctx.cell}/{ctx.corner.name}/leakage", ctx.cell, ctx.netlist, ctx.corner,
                    states)
 
@@ -213,8 +262,10 @@ def slowest(trials):
     return max(trials, key=lambda trial: trial[0])
 
 
-def when(clk, d, reset_b, q):
+def when(clk, d, reset_b, q, internal_d=False):
     terms = [("CLK", clk), ("D", d), ("RESET_B", reset_b), ("Q", q), ("Q_N", 1 - q)]
+    if internal_d:
+        del terms[1]
     return "&".join(name if level else f"!{name}" for name, level in terms)
 
 
@@ -252,7 +303,12 @@ def constraint_grid(constraint, clock_slews):
     return list(itertools.product(related, DATA_SLEWS))
 
 
-def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, reference=None):
+def constraint_list(internal_d):
+    return [c for c in CONSTRAINTS if not (internal_d and c.pin == "D")]
+
+
+def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, reference=None,
+                     internal_d=False):
     """One trial: the event, and what the output must do"""
     vdd, s = ctx.vdd, ctx.scale
     c = constraint
@@ -273,24 +329,24 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
         start.waves["D"].to(data_at, 1 - d_before, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, data_at)
     elif c.timing_type in ("recovery_rising", "removal_rising"):
-        start, key = stored(ctx, 0, 0, 1, reset_b=0)
+        start, key = stored(ctx, 0, 0, 1, reset_b=0, internal_d=internal_d)
         offset = -value if c.timing_type == "recovery_rising" else value
         clock_at, reset_at = pair(start.ready, offset)
         start.waves["CLK"].to(clock_at, 1, related_slew)
         start.waves["RESET_B"].to(reset_at, 1, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, reset_at)
     elif c.pin == "CLK" and c.kind == "rise_constraint":
-        start, key = stored(ctx, 0, 0, 1)
+        start, key = stored(ctx, 0, 0, 1, internal_d=internal_d)
         clock_at = start.ready + ramp(related_slew) / 2
         start.waves["CLK"].pulse(clock_at, value, related_slew)
         event, trigger, last = clock_at, ("clk", "rise"), clock_at + value
     elif c.pin == "CLK":
-        start, key = stored(ctx, 0, 1, 1)
+        start, key = stored(ctx, 0, 1, 1, internal_d=internal_d)
         fall_at = start.ready + ramp(related_slew) / 2
         start.waves["CLK"].pulse(fall_at, value, related_slew)
         event, trigger, last = fall_at + value, ("clk", "rise"), fall_at + value
     else:
-        start, key = stored(ctx, 1, 1, 1)
+        start, key = stored(ctx, 1, 1, 1, internal_d=internal_d)
         reset_at = start.ready + ramp(related_slew) / 2
         start.waves["RESET_B"].pulse(reset_at, value, related_slew)
         event, trigger, last = reset_at, ("reset_b", "fall"), reset_at + value
@@ -336,12 +392,13 @@ def judge(ctx, constraint, figures, name, reference):
     return settled and in_time and steady
 
 
-def constraints(ctx, run, tally, clock_slews, state):
+def constraints(ctx, run, tally, clock_slews, state, internal_d=False):
     """Every constraint by bisection, all searches of a round in one deck per constraint"""
     s = ctx.scale
     searches = {}
     references = {}
-    for number, c in enumerate(CONSTRAINTS):
+    chosen = constraint_list(internal_d)
+    for number, c in enumerate(chosen):
         for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
             key = (number, k)
             # a slow edge moves the cell's trip point up to half its ramp from 50 %
@@ -351,7 +408,7 @@ def constraints(ctx, run, tally, clock_slews, state):
                                         f"{c.kind}/{related:g}/{pin:g}")
     while any(search.value() is not None for search in searches.values()):
         decks, plans = [], []
-        for number, c in enumerate(CONSTRAINTS):
+        for number, c in enumerate(chosen):
             points, keys, start = [], [], None
             for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
                 search = searches[(number, k)]
@@ -359,7 +416,7 @@ def constraints(ctx, run, tally, clock_slews, state):
                 if value is None:
                     continue
                 point, _, start = constraint_point(ctx, c, f"g{k}", value, related, pin,
-                                                   references.get((number, k)))
+                                                   references.get((number, k)), internal_d)
                 points.append(point)
                 keys.append((number, k))
             if points:
@@ -379,7 +436,7 @@ def constraints(ctx, run, tally, clock_slews, state):
 
     # tables
     found = {}
-    for number, c in enumerate(CONSTRAINTS):
+    for number, c in enumerate(chosen):
         grid = constraint_grid(c, clock_slews)
         edges = [searches[(number, k)].edge() for k in range(len(grid))]
         for edge, (related, pin) in zip(edges, grid):
@@ -401,42 +458,46 @@ def constraints(ctx, run, tally, clock_slews, state):
 
 # --- the cell ---------------------------------------------------------------
 
-def dfrtn(ctx, run, tally):
+def characterise(ctx, run, tally, internal_d=False):
     vdd = ctx.vdd
     clock_slews = ctx.clock_slews()
     name = f"{ctx.cell}/{ctx.corner.name}"
+    sides = side_states(internal_d)
+    cases = passive_cases(internal_d)
 
     # store every state once; each later transient starts from one of them
     nodes = inner_nodes(ctx.netlist, ctx.cell)
     (states,) = run([deck(f"{name}/states", ctx.cell, ctx.netlist, ctx.corner,
-                          leakage_points(ctx, nodes), OUTPUTS)], tally)
-    state = State(ctx, nodes, states)
+                          leakage_points(ctx, nodes, internal_d), OUTPUTS)], tally)
+    state = State(ctx, nodes, states, internal_d)
 
     # arcs, input pins and leakage
-    plans = [(CAPTURE_STATE, f"{name}/clk_to_{out.lower()}", capture_points(ctx, out, clock_slews))
-             for out in OUTPUTS]
+    plans = [(CAPTURE_STATE, f"{name}/clk_to_{out.lower()}",
+              capture_points(ctx, out, clock_slews, internal_d)) for out in OUTPUTS]
     plans += [((clk, d, 1, 1), f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}",
-               clear_points(ctx, out, clk, d)) for out in OUTPUTS for clk, d in SIDE_STATES]
-    plans += [((clk, d, 1, q), f"{name}/{pin.lower()}_q{q}c{clk}",
-               passive_points(ctx, clock_slews, pin, q, clk, d))
-              for pin, q, clk, d in PASSIVE_CASES]
+               clear_points(ctx, out, clk, d, internal_d)) for out in OUTPUTS for clk, d in sides]
+    plans += [((clk, d, reset_b, q), f"{name}/{passive_name(pin, q, clk, reset_b)}",
+               passive_points(ctx, clock_slews, pin, q, clk, d, reset_b, internal_d))
+              for pin, q, clk, d, reset_b in cases]
     decks = [state.deck(title, ctx, key, points) for key, title, points in plans]
-    *results, leak = run(decks + [leakage_deck(ctx, nodes, states)], tally)
+    *results, leak = run(decks + [leakage_deck(ctx, nodes, states, internal_d)], tally)
     found = {title: state.check(figures, key, title)
              for (key, title, _), figures in zip(plans, results)}
     capture_q, capture_q_n = (found[f"{name}/clk_to_{out.lower()}"] for out in OUTPUTS)
     clear = {(out, clk, d): found[f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}"]
-             for out in OUTPUTS for clk, d in SIDE_STATES}
-    passive = [found[f"{name}/{pin.lower()}_q{q}c{clk}"] for pin, q, clk, d in PASSIVE_CASES]
+             for out in OUTPUTS for clk, d in sides}
+    passive = [found[f"{name}/{passive_name(pin, q, clk, reset_b)}"]
+               for pin, q, clk, d, reset_b in cases]
 
     # leakage in every state
     leakage = []
-    for clk, d, reset_b, q in leakage_states():
+    for clk, d, reset_b, q in leakage_states(internal_d):
         point = f"s{clk}{d}{reset_b}{q}"
         held = fetch(leak, f"{point}_q")
         if (held > vdd / 2) != bool(q):
             raise CharacteriseError(f"{name}/leakage: state {point} holds Q at {held:.3f} V")
-        leakage.append((when(clk, d, reset_b, q), fetch(leak, f"{point}_power") * 1e12))
+        leakage.append((when(clk, d, reset_b, q, internal_d),
+                        fetch(leak, f"{point}_power") * 1e12))
 
     # CLK to Q and Q_N
     def capture_tables(figures, out):
@@ -470,7 +531,7 @@ def dfrtn(ctx, run, tally):
         for i, _ in enumerate(ctx.slews):
             for j, load in enumerate(ctx.loads):
                 trials = []
-                for clk, d in SIDE_STATES:
+                for clk, d in sides:
                     figures, p = clear[(out, clk, d)], f"p{i}{j}"
                     charged = load if edge == "rise" else SIDE_LOAD
                     trials.append((fetch(figures, f"{p}_clear_delay") * 1e9,
@@ -485,16 +546,17 @@ def dfrtn(ctx, run, tally):
     clear_q_n_delays, clear_q_n_power = clear_tables("Q_N")
 
     # input pins: capacitance and energy with no output change
-    charges = {pin: [] for pin in PINS}
+    pins = ["CLK", "RESET_B"] if internal_d else PINS
+    charges = {pin: [] for pin in pins}
     passive_power = {}
-    for (pin, q, clk, d), passive_figures in zip(PASSIVE_CASES, passive):
+    for (pin, q, clk, d, reset_b), passive_figures in zip(cases, passive):
         slews = clock_slews if pin == "CLK" else ctx.slews
         for i, _ in enumerate(slews):
             p = f"p{i}"
             end = fetch(passive_figures, f"{p}_q_end")
             if (end > vdd / 2) != bool(q):
-                raise CharacteriseError(f"{name}/{pin.lower()}_q{q}c{clk}: {p} changed Q to "
-                                        f"{end:.3f} V")
+                raise CharacteriseError(f"{name}/{passive_name(pin, q, clk, reset_b)}: {p} "
+                                        f"changed Q to {end:.3f} V")
             first = fetch(passive_figures, f"{p}_q_first") / vdd
             second = fetch(passive_figures, f"{p}_q_second") / vdd
             rise, fall = (-first, second) if pin != "RESET_B" else (-second, first)
@@ -518,7 +580,8 @@ def dfrtn(ctx, run, tally):
         return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
 
     # constraints
-    found = constraints(ctx, run, tally, clock_slews, state) if ctx.constraints else {}
+    found = constraints(ctx, run, tally, clock_slews, state, internal_d) \
+        if ctx.constraints else {}
 
     def timings_of(pin):
         result = []
@@ -527,12 +590,14 @@ def dfrtn(ctx, run, tally):
                 result.append(liberty.Timing(related, timing_type, tables))
         return result
 
+    data = [] if internal_d else [
+        liberty.Pin("D", "input", nextstate_type="data", timings=timings_of("D"),
+                    powers=[liberty.Power(passive_tables("D"))], **capacitance("D"))]
     pins = [
         liberty.Pin("CLK", "input", clock=True, max_transition=ctx.clock_slew,
                     timings=timings_of("CLK"),
                     powers=[liberty.Power(passive_tables("CLK"))], **capacitance("CLK")),
-        liberty.Pin("D", "input", nextstate_type="data", timings=timings_of("D"),
-                    powers=[liberty.Power(passive_tables("D"))], **capacitance("D")),
+        *data,
         liberty.Pin("RESET_B", "input", timings=timings_of("RESET_B"),
                     powers=[liberty.Power(passive_tables("RESET_B"))], **capacitance("RESET_B")),
         liberty.Pin("Q", "output", function="IQ", max_capacitance=ctx.loads[-1], timings=[
@@ -546,4 +611,9 @@ def dfrtn(ctx, run, tally):
     ]
     return liberty.Cell(ctx.cell, ctx.area, pins, leakage=leakage,
                         ff={"names": ("IQ", "IQN"), "clear": "!RESET_B", "clocked_on": "CLK",
-                            "next_state": "D"}, footprint="dfrtn")
+                            "next_state": "IQN" if internal_d else "D"},
+                        footprint="tbit" if internal_d else "dfrtn")
+
+
+dfrtn = partial(characterise, internal_d=False)
+tbit = partial(characterise, internal_d=True)
