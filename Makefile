@@ -8,7 +8,7 @@ CELLS := $(shell sed -n 's/^\[\(adtally_[a-z0-9_]*\)\]$$/\1/p' cells/paths.toml)
 KIT_CELLS := sg13g2_inv_1 sg13g2_dfrbp_1
 SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -o -name '*.toml')
 WORKERS ?= $(shell nproc)
-CLOCKED := adtally_dfrtn_1
+CLOCKED := adtally_dfrtn_1 adtally_tbit_1
 
 .PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block
 
@@ -46,7 +46,7 @@ build/extracted/extract.stamp: build/cells.stamp
 clockslew: $(CLOCKED:%=build/clock_slew/%.json)
 
 build/clock_slew/%.json: build/extracted/extract.stamp src/adtally/characterize/clockslew.py
-	$(BIN)/python -m adtally.characterize.clockslew --out build/clock_slew --workers $(WORKERS)
+	$(BIN)/python -m adtally.characterize.clockslew --cell $* --out build/clock_slew --workers $(WORKERS)
 
 # Liberty at both corners, the kit cells at the datasheet points, and the specify blocks
 lib: build/lib/lib.stamp

@@ -11,8 +11,9 @@ from adtally.characterize import clockslew
 from adtally.characterize.bisect import Edge
 from conftest import CASES, ROOT
 
-RESULT = ROOT / "build" / "clock_slew" / f"{clockslew.CELL}.json"
+RESULTS = ROOT / "build" / "clock_slew"
 TT = ngspice.corners()["tt"]
+TOGGLE = clockslew.LOOPS["adtally_tbit_1"]
 
 
 def counts(edge="rise", **changes):
@@ -26,10 +27,11 @@ def counts(edge="rise", **changes):
     return figures
 
 
-def sweep_result():
-    if not RESULT.is_file():
-        pytest.fail(f"{RESULT} missing, run python -m adtally.characterize.clockslew first")
-    return json.loads(RESULT.read_text())
+def sweep_result(cell="adtally_dfrtn_1"):
+    result = RESULTS / f"{cell}.json"
+    if not result.is_file():
+        pytest.fail(f"{result} missing, run python -m adtally.characterize.clockslew first")
+    return json.loads(result.read_text())
 
 
 # Shortest limit
@@ -88,7 +90,8 @@ def garble_print(text):
 ])
 def test_broken_print_in_a_run_fails(tmp_path, monkeypatch, change, message):
     original = clockslew.deck
-    monkeypatch.setattr(clockslew, "deck", lambda *arguments: change(original(*arguments)))
+    monkeypatch.setattr(clockslew, "deck",
+                        lambda *arguments, **options: change(original(*arguments, **options)))
     print(f"running the ideal stand-in with {change.__name__}")
     with pytest.raises(ngspice.SpiceError, match=message) as raised:
         clockslew.judge(tmp_path, TT, "rise", 0.2e-9, CASES / "dfrtn_stub_ideal.sp")
@@ -97,15 +100,33 @@ def test_broken_print_in_a_run_fails(tmp_path, monkeypatch, change, message):
 
 # Judging on stand-ins
 
-@pytest.mark.parametrize("stub, passes", [
-    ("dfrtn_stub_ideal.sp", True),
-    ("dfrtn_stub_latch.sp", False),
-    ("dfrtn_stub_falling.sp", False),
+@pytest.mark.parametrize("cell, stub, passes", [
+    ("adtally_dfrtn_1", "dfrtn_stub_ideal.sp", True),
+    ("adtally_dfrtn_1", "dfrtn_stub_latch.sp", False),
+    ("adtally_dfrtn_1", "dfrtn_stub_falling.sp", False),
+    ("adtally_tbit_1", "tbit_stub_ideal.sp", True),
+    ("adtally_tbit_1", "tbit_stub_latch.sp", False),
+    ("adtally_tbit_1", "tbit_stub_falling.sp", False),
+    ("adtally_tbit_1", "tbit_stub_holds_q.sp", False),
 ])
 @pytest.mark.parametrize("edge", clockslew.EDGES)
-def test_stand_ins(tmp_path, stub, passes, edge):
-    print(f"{stub}, slow {edge} at 2 ns")
-    assert clockslew.judge(tmp_path, TT, edge, 2e-9, CASES / stub) == passes
+def test_stand_ins(tmp_path, cell, stub, passes, edge):
+    print(f"{cell} as {stub}, slow {edge} at 2 ns")
+    loop = clockslew.LOOPS[cell]
+    assert clockslew.judge(tmp_path, TT, edge, 2e-9, CASES / stub, loop) == passes
+
+
+def test_toggle_bit_is_wired_without_a_d_pin():
+    text = clockslew.deck(clockslew.EDGES, 1e-9, loop=TOGGLE)
+    instances = re.findall(r"(?m)^X\w+ .*$", text)
+    print("\n".join(instances))
+    assert instances == ["Xrise clk_rise rb q_rise q_n_rise vdd 0 adtally_tbit_1",
+                         "Xfall clk_fall rb q_fall q_n_fall vdd 0 adtally_tbit_1"]
+
+
+def test_a_cell_without_a_loop_is_refused():
+    with pytest.raises(clockslew.SlewError, match="no toggle loop"):
+        clockslew.loop_of("adtally_inv_1")
 
 
 # Sign-off bench
@@ -116,38 +137,61 @@ def bench_slew(text):
     return float(found[1]) * (1e-9 if found[2] == "n" else 1e-12)
 
 
-def test_bench_is_the_sweep_deck():
-    text = clockslew.BENCH.read_text()
+@pytest.mark.parametrize("cell", sorted(clockslew.LOOPS))
+def test_bench_is_the_sweep_deck(cell):
+    loop = clockslew.LOOPS[cell]
+    text = loop.bench.read_text()
     slew = bench_slew(text)
-    print(f"bench clk_slew {slew * 1e9:g} ns")
-    assert text == clockslew.bench_text(slew), (
+    print(f"{cell} bench clk_slew {slew * 1e9:g} ns")
+    assert text == clockslew.bench_text(slew, loop), (
         "the bench differs from the sweep's deck; rewrite it with "
-        "python -m adtally.characterize.clockslew --bench benches/dfrtn_clock_slew.sp")
+        f"python -m adtally.characterize.clockslew --cell {cell} --bench {loop.bench.name}")
 
 
-def test_bench_at_the_measured_limit():
-    best = sweep_result()["shortest"]
-    slew = bench_slew(clockslew.BENCH.read_text())
-    print(f"sweep max_transition {best['max_transition_ns']:g} ns, bench {slew * 1e9:g} ns")
+@pytest.mark.parametrize("cell", sorted(clockslew.LOOPS))
+def test_bench_at_the_measured_limit(cell):
+    best = sweep_result(cell)["shortest"]
+    slew = bench_slew(clockslew.LOOPS[cell].bench.read_text())
+    print(f"{cell} sweep max_transition {best['max_transition_ns']:g} ns, "
+          f"bench {slew * 1e9:g} ns")
     assert slew * 1e9 == pytest.approx(best["max_transition_ns"], abs=1e-6)
+
+
+def test_toggle_bit_record():
+    data = sweep_result("adtally_tbit_1")
+    print(json.dumps(data["shortest"]), data["load"])
+    assert data["cell"] == "adtally_tbit_1"
+    assert data["load"] == "Q open, Q_N with 1 fF"
+    assert set(data["conditions"]) == {corner.name for corner in clockslew.conditions()}
+    for name, entry in data["conditions"].items():
+        for edge in clockslew.EDGES:
+            assert entry[edge]["limit_ns"] > 0, (name, edge)
+    limits = [entry[edge]["limit_ns"] for entry in data["conditions"].values()
+              for edge in clockslew.EDGES]
+    assert data["shortest"]["limit_ns"] == min(limits)
+    assert data["shortest"]["max_transition_ns"] == pytest.approx(
+        clockslew.max_transition(min(limits) * 1e-9) * 1e9)
 
 
 # Hand check
 
-def test_hand_check_at_the_limit(tmp_path):
-    best = sweep_result()["shortest"]
+@pytest.mark.parametrize("cell", sorted(clockslew.LOOPS))
+def test_hand_check_at_the_limit(tmp_path, cell):
+    loop = clockslew.LOOPS[cell]
+    best = sweep_result(cell)["shortest"]
     corner = {found.name: found for found in clockslew.conditions()}[best["condition"]]
     edge, limit = best["edge"], best["limit_ns"] * 1e-9
     if best["beyond"]:
-        print(f"the limit at {corner.name}, CLK {edge}, is beyond the range; "
+        print(f"{cell}: the limit at {corner.name}, CLK {edge}, is beyond the range; "
               f"checking that its far end {limit * 1e9:g} ns passes")
-        assert limit == pytest.approx(sweep_result()["range_ns"][1] * 1e-9)
-        assert clockslew.judge(tmp_path / "far", corner, edge, limit)
+        assert limit == pytest.approx(sweep_result(cell)["range_ns"][1] * 1e-9)
+        assert clockslew.judge(tmp_path / "far", corner, edge, limit, loop=loop)
         return
     for factor, passes in ((0.9, True), (1.1, False)):
-        print(f"{corner.name}, CLK {edge} at {factor} x {limit * 1e9:.4f} ns, "
+        print(f"{cell}: {corner.name}, CLK {edge} at {factor} x {limit * 1e9:.4f} ns, "
               f"expecting {'a pass' if passes else 'a fail'}")
-        assert clockslew.judge(tmp_path / f"at{factor}", corner, edge, factor * limit) == passes
+        assert clockslew.judge(tmp_path / f"at{factor}", corner, edge, factor * limit,
+                               loop=loop) == passes
 
 
 @pytest.mark.parametrize("limit, expected", [(0.405e-9, 0.40e-9), (1.2649e-9, 1.26e-9),
@@ -169,6 +213,14 @@ def test_sweep_on_the_ideal_stand_in_ends_beyond_its_range(tmp_path):
 def test_sweep_on_a_latch_fails_rather_than_giving_a_limit(tmp_path):
     with pytest.raises(clockslew.BisectError, match="must pass"):
         clockslew.sweep(tmp_path, 2, CASES / "dfrtn_stub_latch.sp", 0.5e-9)
+
+
+def test_toggle_bit_sweep_on_its_ideal_stand_in(tmp_path):
+    results, seconds = clockslew.sweep(tmp_path, 2, CASES / "tbit_stub_ideal.sp", 0.5e-9, TOGGLE)
+    data = clockslew.record(results, seconds, 0.5e-9, TOGGLE)
+    print(clockslew.table(results), f"\n{seconds:.1f} s CPU")
+    assert data["cell"] == "adtally_tbit_1" and data["runs"] == 2 * len(results)
+    assert data["shortest"]["beyond"] and data["shortest"]["max_transition_ns"] == 0.5
 
 
 def test_sweep_without_a_netlist_fails(tmp_path):

@@ -1,5 +1,6 @@
-"""Clock-slew limit of the TSPC flip-flop"""
+"""Clock-slew limit of the TSPC toggle loops"""
 
+from dataclasses import dataclass
 import json
 import math
 from pathlib import Path
@@ -10,10 +11,6 @@ from adtally.characterize.bisect import BisectError, Search
 from adtally.characterize.pool import Deck, Pool, Tally
 
 ROOT = Path(__file__).resolve().parents[3]
-CELL = "adtally_dfrtn_1"
-NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
-BENCH = ROOT / "benches" / "dfrtn_clock_slew.sp"
-TITLE = f"{CELL} toggle loop with one slow CLK edge"
 EDGES = ("rise", "fall")
 
 FAST_SLEW = 18.6e-12
@@ -38,6 +35,39 @@ class SlewError(RuntimeError):
     pass
 
 
+@dataclass(frozen=True)
+class Loop:
+    """A clocked cell wired to toggle: its instance line and what loads Q_N"""
+    cell: str
+    bench: Path
+    ports: str          # instance nodes between the clock and the supplies, {edge} filled in
+    load: str           # what Q_N drives, for the deck's comment and the record
+
+    @property
+    def netlist(self):
+        return ROOT / "build" / "extracted" / f"{self.cell}.spice"
+
+    @property
+    def title(self):
+        return f"{self.cell} toggle loop with one slow CLK edge"
+
+
+LOOPS = {
+    "adtally_dfrtn_1": Loop("adtally_dfrtn_1", ROOT / "benches" / "dfrtn_clock_slew.sp",
+                            "q_n_{edge} rb q_{edge} q_n_{edge}",
+                            f"Q_N with {Q_N_LOAD_FF:g} fF and its own D"),
+    "adtally_tbit_1": Loop("adtally_tbit_1", ROOT / "benches" / "tbit_clock_slew.sp",
+                           "rb q_{edge} q_n_{edge}", f"Q_N with {Q_N_LOAD_FF:g} fF"),
+}
+FLIP_FLOP = LOOPS["adtally_dfrtn_1"]
+
+
+def loop_of(cell):
+    if cell not in LOOPS:
+        raise SlewError(f"{cell} has no toggle loop in the clock-slew sweep")
+    return LOOPS[cell]
+
+
 def conditions():
     found = ngspice.corners()
     return [found["tt"], found["ss"].at(-40), found["ss"].at(125),
@@ -56,8 +86,8 @@ def spice_time(seconds):
     return f"{seconds * 1e12:.6g}p"
 
 
-def deck(edges, slew, note=SWEEP_NOTE):
-    """Deck body below its title: one flip-flop with D tied to Q_N for each slow edge"""
+def deck(edges, slew, note=SWEEP_NOTE, loop=FLIP_FLOP):
+    """Deck body below its title: one toggle loop for each slow edge"""
     lines = [
         "Vdd vdd 0 {vdd}",
         "",
@@ -80,10 +110,10 @@ def deck(edges, slew, note=SWEEP_NOTE):
         rise, fall = ("slow_ramp", "fast_ramp") if edge == "rise" else ("fast_ramp", "slow_ramp")
         lines += [
             "",
-            f"* slow {edge}, Q open, Q_N with {Q_N_LOAD_FF:g} fF and its own D",
+            f"* slow {edge}, Q open, {loop.load}",
             f"Vclk_{edge} clk_{edge} 0 pulse(0 {{vdd}} {{first}} {{{rise}}} {{{fall}}} "
             "{settle} {period})",
-            f"X{edge} clk_{edge} q_n_{edge} rb q_{edge} q_n_{edge} vdd 0 {CELL}",
+            f"X{edge} clk_{edge} {loop.ports.format(edge=edge)} vdd 0 {loop.cell}",
             f"C{edge} q_n_{edge} 0 {Q_N_LOAD_FF:g}f",
         ]
     lines += [
@@ -147,9 +177,9 @@ def deck(edges, slew, note=SWEEP_NOTE):
     return "\n".join(lines) + "\n"
 
 
-def bench_text(slew):
-    title = f"* {CELL} toggle loops, one with a slow CLK rise and one with a slow CLK fall\n"
-    return title + deck(EDGES, slew, BENCH_NOTE) + ".end\n"
+def bench_text(slew, loop=FLIP_FLOP):
+    title = f"* {loop.cell} toggle loops, one with a slow CLK rise and one with a slow CLK fall\n"
+    return title + deck(EDGES, slew, BENCH_NOTE, loop) + ".end\n"
 
 
 def figure_names(edge):
@@ -179,42 +209,43 @@ def verdict(figures, edge, source):
     return wrong == 0
 
 
-def judge(folder, corner, edge, slew, netlist=NETLIST):
+def judge(folder, corner, edge, slew, netlist=None, loop=FLIP_FLOP):
     """One ngspice run of the toggle loop with the given edge slowed to `slew` seconds"""
-    netlist = Path(netlist)
+    netlist = Path(netlist or loop.netlist)
     if not netlist.is_file():
         raise SlewError(f"{netlist} missing, run make extract first")
-    figures = ngspice.run(folder, deck((edge,), slew), corner, f".include {netlist.resolve()}\n",
-                          needed=figure_names(edge), title=TITLE)
+    figures = ngspice.run(folder, deck((edge,), slew, loop=loop), corner,
+                          f".include {netlist.resolve()}\n", needed=figure_names(edge),
+                          title=loop.title)
     return verdict(figures, edge, Path(folder) / ngspice.DECK)
 
 
 # Sweep
 
-def sweep(out, workers, netlist=NETLIST, slowest=SLOWEST):
+def sweep(out, workers, netlist=None, slowest=SLOWEST, loop=FLIP_FLOP):
     """Bisect every edge at every condition, each round of all searches on one worker pool
 
     Returns (condition, edge, Edge) for each search and the CPU seconds of ngspice.
     """
-    netlist = Path(netlist)
+    netlist = Path(netlist or loop.netlist)
     if not netlist.is_file():
         raise SlewError(f"{netlist} missing, run make extract first")
     include = f".include {netlist.resolve()}\n"
     searches = {(corner, edge): Search(FASTEST, slowest, STEPS, log=True,
-                                       name=f"{CELL} {corner.name} {edge}")
+                                       name=f"{loop.cell} {corner.name} {edge}")
                 for corner in conditions() for edge in EDGES}
     pool = Pool(Path(out), workers)
     tally = Tally()
     try:
         while pending := [(key, search.value()) for key, search in searches.items()
                           if search.value() is not None]:
-            decks = [Deck(f"clockslew/{corner.name}/{edge}/{slew * 1e9:.4f}ns",
-                          deck((edge,), slew), include, corner, figure_names(edge))
+            decks = [Deck(f"clockslew/{loop.cell}/{corner.name}/{edge}/{slew * 1e9:.4f}ns",
+                          deck((edge,), slew, loop=loop), include, corner, figure_names(edge))
                      for (corner, edge), slew in pending]
             for ((corner, edge), slew), run, figures in zip(pending, decks,
                                                              pool.run(decks, tally)):
                 passed = verdict(figures, edge, run.name)
-                print(f"clockslew: {corner.name} {edge:4} {slew * 1e9:8.4f} ns "
+                print(f"clockslew: {loop.cell} {corner.name} {edge:4} {slew * 1e9:8.4f} ns "
                       f"{'pass' if passed else 'fail'}", flush=True)
                 searches[(corner, edge)].judge(passed)
     finally:
@@ -259,7 +290,7 @@ def table(results):
     return "\n".join(lines)
 
 
-def record(results, seconds, slowest=SLOWEST):
+def record(results, seconds, slowest=SLOWEST, loop=FLIP_FLOP):
     found_at = {}
     for corner, edge, found in results:
         entry = found_at.setdefault(corner.name, {
@@ -269,12 +300,12 @@ def record(results, seconds, slowest=SLOWEST):
                        "beyond": found.beyond, "runs": found.runs}
     corner, edge, found = shortest(results)
     return {
-        "cell": CELL,
+        "cell": loop.cell,
         "range_ns": [FASTEST * 1e9, slowest * 1e9],
         "steps": STEPS,
         "fast_slew_ns": FAST_SLEW * 1e9,
         "cycles": CYCLES,
-        "load": f"Q open, Q_N {Q_N_LOAD_FF:g} fF plus its own D pin",
+        "load": f"Q open, {loop.load}",
         "conditions": found_at,
         "shortest": {"limit_ns": found.passing * 1e9, "condition": corner.name, "edge": edge,
                      "beyond": found.beyond,
@@ -288,50 +319,66 @@ def record(results, seconds, slowest=SLOWEST):
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(prog="python -m adtally.characterize.clockslew")
+    parser.add_argument("--cell", action="append", choices=sorted(LOOPS),
+                        help="clocked cell to sweep (default: every one)")
     parser.add_argument("--out", default=str(ROOT / "build" / "clock_slew"))
     parser.add_argument("--workers", type=int, default=2)
-    parser.add_argument("--netlist", default=str(NETLIST))
+    parser.add_argument("--netlist", help="netlist of the one cell swept "
+                        "(default: build/extracted/CELL.spice)")
     parser.add_argument("--slowest", type=float, default=SLOWEST * 1e9,
                         help="slow end of the search in ns")
-    parser.add_argument("--bench", help="write the sign-off bench here at the rounded limit")
+    parser.add_argument("--bench", help="write the sign-off bench of the one cell swept here "
+                        "at the rounded limit")
     arguments = parser.parse_args(argv)
+    cells = arguments.cell or list(LOOPS)
+    if (arguments.bench or arguments.netlist) and len(cells) != 1:
+        parser.error("--bench and --netlist need exactly one --cell")
     out = Path(arguments.out)
-    result = out / f"{CELL}.json"
     slowest = arguments.slowest * 1e-9
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        if one(LOOPS[cell], out, arguments, slowest):
+            return 1
+    return 0
+
+
+def one(loop, out, arguments, slowest):
+    """Sweep one cell and write its record; non-zero when a search failed"""
+    result = out / f"{loop.cell}.json"
 
     # start without an old result
-    out.mkdir(parents=True, exist_ok=True)
     result.unlink(missing_ok=True)
 
     # bisect every edge at every condition
-    print(f"clockslew: {CELL}, {2 * len(conditions())} searches of {STEPS} steps from "
+    print(f"clockslew: {loop.cell}, {2 * len(conditions())} searches of {STEPS} steps from "
           f"{FASTEST * 1e9:g} ns to {slowest * 1e9:g} ns on {arguments.workers} workers in {out}",
           flush=True)
     try:
-        results, seconds = sweep(out, arguments.workers, arguments.netlist, slowest)
+        results, seconds = sweep(out, arguments.workers, arguments.netlist, slowest, loop)
     except (BisectError, SlewError, ngspice.SpiceError) as failure:
-        print(f"clockslew: no limit, because a search failed: {failure}", file=sys.stderr)
+        print(f"clockslew: no limit for {loop.cell}, because a search failed: {failure}",
+              file=sys.stderr)
         return 1
     for corner, edge, found in results:
         if found.beyond:
             ending = "the slow end passed"
         else:
             ending = f"fails at {found.failing * 1e9:.3f} ns"
-        print(f"clockslew: {corner.name} {edge} limit {shown(found)} ns, {ending}, "
+        print(f"clockslew: {loop.cell} {corner.name} {edge} limit {shown(found)} ns, {ending}, "
               f"{found.runs} runs", flush=True)
-    print(f"clockslew: ngspice used {seconds:.1f} CPU seconds")
+    print(f"clockslew: ngspice used {seconds:.1f} CPU seconds on {loop.cell}")
 
     # report and record
-    data = record(results, seconds, slowest)
+    data = record(results, seconds, slowest, loop)
     best = data["shortest"]
     print(table(results))
-    print(f"clockslew: shortest limit {'at least ' if best['beyond'] else ''}"
+    print(f"clockslew: {loop.cell} shortest limit {'at least ' if best['beyond'] else ''}"
           f"{best['limit_ns']:.3f} ns, CLK {best['edge']} at {best['condition']}; "
           f"max_transition {best['max_transition_ns']:g} ns; {data['runs']} runs")
     result.write_text(json.dumps(data, indent=1) + "\n")
     print(f"clockslew: wrote {result}")
     if arguments.bench:
-        Path(arguments.bench).write_text(bench_text(best["max_transition_ns"] * 1e-9))
+        Path(arguments.bench).write_text(bench_text(best["max_transition_ns"] * 1e-9, loop))
         print(f"clockslew: wrote {arguments.bench}")
     return 0
 
