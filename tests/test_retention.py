@@ -1,4 +1,4 @@
-"""Flip-flop retention deck and fast hot point tests"""
+"""Flip-flop and toggle bit retention decks and fast hot point tests"""
 
 import os
 import re
@@ -12,6 +12,8 @@ from conftest import CASES, ROOT
 from test_dfrtn_proof import run_on_stub
 
 DECK = ROOT / "benches" / "dfrtn_retention.sp"
+TOGGLE_DECK = ROOT / "benches" / "tbit_retention.sp"
+DECKS = [DECK, TOGGLE_DECK]
 LIMIT = 10
 HOLDS = ("high_one", "high_zero", "low_one", "low_zero")
 GROUPS = {
@@ -22,8 +24,8 @@ FIGURES = [*(name for members in GROUPS.values() for name in members), *GROUPS]
 STEPS = "steps.txt"
 
 
-def run_deck(folder, stub, body=None):
-    return run_on_stub(folder, DECK.read_text() if body is None else body, stub, FIGURES,
+def run_deck(folder, stub, body=None, deck=DECK):
+    return run_on_stub(folder, deck.read_text() if body is None else body, stub, FIGURES,
                        "retention")
 
 
@@ -44,15 +46,16 @@ def nanoseconds(word):
     return float(word.removesuffix("n"))
 
 
-def edges():
+def edges(deck=DECK):
     return {name: nanoseconds(value)
-            for name, value in re.findall(r"\b([ef]\d)=([\d.]+n)\b", DECK.read_text())}
+            for name, value in re.findall(r"\b([ef]\d)=([\d.]+n)\b", deck.read_text())}
 
 
 # Deck timing
 
-def test_windows_follow_the_edges():
-    edge = edges()
+@pytest.mark.parametrize("deck", DECKS, ids=lambda deck: deck.stem)
+def test_windows_follow_the_edges(deck):
+    edge = edges(deck)
     print(f"clock edges in ns: {edge}")
 
     # check the clock stops for 1 ms in each hold
@@ -61,7 +64,7 @@ def test_windows_follow_the_edges():
 
     # check each measure window against the edges it belongs to
     windows = {name: (nanoseconds(start), nanoseconds(stop)) for name, start, stop in re.findall(
-        r"(?m)^meas tran (\w+) (?:min|max) \S+ from=(\S+) to=(\S+)$", DECK.read_text())}
+        r"(?m)^meas tran (\w+) (?:min|max) \S+ from=(\S+) to=(\S+)$", deck.read_text())}
     assert len(windows) == 32
     for number, hold in enumerate(HOLDS, start=1):
         captured, following = edge[f"e{number}"], edge[f"e{number + 1}"]
@@ -157,6 +160,52 @@ def test_broken_deck_raises(tmp_path, stub, change, message):
     print(raised.value)
 
 
+# Toggle bit
+
+def test_toggle_bit_ideal_stub_and_its_steps(tmp_path):
+    body = TOGGLE_DECK.read_text().replace(
+        "\n.endc\n", f"\nset numdgt=15\nwrdata {STEPS} v(q)\n.endc\n")
+    figures = run_deck(tmp_path, "tbit_stub_ideal.sp", body)
+    for name in FIGURES:
+        assert figures[name] < 1e-6, name
+
+    # check 1 us in the holds and 5 ps from 40 ps before each clock edge
+    times = [float(line.split()[0]) * 1e9 for line in (tmp_path / STEPS).read_text().splitlines()]
+    steps = list(zip(times, times[1:]))
+    print(f"{len(times)} time points")
+    assert max(after - before for before, after in steps) <= 1000 * (1 + 1e-9)
+    for name, at in edges(TOGGLE_DECK).items():
+        largest = max(after - before for before, after in steps if at - 0.04 <= before < at + 0.6)
+        assert largest <= 0.005 * (1 + 1e-6), name
+
+
+@pytest.mark.parametrize("level, above", [(89, True), (91, False)])
+def test_toggle_bit_q_high_level_at_limit(tmp_path, level, above):
+    figures = run_deck(tmp_path, f"tbit_stub_q_high_{level}.sp", deck=TOGGLE_DECK)
+    error = 100 - level
+    only_these(figures, {"hold_high_one_pct": error, "hold_low_one_pct": error,
+                         "next_high_zero_pct": error, "next_low_zero_pct": error})
+    for name in GROUPS:
+        assert (figures[name] > LIMIT) == above, name
+
+
+def test_toggle_bit_that_never_toggles_fails(tmp_path):
+    print("a toggle bit whose D is Q, so Q stays 0 after the power-up reset")
+    figures = run_deck(tmp_path, "tbit_stub_holds_q.sp", deck=TOGGLE_DECK)
+    for hold in ("high_one", "low_one"):
+        assert figures[f"hold_{hold}_pct"] == pytest.approx(100, abs=1e-3), hold
+    for hold in ("high_zero", "low_zero"):
+        assert figures[f"next_{hold}_pct"] == pytest.approx(100, abs=1e-3), hold
+    check_groups(figures)
+    assert figures["hold_pct"] > LIMIT and figures["next_pct"] > LIMIT
+
+
+def test_toggle_bit_deck_on_the_flip_flop_fails(tmp_path):
+    with pytest.raises(ngspice.SpiceError, match="(?i)unknown subckt|singular|error") as raised:
+        run_deck(tmp_path, "dfrtn_stub_ideal.sp", deck=TOGGLE_DECK)
+    print(raised.value)
+
+
 # Fast hot point
 
 def signoff_header(vdd=1.32, temp=125, moslv="mos_tt", extra=""):
@@ -221,6 +270,15 @@ def test_fast_hot_point_prints_its_figures(tmp_path):
     assert deck.count(" mos_ff\n") == 2 and ".param vdd=1.32\n" in deck
     assert f'.include "{CASES / "dfrtn_stub_ideal.sp"}"' in deck
     assert (tmp_path / "header.spice").read_text() == signoff_header()
+
+
+@pytest.mark.parametrize("level, above", [(89, True), (91, False)])
+def test_toggle_bit_fast_hot_point_at_limit(tmp_path, level, above):
+    result, figures = run_fasthot(tmp_path, f"tbit_stub_q_high_{level}.sp", deck=TOGGLE_DECK)
+    assert result.returncode == 0
+    for name in ("ff_hold_pct", "ff_next_pct"):
+        assert figures[name] == pytest.approx(100 - level, abs=1e-3)
+        assert (figures[name] > LIMIT) == above
 
 
 @pytest.mark.parametrize("level, above", [(89, True), (91, False)])
