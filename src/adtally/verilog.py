@@ -29,6 +29,36 @@ def _entry(table, point, where):
         raise VerilogError(f"{where}: the table has no entry {point}") from None
 
 
+def edge_source(top, cell, pin):
+    """Polarity and data source of the clocked path to an output, from the ff group
+
+    A flip-flop's outputs follow its data pin. The toggle bit's next state is its own
+    inverse, so Q takes the old Q_N and Q_N the old Q, both non-inverting.
+    """
+    group = top.one("cell", cell)
+    flops = group.all("ff")
+    if len(flops) != 1:
+        raise VerilogError(f"{cell}/{pin}: a clocked path needs one ff group, not {len(flops)}")
+    names = [name.strip() for name in flops[0].name.split(",")]
+    if len(names) != 2:
+        raise VerilogError(f"{cell}: ff ({flops[0].name}) does not name a state and its inverse")
+    state, inverse = names
+    next_state = flops[0].attributes.get("next_state", "").strip()
+    functions = {found.name: found.attributes.get("function", "").strip()
+                 for found in group.all("pin")}
+    function = functions.get(pin)
+    if function not in names:
+        raise VerilogError(f"{cell}/{pin}: function {function!r} is neither {state} nor {inverse}")
+    if next_state in functions and not functions[next_state]:
+        return ("+" if function == state else "-"), next_state
+    if next_state == inverse:
+        other = [name for name, found in functions.items() if found == names[function == state]]
+        if len(other) != 1:
+            raise VerilogError(f"{cell}/{pin}: no single output is the other side of the toggle")
+        return "+", other[0]
+    raise VerilogError(f"{cell}: no Verilog path for next_state {next_state!r}")
+
+
 def specify_lines(top, cell):
     """Path delays and timing checks of one cell"""
     lines = []
@@ -43,8 +73,8 @@ def specify_lines(top, cell):
             if kind == "combinational":
                 path = f"({related} => {pin})"
             elif kind == "rising_edge":
-                sign = "-" if pin == "Q_N" else "+"
-                path = f"(posedge {related} => ({pin} {sign}: D))"
+                sign, source = edge_source(top, cell, pin)
+                path = f"(posedge {related} => ({pin} {sign}: {source}))"
             else:
                 level = "1'b0" if kind == "clear" else "1'b1"
                 path = f"(negedge {related} => ({pin} +: {level}))"
