@@ -276,3 +276,68 @@ def test_picture_is_repeatable(tmp_path, built):
     assert (tmp_path / "first.png").read_bytes() == (tmp_path / "second.png").read_bytes()
     width, height = png_size(tmp_path / "first.png")
     assert height == datasheet.PICTURE_SIZE and width < height
+
+
+# Q_N of a toggle bit into the next bit's CLK
+
+def linear_table(base, per_slew, per_load):
+    from adtally.characterize import liberty
+    slews, loads = [0.0186, 0.0966, 0.3294], [0.001, 0.0234, 0.0648]
+    return liberty.Table("delay_template", slews,
+                         [[base + per_slew * s + per_load * c for c in loads] for s in slews],
+                         loads)
+
+
+def test_interpolation_is_exact_on_a_plane():
+    found = linear_table(0.01, 0.5, 3.0)
+    for slew, load in ((0.0186, 0.001), (0.05, 0.01), (0.3294, 0.0648)):
+        value = datasheet.interpolated(found, slew, load, "plane")
+        print(f"slew {slew} ns, load {load} pF: {value:.6f} ns")
+        assert value == pytest.approx(0.01 + 0.5 * slew + 3.0 * load, abs=1e-12)
+
+
+@pytest.mark.parametrize("slew, load, message", [(0.0185, 0.01, "slew"), (0.33, 0.01, "slew"),
+                                                 (0.05, 0.0009, "load"), (0.05, 0.065, "load")])
+def test_interpolation_refuses_a_point_just_outside(slew, load, message):
+    with pytest.raises(datasheet.DatasheetError, match=f"{message} .* outside") as raised:
+        datasheet.interpolated(linear_table(0.01, 0.5, 3.0), slew, load, "plane")
+    print(raised.value)
+
+
+def test_chained_slew_is_the_fixed_point():
+    # t = 0.01 + 0.5 t + 3 x 0.01 settles at t = 0.08 ns
+    found = datasheet.chained_slew(linear_table(0.01, 0.5, 3.0), 0.01, "plane")
+    print(f"chained slew {found * 1000:.3f} ps")
+    assert found == pytest.approx(0.08, rel=1e-5)
+
+
+def test_chained_slew_that_runs_off_the_table_fails():
+    with pytest.raises(datasheet.DatasheetError, match="outside"):
+        datasheet.chained_slew(linear_table(0.1, 1.2, 3.0), 0.01, "growing")
+
+
+def toggle_cell(ff):
+    pins = [datasheet.Pin("CLK", "input", 0.0045, True, None, 1.263, None),
+            datasheet.Pin("Q_N", "output", None, False, "IQN", None, 0.18)]
+    found = datasheet.Cell("adtally_tbit_1", 29.0, 1.0, [], pins, ff, False)
+    found.arcs.append(datasheet.Arc("Q_N", "CLK", "rising_edge", "non_unate", None, {
+        "rise_transition": linear_table(0.01, 0.5, 3.0),
+        "fall_transition": linear_table(0.02, 0.25, 2.0)}))
+    return found
+
+
+def test_chain_section_of_a_toggle_bit():
+    from pathlib import Path
+    ff = {"names": "IQ,IQN", "clocked_on": "CLK", "next_state": "IQN"}
+    cell = toggle_cell(ff)
+    library = datasheet.Library(Path("lib") / TT, "tt", None, 1.2, 25, "`characteriser`")
+    lines = datasheet.chain_section(cell, [library], {"tt": cell})
+    print("\n".join(lines))
+    row = lines[-1].split("\n")[-1]
+    # 4.5 fF of CLK and 5 fF of wire: rise 0.01 + 0.5 t + 0.0285, fall (0.02 + 0.019) / 0.75
+    assert row == "| tt (1.20 V, 25 C) | 9.50 | 77.0 | 52.0 | 1263 | 6 % |"
+
+
+def test_chain_section_leaves_a_flip_flop_out():
+    ff = {"names": "IQ,IQN", "clocked_on": "CLK", "next_state": "D"}
+    assert datasheet.chain_section(toggle_cell(ff), [], {}) == []

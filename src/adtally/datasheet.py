@@ -33,7 +33,15 @@ KIT_CELLS = {
     "adtally_tap_1": None,
     "adtally_fill_1": None,
     "adtally_dfrtn_1": "sg13g2_dfrbp_1",
+    "adtally_tbit_1": "sg13g2_dfrbp_1",
 }
+# kit cells that the kit needs beside the compared one for the same job, counted in the area
+KIT_PARTNERS = {
+    "adtally_tbit_1": ("sg13g2_inv_1",),
+}
+
+# Q_N of a toggle bit clocks the next bit: one CLK pin and this much routed wire (pF)
+NEXT_BIT_WIRE = 0.005
 
 DELAY_FIGURES = {"cell_rise": "rise delay", "rise_transition": "rise transition",
                  "cell_fall": "fall delay", "fall_transition": "fall transition"}
@@ -430,8 +438,12 @@ def function_text(cell):
     else:
         edge = f"rising edge of `{clocked}`"
     stored, inverse = (cell.ff["names"].split(",") + [""])[:2]
-    text = f"The cell is a flip-flop. Its state {stored} takes {cell.ff.get('next_state')} " \
-           f"at the {edge}."
+    if inverse and cell.ff.get("next_state") == inverse:
+        text = f"The cell is a toggle flip-flop. Its state {stored} takes its inverse " \
+               f"{inverse} at the {edge}, so it toggles on every such edge."
+    else:
+        text = f"The cell is a flip-flop. Its state {stored} takes " \
+               f"{cell.ff.get('next_state')} at the {edge}."
     if "clear" in cell.ff:
         text += f" While {level(cell.ff['clear'])}, {stored} is cleared to 0."
     if "preset" in cell.ff:
@@ -758,8 +770,15 @@ def compare_section(cell, kit_name, libraries, corners, kits, kit_cells, size):
                   f"{'it is' if len(left) == 1 else 'they are'} not compared."]
 
     # compare pin capacitance and leakage
-    rows = []
-    for pin in kit_cells[kits[0].corner].inputs:
+    # the data pin of the kit's flip-flop has no counterpart where the data is internal
+    reference = kit_cells[kits[0].corner]
+    internal = cell.ff is not None and cell.pin(cell.ff.get("next_state", "")) is None
+    rows, absent = [], []
+    for pin in reference.inputs:
+        if corners[first].pin(pin.name) is None and internal and reference.ff and \
+                reference.ff.get("next_state") == pin.name:
+            absent.append(pin.name)
+            continue
         row = [f"{pin.name} capacitance (fF)"]
         for library, other_library in zip(libraries, kits):
             mine = corners[library.corner].pin(pin.name)
@@ -791,17 +810,99 @@ def compare_section(cell, kit_name, libraries, corners, kits, kit_cells, size):
         rows.append(row)
     lines += ["", f"Input capacitance and leakage, {cell.name} first, from the same files:", "",
               table(["Figure"] + [library.corner for library in libraries], rows)]
+    if absent:
+        lines += ["", f"{cell.name} has no {' or '.join(absent)} pin, because its data comes "
+                  f"from inside the cell, so the {' and '.join(absent)} capacitance of "
+                  f"{kit_name} is not compared."]
 
     # compare the area of both LEF files
     _, width, height = size
     kit_lef, kit_width, kit_height = kit_size(kit_name)
-    share = width * height / (kit_width * kit_height) * 100
+    partners = [(name, *kit_size(name)[1:]) for name in KIT_PARTNERS.get(cell.name, ())]
+    kit_area = kit_width * kit_height + sum(w * h for _, w, h in partners)
+    share = width * height / kit_area * 100
     lines += ["", f"{cell.name} is {um(width)} x {um(height)} um "
               f"({width * height / 1e6:.2f} um2). "
               f"{kit_name} is {um(kit_width)} x {um(kit_height)} um "
-              f"({kit_width * kit_height / 1e6:.2f} um2, from the kit's `{kit_lef.name}`), so "
-              f"{cell.name} takes {share:.0f} % of its area."]
+              f"({kit_width * kit_height / 1e6:.2f} um2, from the kit's `{kit_lef.name}`)"]
+    if partners:
+        named = " and ".join(f"{name} ({w * h / 1e6:.2f} um2)" for name, w, h in partners)
+        lines[-1] += (f". It needs {named} beside it for the same job, {kit_area / 1e6:.2f} um2 "
+                      f"together, and {cell.name} takes {share:.0f} % of that area.")
+    else:
+        lines[-1] += f", so {cell.name} takes {share:.0f} % of its area."
     return lines
+
+
+def interpolated(found, slew, load, where):
+    """Bilinear value of a delay table inside its grid; a point outside it is refused"""
+    def bracket(values, value, axis):
+        if not values[0] - 1e-12 <= value <= values[-1] + 1e-12:
+            raise DatasheetError(f"{where}: {axis} {value:g} lies outside the table "
+                                 f"({values[0]:g} to {values[-1]:g})")
+        for k in range(len(values) - 1):
+            if value <= values[k + 1] + 1e-12:
+                return k, (value - values[k]) / (values[k + 1] - values[k])
+        return len(values) - 2, 1.0
+
+    i, x = bracket(found.index_1, slew, "slew")
+    j, y = bracket(found.index_2, load, "load")
+    low = found.at(i, j) * (1 - y) + found.at(i, j + 1) * y
+    high = found.at(i + 1, j) * (1 - y) + found.at(i + 1, j + 1) * y
+    return low * (1 - x) + high * x
+
+
+def chained_slew(found, load, where, rounds=20):
+    """Q_N's transition when it is also the slew of the CLK edge that makes it"""
+    slew = found.index_1[0]
+    for _ in range(rounds):
+        following = interpolated(found, slew, load, where)
+        following = max(following, found.index_1[0])
+        if math.isclose(following, slew, rel_tol=1e-6, abs_tol=1e-9):
+            return following
+        slew = following
+    raise DatasheetError(f"{where}: the chained slew does not settle in {rounds} rounds")
+
+
+def chain_section(cell, libraries, corners):
+    """Q_N of a toggle bit clocking the next bit's CLK against the CLK max_transition"""
+    stored, inverse = ((cell.ff or {}).get("names", "") + ",").split(",")[:2]
+    if not cell.ff or cell.ff.get("next_state") != inverse:
+        return []
+    clock = cell.ff.get("clocked_on", "")
+    rows = []
+    for library in libraries:
+        found = corners[library.corner]
+        pin = found.pin(clock)
+        output = next((item for item in found.pins if item.function == inverse), None)
+        if pin is None or pin.capacitance is None or pin.max_transition is None or output is None:
+            raise DatasheetError(f"{shown_path(library.path)}: {cell.name} needs {clock} with a "
+                                 f"capacitance and a max_transition, and an output of {inverse}")
+        arc = next((item for item in found.arcs if item.pin == output.name
+                    and item.related == clock and item.kind == "rising_edge"), None)
+        if arc is None:
+            raise DatasheetError(f"{shown_path(library.path)}: {cell.name} has no arc from "
+                                 f"{clock} to {output.name}")
+        load = pin.capacitance + NEXT_BIT_WIRE
+        edges = []
+        for kind in ("rise_transition", "fall_transition"):
+            if kind not in arc.tables:
+                raise DatasheetError(f"{shown_path(library.path)}: {arc.name} has no {kind}")
+            edges.append(chained_slew(arc.tables[kind], load,
+                                      f"{cell.name} {arc.name} {kind} at {library.corner}"))
+        worst = max(edges)
+        rows.append([library.condition, figure(load * 1000), figure(edges[0] * 1000),
+                     figure(edges[1] * 1000), figure(pin.max_transition * 1000),
+                     f"{worst / pin.max_transition * 100:.0f} %"])
+    return ["## Driving the next bit", "",
+            f"In a ripple counter {output.name} of one bit clocks {clock} of the next, so its "
+            f"edges must stay well inside the {clock} max_transition. The table gives "
+            f"{output.name}'s transitions into one {clock} pin of the cell and "
+            f"{figure(NEXT_BIT_WIRE * 1000)} fF of routed wire, read from the Liberty tables by "
+            f"linear interpolation. Each transition is taken at the {clock} slew that it "
+            f"produces itself, as along a chain of bits, {sources(libraries)}.", "",
+            table(["Corner", "Load (fF)", f"{output.name} rise (ps)", f"{output.name} fall (ps)",
+                   f"{clock} max_transition (ps)", "Slower edge of the limit"], rows)]
 
 
 # Pages
@@ -868,7 +969,8 @@ def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder):
         lines += delay_section(cell, libraries, corners) + [""]
     lines += power_section(cell, libraries, corners) + [""]
     for section in (check_section(cell, libraries, corners),
-                    clock_section(cell, libraries, corners, clock_folder)):
+                    clock_section(cell, libraries, corners, clock_folder),
+                    chain_section(cell, libraries, corners)):
         if section:
             lines += section + [""]
 
