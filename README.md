@@ -118,6 +118,8 @@ The Verilog delays are the tt table entries at 96.6 ps input slew and 23.4 fF lo
 
 The flip-flop passes the clock-slew sweep with either CLK edge as slow as 20 ns (20 % to 80 %) at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, which is the slow end of the search (`python -m adtally.characterize.clockslew`). The Liberty cannot describe an edge slower than its slowest table point, so CLK's max_transition is 1.263 ns. The retention bench (rows `dfrtn_retention_*` of `signoff run`) holds both values for 1 ms with CLK stopped high and with CLK stopped low at tt and ss, each at -40 C and 125 C, and at ff 1.32 V 125 C, and the next edge then writes the opposite value.
 
+The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its D being Q_N inside the cell, so it has no setup or hold. Its clock-slew sweep (`python -m adtally.characterize.clockslew --cell adtally_tbit_1`) and its retention bench (rows `tbit_clock_slew_*` and `tbit_retention_*`) repeat the flip-flop's, with every rising edge toggling Q. Its datasheet also gives the transition of Q_N into the CLK pin of the next bit of a ripple counter.
+
 ### Datasheets
 
 Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. Every table names the file it was read from.

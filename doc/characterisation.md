@@ -20,11 +20,13 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Setup, hold, recovery, removal | bisection in 8 steps on a 2 x 2 grid of slews; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
 
-Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
+Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states.
+
+The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
 
 ## Clock slew
 
-`python -m adtally.characterize.clockslew` ties D to Q_N, as the toggle bit does, and slows one CLK edge at a time until the flip-flop fails to toggle exactly once per rising edge. The search runs at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, in 8 geometric steps from 0.05 ns to 20 ns. `adtally_dfrtn_1` passes at 20 ns everywhere. CLK's max_transition is the shortest limit, capped at 1.263 ns, the slowest slew of the tables. The characteriser never uses a slower CLK edge.
+`python -m adtally.characterize.clockslew` wires each clocked cell as a toggle loop and slows one CLK edge at a time until the loop fails to toggle exactly once per rising edge. For `adtally_dfrtn_1` D is tied to Q_N outside the cell. `adtally_tbit_1` has the loop inside, and its Q_N carries 1 fF. The search runs at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, in 8 geometric steps from 0.05 ns to 20 ns. Each cell gets its own record, `build/clock_slew/CELL.json`, and `--cell` limits a run to one cell. `adtally_dfrtn_1` passes at 20 ns everywhere. CLK's max_transition is the shortest limit, capped at 1.263 ns, the slowest slew of the tables. The characteriser never uses a slower CLK edge.
 
 ## Cost
 
@@ -38,3 +40,14 @@ A clean run of `.ci/run` at commit 19dde1b on two cores (`taskset -c 0,1`) gave 
 | adtally_dfrtn_1 | ss | 107 | 493 | 160 |
 
 The kit cells at the datasheet points took 32 s and the clock-slew sweep 121 s. The constraint searches take 57 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %. The whole run took 672 s and 18.6 CPU-minutes.
+
+The toggle bit was first characterised on a stand-in netlist, the extracted flip-flop with D renamed to Q_N, by `python -m adtally.characterize --workers 2` as of commit 0facb66, on a machine shared with other jobs:
+
+| Cell | Corner | Decks | Runs | CPU (s) |
+|---|---|---|---|---|
+| adtally_dfrtn_1 | tt | 107 | 493 | 176 |
+| adtally_dfrtn_1 | ss | 107 | 493 | 205 |
+| adtally_tbit_1 | tt | 60 | 251 | 101 |
+| adtally_tbit_1 | ss | 60 | 251 | 106 |
+
+It needs about 55 % of the flip-flop's time, because it has no setup or hold search and half as many clear side states. Its clock-slew sweep took 144 s of CPU in the same session against 154 s for the flip-flop.
