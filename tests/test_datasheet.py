@@ -341,3 +341,31 @@ def test_chain_section_of_a_toggle_bit():
 def test_chain_section_leaves_a_flip_flop_out():
     ff = {"names": "IQ,IQN", "clocked_on": "CLK", "next_state": "D"}
     assert datasheet.chain_section(toggle_cell(ff), [], {}) == []
+
+
+def test_next_bit_transition_against_a_chain_of_three_bits(tmp_path):
+    from adtally import ngspice
+    from adtally.characterize import liberty
+
+    # simulate Q_N of the middle bit, which drives the last bit's CLK and 5 fF
+    netlist = ROOT / "build" / "extracted" / "adtally_tbit_1.spice"
+    assert netlist.is_file(), f"{netlist} missing, run make extract first"
+    corner = ngspice.corners()["tt"]
+    figures = ngspice.run(tmp_path, ngspice.body((CASES / "tbit_chain.sp").read_text()), corner,
+                          f".include {netlist}\n",
+                          needed=("clk1_rise_first", "clk1_rise_second", "q_n1_fall",
+                                  "q_n1_rise"), title="adtally_tbit_1 chain")
+
+    # read the same transitions from the tt Liberty at the simulated CLK slews
+    top = liberty.parse((ROOT / "lib" / TT).read_text())
+    clock = top.one("cell", "adtally_tbit_1").one("pin", "CLK")
+    load = float(clock.attributes["capacitance"]) + datasheet.NEXT_BIT_WIRE
+    [tables] = [tables for pin, group, tables in liberty.timings(top, "adtally_tbit_1")
+                if pin == "Q_N" and group.attributes.get("timing_type") == "rising_edge"]
+    for edge, slew in (("fall", "clk1_rise_first"), ("rise", "clk1_rise_second")):
+        simulated = figures[f"q_n1_{edge}"] * 1e9
+        table = datasheet.interpolated(tables[f"{edge}_transition"], figures[slew] * 1e9, load,
+                                       "adtally_tbit_1")
+        print(f"Q_N {edge} into CLK and 5 fF: Liberty {table * 1000:.1f} ps, chain "
+              f"{simulated * 1000:.1f} ps, at a CLK slew of {figures[slew] * 1e12:.1f} ps")
+        assert simulated == pytest.approx(table, rel=0.1)
