@@ -316,26 +316,48 @@ def test_chained_slew_that_runs_off_the_table_fails():
         datasheet.chained_slew(linear_table(0.1, 1.2, 3.0), 0.01, "growing")
 
 
-def toggle_cell(ff):
+def toggle_cell(ff, swap=False):
     pins = [datasheet.Pin("CLK", "input", 0.0045, True, None, 1.263, None),
             datasheet.Pin("Q_N", "output", None, False, "IQN", None, 0.18)]
     found = datasheet.Cell("adtally_tbit_1", 29.0, 1.0, [], pins, ff, False)
+    slow, fast = linear_table(0.01, 0.5, 3.0), linear_table(0.02, 0.25, 2.0)
+    if swap:
+        slow, fast = fast, slow
     found.arcs.append(datasheet.Arc("Q_N", "CLK", "rising_edge", "non_unate", None, {
-        "rise_transition": linear_table(0.01, 0.5, 3.0),
-        "fall_transition": linear_table(0.02, 0.25, 2.0)}))
+        "rise_transition": slow, "fall_transition": fast}))
     return found
 
 
-def test_chain_section_of_a_toggle_bit():
+TOGGLE_FF = {"names": "IQ,IQN", "clocked_on": "CLK", "next_state": "IQN"}
+
+
+def chain_row(cell):
     from pathlib import Path
-    ff = {"names": "IQ,IQN", "clocked_on": "CLK", "next_state": "IQN"}
-    cell = toggle_cell(ff)
     library = datasheet.Library(Path("lib") / TT, "tt", None, 1.2, 25, "`characteriser`")
     lines = datasheet.chain_section(cell, [library], {"tt": cell})
     print("\n".join(lines))
-    row = lines[-1].split("\n")[-1]
-    # 4.5 fF of CLK and 5 fF of wire: rise 0.01 + 0.5 t + 0.0285, fall (0.02 + 0.019) / 0.75
-    assert row == "| tt (1.20 V, 25 C) | 9.50 | 77.0 | 52.0 | 1263 | 6 % |"
+    return lines[-1].split("\n")[-1]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_chain_section_of_a_toggle_bit_in_both_orders(swap):
+    # 4.5 fF of CLK and 5 fF of wire: t = 0.01 + 0.5 t + 0.0285 and t = 0.02 + 0.25 t + 0.019
+    rise, fall = ("77.0", "52.0") if not swap else ("52.0", "77.0")
+    assert chain_row(toggle_cell(TOGGLE_FF, swap)) == \
+        f"| tt (1.20 V, 25 C) | 9.50 | {rise} | {fall} | 1263 | 6 % |"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda cell: cell.arcs.clear(), "no arc from CLK to Q_N"),
+    (lambda cell: setattr(cell.pins[0], "max_transition", None), "needs CLK with"),
+    (lambda cell: cell.arcs[0].tables.pop("fall_transition"), "has no fall_transition"),
+])
+def test_chain_section_with_a_missing_figure_fails(change, message):
+    cell = toggle_cell(TOGGLE_FF)
+    change(cell)
+    with pytest.raises(datasheet.DatasheetError, match=message) as raised:
+        chain_row(cell)
+    print(raised.value)
 
 
 def test_chain_section_leaves_a_flip_flop_out():

@@ -53,6 +53,14 @@ def test_a_next_state_without_a_path_fails(next_state):
     print(raised.value)
 
 
+def test_a_clocked_path_without_an_ff_group_fails():
+    top = clocked_cell("cell", "D", ["CLK", "D"])
+    cell = top.one("cell", "cell")
+    cell.groups = [group for group in cell.groups if group.kind != "ff"]
+    with pytest.raises(verilog.VerilogError, match="needs one ff group, not 0"):
+        verilog.specify_lines(top, "cell")
+
+
 def test_committed_model_carries_the_tt_table_entries():
     top = liberty.parse((ROOT / "lib" / "adtally_tt_1p20V_25C.lib").read_text())
     model = MODEL.read_text()
