@@ -145,6 +145,12 @@ def capture_points(ctx, out, clock_slews, internal_d=False):
 SIDE_STATES = list(itertools.product((0, 1), (0, 1)))      # (CLK, D)
 
 
+# Q_N of the toggle bit also drives MP1 and MN1, so its preset with CLK high and a light load
+# ends about 20 ps past the flip-flop's window at tt. Only the toggle bit's clear transients
+# run this much longer, which leaves the flip-flop's tables as they were.
+TOGGLE_CLEAR_EXTRA = 0.1        # ns, scaled by the corner
+
+
 def side_states(internal_d):
     """(CLK, D) beside RESET_B with Q high, where D of the toggle bit is Q_N"""
     return [(clk, 0) for clk in (0, 1)] if internal_d else SIDE_STATES
@@ -162,6 +168,8 @@ def clear_points(ctx, out, clk, d, internal_d=False):
             r = ramp(slew)
             event = start.ready + r / 2
             stop = event + r / 2 + ctx.settle(load, slew)
+            if internal_d:
+                stop += TOGGLE_CLEAR_EXTRA * ctx.scale
             start.waves["RESET_B"].to(event, 0, slew)
             point = Point(f"p{i}{j}", start.waves, {out: load, other: SIDE_LOAD}, stop)
             point.delay("clear", "reset_b", "fall", event - r, out.lower(), edge, event - r, vdd)
