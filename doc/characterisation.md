@@ -22,7 +22,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 
 Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states.
 
-The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
+The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. Q_N also drives the gates of the first stage, so its preset with CLK high ends later than the flip-flop's, and the toggle bit's clear transients run 0.1 ns longer (scaled by the corner). Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
 
 ## Clock slew
 
@@ -41,13 +41,13 @@ A clean run of `.ci/run` at commit 19dde1b on two cores (`taskset -c 0,1`) gave 
 
 The kit cells at the datasheet points took 32 s and the clock-slew sweep 121 s. The constraint searches take 57 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %. The whole run took 672 s and 18.6 CPU-minutes.
 
-The toggle bit was first characterised on a stand-in netlist, the extracted flip-flop with D renamed to Q_N, by `python -m adtally.characterize --workers 2` as of commit 0facb66, on a machine shared with other jobs:
+The toggle bit was characterised on its extracted layout by `python -m adtally.characterize --workers 2` as of commit 2c6d3d4 with this branch's characteriser, on a machine shared with other jobs, so the flip-flop's times of the same run are given beside it:
 
 | Cell | Corner | Decks | Runs | CPU (s) |
 |---|---|---|---|---|
-| adtally_dfrtn_1 | tt | 107 | 493 | 176 |
-| adtally_dfrtn_1 | ss | 107 | 493 | 205 |
-| adtally_tbit_1 | tt | 60 | 251 | 101 |
-| adtally_tbit_1 | ss | 60 | 251 | 106 |
+| adtally_dfrtn_1 | tt | 107 | 493 | 200 |
+| adtally_dfrtn_1 | ss | 107 | 493 | 222 |
+| adtally_tbit_1 | tt | 60 | 251 | 104 |
+| adtally_tbit_1 | ss | 60 | 251 | 90 |
 
-It needs about 55 % of the flip-flop's time, because it has no setup or hold search and half as many clear side states. Its clock-slew sweep took 144 s of CPU in the same session against 154 s for the flip-flop.
+It needs about half of the flip-flop's time, because it has no setup or hold search and half as many clear side states. Its clock-slew sweep took 149 s of CPU against 153 s for the flip-flop.
