@@ -41,7 +41,7 @@ A clean run of `.ci/run` at commit 19dde1b on two cores (`taskset -c 0,1`) gave 
 
 The kit cells at the datasheet points took 32 s and the clock-slew sweep 121 s. The constraint searches take 57 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %. The whole run took 672 s and 18.6 CPU-minutes.
 
-The toggle bit was characterised on its extracted layout by `python -m adtally.characterize --workers 2` as of commit 2c6d3d4 with this branch's characteriser, on a machine shared with other jobs, so the flip-flop's times of the same run are given beside it:
+The toggle bit was characterised on its extracted layout by `python -m adtally.characterize --workers 2` at commit dfe0d3b, on a machine shared with other jobs, so the flip-flop's times of the same run are given beside it:
 
 | Cell | Corner | Decks | Runs | CPU (s) |
 |---|---|---|---|---|
