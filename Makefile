@@ -63,12 +63,16 @@ step = /usr/bin/time -f "block $(1): %e s wall, %U s user + %S s system CPU"
 
 block: cells
 	@mkdir -p $(BLOCK)
-	rm -f $(BLOCK)/adtally_block.odb $(BLOCK)/adtally_block.def $(BLOCK)/adtally_block.gds
+	rm -f $(BLOCK)/adtally_block.odb $(BLOCK)/adtally_block.def $(BLOCK)/adtally_block.gds \
+		$(BLOCK)/adtally_block.spef
 	$(call step,placement) $(BIN)/python -m adtally.block --out $(BLOCK)/placement.tcl
 	$(call step,tracks) $(BIN)/adtally template --tracks $(BLOCK)/tracks.tcl --top-layer Metal4 >/dev/null
 	$(call step,route) sh -c 'openroad -exit -no_init -threads 2 block/flow.tcl >$(BLOCK)/flow.log 2>&1; \
 		status=$$?; grep -E "^(block|fill count|rail check):|ERROR" $(BLOCK)/flow.log; exit $$status'
 	$(call step,merge) $(BIN)/python block/merge.py
+	$(call step,wires) sh -c 'openroad -exit -no_init -threads 1 block/wires.tcl >$(BLOCK)/wires.log 2>&1; \
+		status=$$?; grep -E "^wires:|ERROR" $(BLOCK)/wires.log; exit $$status'
+	$(BIN)/python -m adtally.wires
 
 compare: extract
 	$(BIN)/python -m adtally.compare
