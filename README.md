@@ -53,6 +53,7 @@ Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed di
 | `adtally_tap_1` | NWell and substrate ties | 0.96 x 3.36 um | none |
 | `adtally_fill_1` | fill, rails and well bands only | 0.48 x 3.36 um | none |
 | `adtally_dfrtn_1` | positive-edge D flip-flop, asynchronous low-true reset, outputs Q and Q_N | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1, 13.92 x 3.78 um (52.62 um2) |
+| `adtally_tbit_1` | toggle counter bit, Q toggles on each rising CLK, RESET_B clears | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1 with sg13g2_inv_1 (58.06 um2) |
 
 The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare` (`python -m adtally.compare`), which runs the same circuit straight in ngspice, outside sign-off, at a 10 times finer time step.
 
@@ -76,7 +77,9 @@ These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, whi
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` exist as schematics so far. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the schematic in every `signoff run`. The circuit, the bench results and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`. Their layout comes later, so their drawn checks and extracted rows stand in `signoff/pending`.
 
-The toggle counter bit and the other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
+The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. In a ripple counter Q_N of each bit clocks the next, so the count goes up. The cell is 19 sites wide (30.64 um2), over the 29.0 um2 that the locked row `tbit_area` allows, and that row stays open in `signoff/pending`. The slice it tiles and the routed test block are described in `doc/slice.md`.
+
+The other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
 
 `adtally bus --pixels 256 --own 0` prints the column-bus load that the benches use: a 20-section RC ladder from the technology LEF's Metal2 figures over 256 pixels at the template's pitch, with the other pixels as released drivers and the keeper at the foot. The bench decks hold it in a generated block, and `adtally bus --update benches/*.sp` renews them after a change of pitch or ladder.
 
@@ -84,7 +87,7 @@ The toggle counter bit and the other planned cells are not built yet. Each one s
 
 Every cell is first tried on PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, on a canvas with the template's height, grid, rails and well edge. Where that path cannot install, cannot generate at the template, or gives a cell off the template, the cell is drawn with klayout.db instead. The outcome for each cell is recorded in `cells/paths.toml`, and `doc/cell_paths.md` lists it with the reason. The build follows the record and stops with a message where the recorded path cannot run, so it never switches path by itself. To try the first path again and renew the record, run `adtally paths --update` and commit the result.
 
-At the default template c4m-flexcell draws the inverter and the tap, but it places each rail inside the cell rather than centred on the row edge, so both fall back to klayout.db. It has no recipe for a TSPC flip-flop, so `adtally_dfrtn_1` is drawn with klayout.db as well.
+At the default template c4m-flexcell draws the inverter, the tap and the fill, but it places each rail inside the cell rather than centred on the row edge, so they fall back to klayout.db. It has no recipe for a TSPC flip-flop, so `adtally_dfrtn_1` and `adtally_tbit_1` are drawn with klayout.db as well. The two share the helper `adtally.layout.columns`, which places gate columns, diffusion strips, contact rows and gate pads on the template's tracks.
 
 ## Views
 
@@ -126,10 +129,14 @@ Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.
 
 `make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/kit/`, the clock-slew sweep in `build/clock_slew/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.
 
+## Counter slice and routed block
+
+`make block` places and routes the test block `adtally_block` from its hand-written netlist `block/adtally_block.v`. The netlist holds the counter slice, eight toggle bits in a ripple chain with Q_N of each bit on CLK of the next, and one instance of every other logic row cell. OpenROAD places one bit per row with a tap at each end and every other row flipped, fills every gap with `adtally_fill_1`, joins the rails to VDD and VSS straps, and routes on the template's tracks from Metal2 to Metal4, with each Q as a pin on a Metal2 track at the top edge. KLayout then merges the routed DEF with the cells' GDS, and OpenRCX extracts the wires (`python -m adtally.wires` lists the load of each carry net). The target prints the time of every step. It stops on any OpenROAD error, any routing violation, an empty site left after filling or a rail without a via to its strap, and it leaves no database from a run that did not finish. Sign-off's `routed` check runs the kit's DRC and LVS on the merged GDS. The slice's area against the kit's cells and the block's figures are in `doc/slice.md`.
+
 ## Sign-off
 
 The project is signed off by the machine's `signoff` command, which the project needs but does not ship. `make signoff` runs `signoff run signoff/adtally.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make pending` prints that list. While it holds a row, no release is cut.
 
-The specification's limits (kind, kit, the tt and ss corners and the toggle bit's area) are locked. They live in `signoff/adtally.limits.toml`, an exact copy of the specification's locked file, which `signoff/adtally.toml` includes and never overrides. You must not edit the copy. A change to a limit comes only through the specification's lock, and `signoff run` checks that the copy still equals it. Everything that follows the implementation, such as the cells, benches, corner Liberty files and views, goes in `signoff/adtally.toml`. The toggle bit's area row stays open in `signoff/pending` as `adtally:spec:tbit_area` until that cell exists.
+The specification's limits (kind, kit, the tt and ss corners and the toggle bit's area) are locked. They live in `signoff/adtally.limits.toml`, an exact copy of the specification's locked file, which `signoff/adtally.toml` includes and never overrides. You must not edit the copy. A change to a limit comes only through the specification's lock, and `signoff run` checks that the copy still equals it. Everything that follows the implementation, such as the cells, benches, corner Liberty files and views, goes in `signoff/adtally.toml`. The toggle bit's area row stays open in `signoff/pending` as `adtally:spec:tbit_area` until a layout meets it.
 
 `make extract` writes the extracted netlists (`build/extracted/CELL.spice`) that every simulation of the library uses, including the kit cell used for comparison.
