@@ -106,12 +106,12 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A routed block of 32 inverters and 12 taps left gaps between cells. Every gap broke the NWell band, so each inverter lost its tie (32 times LU.a), and P+ Activ 0.195 um from a cell edge lost its NWell enclosure (15 times NW.c, 3 times NW.b1). Every abutted pair had passed.
      - high
      - ``adtally_fill_1`` comes with the first routed block, and every gap is filled.
-     - ``make block`` counts the empty sites of every row after filling and stops on any, and ``tests/test_block.py`` holds a placement with one empty site that must stop it. Sign-off ``drc``, ``abutment`` and ``lvs`` of ``adtally_fill_1``, and ``routed`` on the block, pending as ``adtally:routed`` until the toggle bit is built.
+     - ``make block`` counts the empty sites of every row after filling and stops on any, and ``tests/test_block.py`` holds a placement with one empty site that must stop it. Sign-off ``drc``, ``abutment`` and ``lvs`` of ``adtally_fill_1``, and ``routed`` on the block, whose only open item is ``adtally_buskeep_1``, which has no layout yet (``adtally:routed:adtally_buskeep_1``).
    * - 20
      - In the same block with its gaps filled, two taps sat diagonally across a shared VDD edge, and the pSD bands of the logic cells beside them met only at a corner (pSD.a and pSD.b, twice each). Pulling the band back 0.155 um from the edge breaks the 0.30 um pSD enclosure of the 1.00 um PMOS gate (rule pSD.i).
      - high
      - The tap carries the pSD band at the VDD edge, from 2.68 um up, and its NWell tie moves low in the well (Activ from 1.99 um to 2.50 um). The template derives both from the well edge and the kit's rule values.
-     - ``tests/test_wells.py`` (every cell's pSD reaches the VDD edge, and the NWell tie keeps rule NW.e and 0.18 um from the band, at 55 um and 70 um pitch). ``tests/test_tap_rows.py`` (two rows with diagonal taps run through the kit's DRC deck, and the same rows with the band removed by a planted patch, which must show pSD.a and pSD.b). Sign-off ``drc`` and ``abutment``, and ``routed`` once the block exists (pending as ``adtally:routed``).
+     - ``tests/test_wells.py`` (every cell's pSD reaches the VDD edge, and the NWell tie keeps rule NW.e and 0.18 um from the band, at 55 um and 70 um pitch). ``tests/test_tap_rows.py`` (two rows with diagonal taps run through the kit's DRC deck, and the same rows with the band removed by a planted patch, which must show pSD.a and pSD.b). Sign-off ``drc`` and ``abutment``, and ``routed`` on the block, which places its taps at both ends of nine rows with every other row flipped.
    * - 21
      - A reset TSPC flip-flop with a minimum-size split-output first stage did not capture a 1 at ss, 1.08 V, -40 C. With a full-swing first stage it worked at every corner, but its keepers gated by the stored value fought the capture on slow edges and limited the toggle bit to a 0.41 ns CLK rise at ss, -40 C.
      - medium
@@ -141,7 +141,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - Half of ``sg13g2_dfrbp_1`` with ``sg13g2_inv_1`` is 29.0304 um2, exactly an 18-site toggle bit, so a limit of 17 sites or fewer rested on a rounded figure.
      - low
      - The exact value is used. The locked limit of 29.0 um2 allows 17 sites (27.42 um2) or fewer.
-     - The locked area row ``tbit_area``, pending as ``adtally:spec:tbit_area`` until ``adtally_tbit_1`` exists.
+     - The locked area row ``tbit_area``. ``adtally_tbit_1`` is drawn at 19 sites (30.64 um2), so the row stays open as ``adtally:spec:tbit_area``.
    * - 27
      - The BiCMOS latch's Liberty load index ended at 3 pF while a 256-pixel line with its released drivers is 3.61 pF, and the wire delay quoted for the line came from an older load.
      - low
@@ -151,7 +151,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A routed ripple counter of eight ``adtally_dfrtn_1`` had no router violations, but the merged GDS failed V1.a four times and M2.c1 twice. The router's Via1 for Q overlapped the cell's own Via1 under Q's Metal2, which the LEF did not show. OpenROAD's pin access also found no point on a Metal2 track for D or Q_N.
      - high
      - Every LEF pin port carries the Via1 cuts of its net and the obstruction carries the rest, and the build refuses a LEF that leaves a cut out. D and Q_N are redrawn so that each has Via1 positions on the Metal2 tracks.
-     - ``tests/test_lef.py`` (every cut of every built cell is in its LEF under the right owner, and a LEF with a cut left out, moved or added fails). ``tests/test_pinaccess.py`` (OpenROAD's pin access on the lone flip-flop finds at least two on-grid points for D and Q_N). The project's own pin-access count is pending as ``plan:bench:pin_access`` and the routed block as ``adtally:routed``.
+     - ``tests/test_lef.py`` (every cut of every built cell is in its LEF under the right owner, and a LEF with a cut left out, moved or added fails). ``tests/test_pinaccess.py`` (OpenROAD's pin access on the lone flip-flop finds at least two on-grid points for D and Q_N). Sign-off ``routed`` on the block of eight ``adtally_tbit_1``, whose merged GDS passes the kit's DRC. The project's own pin-access count is pending as ``plan:bench:pin_access``.
    * - 29
      - A draw of sixteen single-shape deletions in the flip-flop's layout found fifteen caught by lvs or drc. The one that passed removed one of two identical Metal1 rectangles on Q_N, so no deletion there could ever be caught.
      - low
