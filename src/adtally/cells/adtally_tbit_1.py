@@ -46,8 +46,10 @@ P_STRIPS = [(255, 2295), (2805, 6915), (7425, 8445)]
 PADS_T1 = (1530, 2040, 3570, 5100, 5610)
 PADS_T4 = (510, 1020, 2550, 4590, 6120, 6660)
 PADS_T7 = {3060: 2925, 7680: 7540}
-VIAS_T1 = (2040, 3570, 5100, 5610)
 VIAS_T4 = (510, 1020, 6120, 6660)
+
+# CLK gates, joined by poly below the NMOS and each with a pin landing on t1
+CLK_T1 = (2040, 3570, 5100)
 
 # Q_N fed back from its bar to the MP1/MN1 gate, by x
 FEEDBACK_X = (1530, 8805)
@@ -74,13 +76,9 @@ def layout(canvas, schematic):
     for x in PADS_T1:
         cell.pad(x, t1)
     m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
-    for x in VIAS_T1:
-        # Stretch the first CLK landing right instead of up, which leaves room for the feedback via
-        if x == 2040:
-            m1(x - 150, t1 - 105, x + 280, t1 + 105)
-        else:
-            m1(x - 150, t1 - 105, x + 150, t1 + 205)
-        canvas.via1(x, t1)
+    for x in (*CLK_T1, 5610):
+        m1(x - 150, t1 - 105, x + 150, t1 + 205)
+    canvas.via1(5610, t1)
 
     # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
     for x in PADS_T4:
@@ -116,8 +114,9 @@ def layout(canvas, schematic):
     m1(2725, t5 - 80, 3395, t5 + 80)
     strap(2805, t5 - 80, p_contact_y)
 
-    # Y: drains joined on Metal2, which runs along t4 to both Y gates, far from RESET_B.
-    # Lift the NMOS via above the contact, so the Metal2 clears the Q_N feedback on t2,
+    # Y: drains joined on Metal2, which runs along t5 to both Y gates. Keep it off t4,
+    # which is only 0.64 um from the Q_N feedback on t2 and coupled 0.42 fF into Q_N.
+    # Lift the NMOS via above the contact, so the Metal2 clears the feedback,
     # and widen its landing to keep M1.d under t4.
     lift = t2 + 100 + kit.rule_nm("Mn_b") + 145
     m1(3825 - 180, n_contact_y - half, 3825 + 180, lift + 105)
@@ -125,15 +124,19 @@ def layout(canvas, schematic):
     m1(3825 - 150, p_contact_y - 155, 3825 + 150, p_contact_y + 155)
     canvas.via1(3825, p_contact_y)
     m2(3725, lift - 145, 3925, p_contact_y + 145)
-    m2(1020 - 145, t4 - 100, 6120 + 145, t4 + 100)
+    for x in (1020, 6120):
+        m2(x - 100, t4 - 145, x + 100, t5 + 100)
+    m2(1020 - 100, t5 - 100, 6120 + 100, t5 + 100)
 
     # RESET_B: both gates joined on Metal2 along t7
     for x in (510, 6660):
         m2(x - 100, t4 - 145, x + 100, t7 + 100)
     m2(510 - 100, t7 - 100, 6660 + 100, t7 + 100)
 
-    # CLK: three pads below the NMOS on Metal2 along t1
-    m2(2040 - 145, t1 - 100, 5100 + 145, t1 + 100)
+    # CLK: the three gates joined by poly along t1, with no Metal2. A CLK bar on Metal2
+    # along t1 runs 0.22 um under the Q_N feedback and couples 0.83 fF into Q_N, enough
+    # to pull Q_N 10 % off its rail at each falling CLK edge through a hold.
+    poly(2040, t1 - 75, 5100, t1 + 75)
 
     # Z: NMOS drain up to t5 with both PMOS drains, then to MP12/MN12's pad on t7
     strap(5355, n_contact_y, t5 + 80)
@@ -164,7 +167,8 @@ def layout(canvas, schematic):
     m2(bar - 100, t2 - 145, bar + 100, template.metal1_track(6) + 145)
 
     # Pins
-    canvas.label("CLK", 3570 - 150, t1 - 105, 3570 + 150, t1 + 205)
+    for x in CLK_T1:
+        canvas.label("CLK", x - 150, t1 - 105, x + 150, t1 + 205)
     canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
     canvas.label("Q", 7345, t4 - 80, 8160, t4 + 80)
     canvas.pin("Q_N", bar - 145, t2 - 145, bar + 105, p_contact_y + half)
