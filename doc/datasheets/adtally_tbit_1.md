@@ -11,8 +11,8 @@ The cell is 9.12 um wide (19 sites) and 3.36 um high, 30.64 um2, from `build/lef
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Limits |
 |---|---|---|---|---|
-| CLK | input, clock | 5.18 | 5.06 | max transition 1.263 ns |
-| RESET_B | input | 3.49 | 3.40 | none |
+| CLK | input, clock | 4.50 | 4.38 | max transition 1.263 ns |
+| RESET_B | input | 3.69 | 3.60 | none |
 | Q | output | n/a | n/a | max load 180 fF |
 | Q_N | output | n/a | n/a | max load 180 fF |
 
@@ -28,30 +28,30 @@ At an input slew of 18.6 ps, in ps:
 
 | Arc | Figure | Corner | 1 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 111 | 219 | 407 | 930 |
-| CLK rise to Q | rise delay | ss | 178 | 348 | 644 | 1463 |
-| CLK rise to Q | rise transition | tt | 49.4 | 198 | 473 | 1225 |
-| CLK rise to Q | rise transition | ss | 76.3 | 305 | 732 | 1898 |
-| CLK rise to Q | fall delay | tt | 145 | 199 | 291 | 543 |
-| CLK rise to Q | fall delay | ss | 233 | 322 | 476 | 899 |
-| CLK rise to Q | fall transition | tt | 26.7 | 91.2 | 215 | 559 |
-| CLK rise to Q | fall transition | ss | 42.1 | 149 | 355 | 926 |
-| RESET_B to Q (clear) | fall delay | tt | 240 | 293 | 419 | 857 |
-| RESET_B to Q (clear) | fall delay | ss | 359 | 448 | 622 | 1290 |
-| RESET_B to Q (clear) | fall transition | tt | 27.7 | 89.7 | 254 | 641 |
-| RESET_B to Q (clear) | fall transition | ss | 45.8 | 148 | 408 | 1039 |
-| CLK rise to Q_N | rise delay | tt | 198 | 325 | 554 | 1192 |
-| CLK rise to Q_N | rise delay | ss | 318 | 517 | 878 | 1882 |
-| CLK rise to Q_N | rise transition | tt | 44.3 | 222 | 553 | 1474 |
-| CLK rise to Q_N | rise transition | ss | 69.0 | 346 | 860 | 2292 |
-| CLK rise to Q_N | fall delay | tt | 167 | 264 | 431 | 893 |
-| CLK rise to Q_N | fall delay | ss | 272 | 433 | 717 | 1498 |
-| CLK rise to Q_N | fall transition | tt | 40.9 | 158 | 383 | 1010 |
-| CLK rise to Q_N | fall transition | ss | 66.0 | 264 | 642 | 1696 |
-| RESET_B to Q_N (preset) | rise delay | tt | 293 | 421 | 652 | 1291 |
-| RESET_B to Q_N (preset) | rise delay | ss | 446 | 647 | 1010 | 2016 |
-| RESET_B to Q_N (preset) | rise transition | tt | 43.8 | 222 | 553 | 1474 |
-| RESET_B to Q_N (preset) | rise transition | ss | 68.3 | 345 | 860 | 2292 |
+| CLK rise to Q | rise delay | tt | 110 | 218 | 407 | 930 |
+| CLK rise to Q | rise delay | ss | 178 | 347 | 643 | 1463 |
+| CLK rise to Q | rise transition | tt | 49.5 | 199 | 472 | 1225 |
+| CLK rise to Q | rise transition | ss | 76.4 | 306 | 731 | 1897 |
+| CLK rise to Q | fall delay | tt | 147 | 201 | 293 | 545 |
+| CLK rise to Q | fall delay | ss | 236 | 326 | 479 | 902 |
+| CLK rise to Q | fall transition | tt | 26.8 | 91.3 | 215 | 559 |
+| CLK rise to Q | fall transition | ss | 42.0 | 150 | 355 | 926 |
+| RESET_B to Q (clear) | fall delay | tt | 240 | 293 | 418 | 856 |
+| RESET_B to Q (clear) | fall delay | ss | 359 | 448 | 620 | 1288 |
+| RESET_B to Q (clear) | fall transition | tt | 27.9 | 89.8 | 255 | 641 |
+| RESET_B to Q (clear) | fall transition | ss | 46.1 | 148 | 409 | 1038 |
+| CLK rise to Q_N | rise delay | tt | 196 | 323 | 553 | 1193 |
+| CLK rise to Q_N | rise delay | ss | 314 | 514 | 877 | 1884 |
+| CLK rise to Q_N | rise transition | tt | 39.1 | 217 | 548 | 1469 |
+| CLK rise to Q_N | rise transition | ss | 60.7 | 337 | 852 | 2284 |
+| CLK rise to Q_N | fall delay | tt | 163 | 259 | 425 | 885 |
+| CLK rise to Q_N | fall delay | ss | 266 | 425 | 707 | 1486 |
+| CLK rise to Q_N | fall transition | tt | 37.4 | 154 | 379 | 1006 |
+| CLK rise to Q_N | fall transition | ss | 60.1 | 258 | 636 | 1690 |
+| RESET_B to Q_N (preset) | rise delay | tt | 289 | 417 | 647 | 1287 |
+| RESET_B to Q_N (preset) | rise delay | ss | 439 | 639 | 1002 | 2008 |
+| RESET_B to Q_N (preset) | rise transition | tt | 38.7 | 217 | 548 | 1469 |
+| RESET_B to Q_N (preset) | rise transition | ss | 60.0 | 337 | 852 | 2284 |
 
 ## Power
 
@@ -59,16 +59,16 @@ Internal energy per event in fJ, at the fastest input slew and, for an output ev
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | 0.19 | 0.27 |
-| CLK falls | none | 18.6 | n/a | 7.79 | 6.23 |
-| RESET_B rises | none | 18.6 | n/a | 6.06 | 4.89 |
-| RESET_B falls | none | 18.6 | n/a | 8.57 | 6.92 |
-| Q rises | CLK | 18.6 | 1 | 9.24 | 7.52 |
-| Q falls | CLK | 18.6 | 1 | 14.8 | 12.0 |
-| Q falls | RESET_B | 18.6 | 1 | 57.0 | 43.8 |
-| Q_N rises | CLK | 18.6 | 1 | 14.8 | 12.0 |
-| Q_N falls | CLK | 18.6 | 1 | 9.24 | 7.52 |
-| Q_N rises | RESET_B | 18.6 | 1 | 57.0 | 43.8 |
+| CLK rises | none | 18.6 | n/a | 1.04 | 0.95 |
+| CLK falls | none | 18.6 | n/a | 7.19 | 5.74 |
+| RESET_B rises | none | 18.6 | n/a | 5.75 | 4.65 |
+| RESET_B falls | none | 18.6 | n/a | 8.86 | 7.16 |
+| Q rises | CLK | 18.6 | 1 | 9.95 | 8.10 |
+| Q falls | CLK | 18.6 | 1 | 13.9 | 11.2 |
+| Q falls | RESET_B | 18.6 | 1 | 56.2 | 43.2 |
+| Q_N rises | CLK | 18.6 | 1 | 13.9 | 11.2 |
+| Q_N falls | CLK | 18.6 | 1 | 9.95 | 8.10 |
+| Q_N rises | RESET_B | 18.6 | 1 | 56.2 | 43.2 |
 
 Leakage in pW, the mean over the states of the Liberty entry and its range, from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, written by `python -m adtally.characterize`:
 
@@ -83,8 +83,8 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 
 | Check | Pin | Reference | Reference slew (ps) | Pin slew (ps) | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 122 | 192 |
-| minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 230 | 373 |
+| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 95.1 | 150 |
+| minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 230 | 380 |
 | recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 175 | 289 |
 | removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -52.5 |
 | minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 234 | 345 |
@@ -109,8 +109,8 @@ In a ripple counter Q_N of one bit clocks CLK of the next, so its edges must sta
 
 | Corner | Load (fF) | Q_N rise (ps) | Q_N fall (ps) | CLK max_transition (ps) | Slower edge of the limit |
 |---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 10.2 | 117 | 88.9 | 1263 | 9 % |
-| ss (1.08 V, 125 C) | 10.1 | 181 | 146 | 1263 | 14 % |
+| tt (1.20 V, 25 C) | 9.50 | 107 | 81.8 | 1263 | 8 % |
+| ss (1.08 V, 125 C) | 9.38 | 164 | 134 | 1263 | 13 % |
 
 ## Comparison with sg13g2_dfrbp_1
 
@@ -118,37 +118,37 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 
 | Arc | Figure | Corner | 18.6 ps, 1 fF | 18.6 ps, 23.4 fF | 96.6 ps, 1 fF | 96.6 ps, 23.4 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 111 / 158 | 219 / 223 | 142 / 192 | 249 / 257 |
-| CLK rise to Q | rise delay | ss | 178 / 250 | 348 / 351 | 211 / 285 | 380 / 387 |
-| CLK rise to Q | rise transition | tt | 49.4 / 19.9 | 198 / 103 | 49.6 / 20.3 | 198 / 103 |
-| CLK rise to Q | rise transition | ss | 76.3 / 30.5 | 305 / 160 | 76.3 / 30.6 | 305 / 160 |
-| CLK rise to Q | fall delay | tt | 145 / 158 | 199 / 212 | 177 / 192 | 232 / 246 |
-| CLK rise to Q | fall delay | ss | 233 / 255 | 322 / 344 | 266 / 290 | 357 / 379 |
-| CLK rise to Q | fall transition | tt | 26.7 / 16.7 | 91.2 / 78.6 | 27.1 / 16.7 | 91.5 / 78.6 |
-| CLK rise to Q | fall transition | ss | 42.1 / 26.1 | 149 / 130 | 42.4 / 26.0 | 150 / 130 |
-| RESET_B to Q (clear) | fall delay | tt | 240 / 241 | 293 / 294 | 285 / 275 | 338 / 328 |
-| RESET_B to Q (clear) | fall delay | ss | 359 / 385 | 448 / 474 | 403 / 421 | 491 / 510 |
-| RESET_B to Q (clear) | fall transition | tt | 27.7 / 16.2 | 89.7 / 78.5 | 27.8 / 16.2 | 89.6 / 78.5 |
-| RESET_B to Q (clear) | fall transition | ss | 45.8 / 25.3 | 148 / 130 | 45.7 / 25.3 | 148 / 130 |
-| CLK rise to Q_N | rise delay | tt | 198 / 126 | 325 / 206 | 231 / 160 | 357 / 240 |
-| CLK rise to Q_N | rise delay | ss | 318 / 202 | 517 / 328 | 352 / 238 | 551 / 363 |
-| CLK rise to Q_N | rise transition | tt | 44.3 / 26.0 | 222 / 111 | 44.4 / 26.0 | 222 / 111 |
-| CLK rise to Q_N | rise transition | ss | 69.0 / 41.4 | 346 / 173 | 69.0 / 41.3 | 346 / 173 |
-| CLK rise to Q_N | fall delay | tt | 167 / 121 | 264 / 207 | 199 / 155 | 294 / 241 |
-| CLK rise to Q_N | fall delay | ss | 272 / 191 | 433 / 328 | 305 / 226 | 465 / 363 |
-| CLK rise to Q_N | fall transition | tt | 40.9 / 30.4 | 158 / 102 | 40.9 / 30.3 | 158 / 102 |
-| CLK rise to Q_N | fall transition | ss | 66.0 / 48.3 | 264 / 165 | 66.0 / 48.4 | 264 / 165 |
-| RESET_B to Q_N (preset) | rise delay | tt | 293 / 209 | 421 / 286 | 339 / 243 | 467 / 321 |
-| RESET_B to Q_N (preset) | rise delay | ss | 446 / 335 | 647 / 456 | 490 / 371 | 691 / 492 |
-| RESET_B to Q_N (preset) | rise transition | tt | 43.8 / 26.4 | 222 / 110 | 43.8 / 26.4 | 222 / 110 |
-| RESET_B to Q_N (preset) | rise transition | ss | 68.3 / 41.3 | 345 / 170 | 68.3 / 41.3 | 345 / 170 |
+| CLK rise to Q | rise delay | tt | 110 / 158 | 218 / 223 | 141 / 192 | 249 / 257 |
+| CLK rise to Q | rise delay | ss | 178 / 250 | 347 / 351 | 210 / 285 | 379 / 387 |
+| CLK rise to Q | rise transition | tt | 49.5 / 19.9 | 199 / 103 | 49.7 / 20.3 | 199 / 103 |
+| CLK rise to Q | rise transition | ss | 76.4 / 30.5 | 306 / 160 | 76.4 / 30.6 | 306 / 160 |
+| CLK rise to Q | fall delay | tt | 147 / 158 | 201 / 212 | 179 / 192 | 234 / 246 |
+| CLK rise to Q | fall delay | ss | 236 / 255 | 326 / 344 | 270 / 290 | 360 / 379 |
+| CLK rise to Q | fall transition | tt | 26.8 / 16.7 | 91.3 / 78.6 | 26.9 / 16.7 | 91.5 / 78.6 |
+| CLK rise to Q | fall transition | ss | 42.0 / 26.1 | 150 / 130 | 42.4 / 26.0 | 150 / 130 |
+| RESET_B to Q (clear) | fall delay | tt | 240 / 241 | 293 / 294 | 285 / 275 | 339 / 328 |
+| RESET_B to Q (clear) | fall delay | ss | 359 / 385 | 448 / 474 | 403 / 421 | 492 / 510 |
+| RESET_B to Q (clear) | fall transition | tt | 27.9 / 16.2 | 89.8 / 78.5 | 28.0 / 16.2 | 89.7 / 78.5 |
+| RESET_B to Q (clear) | fall transition | ss | 46.1 / 25.3 | 148 / 130 | 46.0 / 25.3 | 148 / 130 |
+| CLK rise to Q_N | rise delay | tt | 196 / 126 | 323 / 206 | 228 / 160 | 355 / 240 |
+| CLK rise to Q_N | rise delay | ss | 314 / 202 | 514 / 328 | 348 / 238 | 548 / 363 |
+| CLK rise to Q_N | rise transition | tt | 39.1 / 26.0 | 217 / 111 | 39.2 / 26.0 | 217 / 111 |
+| CLK rise to Q_N | rise transition | ss | 60.7 / 41.4 | 337 / 173 | 60.8 / 41.3 | 337 / 173 |
+| CLK rise to Q_N | fall delay | tt | 163 / 121 | 259 / 207 | 195 / 155 | 290 / 241 |
+| CLK rise to Q_N | fall delay | ss | 266 / 191 | 425 / 328 | 298 / 226 | 458 / 363 |
+| CLK rise to Q_N | fall transition | tt | 37.4 / 30.4 | 154 / 102 | 37.5 / 30.3 | 154 / 102 |
+| CLK rise to Q_N | fall transition | ss | 60.1 / 48.3 | 258 / 165 | 60.1 / 48.4 | 258 / 165 |
+| RESET_B to Q_N (preset) | rise delay | tt | 289 / 209 | 417 / 286 | 335 / 243 | 462 / 321 |
+| RESET_B to Q_N (preset) | rise delay | ss | 439 / 335 | 639 / 456 | 483 / 371 | 684 / 492 |
+| RESET_B to Q_N (preset) | rise transition | tt | 38.7 / 26.4 | 217 / 110 | 38.6 / 26.4 | 217 / 110 |
+| RESET_B to Q_N (preset) | rise transition | ss | 60.0 / 41.3 | 337 / 170 | 60.1 / 41.3 | 337 / 170 |
 
 Input capacitance and leakage, adtally_tbit_1 first, from the same files:
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK capacitance (fF) | 5.18 / 3.31 | 5.06 / 3.20 |
-| RESET_B capacitance (fF) | 3.49 / 5.71 | 3.40 / 5.56 |
+| CLK capacitance (fF) | 4.50 / 3.31 | 4.38 / 3.20 |
+| RESET_B capacitance (fF) | 3.69 / 5.71 | 3.60 / 5.56 |
 | leakage mean (pW) | 280 / 508 | 1284 / 2595 |
 | leakage least (pW) | 209 / 432 | 791 / 2139 |
 | leakage most (pW) | 358 / 592 | 1746 / 3137 |
