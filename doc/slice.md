@@ -29,15 +29,20 @@ The kit's figures are the areas in its typical Liberty. The kit has no tap cell,
 
 | Slice | Row | Row width | Height of 8 rows | Area of 8 rows |
 |---|---|---|---|---|
-| adtally, stand-in toggle bit of 19 sites | tap, bit, tap (23 sites) | 11.04 um | 26.88 um | 296.76 um2 |
-| adtally, toggle bit of 21 sites | tap, bit, tap (25 sites) | 12.00 um | 26.88 um | 322.56 um2 |
+| adtally, `adtally_tbit_1` of 19 sites | tap, bit, tap (23 sites) | 11.04 um | 26.88 um | 296.76 um2 |
 | kit, sg13g2_dfrbp_1 and sg13g2_inv_1 | 52.6176 um2 and 5.4432 um2 | 15.36 um | 30.24 um | 464.49 um2 |
 
-The slice fits the default 55 um pitch. It takes 8 of the 16 rows (26.88 um of the 53.76 um that 16 rows take) and at most 12 um of the 55 um width, which leaves 8 rows for the hit-capture latch, its clear buffers and the bus drivers.
+The slice fits the default 55 um pitch. It takes 8 of the 16 rows (26.88 um of the 53.76 um that 16 rows take) and 11.04 um of the 55 um width, which leaves 8 rows for the hit-capture latch, its clear buffers and the bus drivers.
+
+## Toggle bit area
+
+`adtally_tbit_1` is 19 sites wide, 30.64 um2 inside its outline, against the 29.0 um2 of the locked row `tbit_area`, which allows 17 sites (27.42 um2). Sign-off judges that row at the cell's GDS bounding box, which also holds the NWell 0.31 um above the VDD edge and the half of the VSS rail below the row, so the row reads 34.66 um2 for this cell and would read 31.0 um2 for a 17-site one. The row stays open in `signoff/pending`.
+
+This is the first attempt at the row. It draws the flip-flop's 26 devices in the flip-flop's column order, every gate column at the contacted pitch of 0.51 um, with the feedback from Q_N to the first stage on Metal2 along the second Metal1 track. The PMOS devices need at least three diffusion strips, because six of their nets end an odd number of devices, so that order needs 13 gate columns and 2 strip breaks. With the pSD margin of 0.18 um to each cell edge (rule pSD.c) this takes at least 8.31 um, more than the 8.16 um of 17 sites. The next attempt must change more than the layout. It can take the chain and a bus driver from one output of the stored node (the chain then counts down), share keepers between nodes, or put series devices at the uncontacted poly pitch with gate columns that carry different nets on their NMOS and PMOS halves. A cell that sign-off's bounding box passes must be 15 sites or fewer.
 
 ## Routed block
 
-The figures below come from `make block` at commit 8a3a40c on branch `block`. The toggle bit's layout was not built yet, so that run used a stand-in made in `build/` only: the flip-flop's GDS and LEF renamed to `adtally_tbit_1`, with D turned into an obstruction in the LEF and its label removed. The real cell replaces it in `build/lef` and `build/gds` with no change to the scripts, and will change the block's width by up to 2 sites and its routing. Two runs gave the same DEF.
+The figures below come from `make block` at commit 9bb1f86.
 
 | Item | Value |
 |---|---|
@@ -46,7 +51,23 @@ The figures below come from `make block` at commit 8a3a40c on branch `block`. Th
 | Instances | 10 cells, 18 taps and 24 fills |
 | Empty sites after filling | 0 in every row |
 | Rails with a via to their strap | 10 of 10 |
-| Detailed routing | 8.0 s wall, 0 violations after 6 iterations (12 after the first) |
-| Whole `make block` | 9.3 s wall, 13.2 s CPU |
+| Detailed routing | 7.6 s wall, 0 violations after 5 iterations (18 after the first) |
+| Whole route step of `make block` | 7.9 s wall, 12.9 s CPU |
 
-Run at the same commit, `signoff run signoff/adtally.toml --only routed -v` found no DRC violation in the merged GDS and judged the placed flip-flop, inverter, tap and fill as now drawn. Its LVS item stays open until `adtally_tbit_1` is listed in the library's cells. A copy of the configuration that lists the stand-in with its own schematic (the flip-flop's with D left as an inner net) passed LVS of the block, with 236 devices matched. The check also reports `adtally_buskeep_1`, which has a schematic but no layout yet, so the block cannot place it.
+`signoff run signoff/adtally.toml --only routed -v` at the same commit found no DRC violation in the merged GDS, matched 236 devices in LVS and judged the placed toggle bit, flip-flop, inverter, tap and fill as now drawn. It also reports `adtally_buskeep_1`, which has a schematic but no layout yet, so the block cannot place it. That item is open in `signoff/pending`.
+
+## Carry wires
+
+Each bit's Q_N drives the next bit's CLK through a routed wire. `python -m adtally.wires`, run by `make block` after OpenRCX has extracted the block with the kit platform's rules, lists the load of each wire beside its routed length times the technology LEF's capacitance per um. At 9bb1f86:
+
+| Net | Length (um) | LEF estimate (fF) | OpenRCX (fF) |
+|---|---|---|---|
+| q_n[0] | 6.78 | 0.62 | 0.92 |
+| q_n[1] | 1.74 | 0.16 | 0.28 |
+| q_n[2] | 7.74 | 0.71 | 1.23 |
+| q_n[3] | 1.26 | 0.12 | 0.14 |
+| q_n[4] | 6.78 | 0.62 | 1.05 |
+| q_n[5] | 1.74 | 0.16 | 0.24 |
+| q_n[6] | 7.14 | 0.66 | 1.10 |
+
+OpenRCX adds the coupling to the neighbouring wires, which the LEF estimate leaves out, so it reads up to twice as high. The largest carry wire, 1.23 fF, is well under the 5 fF of wire that the toggle bit's datasheet assumes when it gives Q_N's transition into the next bit (107 ps at most at tt and 164 ps at ss, against the CLK max_transition of 1.263 ns).
