@@ -1,52 +1,17 @@
 """Toggle counter bit recipe"""
 
 from adtally import kit
+from adtally.cells import adtally_dfrtn_1 as flop
 from adtally.layout.columns import Columns
 
-parameters = {
-    "sites": 19,
-    "gate_length": 130,
-    "n_width": 420,
-    "p_width": 550,
-    "shift": 75,
-}
-
-# Gate columns left to right: reset and first stage, second stage, third stage, outputs.
-# Each entry is (x, PMOS, NMOS), with None where the column has one device only.
-COLUMNS = [
-    (510, "MP4", "MN5"),    # RESET_B
-    (1020, "MP3", "MN2"),   # Y
-    (1530, "MP1", "MN1"),   # Q_N
-    (2040, "MP2", "MN3"),   # CLK
-    (2550, None, "MN4"),    # YY
-    (3060, "MP7", "MN7"),   # XX
-    (3570, "MP5", "MN6"),   # CLK
-    (4080, "MP6", None),    # XX
-    (4590, None, "MN9"),    # YY
-    (5100, "MP11", "MN8"),  # CLK
-    (5610, "MP10", "MN10"), # Q
-    (6120, "MP8", "MN11"),  # Y
-    (6660, "MP9", None),    # RESET_B
-    (7680, "MP12", "MN12"), # Z
-    (8190, "MP13", "MN13"), # Q
-]
-
-# Contacted sources and drains by x. A node that only joins two gates in series has none.
-N_CONTACTS = {255: "VSS", 1785: "XX", 2805: "VSS", 3315: "YY", 3825: "Y", 4335: "VSS",
-              5355: "Z", 6375: "VSS", 7425: "Q", 7935: "VSS", 8445: "Q_N"}
-P_CONTACTS = {255: "VDD", 765: "XX", 1275: "VDD", 2295: "XX", 2805: "YY", 3315: "VDD",
-              3825: "Y", 4335: "VDD", 5865: "Z", 6390: "VDD", 6915: "Z", 7425: "Q",
-              7935: "VDD", 8445: "Q_N"}
-
-# Diffusion strips, each from its first to its last contact
-N_STRIPS = [(255, 3825), (4335, 6375), (7425, 8445)]
-P_STRIPS = [(255, 2295), (2805, 6915), (7425, 8445)]
-
-# Gate pads below the NMOS (t1), between the strips (t4) and above the PMOS (t7), by gate x
-PADS_T1 = (1530, 2040, 3570, 5100, 5610)
-PADS_T4 = (510, 1020, 2550, 4590, 6120, 6660)
-PADS_T7 = {3060: 2925, 7680: 7540}
-VIAS_T4 = (510, 1020, 6120, 6660)
+# Same devices in the same places as the flip-flop, with MP1 and MN1 at x = 1530 gated by
+# Q_N in place of D; only the wiring differs
+parameters = dict(flop.parameters)
+COLUMNS = flop.COLUMNS
+N_CONTACTS, P_CONTACTS = flop.N_CONTACTS, flop.P_CONTACTS
+N_STRIPS, P_STRIPS = flop.N_STRIPS, flop.P_STRIPS
+PADS_T1, PADS_T4, PADS_T7 = flop.PADS_T1, flop.PADS_T4, flop.PADS_T7
+VIAS_T4 = flop.VIAS_T4
 
 # CLK gates, joined by poly below the NMOS and each with a pin landing on t1
 CLK_T1 = (2040, 3570, 5100)
