@@ -30,24 +30,15 @@ The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken a
 
 ## Cost
 
-A clean run of `.ci/run` at commit 19dde1b on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:
+A clean run of `.ci/run` at commit 5045307 on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:
 
 | Cell | Corner | Decks | Runs | CPU (s) |
 |---|---|---|---|---|
-| adtally_inv_1 | tt | 2 | 17 | 0.8 |
-| adtally_inv_1 | ss | 2 | 17 | 1.2 |
-| adtally_dfrtn_1 | tt | 107 | 493 | 129 |
-| adtally_dfrtn_1 | ss | 107 | 493 | 160 |
+| adtally_inv_1 | tt | 2 | 17 | 1.5 |
+| adtally_inv_1 | ss | 2 | 17 | 1.8 |
+| adtally_dfrtn_1 | tt | 107 | 493 | 177 |
+| adtally_dfrtn_1 | ss | 107 | 493 | 226 |
+| adtally_tbit_1 | tt | 60 | 251 | 92 |
+| adtally_tbit_1 | ss | 60 | 251 | 114 |
 
-The kit cells at the datasheet points took 32 s and the clock-slew sweep 121 s. The constraint searches take 57 % of the flip-flop's time (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %. The whole run took 672 s and 18.6 CPU-minutes.
-
-The toggle bit was characterised on its extracted layout by `python -m adtally.characterize --workers 2` at commit dfe0d3b, on a machine shared with other jobs, so the flip-flop's times of the same run are given beside it:
-
-| Cell | Corner | Decks | Runs | CPU (s) |
-|---|---|---|---|---|
-| adtally_dfrtn_1 | tt | 107 | 493 | 200 |
-| adtally_dfrtn_1 | ss | 107 | 493 | 222 |
-| adtally_tbit_1 | tt | 60 | 251 | 104 |
-| adtally_tbit_1 | ss | 60 | 251 | 90 |
-
-It needs about half of the flip-flop's time, because it has no setup or hold search and half as many clear side states. Its clock-slew sweep took 149 s of CPU against 153 s for the flip-flop.
+The toggle bit needs about half of the flip-flop's time, because it has no setup or hold search and half as many clear side states. The kit cells at the datasheet points took 44 s, and the clock-slew sweeps 165 s for the flip-flop and 163 s for the toggle bit. The whole run took 1127 s and 31.6 CPU-minutes. Note that the same flip-flop decks took 129 s and 160 s in the clean run at commit 19dde1b on the same machine, so CPU times from one run to the next differ by up to about 40 %. The constraint searches took 57 % of the flip-flop's time in that run (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %.
