@@ -49,29 +49,13 @@ VIAS_T1 = (2040, 3570, 5100, 5610)
 VIAS_T4 = (510, 1020, 6120, 6660)
 
 
-def layout(canvas, schematic):
-    cell = Columns(canvas, schematic, parameters, COLUMNS)
-    t1, t2, t4, t5, t7 = cell.t1, cell.t2, cell.t4, cell.t5, cell.t7
+def middle(cell):
+    """Pads on t4 and t7, the gates, and the XX and YY wiring, which the toggle bit shares"""
+    t4, t5, t7 = cell.t4, cell.t5, cell.t7
     n_contact_y, p_contact_y = cell.n_contact_y, cell.p_contact_y
     half, pad_half, length = cell.half, cell.pad_half, cell.length
     canvas = cell.canvas
-    m1, m2, poly, strap = cell.m1, cell.m2, cell.poly, cell.strap
-
-    # Strips and contacts
-    cell.strips(N_STRIPS, P_STRIPS)
-    cell.contacts(N_CONTACTS, P_CONTACTS)
-
-    # Pads below the NMOS
-    for x in PADS_T1:
-        cell.pad(x, t1)
-    m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
-    for x in VIAS_T1:
-        # Stretch the first CLK landing right instead of up, which leaves D room for a via
-        if x == 2040:
-            m1(x - 150, t1 - 105, x + 280, t1 + 105)
-        else:
-            m1(x - 150, t1 - 105, x + 150, t1 + 205)
-        canvas.via1(x, t1)
+    m1, poly, strap = cell.m1, cell.poly, cell.strap
 
     # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
     for x in PADS_T4:
@@ -106,6 +90,33 @@ def layout(canvas, schematic):
     strap(3315, n_contact_y, t5 + 80)
     m1(2725, t5 - 80, 3395, t5 + 80)
     strap(2805, t5 - 80, p_contact_y)
+
+
+def layout(canvas, schematic):
+    cell = Columns(canvas, schematic, parameters, COLUMNS)
+    t1, t2, t4, t5, t7 = cell.t1, cell.t2, cell.t4, cell.t5, cell.t7
+    n_contact_y, p_contact_y = cell.n_contact_y, cell.p_contact_y
+    half = cell.half
+    canvas = cell.canvas
+    m1, m2, strap = cell.m1, cell.m2, cell.strap
+
+    # Strips and contacts
+    cell.strips(N_STRIPS, P_STRIPS)
+    cell.contacts(N_CONTACTS, P_CONTACTS)
+
+    # Pads below the NMOS
+    for x in PADS_T1:
+        cell.pad(x, t1)
+    m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
+    for x in VIAS_T1:
+        # Stretch the first CLK landing right instead of up, which leaves D room for a via
+        if x == 2040:
+            m1(x - 150, t1 - 105, x + 280, t1 + 105)
+        else:
+            m1(x - 150, t1 - 105, x + 150, t1 + 205)
+        canvas.via1(x, t1)
+
+    middle(cell)
 
     # Y: drains joined on Metal2, which runs along t4 to both Y gates, far from RESET_B
     m1(3825 - 150, n_contact_y - 145, 3825 + 150, n_contact_y + 165)

@@ -29,7 +29,7 @@ def layout(canvas, schematic):
     template = cell.template
     t1, t2, t4, t5, t7 = cell.t1, cell.t2, cell.t4, cell.t5, cell.t7
     n_contact_y, p_contact_y = cell.n_contact_y, cell.p_contact_y
-    half, pad_half, length = cell.half, cell.pad_half, cell.length
+    half = cell.half
     canvas = cell.canvas
     m1, m2, poly, strap = cell.m1, cell.m2, cell.poly, cell.strap
 
@@ -45,39 +45,7 @@ def layout(canvas, schematic):
         m1(x - 150, t1 - 105, x + 150, t1 + 205)
     canvas.via1(5610, t1)
 
-    # Pads between the strips, with MN13/MP13's pad right of its gate to clear MN12/MP12
-    for x in PADS_T4:
-        cell.pad(x, t4)
-    cell.pad_beside(8080, t4, 8190)
-    m1(8000, t4 - half - 50, 8160, t4 + half + 50)
-    for x in (2550, 4590):
-        m1(x - 130, t4 - half, x + 130, t4 + half)
-    for x in VIAS_T4:
-        m1(x - 150, t4 - 155, x + 150, t4 + 155)
-        canvas.via1(x, t4)
-
-    # Pads above the PMOS, left of their gates and clear of the VDD straps
-    for x, pad_x in PADS_T7.items():
-        cell.pad_beside(pad_x, t7, x)
-        m1(pad_x - 130, t7 - half, pad_x + 130, t7 + half)
-
-    # XX gate carried over the CLK column to the lone PMOS MP6
-    poly(3060, t7 + pad_half - length, 4080 + length // 2, t7 + pad_half)
-    cell.gates[4080][1] = t7 + pad_half
-    cell.draw_gates()
-
-    # XX: PMOS drains on t5, NMOS drain up through the X node to t7 and MP7's pad
-    m1(685, t5 - 80, 2375, t5 + 80)
-    strap(765, t5 - 80, p_contact_y)
-    strap(2295, t5 - 80, p_contact_y)
-    strap(1785, n_contact_y, t7 + 80)
-    m1(1705, t7 - 80, 3055, t7 + 80)
-
-    # YY: NMOS drain up to t4 and t5, PMOS drain down to t5, both YY gates on t4
-    m1(2420, t4 - 80, 4720, t4 + 80)
-    strap(3315, n_contact_y, t5 + 80)
-    m1(2725, t5 - 80, 3395, t5 + 80)
-    strap(2805, t5 - 80, p_contact_y)
+    flop.middle(cell)
 
     # Y: drains joined on Metal2, which runs along t5 to both Y gates. Keep it off t4,
     # which is only 0.64 um from the Q_N feedback on t2 and coupled 0.42 fF into Q_N.
