@@ -1,16 +1,14 @@
 # Routed DEF and cell GDS into one GDS
 
 import argparse
-import os
 from pathlib import Path
 import re
 import sys
 
 import klayout.db as db
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-TECH_LEF = KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-LAYER_MAP = KIT / "libs.tech/klayout/tech/sg13g2.map"
+from adtally import kit
+
 # Take every macro from its GDS and never from its LEF abstract
 FROM_GDS = 2
 
@@ -39,7 +37,11 @@ def main(argv=None):
     def_path = Path(arguments.def_file)
     if not def_path.is_file():
         fail(f"{def_path} does not exist; run the block flow first")
-    for path in (TECH_LEF, LAYER_MAP):
+    try:
+        tech_lef, layer_map = kit.tech_lef(), kit.klayout_tech() / "sg13g2.map"
+    except kit.KitError as error:
+        fail(str(error))
+    for path in (tech_lef, layer_map):
         if not path.is_file():
             fail(f"{path} does not exist")
     cells = masters(def_path.read_text())
@@ -55,9 +57,9 @@ def main(argv=None):
 
     # Read the DEF with each macro taken from its GDS
     config = db.LEFDEFReaderConfiguration()
-    config.map_file = str(LAYER_MAP)
+    config.map_file = str(layer_map)
     site = (Path(arguments.lef) / "adtally_site.lef").resolve()
-    config.lef_files = [str(TECH_LEF), str(site), *lef_files]
+    config.lef_files = [str(tech_lef), str(site), *lef_files]
     config.read_lef_with_def = False
     config.macro_resolution_mode = FROM_GDS
     config.macro_layout_files = gds_files

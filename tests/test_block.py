@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from adtally import block
+from adtally import block, kit
 from adtally.block import BlockError, Netlist
 from adtally.template import Template
 
@@ -16,8 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BUILT = ROOT / "build" / "lef"
 NETLIST = ROOT / "block" / "adtally_block.v"
-TECH_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-            / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+TECH_LEF = kit.tech_lef()
 
 
 def slice_netlist(bits):

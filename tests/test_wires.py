@@ -1,15 +1,14 @@
 """Wire load of the routed block"""
 
-import os
 from pathlib import Path
 
 import pytest
 
-from adtally import wires
+from adtally import kit, wires
 from conftest import ROOT
 
 CASES = Path(__file__).parent / "cases"
-TECH_LEF = Path(os.path.expandvars(wires.TECH_LEF))
+TECH_LEF = kit.tech_lef()
 BLOCK = ROOT / "build" / "block"
 
 

@@ -2,12 +2,12 @@
 
 import argparse
 import fnmatch
-import os
 from pathlib import Path
 import re
 import sys
 
-TECH_LEF = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+from adtally import kit
+
 UNITS = {"FF": 1e-3, "PF": 1.0, "NF": 1e3}
 
 
@@ -16,7 +16,7 @@ class WireError(ValueError):
 
 
 def _read(path, what):
-    path = Path(os.path.expandvars(str(path)))
+    path = Path(path)
     if not path.is_file():
         raise WireError(f"{what} {path} does not exist")
     return path.read_text()
@@ -142,13 +142,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m adtally.wires")
     parser.add_argument("--def", dest="def_file", default="build/block/adtally_block.def")
     parser.add_argument("--spef", default="build/block/adtally_block.spef")
-    parser.add_argument("--tech-lef", default=TECH_LEF)
+    parser.add_argument("--tech-lef", help="default: the kit's technology LEF")
     parser.add_argument("--nets", default="q_n[[]*[]]", help="net name pattern (fnmatch)")
     arguments = parser.parse_args(argv)
     try:
+        tech_lef = arguments.tech_lef or kit.tech_lef()
         rows = report(_read(arguments.def_file, "DEF"), _read(arguments.spef, "SPEF"),
-                      _read(arguments.tech_lef, "technology LEF"), arguments.nets)
-    except WireError as error:
+                      _read(tech_lef, "technology LEF"), arguments.nets)
+    except (WireError, kit.KitError) as error:
         print(f"wires: {error}", file=sys.stderr)
         return 1
     print(f"{'wires: net':16s} {'length (um)':>12s} {'LEF (fF)':>9s} {'OpenRCX (fF)':>13s}")
