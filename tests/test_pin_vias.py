@@ -1,6 +1,7 @@
 """Router vias on the pins of the flip-flop and the toggle bit, in the kit's DRC"""
 
 import klayout.db as db
+import pytest
 
 from conftest import ROOT
 from adtally import build, kit
@@ -30,6 +31,14 @@ TOGGLE = [
     ("Q_N", 8880, 1680, "up"),
     ("Q_N", 8880, 2100, "down"),
     ("Q_N", 8880, 2520, "down"),
+]
+
+# Flip-flop Q access points as OpenROAD lists them
+FLOP_Q = [
+    ("Q", 7440, 1680, "up"),
+    pytest.param(("Q", 7440, 2520, "down"), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the pad lies 0.175 um from Z's PMOS contact patch "
+                            "(M1.b), so Q of adtally_dfrtn_1 has one clean on-grid position")),
 ]
 
 ROW_GAP = 20000
@@ -110,5 +119,18 @@ def test_router_vias_on_toggle_bit_pins(tmp_path):
     print("rules by row:", {rule: sorted(rows) for rule, rows in found.items()})
     for row, case in enumerate(TOGGLE):
         print(f"  {case}: {sorted(rule for rule, rows in found.items() if row in rows) or 'clean'}")
+    assert found == {}
+    assert code == 0
+
+
+@pytest.mark.parametrize("case", FLOP_Q)
+def test_router_via_on_flip_flop_q(tmp_path, case):
+    out = tmp_path / "built"
+    build.build(["adtally_tap_1", "adtally_dfrtn_1"], Template(), out, ROOT, say=print)
+    gds = tmp_path / "pin_vias.gds"
+    rows(out / "gds", [case], gds)
+    code, counts = drc(gds, tmp_path / "drc", "pin_vias")
+    found = rule_rows(tmp_path / "drc")
+    print(f"{case}: {sorted(found) or 'clean'}")
     assert found == {}
     assert code == 0

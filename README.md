@@ -68,7 +68,7 @@ The table gives the Via1 positions on the template's track grid (Metal2 track x,
 | Pin | On-grid access points |
 |---|---|
 | D | (1.20, 0.84), (1.68, 0.84) |
-| Q | (7.44, 1.68), (7.44, 2.52) |
+| Q | (7.44, 1.68), and (7.44, 2.52), where the kit's deck refuses a router's via (rule M1.b) |
 | Q_N | (8.88, 1.26), (8.88, 1.68), (8.88, 2.52) |
 | CLK | Metal2 at y = 0.42, x = 2.16 to 5.04 |
 | RESET_B | Metal2 at y = 2.94, x = 0.72 to 6.48 |
