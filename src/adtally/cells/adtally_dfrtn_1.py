@@ -50,7 +50,7 @@ VIAS_T4 = (510, 1020, 6120, 6660)
 
 
 def middle(cell):
-    """Pads on t4 and t7, the gates, and the XX and YY wiring, which the toggle bit shares"""
+    """Pads on t4 and t7, the gates, and the XX, YY and Z wiring, which the toggle bit shares"""
     t4, t5, t7 = cell.t4, cell.t5, cell.t7
     n_contact_y, p_contact_y = cell.n_contact_y, cell.p_contact_y
     half, pad_half, length = cell.half, cell.pad_half, cell.length
@@ -91,10 +91,17 @@ def middle(cell):
     m1(2725, t5 - 80, 3395, t5 + 80)
     strap(2805, t5 - 80, p_contact_y)
 
+    # Z: NMOS drain up to t5 with both PMOS drains, then to MP12/MN12's pad on t7
+    strap(5355, n_contact_y, t5 + 80)
+    m1(5275, t5 - 80, 6995, t5 + 80)
+    strap(5865, t5 - 80, p_contact_y)
+    strap(6915, t5 - 80, t7 + 80)
+    m1(6835, t7 - 80, 7670, t7 + 80)
+
 
 def layout(canvas, schematic):
     cell = Columns(canvas, schematic, parameters, COLUMNS)
-    t1, t2, t4, t5, t7 = cell.t1, cell.t2, cell.t4, cell.t5, cell.t7
+    t1, t2, t4, t7 = cell.t1, cell.t2, cell.t4, cell.t7
     n_contact_y, p_contact_y = cell.n_contact_y, cell.p_contact_y
     half = cell.half
     canvas = cell.canvas
@@ -138,13 +145,6 @@ def layout(canvas, schematic):
 
     # D: pad below the NMOS, pin on t2 across the Metal2 tracks at 1.20 um and 1.68 um
     m1(1450, t1, 1610, t2 - 80)
-
-    # Z: NMOS drain up to t5 with both PMOS drains, then to MP12/MN12's pad on t7
-    strap(5355, n_contact_y, t5 + 80)
-    m1(5275, t5 - 80, 6995, t5 + 80)
-    strap(5865, t5 - 80, p_contact_y)
-    strap(6915, t5 - 80, t7 + 80)
-    m1(6835, t7 - 80, 7670, t7 + 80)
 
     # Q: drains joined, MP13/MN13's pad on t4, MP10/MN10's pad over Metal2
     strap(7425, n_contact_y, p_contact_y)

@@ -71,13 +71,6 @@ def layout(canvas, schematic):
     # to pull Q_N 10 % off its rail at each falling CLK edge through a hold.
     poly(2040, t1 - 75, 5100, t1 + 75)
 
-    # Z: NMOS drain up to t5 with both PMOS drains, then to MP12/MN12's pad on t7
-    strap(5355, n_contact_y, t5 + 80)
-    m1(5275, t5 - 80, 6995, t5 + 80)
-    strap(5865, t5 - 80, p_contact_y)
-    strap(6915, t5 - 80, t7 + 80)
-    m1(6835, t7 - 80, 7670, t7 + 80)
-
     # Q: drains joined down to t1, MP13/MN13's pad on t4, MP10/MN10's pad on Metal2 along t1
     strap(7425, t1, p_contact_y)
     m1(7345, t4 - 80, 8160, t4 + 80)
