@@ -51,14 +51,20 @@ def test_inverter_pins(tmp_path):
                 == {(point.x, point.y) for point in table[pin] if point.on_grid})
 
 
-@pytest.mark.parametrize("orientation", ["N", "FS"])
-def test_flop_pins_have_two_on_grid_points(tmp_path, orientation):
-    print(f"pin access of {FLOP} in orientation {orientation}")
-    table = pinaccess.run(FLOP, orientation, tmp_path)
+def on_grid_points(lef, orientation, folder):
+    """On-grid access points of each pin, as OpenROAD lists them for one orientation"""
+    print(f"pin access of {lef} in orientation {orientation}")
+    table = pinaccess.run(lef, orientation, folder)
     grid = {pin: sorted((point.x, point.y) for point in points if point.on_grid)
             for pin, points in table.items()}
     for pin, points in grid.items():
         print(f"  {pin}: {points}")
+    return grid
+
+
+@pytest.mark.parametrize("orientation", ["N", "FS"])
+def test_flop_pins_have_two_on_grid_points(tmp_path, orientation):
+    grid = on_grid_points(FLOP, orientation, tmp_path)
     assert grid["D"] == [(1.2, 0.84), (1.68, 0.84)]
     assert grid["Q_N"] == [(8.88, 1.26), (8.88, 1.68), (8.88, 2.52)]
     assert all(len(points) >= 2 for points in grid.values())
@@ -66,12 +72,7 @@ def test_flop_pins_have_two_on_grid_points(tmp_path, orientation):
 
 @pytest.mark.parametrize("orientation", ["N", "FS"])
 def test_toggle_bit_pins_have_two_on_grid_points(tmp_path, orientation):
-    print(f"pin access of {TOGGLE} in orientation {orientation}")
-    table = pinaccess.run(TOGGLE, orientation, tmp_path)
-    grid = {pin: sorted((point.x, point.y) for point in points if point.on_grid)
-            for pin, points in table.items()}
-    for pin, points in grid.items():
-        print(f"  {pin}: {points}")
+    grid = on_grid_points(TOGGLE, orientation, tmp_path)
     assert sorted(grid) == ["CLK", "Q", "Q_N", "RESET_B"]
     assert grid["Q"] == [(7.44, 1.68), (7.44, 2.52)]
     assert grid["Q_N"] == [(8.88, 0.84), (8.88, 1.26), (8.88, 1.68), (8.88, 2.1), (8.88, 2.52)]
