@@ -48,12 +48,14 @@ clockslew: $(CLOCKED:%=build/clock_slew/%.json)
 build/clock_slew/%.json: build/extracted/extract.stamp src/adtally/characterize/clockslew.py
 	$(BIN)/python -m adtally.characterize.clockslew --cell $* --out build/clock_slew --workers $(WORKERS)
 
-# Liberty at both corners, the kit cells at the datasheet points, and the specify blocks
+# Liberty at both corners, the kit cells at the datasheet points, the energy per count of
+# the toggle bit and the kit flip-flop, and the specify blocks
 lib: build/lib/lib.stamp
 
 build/lib/lib.stamp: build/extracted/extract.stamp $(CLOCKED:%=build/clock_slew/%.json)
 	$(BIN)/python -m adtally.characterize --out build/lib --workers $(WORKERS)
 	$(BIN)/python -m adtally.characterize --kit --out build/kit --workers $(WORKERS)
+	$(BIN)/python -m adtally.characterize.count --out build/count_energy --workers $(WORKERS)
 	$(BIN)/python -m adtally.verilog --lib build/lib/adtally_tt_1p20V_25C.lib --out build/verilog
 	touch $@
 
