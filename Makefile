@@ -89,6 +89,7 @@ study: setup
 	$(BIN)/python -m adtally.busstudy npn
 
 # One page per library cell into doc/datasheets; it reads the characteriser's Liberty files
+# and the count-energy records
 .PHONY: datasheets
 datasheets: cells lib
 	$(BIN)/python -m adtally.datasheet --out doc/datasheets

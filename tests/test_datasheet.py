@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import struct
 import subprocess
@@ -14,6 +15,8 @@ from adtally.template import Template
 from conftest import CASES, ROOT
 
 CELLS = ("adtally_inv_1", "adtally_tap_1", "adtally_dfrtn_1")
+TOGGLE = "adtally_tbit_1"
+KIT_FLOP = "sg13g2_dfrbp_1"
 TT = "adtally_tt_1p20V_25C.lib"
 SS = "adtally_ss_1p08V_125C.lib"
 KIT_TT = "kit_tt_1p20V_25C.lib"
@@ -26,7 +29,7 @@ def built(tmp_path_factory):
     from adtally import build
     out = tmp_path_factory.mktemp("built")
     print("building the library cells into", out)
-    build.build(list(CELLS), Template(), out, ROOT, say=print)
+    build.build([*CELLS, TOGGLE], Template(), out, ROOT, say=print)
     return out
 
 
@@ -43,13 +46,28 @@ def inputs(tmp_path):
     return tmp_path
 
 
+@pytest.fixture
+def toggle_inputs(tmp_path):
+    """The toggle bit's cases, with both count records, under the names the command reads"""
+    for folder, name, case in (("lib", TT, "datasheet_tbit_tt.lib"),
+                               ("lib", SS, "datasheet_tbit_ss.lib"),
+                               ("kit", KIT_TT, "datasheet_kit_tt.lib"),
+                               ("kit", KIT_SS, "datasheet_kit_ss.lib"),
+                               ("slew", f"{TOGGLE}.json", "datasheet_tbit_clock_slew.json"),
+                               ("count", f"{TOGGLE}.json", f"datasheet_count_{TOGGLE}.json"),
+                               ("count", f"{KIT_FLOP}.json", f"datasheet_count_{KIT_FLOP}.json")):
+        (tmp_path / folder).mkdir(exist_ok=True)
+        shutil.copy(CASES / case, tmp_path / folder / name)
+    return tmp_path
+
+
 def make(folder, built, *cells):
     print("writing datasheets into", folder / "out")
     result = subprocess.run(
         [sys.executable, "-m", "adtally.datasheet", *cells, "--out", str(folder / "out"),
          "--lib", str(folder / "lib"), "--kit-lib", str(folder / "kit"),
          "--lef", str(built / "lef"), "--gds", str(built / "gds"),
-         "--clock-slew", str(folder / "slew")],
+         "--clock-slew", str(folder / "slew"), "--count-energy", str(folder / "count")],
         env=dict(os.environ, PYTHONPATH=str(ROOT / "src")), capture_output=True, text=True)
     print(result.stdout, result.stderr)
     return result
@@ -102,6 +120,8 @@ def test_pages_from_the_cases(inputs, built):
     assert "64.8 fF" not in comparison and "329" not in comparison
     assert "| A capacitance (fF) | 3.00 / 2.85 | 2.90 / 2.75 |" in comparison
     assert "| leakage least (pW) | 35.3 / 42.4 | 131 / 158 |" in comparison
+    assert "| Y rises | A | 18.6 | 1 | 3.42 / 3.35 | 2.86 / 2.81 |" in comparison
+    assert "| Y falls | A | 18.6 | 1 | -0.62 / -0.61 | -0.32 / -0.31 |" in comparison
     assert "so adtally_inv_1 takes 89 % of its area" in comparison
     assert "written by `python -m adtally.characterize`" in inverter
     assert f"on the kit cell's netlist extracted by `signoff extract`, in " \
@@ -133,6 +153,11 @@ def test_pages_from_the_cases(inputs, built):
     comparison = section(flop, "Comparison with sg13g2_dfrbp_1")
     assert "| CLK rise to Q | rise delay | tt | 109 / 152 |" in comparison
     assert "The kit file has no RESET_B to Q_N (preset) arc, so it is not compared." in comparison
+    assert "| CLK falls | none | 18.6 | n/a | 5.33 / 7.46 | 7.99 / 11.2 |" in comparison
+    assert "| D rises | none | 18.6 | n/a | 3.16 / 4.42 | 4.73 / 6.63 |" in comparison
+    assert "| Q falls | RESET_B | 18.6 | 1 | 57.6 / 80.6 | 86.4 / 121 |" in comparison
+    assert "energies of sg13g2_dfrbp_1 are not compared" not in comparison
+    assert "A count is" not in comparison
     assert "## Clock slew" not in inverter
 
     # a rerun gives the same files
@@ -193,6 +218,49 @@ def test_garbled_number_fails(inputs, built, old, new, message):
     result = make(inputs, built)
     assert result.returncode == 1
     assert f"{inputs / 'lib' / TT}: {message}" in result.stderr
+    assert not (inputs / "out").exists()
+
+
+# a power group of pin Q, from its opening line to its closing brace
+Q_FROM_RESET = re.compile(r'\n      internal_power \(\) \{\n        related_pin : "RESET_B";\n'
+                          r'        fall_power .*?\n        \}\n      \}', re.S)
+
+
+def drop(path, pattern):
+    text, found = pattern.subn("", path.read_text())
+    assert found == 1, f"{pattern.pattern!r} is not in {path.name} once"
+    path.write_text(text)
+
+
+@pytest.mark.parametrize("case", ["kit at tt", "kit at both corners", "own cell"])
+def test_missing_power_group_fails(inputs, built, case):
+    print(f"making pages without Q's internal power from RESET_B: {case}")
+    if case == "kit at tt":
+        drop(inputs / "kit" / KIT_TT, Q_FROM_RESET)
+        message = f"{inputs / 'kit' / KIT_TT}: kit_tt_1p20V_25C lacks the internal power of Q " \
+            "from RESET_B, which the other corner has"
+    elif case == "kit at both corners":
+        drop(inputs / "kit" / KIT_TT, Q_FROM_RESET)
+        drop(inputs / "kit" / KIT_SS, Q_FROM_RESET)
+        message = f"{inputs / 'kit' / KIT_TT}: sg13g2_dfrbp_1 lacks the internal power of Q " \
+            "from RESET_B, which adtally_dfrtn_1 has"
+    else:
+        drop(inputs / "lib" / TT, Q_FROM_RESET)
+        drop(inputs / "lib" / SS, Q_FROM_RESET)
+        message = f"{inputs / 'lib' / TT}: adtally_dfrtn_1 lacks the internal power of Q from " \
+            "RESET_B, which the kit file gives for sg13g2_dfrbp_1"
+    result = make(inputs, built)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (inputs / "out").exists()
+
+
+def test_garbled_kit_energy_fails(inputs, built):
+    edit(inputs / "kit" / KIT_TT, '"0.00990051, 0.010665"', '"0.0099o051, 0.010665"')
+    result = make(inputs, built)
+    assert result.returncode == 1
+    assert f"{inputs / 'kit' / KIT_TT}: sg13g2_dfrbp_1/Q internal_power from CLK values: " \
+        "'0.0099o051' is not a number" in result.stderr
     assert not (inputs / "out").exists()
 
 
@@ -391,3 +459,139 @@ def test_next_bit_transition_against_a_chain_of_three_bits(tmp_path):
         print(f"Q_N {edge} into CLK and 5 fF: Liberty {table * 1000:.1f} ps, chain "
               f"{simulated * 1000:.1f} ps, at a CLK slew of {figures[slew] * 1e12:.1f} ps")
         assert simulated == pytest.approx(table, rel=0.1)
+
+
+# Energy per count of the toggle bit
+
+def test_toggle_bit_page_from_the_cases(toggle_inputs, built):
+    result = make(toggle_inputs, built)
+    assert result.returncode == 0
+    comparison = section((toggle_inputs / "out" / f"{TOGGLE}.md").read_text(),
+                         "Comparison with sg13g2_dfrbp_1")
+
+    # energy of each event, with the D pin and the CLK condition named
+    assert "| CLK rises | none | 18.6 | n/a | 1.04 / -1.64 | 0.95 / -2.46 |" in comparison
+    assert "| Q_N rises | RESET_B | 18.6 | 1 | 56.2 / 80.6 | 43.2 / 121 |" in comparison
+    assert "| D rises |" not in comparison
+    assert "adtally_tbit_1 has no D pin, so the D energies of sg13g2_dfrbp_1 are not " \
+        "compared." in comparison
+    assert "the CLK energies of adtally_tbit_1 are measured with RESET_B low" in comparison
+
+    # energy per count from both records, and the CLK pin's charge from the Liberty files
+    assert "The figures are whole supply energies" in comparison
+    assert "(1.44 fJ at tt, 1.17 fJ at ss)" in comparison
+    assert f"`{toggle_inputs / 'count' / (KIT_FLOP + '.json')}`, written by " \
+        "`python -m adtally.characterize.count`" in comparison
+    assert "| count that sets Q | 19.7 / 55.6 | 15.9 / 44.9 |" in comparison
+    assert "| count that clears Q | 32.5 / 60.6 | 26.0 / 49.0 |" in comparison
+    assert "| mean | 26.1 / 58.1 | 21.0 / 47.0 |" in comparison
+    assert "| CLK pin, C V2 | 6.49 / 7.23 | 5.11 / 5.86 |" in comparison
+    assert "| mean with the CLK pin | 32.6 / 65.3 | 26.1 / 52.8 |" in comparison
+
+
+def change_record(folder, cell, change):
+    path = folder / "count" / f"{cell}.json"
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def first_count(data, corner="tt"):
+    return data["corners"][corner]["counts"][0]
+
+
+@pytest.mark.parametrize("clear_first", [False, True])
+def test_counts_in_either_order(toggle_inputs, built, clear_first):
+    print(f"count records with the count that clears Q {'first' if clear_first else 'second'}")
+    if clear_first:
+        for cell in (TOGGLE, KIT_FLOP):
+            change_record(toggle_inputs, cell, lambda data: [
+                entry["counts"].reverse() for entry in data["corners"].values()])
+    result = make(toggle_inputs, built)
+    assert result.returncode == 0
+    text = (toggle_inputs / "out" / f"{TOGGLE}.md").read_text()
+    assert "| count that sets Q | 19.7 / 55.6 | 15.9 / 44.9 |" in text
+    assert "| count that clears Q | 32.5 / 60.6 | 26.0 / 49.0 |" in text
+
+
+@pytest.mark.parametrize("level, passes", [(0.901, True), (0.899, False)])
+def test_count_level_just_inside_and_just_past_the_limit(toggle_inputs, built, level, passes):
+    print(f"Q at {level} of the supply at the end of the count that sets it")
+    change_record(toggle_inputs, TOGGLE,
+                  lambda data: first_count(data).update(q_end_v=round(level * 1.2, 6)))
+    result = make(toggle_inputs, built)
+    assert (result.returncode == 0) == passes
+    if not passes:
+        assert "corners.tt.counts[0] did not toggle Q from 0 to 1; Q is at 1.079 V at its end" \
+            in result.stderr
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0009, True), (0.0011, False)])
+def test_count_mean_just_inside_and_just_past_the_limit(toggle_inputs, built, offset, passes):
+    change_record(toggle_inputs, TOGGLE,
+                  lambda data: data["corners"]["ss"].update(
+                      mean_fj=sum(item["energy_fj"] for item in data["corners"]["ss"]["counts"])
+                      / 2 + offset))
+    result = make(toggle_inputs, built)
+    assert (result.returncode == 0) == passes
+    if not passes:
+        assert "corners.ss.mean_fj = " in result.stderr
+        assert "is not the mean of its counts" in result.stderr
+
+
+def garble(folder, cell):
+    path = folder / "count" / f"{cell}.json"
+    path.write_text(path.read_text()[:200])
+
+
+def set_level(data):
+    first_count(data).update(q_to=0)
+
+
+@pytest.mark.parametrize("case, change, message", [
+    ("missing", lambda folder: (folder / "count" / f"{TOGGLE}.json").unlink(),
+     f"{TOGGLE}.json is missing; run python -m adtally.characterize.count"),
+    ("kit missing", lambda folder: (folder / "count" / f"{KIT_FLOP}.json").unlink(),
+     f"{KIT_FLOP}.json is missing; run python -m adtally.characterize.count"),
+    ("garbled", lambda folder: garble(folder, TOGGLE), f"{TOGGLE}.json: Unterminated string"),
+    ("garbled energy", lambda folder: change_record(
+        folder, TOGGLE, lambda data: first_count(data).update(energy_fj="19.6x")),
+     "corners.tt.counts[0].energy_fj = '19.6x' is not a positive number"),
+    ("wrong cell", lambda folder: change_record(
+        folder, TOGGLE, lambda data: data.update(cell="adtally_dfrtn_1")),
+     f"{TOGGLE}.json is for 'adtally_dfrtn_1', not {TOGGLE}"),
+    ("kit record of the toggle bit", lambda folder: shutil.copy(
+        folder / "count" / f"{TOGGLE}.json", folder / "count" / f"{KIT_FLOP}.json"),
+     f"{KIT_FLOP}.json is for '{TOGGLE}', not {KIT_FLOP}"),
+    ("corner missing", lambda folder: change_record(
+        folder, KIT_FLOP, lambda data: data["corners"].pop("ss")),
+     f"{KIT_FLOP}.json: no corner ss"),
+    ("other supply", lambda folder: change_record(
+        folder, TOGGLE, lambda data: data["corners"]["tt"].update(vdd=1.1)),
+     "corner tt is at 1.10 V and 25 C, but"),
+    ("no toggle", lambda folder: change_record(
+        folder, TOGGLE, lambda data: first_count(data, "ss").update(q_high_v=0.0)),
+     "corners.ss.counts[0] did not toggle Q from 0 to 1; Q is at 0.000 V at its high"),
+    ("same level", lambda folder: change_record(folder, TOGGLE, set_level),
+     "corners.tt.counts[0] does not toggle Q (0 to 0)"),
+    ("two sets", lambda folder: change_record(
+        folder, KIT_FLOP, lambda data: data["corners"]["tt"]["counts"].__setitem__(
+            1, first_count(data))),
+     "corners.tt.counts holds two counts from Q = 0"),
+    ("one count", lambda folder: change_record(
+        folder, TOGGLE, lambda data: data["corners"]["tt"]["counts"].pop()),
+     "corners.tt.counts needs a count that sets Q and one that clears it"),
+    ("internal energy", lambda folder: change_record(
+        folder, TOGGLE, lambda data: data.update(energy="internal")),
+     "energy = 'internal', not the supply energy that the page describes"),
+    ("other slew", lambda folder: change_record(
+        folder, KIT_FLOP, lambda data: data.update(clk_slew_ns=0.0966)),
+     "differ in slew: 0.0186 and 0.0966"),
+])
+def test_count_record_is_checked(toggle_inputs, built, case, change, message):
+    print(f"count records with a fault: {case}")
+    change(toggle_inputs)
+    result = make(toggle_inputs, built)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (toggle_inputs / "out").exists()

@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 from adtally import kit, lef
-from adtally.characterize import liberty
+from adtally.characterize import count, liberty
 from adtally.characterize.cells import SLEWS
 from adtally.template import Template
 
@@ -20,6 +20,7 @@ CONFIG = ROOT / "signoff" / "adtally.toml"
 COMMAND = "python -m adtally.datasheet"
 CHARACTERISER = "`python -m adtally.characterize`"
 CLOCK_SLEW = "`python -m adtally.characterize.clockslew`"
+COUNT = f"`{count.COMMAND}`"
 
 # Liberty files of the project and of the kit cells at each corner
 CORNERS = {
@@ -378,6 +379,88 @@ def shortest(rows):
     return found
 
 
+def count_energy(folder, cell, libraries):
+    """Energy of the two counts of one loop at every corner of the libraries, in fJ"""
+    path = Path(folder) / f"{cell}.json"
+    if not path.is_file():
+        raise DatasheetError(f"{shown_path(path)} is missing; run {COUNT.strip('`')}")
+    where = shown_path(path)
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{where}: {error}") from None
+
+    def value(entry, name, at, positive=True):
+        found = entry.get(name) if isinstance(entry, dict) else None
+        if isinstance(found, bool) or not isinstance(found, (int, float)) \
+                or not math.isfinite(found) or (positive and found <= 0):
+            kind = "a positive number" if positive else "a number"
+            raise DatasheetError(f"{where}: {at}{name} = {found!r} is not {kind}")
+        return float(found)
+
+    # check what was measured
+    if not isinstance(data, dict) or data.get("cell") != cell:
+        found = data.get("cell") if isinstance(data, dict) else None
+        raise DatasheetError(f"{where} is for {found!r}, not {cell}")
+    if data.get("energy") != "supply":
+        raise DatasheetError(f"{where}: energy = {data.get('energy')!r}, not the supply energy "
+                             "that the page describes")
+    loads = data.get("loads_ff")
+    load = value(loads, "Q", "loads_ff.")
+    if value(loads, "Q_N", "loads_ff.") != load:
+        raise DatasheetError(f"{where}: Q and Q_N carry different loads {loads}")
+    corners = data.get("corners")
+    if not isinstance(corners, dict):
+        raise DatasheetError(f"{where}: no corners")
+
+    # read both counts at every corner and hold them to Q's levels
+    found = {}
+    for library in libraries:
+        entry = corners.get(library.corner)
+        if not isinstance(entry, dict):
+            raise DatasheetError(f"{where}: no corner {library.corner}")
+        at = f"corners.{library.corner}."
+        vdd, temp = value(entry, "vdd", at), value(entry, "temp", at, positive=False)
+        if not math.isclose(vdd, library.vdd, rel_tol=1e-6) \
+                or not math.isclose(temp, library.temp, abs_tol=1e-6):
+            raise DatasheetError(f"{where}: corner {library.corner} is at {vdd:.2f} V and "
+                                 f"{temp:g} C, but {shown_path(library.path)} is at "
+                                 f"{library.condition}")
+        entries = entry.get("counts")
+        if not isinstance(entries, list) or not entries:
+            raise DatasheetError(f"{where}: {at}counts is not a list of counts")
+        energies = {}
+        for index, item in enumerate(entries):
+            place = f"{at}counts[{index}]."
+            if not isinstance(item, dict):
+                raise DatasheetError(f"{where}: {place[:-1]} is not a table")
+            start, end = item.get("q_from"), item.get("q_to")
+            if (start, end) not in ((0, 1), (1, 0)) or isinstance(start, bool) \
+                    or isinstance(end, bool):
+                raise DatasheetError(f"{where}: {place[:-1]} does not toggle Q "
+                                     f"({start!r} to {end!r})")
+            for moment, level in (("start", start), ("high", end), ("end", end)):
+                for node, high in (("q", level), ("q_n", 1 - level)):
+                    volts = value(item, f"{node}_{moment}_v", place, positive=False)
+                    if abs(volts - high * vdd) > count.LEVEL * vdd:
+                        raise DatasheetError(
+                            f"{where}: {place[:-1]} did not toggle Q from {start} to {end}; "
+                            f"{node.upper()} is at {volts:.3f} V at its {moment}")
+            if (start, end) in energies:
+                raise DatasheetError(f"{where}: {at}counts holds two counts from Q = {start}")
+            energies[(start, end)] = value(item, "energy_fj", place)
+        if len(energies) != 2:
+            raise DatasheetError(f"{where}: {at}counts needs a count that sets Q and one that "
+                                 "clears it")
+        mean = value(entry, "mean_fj", at)
+        if not math.isclose(mean, sum(energies.values()) / 2, abs_tol=1e-3):
+            raise DatasheetError(f"{where}: {at}mean_fj = {mean:g} is not the mean of its "
+                                 "counts")
+        found[library.corner] = (energies[(0, 1)], energies[(1, 0)], mean)
+    return {"path": path, "slew": value(data, "clk_slew_ns", ""),
+            "period": value(data, "period_ns", ""), "load": load, "corners": found}
+
+
 # Text
 
 def figure(value):
@@ -545,6 +628,17 @@ def same_points(key, corner_tables):
     return next(iter(points.values()))
 
 
+def event_name(energy, kind):
+    event = f"{energy.pin} {'rises' if kind == 'rise_power' else 'falls'}"
+    return f"{event} when {energy.when}" if energy.when else event
+
+
+def toggles(cell):
+    """True for a flip-flop whose next state is its own inverse"""
+    names = ((cell.ff or {}).get("names", "") + ",").split(",")
+    return bool(cell.ff) and bool(names[1]) and cell.ff.get("next_state") == names[1]
+
+
 def power_section(cell, libraries, corners):
     lines = ["## Power", ""]
     rows = []
@@ -561,10 +655,7 @@ def power_section(cell, libraries, corners):
                                    f"{first.related or 'itself'}")
             where = f"{cell.name}/{first.pin} {kind} from {first.related or 'itself'}"
             spot = same_points(where, tables)
-            event = f"{first.pin} {'rises' if kind == 'rise_power' else 'falls'}"
-            if first.when:
-                event += f" when {first.when}"
-            rows.append([event, first.related or "none",
+            rows.append([event_name(first, kind), first.related or "none",
                          point(spot[0] * 1000),
                          point(spot[1] * 1000) if spot[1] is not None else "n/a"]
                         + [figure(tables[library.corner].at(0, 0 if spot[1] is not None else None)
@@ -713,7 +804,7 @@ def value_at(found, slew, load, where):
     return found.at(i, j)
 
 
-def compare_section(cell, kit_name, libraries, corners, kits, kit_cells, size):
+def compare_section(cell, kit_name, libraries, corners, kits, kit_cells, size, count_folder):
     first = libraries[0].corner
 
     # find each arc of the kit file in both corners of both cells
@@ -815,6 +906,12 @@ def compare_section(cell, kit_name, libraries, corners, kits, kit_cells, size):
                   f"from inside the cell, so the {' and '.join(absent)} capacitance of "
                   f"{kit_name} is not compared."]
 
+    # compare the energy of every event, and of a whole count for a toggle bit
+    lines += energy_comparison(cell, kit_name, libraries, corners, kits, kit_cells, absent)
+    if toggles(cell):
+        lines += count_comparison(cell, kit_name, libraries, corners, kits, kit_cells,
+                                  count_folder)
+
     # compare the area of both LEF files
     _, width, height = size
     kit_lef, kit_width, kit_height = kit_size(kit_name)
@@ -832,6 +929,130 @@ def compare_section(cell, kit_name, libraries, corners, kits, kit_cells, size):
     else:
         lines[-1] += f", so {cell.name} takes {share:.0f} % of its area."
     return lines
+
+
+def entry_at(found, spot, where):
+    """A table's entry at (slew, load), the load being None for a one-index table"""
+    slew, load = spot
+    i = grid_index(found.index_1, slew, f"{where}, slew")
+    if (found.index_2 is None) != (load is None):
+        raise DatasheetError(f"{where} has {'no' if found.index_2 is None else 'a'} load "
+                             "index, unlike the kit's table")
+    if load is None:
+        return found.at(i)
+    return found.at(i, grid_index(found.index_2, load, f"{where}, load"))
+
+
+def energy_comparison(cell, kit_name, libraries, corners, kits, kit_cells, absent):
+    """Internal energy of every power group of the kit cell, both cells at both corners"""
+    def describe(item):
+        return f"the internal power of {item.pin} from {item.related or 'the pin itself'}"
+
+    theirs = matched(kits, kit_cells, lambda found: found.energies, describe)
+    mine = matched(libraries, corners, lambda found: found.energies, describe)
+    for key, found in mine.items():
+        if key not in theirs:
+            raise DatasheetError(f"{shown_path(kits[0].path)}: {kit_name} lacks "
+                                 f"{describe(found[libraries[0].corner])}, which {cell.name} "
+                                 "has")
+
+    # read both cells at the first point of each kit table
+    rows, left = [], []
+    for key, found in theirs.items():
+        first = found[kits[0].corner]
+        related = first.related or "itself"
+        if key not in mine:
+            if first.pin in absent:
+                left.append(first.pin)
+                continue
+            raise DatasheetError(f"{shown_path(libraries[0].path)}: {cell.name} lacks "
+                                 f"{describe(first)}, which the kit file gives for {kit_name}")
+        own = mine[key][libraries[0].corner]
+        if set(own.tables) != set(first.tables):
+            raise DatasheetError(f"{cell.name}/{first.pin} from {related} has "
+                                 f"{', '.join(sorted(own.tables))}, but {kit_name} has "
+                                 f"{', '.join(sorted(first.tables))}")
+        for kind in liberty.POWER_KINDS:
+            if kind not in first.tables:
+                continue
+            other = corner_tables(found, kits, kind,
+                                  f"{kit_name}/{first.pin} has no {kind} from {related}")
+            spot = same_points(f"{kit_name}/{first.pin} {kind} from {related}", other)
+            tables = corner_tables(mine[key], libraries, kind,
+                                   f"{cell.name}/{first.pin} has no {kind} from {related}")
+            entries = []
+            for library, reference in zip(libraries, kits):
+                own_value = entry_at(tables[library.corner], spot,
+                                     f"{cell.name}/{first.pin} {kind} from {related} at "
+                                     f"{library.corner}")
+                kit_value = entry_at(other[reference.corner], spot, kit_name)
+                entries.append(f"{figure(own_value * 1000)} / {figure(kit_value * 1000)}")
+            rows.append([event_name(first, kind), first.related or "none",
+                         point(spot[0] * 1000),
+                         point(spot[1] * 1000) if spot[1] is not None else "n/a", *entries])
+    if not rows:
+        raise DatasheetError(f"{shown_path(kits[0].path)} gives no internal power of {kit_name}")
+    lines = ["", f"Internal energy per event, {cell.name} first, in fJ from the same files, at "
+             f"the fastest input slew and, for an output event, the smallest load of the kit "
+             f"file. As in the power table, the energy that charges the load is excluded.", "",
+             table(["Event", "Related pin", "Slew (ps)", "Load (fF)"]
+                   + [f"{library.corner} (fJ)" for library in libraries], rows)]
+    if left:
+        names = sorted(set(left))
+        lines += ["", f"{cell.name} has no {' or '.join(names)} pin, so the "
+                  f"{' and '.join(names)} energies of {kit_name} are not compared."]
+    if toggles(cell):
+        clock = cell.ff.get("clocked_on", "CLK")
+        lines += ["", f"Note that the {clock} energies of {cell.name} are measured with "
+                  f"RESET_B low, because every rising {clock} edge toggles it, while those of "
+                  f"{kit_name} are measured with D equal to Q. Neither is the energy of a "
+                  f"count, which is compared below."]
+    return lines
+
+
+def count_comparison(cell, kit_name, libraries, corners, kits, kit_cells, folder):
+    """Supply energy of whole counts, the toggle bit against the kit flip-flop as a loop"""
+    mine = count_energy(folder, cell.name, libraries)
+    theirs = count_energy(folder, kit_name, kits)
+    for name in ("slew", "period", "load"):
+        if not math.isclose(mine[name], theirs[name], rel_tol=1e-9):
+            raise DatasheetError(f"{shown_path(mine['path'])} and {shown_path(theirs['path'])} "
+                                 f"differ in {name}: {mine[name]:g} and {theirs[name]:g}")
+    clock = cell.ff.get("clocked_on", "CLK")
+    rows = [[label] + [f"{figure(mine['corners'][library.corner][index])} / "
+                       f"{figure(theirs['corners'][reference.corner][index])}"
+                       for library, reference in zip(libraries, kits)]
+            for index, label in enumerate(("count that sets Q", "count that clears Q", "mean"))]
+
+    # add the charge of the CLK pin, which the clock's driver supplies
+    charge, total = [f"{clock} pin, C V2"], [f"mean with the {clock} pin"]
+    for library, reference in zip(libraries, kits):
+        pins = [found.pin(clock) for found in (corners[library.corner],
+                                               kit_cells[reference.corner])]
+        if any(pin is None or pin.capacitance is None for pin in pins):
+            raise DatasheetError(f"{clock} capacitance of {cell.name} or {kit_name} is missing "
+                                 f"at {library.corner}")
+        energies = [pin.capacitance * library.vdd ** 2 * 1000 for pin in pins]
+        means = [mine["corners"][library.corner][2], theirs["corners"][reference.corner][2]]
+        charge.append(" / ".join(figure(value) for value in energies))
+        total.append(" / ".join(figure(a + b) for a, b in zip(means, energies)))
+    rows += [charge, total]
+
+    load = mine["load"]
+    rising = per_corner({library.corner: load * library.vdd ** 2 for library in libraries},
+                        lambda value: f"{figure(value)} fJ")
+    files = " and ".join(f"`{shown_path(found['path'])}`" for found in (mine, theirs))
+    return ["", f"A count is a rising {clock} edge that toggles Q and the falling edge after "
+            f"it. The table gives the energy drawn from VDD over one count that sets Q, one "
+            f"that clears it and their mean, {cell.name} first and {kit_name} with D tied to "
+            f"Q_N outside the cell second, in fJ. Both cells count from reset with "
+            f"{point(mine['slew'] * 1000)} ps {clock} edges, a period of {mine['period']:g} ns "
+            f"and {point(load)} fF on Q and on Q_N, on their extracted netlists. The figures "
+            f"are whole supply energies, so each count includes the C V2 of the output that "
+            f"rises in it ({rising}). The driver of {clock} supplies the pin's own charge on "
+            f"top, which the last two rows give from the {clock} capacitance of the Liberty "
+            f"files. The counts are from {files}, written by {COUNT}.", "",
+            table(["Figure"] + [f"{library.corner} (fJ)" for library in libraries], rows)]
 
 
 def interpolated(found, slew, load, where):
@@ -926,7 +1147,7 @@ def drawn_layers(gds):
     return found
 
 
-def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder):
+def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder, count_folder):
     if cell_name not in KIT_CELLS:
         raise DatasheetError(f"no kit cell is named for {cell_name}; add it to KIT_CELLS in "
                              "adtally.datasheet")
@@ -988,7 +1209,8 @@ def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder):
             raise DatasheetError(f"{shown_path(reference.path)} is at {reference.condition}, but "
                                  f"{shown_path(library.path)} is at {library.condition}")
         kit_cells[reference.corner] = load_cell(reference, kit_name)
-    lines += compare_section(cell, kit_name, libraries, corners, kits(), kit_cells, size) + [""]
+    lines += compare_section(cell, kit_name, libraries, corners, kits(), kit_cells, size,
+                             count_folder) + [""]
     return "\n".join(lines)
 
 
@@ -1036,6 +1258,8 @@ def main(argv=None):
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--clock-slew", default=str(ROOT / "build" / "clock_slew"))
+    parser.add_argument("--count-energy", default=str(ROOT / "build" / "count_energy"),
+                        help="folder of the energy-per-count records")
     parser.add_argument("--config", default=str(CONFIG))
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -1087,7 +1311,7 @@ def main(argv=None):
         for name in cells:
             print(f"datasheet: {name}", flush=True)
             pages[name] = page(name, libraries, kits, arguments.lef, arguments.gds,
-                               arguments.clock_slew)
+                               arguments.clock_slew, arguments.count_energy)
         out.mkdir(parents=True, exist_ok=True)
         for name, text in pages.items():
             (out / f"{name}.md").write_text(text)
