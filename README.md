@@ -133,9 +133,9 @@ The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its
 
 ### Datasheets
 
-Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. Every table names the file it was read from.
+Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. The comparison covers delay, transition, input capacitance, leakage, the internal energy of every event and the area. The toggle bit's page also compares the supply energy of a whole count with that of sg13g2_dfrbp_1 with D tied to Q_N, as measured by `python -m adtally.characterize.count` (see Characterisation, section Energy per count). Every table names the file it was read from.
 
-`make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/kit/`, the clock-slew sweep in `build/clock_slew/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.
+`make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/kit/`, the clock-slew sweep in `build/clock_slew/`, the count-energy records in `build/count_energy/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.
 
 ## Counter slice and routed block
 

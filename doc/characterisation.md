@@ -28,6 +28,21 @@ The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken a
 
 `python -m adtally.characterize.clockslew` wires each clocked cell as a toggle loop and slows one CLK edge at a time until the loop fails to toggle exactly once per rising edge. For `adtally_dfrtn_1` D is tied to Q_N outside the cell. `adtally_tbit_1` has the loop inside, and its Q_N carries 1 fF. The search runs at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, in 8 geometric steps from 0.05 ns to 20 ns. Each cell gets its own record, `build/clock_slew/CELL.json`, and `--cell` limits a run to one cell. `adtally_dfrtn_1` passes at 20 ns everywhere. CLK's max_transition is the shortest limit, capped at 1.263 ns, the slowest slew of the tables. The characteriser never uses a slower CLK edge.
 
+## Energy per count
+
+The internal energy tables give each event alone, and the toggle bit's CLK energies are measured with RESET_B low, so they cannot be added up to the energy of counting. `python -m adtally.characterize.count` therefore simulates whole counts. It runs the extracted `adtally_tbit_1` and `sg13g2_dfrbp_1` with D tied to Q_N outside the cell, each with 1 fF on Q and on Q_N, at tt and ss. RESET_B rises at 0.2 ns with CLK low, and two counts follow with 18.6 ps CLK edges and a period of 3 ns. The current of the VDD source is integrated from 10 ps before a rising CLK ramp starts to 10 ps before the next one starts, so each window holds the rising edge that toggles Q and the falling edge after it. The first count sets Q and the second clears it. A run stops with an error when Q or Q_N is more than 10 % of the supply from its expected rail at the start of a window, just before its falling edge or at its end.
+
+The figure is the whole energy drawn from VDD, loads included, so each count holds the C V2 of the 1 fF output that rises in it (1.44 fJ at tt). The charge of the CLK pin comes from the clock's driver and is not included. Each cell gets its own record, `build/count_energy/CELL.json`, with both corners, each count and their mean, the netlist's SHA-256 digest and the command, and `make lib` writes them after the kit cells. The run at commit 150c857 (`--workers 4`) gave these figures in 5.4 CPU seconds of ngspice:
+
+| Cell | Corner | Count that sets Q (fJ) | Count that clears Q (fJ) | Mean (fJ) |
+|---|---|---|---|---|
+| adtally_tbit_1 | tt | 19.67 | 32.46 | 26.07 |
+| adtally_tbit_1 | ss | 15.89 | 26.05 | 20.97 |
+| sg13g2_dfrbp_1 | tt | 55.55 | 60.59 | 58.07 |
+| sg13g2_dfrbp_1 | ss | 44.88 | 49.03 | 46.95 |
+
+The test `test_energy_per_count_against_a_second_simulation` simulates the extracted toggle bit again at tt with its own deck, a PULSE clock of 4 ns period, and integrates the supply current over two whole counts and over each count. The counts of `adtally.characterize.count` must agree with them within 10 %, both summed and one by one. The single counts are needed because in a steady count every window of two periods holds the same four edges, so only a single count shows a window that opens on the falling edge instead of the rising one. In a run of the test at commit 65a3a78 the deck gave 52.25 fJ for the two counts against 52.13 fJ from `adtally.characterize.count`, and 19.72 fJ and 32.53 fJ for the single counts. Windows that open half a period early gave 28.41 fJ and 23.84 fJ, well outside the tolerance.
+
 ## Cost
 
 A clean run of `.ci/run` at commit 5045307 on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:

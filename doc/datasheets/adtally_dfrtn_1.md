@@ -152,4 +152,21 @@ Input capacitance and leakage, adtally_dfrtn_1 first, from the same files:
 | leakage least (pW) | 209 / 432 | 757 / 2139 |
 | leakage most (pW) | 373 / 592 | 1929 / 3137 |
 
+Internal energy per event, adtally_dfrtn_1 first, in fJ from the same files, at the fastest input slew and, for an output event, the smallest load of the kit file. As in the power table, the energy that charges the load is excluded.
+
+| Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
+|---|---|---|---|---|---|
+| CLK rises | none | 18.6 | n/a | -1.17 / 9.33 | -0.84 / 7.64 |
+| CLK falls | none | 18.6 | n/a | 5.32 / 13.0 | 4.22 / 10.5 |
+| D rises | none | 18.6 | n/a | 3.03 / 8.03 | 2.48 / 6.61 |
+| D falls | none | 18.6 | n/a | 3.72 / 8.42 | 2.98 / 6.86 |
+| RESET_B rises | none | 18.6 | n/a | -3.12 / -3.92 | -2.46 / -3.10 |
+| RESET_B falls | none | 18.6 | n/a | 3.10 / 3.93 | 2.45 / 3.16 |
+| Q rises | CLK | 18.6 | 1 | 7.07 / 25.4 | 5.79 / 20.6 |
+| Q falls | CLK | 18.6 | 1 | 10.4 / 27.1 | 8.44 / 21.9 |
+| Q falls | RESET_B | 18.6 | 1 | 57.4 / 33.5 | 43.7 / 27.0 |
+| Q_N rises | CLK | 18.6 | 1 | 10.4 / 27.1 | 8.44 / 21.9 |
+| Q_N falls | CLK | 18.6 | 1 | 7.07 / 25.4 | 5.79 / 20.6 |
+| Q_N rises | RESET_B | 18.6 | 1 | 57.4 / 33.5 | 43.7 / 27.0 |
+
 adtally_dfrtn_1 is 9.12 x 3.36 um (30.64 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`), so adtally_dfrtn_1 takes 58 % of its area.

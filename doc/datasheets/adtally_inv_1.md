@@ -75,4 +75,11 @@ Input capacitance and leakage, adtally_inv_1 first, from the same files:
 | leakage least (pW) | 35.3 / 37.5 | 131 / 132 |
 | leakage most (pW) | 73.8 / 78.5 | 425 / 475 |
 
+Internal energy per event, adtally_inv_1 first, in fJ from the same files, at the fastest input slew and, for an output event, the smallest load of the kit file. As in the power table, the energy that charges the load is excluded.
+
+| Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
+|---|---|---|---|---|---|
+| Y rises | A | 18.6 | 1 | 3.42 / 3.58 | 2.86 / 3.00 |
+| Y falls | A | 18.6 | 1 | -0.62 / -0.62 | -0.32 / -0.29 |
+
 adtally_inv_1 is 1.44 x 3.36 um (4.84 um2). sg13g2_inv_1 is 1.44 x 3.78 um (5.44 um2, from the kit's `sg13g2_stdcell.lef`), so adtally_inv_1 takes 89 % of its area.

@@ -155,4 +155,33 @@ Input capacitance and leakage, adtally_tbit_1 first, from the same files:
 
 adtally_tbit_1 has no D pin, because its data comes from inside the cell, so the D capacitance of sg13g2_dfrbp_1 is not compared.
 
+Internal energy per event, adtally_tbit_1 first, in fJ from the same files, at the fastest input slew and, for an output event, the smallest load of the kit file. As in the power table, the energy that charges the load is excluded.
+
+| Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
+|---|---|---|---|---|---|
+| CLK rises | none | 18.6 | n/a | 1.04 / 9.33 | 0.95 / 7.64 |
+| CLK falls | none | 18.6 | n/a | 7.19 / 13.0 | 5.74 / 10.5 |
+| RESET_B rises | none | 18.6 | n/a | 5.75 / -3.92 | 4.65 / -3.10 |
+| RESET_B falls | none | 18.6 | n/a | 8.86 / 3.93 | 7.16 / 3.16 |
+| Q rises | CLK | 18.6 | 1 | 9.95 / 25.4 | 8.10 / 20.6 |
+| Q falls | CLK | 18.6 | 1 | 13.9 / 27.1 | 11.2 / 21.9 |
+| Q falls | RESET_B | 18.6 | 1 | 56.2 / 33.5 | 43.2 / 27.0 |
+| Q_N rises | CLK | 18.6 | 1 | 13.9 / 27.1 | 11.2 / 21.9 |
+| Q_N falls | CLK | 18.6 | 1 | 9.95 / 25.4 | 8.10 / 20.6 |
+| Q_N rises | RESET_B | 18.6 | 1 | 56.2 / 33.5 | 43.2 / 27.0 |
+
+adtally_tbit_1 has no D pin, so the D energies of sg13g2_dfrbp_1 are not compared.
+
+Note that the CLK energies of adtally_tbit_1 are measured with RESET_B low, because every rising CLK edge toggles it, while those of sg13g2_dfrbp_1 are measured with D equal to Q. Neither is the energy of a count, which is compared below.
+
+A count is a rising CLK edge that toggles Q and the falling edge after it. The table gives the energy drawn from VDD over one count that sets Q, one that clears it and their mean, adtally_tbit_1 first and sg13g2_dfrbp_1 with D tied to Q_N outside the cell second, in fJ. Both cells count from reset with 18.6 ps CLK edges, a period of 3 ns and 1 fF on Q and on Q_N, on their extracted netlists. The figures are whole supply energies, so each count includes the C V2 of the output that rises in it (1.44 fJ at tt, 1.17 fJ at ss). The driver of CLK supplies the pin's own charge on top, which the last two rows give from the CLK capacitance of the Liberty files. The counts are from `build/count_energy/adtally_tbit_1.json` and `build/count_energy/sg13g2_dfrbp_1.json`, written by `python -m adtally.characterize.count`.
+
+| Figure | tt (fJ) | ss (fJ) |
+|---|---|---|
+| count that sets Q | 19.7 / 55.6 | 15.9 / 44.9 |
+| count that clears Q | 32.5 / 60.6 | 26.0 / 49.0 |
+| mean | 26.1 / 58.1 | 21.0 / 47.0 |
+| CLK pin, C V2 | 6.49 / 4.77 | 5.11 / 3.73 |
+| mean with the CLK pin | 32.6 / 62.8 | 26.1 / 50.7 |
+
 adtally_tbit_1 is 9.12 x 3.36 um (30.64 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`). It needs sg13g2_inv_1 (5.44 um2) beside it for the same job, 58.06 um2 together, and adtally_tbit_1 takes 53 % of that area.
