@@ -62,16 +62,14 @@ def middle(cell):
         cell.pad(x, t4)
     cell.pad_beside(8080, t4, 8190)
     m1(8000, t4 - half - 50, 8160, t4 + half + 50)
-    for x in (2550, 4590):
-        m1(x - 130, t4 - half, x + 130, t4 + half)
     for x in VIAS_T4:
         m1(x - 150, t4 - 155, x + 150, t4 + 155)
         canvas.via1(x, t4)
 
-    # Pads above the PMOS, left of their gates and clear of the VDD straps
+    # Pads above the PMOS, left of their gates and clear of the VDD straps; the XX and Z
+    # wiring on t7 below covers their Metal1
     for x, pad_x in PADS_T7.items():
         cell.pad_beside(pad_x, t7, x)
-        m1(pad_x - 130, t7 - half, pad_x + 130, t7 + half)
 
     # XX gate carried over the CLK column to the lone PMOS MP6
     poly(3060, t7 + pad_half - length, 4080 + length // 2, t7 + pad_half)
@@ -85,7 +83,8 @@ def middle(cell):
     strap(1785, n_contact_y, t7 + 80)
     m1(1705, t7 - 80, 3055, t7 + 80)
 
-    # YY: NMOS drain up to t4 and t5, PMOS drain down to t5, both YY gates on t4
+    # YY: NMOS drain up to t4 and t5, PMOS drain down to t5, both YY gates on t4, whose
+    # pads' Metal1 lies inside this strip
     m1(2420, t4 - 80, 4720, t4 + 80)
     strap(3315, n_contact_y, t5 + 80)
     m1(2725, t5 - 80, 3395, t5 + 80)
@@ -107,9 +106,9 @@ def layout(canvas, schematic):
     canvas = cell.canvas
     m1, m2, strap = cell.m1, cell.m2, cell.strap
 
-    # Strips and contacts
+    # Strips and contacts, those of Y and Q's NMOS under their via landings
     cell.strips(N_STRIPS, P_STRIPS)
-    cell.contacts(N_CONTACTS, P_CONTACTS)
+    cell.contacts(N_CONTACTS, P_CONTACTS, bare_n=(3825, 7425), bare_p=(3825,))
 
     # Pads below the NMOS
     for x in PADS_T1:

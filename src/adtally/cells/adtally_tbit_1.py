@@ -33,9 +33,9 @@ def layout(canvas, schematic):
     canvas = cell.canvas
     m1, m2, poly, strap = cell.m1, cell.m2, cell.poly, cell.strap
 
-    # Strips and contacts
+    # Strips and contacts, those of Y under their via landings
     cell.strips(N_STRIPS, P_STRIPS)
-    cell.contacts(N_CONTACTS, P_CONTACTS, bare=(NARROW_PATCH,))
+    cell.contacts(N_CONTACTS, P_CONTACTS, bare_n=(3825,), bare_p=(3825, NARROW_PATCH))
 
     # Pads below the NMOS
     for x in PADS_T1:

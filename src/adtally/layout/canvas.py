@@ -6,6 +6,12 @@ from adtally import kit
 from adtally.layout import DrawError
 
 
+def inside(inner, outer):
+    """True when `inner` lies in `outer`, edges shared or not"""
+    return (outer.left <= inner.left and inner.right <= outer.right
+            and outer.bottom <= inner.bottom and inner.top <= outer.top)
+
+
 class Canvas:
     def __init__(self, name, template, width):
         if not template.is_width(width):
@@ -18,7 +24,7 @@ class Canvas:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self._layers = {}
-        self._drawn = set()
+        self._drawn = {}
         self.contact_size = kit.rule_nm("Cnt_a")
         self.contact_space = kit.rule_nm("Cnt_b")
         self.contact_enclosure = kit.rule_nm("Cnt_c")
@@ -30,11 +36,18 @@ class Canvas:
         return self._layers[name]
 
     def box(self, layer, x1, y1, x2, y2):
-        # Refuse exact repeats, because deleting one copy of a doubled shape changes nothing
+        # Refuse a repeat or a shape inside another of its layer, because deleting the inner
+        # one would change nothing and a deletion fault there could never be caught
         shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        if (layer, shape) in self._drawn:
-            raise DrawError(f"{self.name}: {layer} {shape} is drawn twice")
-        self._drawn.add((layer, shape))
+        drawn = self._drawn.setdefault(layer, [])
+        for other in drawn:
+            if other == shape:
+                raise DrawError(f"{self.name}: {layer} {shape} is drawn twice")
+            if inside(shape, other):
+                raise DrawError(f"{self.name}: {layer} {shape} lies inside {other}")
+            if inside(other, shape):
+                raise DrawError(f"{self.name}: {layer} {shape} holds {other}")
+        drawn.append(shape)
         self.cell.shapes(self._layer(layer)).insert(shape)
 
     def contact(self, x, y):

@@ -125,16 +125,20 @@ class Columns:
                 self.canvas.box("Activ.drawing", x - grow, self.p_high,
                                 x + grow, self.p_low + self.widths[pmos])
 
-    def contacts(self, n_contacts, p_contacts, bare=()):
+    def contacts(self, n_contacts, p_contacts, bare_n=(), bare_p=()):
         """Source and drain contacts, each with a Metal1 patch capped along x unless bare,
-        and a strap to the rail for each VSS and VDD contact"""
+        and a strap to the rail for each VSS and VDD contact
+
+        A bare contact gets its Metal1 from the recipe, which draws a landing over it.
+        """
         half = self.half
         for x in n_contacts:
             self.canvas.contact(x, self.n_contact_y)
-            self.m1(x - 130, self.n_contact_y - half, x + 130, self.n_contact_y + half)
+            if x not in bare_n:
+                self.m1(x - 130, self.n_contact_y - half, x + 130, self.n_contact_y + half)
         for x in p_contacts:
             self.canvas.contact(x, self.p_contact_y)
-            if x not in bare:
+            if x not in bare_p:
                 self.m1(x - 130, self.p_contact_y - half, x + 130, self.p_contact_y + half)
 
         # Rail straps
