@@ -64,6 +64,7 @@ BLOCK := build/block
 step = /usr/bin/time -f "block $(1): %e s wall, %U s user + %S s system CPU"
 
 block: cells
+	@$(BIN)/python -m adtally.kit rcx-rules >/dev/null
 	@mkdir -p $(BLOCK)
 	rm -f $(BLOCK)/adtally_block.odb $(BLOCK)/adtally_block.def $(BLOCK)/adtally_block.gds \
 		$(BLOCK)/adtally_block.spef

@@ -7,18 +7,31 @@ proc setting {name default} {
   return $default
 }
 
+# OpenRCX rules of the flow's platform, found as adtally.kit finds them
+proc rcx_rules {} {
+  set rules platforms/ihp-sg13g2/IHP_rcx_patterns.rules
+  set flow_home [setting FLOW_HOME ""]
+  if {$flow_home == ""} {
+    error "FLOW_HOME is not set; it must name the OpenROAD flow folder that holds $rules"
+  }
+  set path [file join $flow_home $rules]
+  if {![file isfile $path]} {
+    error "$path does not exist; FLOW_HOME must name the OpenROAD flow folder that holds $rules"
+  }
+  return $path
+}
+
 set out [setting BLOCK_OUT build/block]
 set database $out/adtally_block.odb
 set spef $out/adtally_block.spef
-set rules [setting BLOCK_RCX_RULES $::env(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules]
 
 if {[catch {
-  foreach file [list $database $rules] {
-    if {![file exists $file]} {
-      error "$file does not exist"
-    }
-  }
+  # Drop an old SPEF first, so a run that stops leaves none behind
   file delete -force $spef $spef.part
+  set rules [rcx_rules]
+  if {![file exists $database]} {
+    error "$database does not exist"
+  }
 
   # Extract the routed wires with the platform's OpenRCX rules
   read_db $database

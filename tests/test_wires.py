@@ -1,6 +1,9 @@
 """Wire load of the routed block"""
 
+import os
 from pathlib import Path
+import subprocess
+import sys
 
 import pytest
 
@@ -10,6 +13,7 @@ from conftest import ROOT
 CASES = Path(__file__).parent / "cases"
 TECH_LEF = kit.tech_lef()
 BLOCK = ROOT / "build" / "block"
+RULES = "platforms/ihp-sg13g2/IHP_rcx_patterns.rules"
 
 
 def small(def_text=None, spef_text=None, pattern="carry[[]*[]]"):
@@ -88,3 +92,69 @@ def test_routed_carry_wire_against_the_lef_estimate():
     print(f"{net}: {length:.2f} um, {by_lef:.3f} fF by the LEF, {by_rcx:.3f} fF by OpenRCX")
     assert length > 1.0
     assert 0.5 < by_rcx / by_lef < 2.0
+
+
+def run_wires(tmp_path, flow_home):
+    environment = dict(os.environ, BLOCK_OUT=str(tmp_path))
+    environment.pop("FLOW_HOME", None)
+    if flow_home is not None:
+        environment["FLOW_HOME"] = str(flow_home)
+    stale = tmp_path / "adtally_block.spef"
+    stale.write_text("*SPEF left by an earlier run\n")
+    # openroad may print its Tcl errors to either stream
+    print("running block/wires.tcl with FLOW_HOME", flow_home or "unset")
+    result = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", "block/wires.tcl"],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    return result
+
+
+def test_wires_without_flow_home_stop_with_the_rules_named(tmp_path):
+    result = run_wires(tmp_path, None)
+    assert result.returncode != 0
+    assert f"wires: FLOW_HOME is not set; it must name the OpenROAD flow folder that holds " \
+           f"{RULES}" in result.stdout + result.stderr
+    assert not list(tmp_path.glob("*.spef*"))
+
+
+def test_wires_with_flow_home_lacking_the_rules_stop(tmp_path):
+    empty = tmp_path / "flow"
+    (empty / "platforms" / "ihp-sg13g2").mkdir(parents=True)
+    result = run_wires(tmp_path, empty)
+    assert result.returncode != 0
+    assert f"wires: {empty / RULES} does not exist; FLOW_HOME must name" in \
+        result.stdout + result.stderr
+    assert not list(tmp_path.glob("*.spef*"))
+
+
+def test_kit_finds_the_rules_under_flow_home(tmp_path, monkeypatch):
+    rules = tmp_path / RULES
+    rules.parent.mkdir(parents=True)
+    rules.write_text("Extraction Rules for OpenRCX\n")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    assert kit.rcx_rules() == rules
+
+
+@pytest.mark.parametrize("flow_home, message", [
+    (None, "FLOW_HOME is not set"),
+    ("", "FLOW_HOME is not set"),
+    ("nokit", "does not exist; FLOW_HOME must name"),
+])
+def test_kit_without_the_rules_fails(tmp_path, monkeypatch, flow_home, message):
+    if flow_home is None:
+        monkeypatch.delenv("FLOW_HOME", raising=False)
+    else:
+        monkeypatch.setenv("FLOW_HOME", flow_home and str(tmp_path / flow_home))
+    with pytest.raises(kit.KitError, match=message):
+        kit.rcx_rules()
+
+
+@pytest.mark.parametrize("arguments, code", [(["rcx-rules"], 1), (["rules"], 2), ([], 2)])
+def test_kit_command_without_the_rules_fails(arguments, code):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
+    environment.pop("FLOW_HOME", None)
+    result = subprocess.run([sys.executable, "-m", "adtally.kit", *arguments], env=environment,
+                            capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == code
+    assert result.stdout == ""

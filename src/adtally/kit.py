@@ -4,6 +4,7 @@ import functools
 import json
 import os
 from pathlib import Path
+import sys
 import xml.etree.ElementTree as ElementTree
 
 KIT = "ihp-sg13g2"
@@ -33,6 +34,22 @@ def stdcell():
 
 def tech_lef():
     return stdcell() / "lef" / "sg13g2_tech.lef"
+
+
+# OpenRCX rules of the OpenROAD flow's platform, under FLOW_HOME
+RCX_RULES = Path("platforms") / KIT / "IHP_rcx_patterns.rules"
+
+
+def rcx_rules():
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise KitError(f"FLOW_HOME is not set; it must name the OpenROAD flow folder that holds "
+                       f"{RCX_RULES}")
+    path = Path(flow_home) / RCX_RULES
+    if not path.is_file():
+        raise KitError(f"{path} does not exist; FLOW_HOME must name the OpenROAD flow folder "
+                       f"that holds {RCX_RULES}")
+    return path
 
 
 @functools.cache
@@ -72,3 +89,22 @@ def rule_nm(name):
         return round(float(rules()[name]) * 1000)
     except KeyError:
         raise KitError(f"the kit's DRC deck has no rule {name}") from None
+
+
+def main(argv=None):
+    names = sys.argv[1:] if argv is None else argv
+    if names != ["rcx-rules"]:
+        print("usage: python -m adtally.kit rcx-rules", file=sys.stderr)
+        return 2
+
+    # print the rules' path, or stop with the reason it cannot be found
+    try:
+        print(rcx_rules())
+    except KitError as error:
+        print(f"kit: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

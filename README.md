@@ -6,7 +6,7 @@ The library is generated. Each cell has a hand-written schematic (`cells/CELL.cd
 
 ## Quick start
 
-You need Python 3.11, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout, OpenROAD and the `signoff` command on your `PATH`.
+You need Python 3.11, GNU make, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic, Netgen, KLayout, OpenROAD and the `signoff` command on your `PATH`. `FLOW_HOME` must name the OpenROAD flow folder, whose `platforms/ihp-sg13g2/IHP_rcx_patterns.rules` holds the OpenRCX rules that the routed block's wire extraction reads.
 
 To set up a virtual environment and build the library with the default template (55 um pitch, 16 rows):
 
@@ -139,7 +139,7 @@ Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.
 
 ## Counter slice and routed block
 
-`make block` places and routes the test block `adtally_block` from its hand-written netlist `block/adtally_block.v`. The netlist holds the counter slice, eight toggle bits in a ripple chain with Q_N of each bit on CLK of the next, and one instance of every other logic row cell. OpenROAD places one bit per row with a tap at each end and every other row flipped, fills every gap with `adtally_fill_1`, joins the rails to VDD and VSS straps, and routes on the template's tracks from Metal2 to Metal4, with each Q as a pin on a Metal2 track at the top edge. KLayout then merges the routed DEF with the cells' GDS, and OpenRCX extracts the wires (`python -m adtally.wires` lists the load of each carry net). The target prints the time of every step. It stops on any OpenROAD error, any routing violation, an empty site left after filling or a rail without a via to its strap, and it leaves no database from a run that did not finish. Sign-off's `routed` check runs the kit's DRC and LVS on the merged GDS. The slice's area against the kit's cells and the block's figures are in `doc/slice.md`.
+`make block` places and routes the test block `adtally_block` from its hand-written netlist `block/adtally_block.v`. The netlist holds the counter slice, eight toggle bits in a ripple chain with Q_N of each bit on CLK of the next, and one instance of every other logic row cell. OpenROAD places one bit per row with a tap at each end and every other row flipped, fills every gap with `adtally_fill_1`, joins the rails to VDD and VSS straps, and routes on the template's tracks from Metal2 to Metal4, with each Q as a pin on a Metal2 track at the top edge. KLayout then merges the routed DEF with the cells' GDS, and OpenRCX extracts the wires (`python -m adtally.wires` lists the load of each carry net). Without the OpenRCX rules under `FLOW_HOME`, `make block` stops before placement with a message that names the file (`python -m adtally.kit rcx-rules` prints the path it uses). The target prints the time of every step. It stops on any OpenROAD error, any routing violation, an empty site left after filling or a rail without a via to its strap, and it leaves no database from a run that did not finish. Sign-off's `routed` check runs the kit's DRC and LVS on the merged GDS. The slice's area against the kit's cells and the block's figures are in `doc/slice.md`.
 
 ## Sign-off
 
