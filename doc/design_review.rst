@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Cases 15 to 18 come from one more review of the changed plan, which worked them with small ngspice runs on the kit's models. Cases 19 to 21 come from two probes made outside the project at the same time: a routing run of the inverter and tap in OpenROAD, merged and run through the kit's DRC deck, and a schematic study of a reset TSPC flip-flop with keepers. Cases 22 to 29 come from a third review, made after the flip-flop, the tap repair and the BiCMOS study, which worked by reading and arithmetic and checked case 22 with one ngspice run at ff, 1.32 V and 125 C. Two of them, 28 and 29, come from probes of the built flip-flop made outside the project: a routed ripple counter and a draw of single-shape deletions in its layout. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
+Cases 1 to 10 come from the review of the library plan made before design work, which worked them with small ngspice runs on the kit's models and one run of the kit's DRC deck. Cases 11 to 14 come from a second review, made by reading the plan, and are entered here because they hold for the plan as written. Cases 15 to 18 come from one more review of the changed plan, which worked them with small ngspice runs on the kit's models. Cases 19 to 21 come from two probes made outside the project at the same time: a routing run of the inverter and tap in OpenROAD, merged and run through the kit's DRC deck, and a schematic study of a reset TSPC flip-flop with keepers. Cases 22 to 29 come from a third review, made after the flip-flop, the tap repair and the BiCMOS study, which worked by reading and arithmetic and checked case 22 with one ngspice run at ff, 1.32 V and 125 C. Two of them, 28 and 29, come from probes of the built flip-flop made outside the project: a routed ripple counter and a draw of single-shape deletions in its layout. Cases 30 to 36 come from a fourth review, made after the characteriser, the toggle bit, the fill cell and the routed block, which worked by reading, arithmetic and one ngspice run on the kit's models. Two of them, 35 and 36, come from probes made outside the project: a build with FLOW_HOME unset and a draw of single-shape deletions in the toggle bit's layout. Each row gives the case, its severity, the fix taken into the design, and what covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``, which stays printed by CI until that part arrives.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,38 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - low
      - The canvas refuses a shape that repeats one already drawn on the same layer, and the flip-flop draws each of its pin wires once.
      - ``tests/test_canvas.py`` (an exact repeat is refused, overlapping unequal shapes and the same box on another layer are accepted).
+   * - 30
+     - A BiCMOS P latch that reuses the release gates of the N latch has them forced by CLK high, which is its transparent phase. After it writes 0 and CLK rises to release it, the gate that feeds the pull-down's base stays low, so the latch goes on sinking the line while another pixel drives 1, and the line stalls near 0.77 V.
+     - high
+     - The release gates of ``adtally_bplatch_1`` take the inverted clock, so every path that can drive Q has a series device off while CLK is high, and each base is clamped while CLK is high.
+     - The release bench on the P latch's schematic after writing 1 and after writing 0, with D toggling while released, at ss and at ff, 1.32 V and 125 C, pending with the cell as ``plan:cell:adtally_bplatch_1``.
+   * - 31
+     - A 2:1 multiplexer in the place of M1 of the BiCMOS N latch conducts while CLK is low whenever the chosen input is 1. The pull-up's completion device and base feed are then each alone, and at ff, 1.32 V and 125 C 255 released drivers leak 10.8 uA where the release rule allows 2.34 uA, a ratio of 4.6.
+     - high
+     - The multiplexer is merged into the clock-forced gate that drives M1's gate and into the places of M3, M4 and M6, so the release stack keeps two devices.
+     - The release bench over all eight states of A0, A1 and S, with S toggling while released, pending with the cell as ``plan:cell:adtally_bnlatch_mux2_1``.
+   * - 32
+     - The BiCMOS latch, two npn13G2 of 6.70 um by 7.11 um, cannot join the routed block as the flow stands. The placement script packs every instance into a row, no row cell may stand beside the macro's P+ Activ (rule NW.c), the fill count stops on the empty sites around it, the power grid never reaches its supply pins, and the rail check counts strap vias per rail height, so a rail piece cut off by the macro would pass unseen.
+     - high
+     - The latch stands outside the rows in a region of its own at the column foot, with an outline that holds every well margin to a neighbour. Its VDD and VSS pins are joined to the block's straps, and the rail check counts strap vias per connected rail piece and per macro supply pin.
+     - Sign-off ``routed`` on the block with the latch and its keepers, and a rail-check case with a rail piece cut off from its strap. Both are pending as ``plan:cell:adtally_block``, ``plan:view:bnlatch_block_lef`` and ``adtally:routed:adtally_buskeep_1``.
+   * - 33
+     - With every cell of the plan, the three of the next release included, CI projects to about 124 CPU-minutes, 74 minutes on two cores against the 60-minute limit. The clock-slew sweeps take half of characterisation today, not a fifth.
+     - high
+     - Characterisation is projected again from measured deck times for all seventeen cells and cut before the cells multiply, by constraint searches that converge in fewer steps, ss searches narrowed from the tt result, one clear side state and a CI clock-slew search that ends at twice the slowest table slew.
+     - The stage times that ``.ci/run`` prints and the characteriser's deck and CPU table. The projection stays open as ``plan:goal:ci_budget``.
+   * - 34
+     - Once the CI clock-slew search ends at 2.53 ns, a changed toggle bit that stops toggling between 2.53 ns and 20 ns passes CI while the committed study still shows 20 ns.
+     - medium
+     - The committed full sweep records the digest of each extracted netlist it swept, and a CI test fails when a swept cell's netlist differs, so a changed cell runs its study again. The hit latch's CI search runs to the slowest HIT edge that its datasheet states.
+     - The CI search still runs to 20 ns today (``python -m adtally.characterize.clockslew`` in ``make clockslew``), so every run sweeps a changed cell over the whole range. The digest test, with a changed netlist as its failing case, comes with the shorter search and stays open as ``plan:goal:ci_budget``.
+   * - 35
+     - With FLOW_HOME unset, ``make block`` stopped in the wire extraction with a raw Tcl error, after the routed database was written.
+     - low
+     - The OpenRCX rules are found under FLOW_HOME as ``adtally.kit`` finds the kit's files. A missing FLOW_HOME or rules file stops ``make block`` and ``.ci/run`` before their first step, and ``block/wires.tcl`` before it writes a SPEF, each with a message that names FLOW_HOME and the file.
+     - ``tests/test_wires.py`` (``block/wires.tcl`` with FLOW_HOME unset and with FLOW_HOME naming a folder without the rules stops with the message and leaves no SPEF, and ``python -m adtally.kit rcx-rules`` fails in the same cases).
+   * - 36
+     - A draw of sixteen single-shape deletions in the toggle bit's layout found fifteen caught by lvs or drc. The one that passed removed a Metal1 rectangle lying wholly inside another, so no deletion there could ever be caught.
+     - low
+     - The canvas refuses a shape that lies wholly inside another shape of its layer, in either drawing order. The flip-flop and the toggle bit no longer draw the contact and pad patches that lay inside their wiring, and every cell was rebuilt with the same merged layers and LEF.
+     - ``tests/test_canvas.py`` (a shape inside another and a shape holding another are refused, one a database unit past its neighbour on any side is accepted, and the same two shapes on different layers are accepted), and the build of every cell.

@@ -145,6 +145,6 @@ Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.
 
 The project is signed off by the machine's `signoff` command, which the project needs but does not ship. `make signoff` runs `signoff run signoff/adtally.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, each row with its reason, and `make pending` prints that list. While it holds a row, no release is cut.
 
-The specification's limits (kind, kit, the tt and ss corners and the toggle bit's area) are locked. They live in `signoff/adtally.limits.toml`, an exact copy of the specification's locked file, which `signoff/adtally.toml` includes and never overrides. You must not edit the copy. A change to a limit comes only through the specification's lock, and `signoff run` checks that the copy still equals it. Everything that follows the implementation, such as the cells, benches, corner Liberty files and views, goes in `signoff/adtally.toml`. The toggle bit's area row stays open in `signoff/pending` as `adtally:spec:tbit_area` until a layout meets it.
+The specification's limits (kind, kit, the tt and ss corners and the toggle bit's area) are locked. They live in `signoff/adtally.limits.toml`, an exact copy of the specification's locked file, which `signoff/adtally.toml` includes and never overrides. You must not edit the copy. A change to a limit comes only through the specification's lock, and `signoff run` checks that the copy still equals it. Everything that follows the implementation, such as the cells, benches, corner Liberty files and views, goes in `signoff/adtally.toml`. The toggle bit's area row stays open in `signoff/pending` as `adtally:spec:tbit_area` until a layout meets it. The row reads the drawing's bounding box, while the kit's Liberty areas that it was set from are cell outlines, so a goal in `signoff/adtally.toml` also bounds sign-off's outline figure `adtally_tbit_1.area_um2` at 29.0 um2, and it stays open as `adtally:goals:adtally_tbit_1.area_um2` until the cell is 17 sites or fewer.
 
 `make extract` writes the extracted netlists (`build/extracted/CELL.spice`) that every simulation of the library uses, including the kit cell used for comparison.
