@@ -77,7 +77,7 @@ These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, whi
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` exist as schematics so far. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the schematic in every `signoff run`. The circuit, the bench results and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`. Their layout comes later, so their drawn checks and extracted rows stand in `signoff/pending`.
 
-The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.3 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 110 ps from CLK to Q rising and 147 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`).
+The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.3 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 110 ps from CLK to Q rising and 147 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`). A whole count (the rising CLK edge that toggles Q and the falling edge after it) draws 26.1 fJ from VDD at tt, against 58.1 fJ for sg13g2_dfrbp_1 with D tied to Q_N, with 1 fF on each output (the run at 150c857 in `doc/characterisation.md`).
 
 | Pin | On-grid access points of `adtally_tbit_1` |
 |---|---|
@@ -114,7 +114,7 @@ After a change to a recipe, a schematic or the template, run `make views`. It co
 
 ### Liberty and Verilog timing
 
-The Liberty files come from the project's own characteriser, which simulates the netlists that `signoff extract` writes with the kit's models at each sign-off corner. `make lib` runs it for every built cell at both corners (`python -m adtally.characterize --workers N`), then for the kit cells at the points that the datasheets print (`--kit`, into `build/kit/`), and then writes the specify blocks into `build/verilog/` (`python -m adtally.verilog`). It needs the clock-slew sweep of each clocked cell first, which `make clockslew` runs. How the tables are measured is described in `doc/characterisation.md`.
+The Liberty files come from the project's own characteriser, which simulates the netlists that `signoff extract` writes with the kit's models at each sign-off corner. `make lib` runs it for every built cell at both corners (`python -m adtally.characterize --workers N`), then for the kit cells at the points that the datasheets print (`--kit`, into `build/kit/`), then simulates whole counts of the toggle bit and of sg13g2_dfrbp_1 with D on Q_N for the datasheet (`python -m adtally.characterize.count`, into `build/count_energy/`), and then writes the specify blocks into `build/verilog/` (`python -m adtally.verilog`). It needs the clock-slew sweep of each clocked cell first, which `make clockslew` runs. How the tables are measured is described in `doc/characterisation.md`.
 
 | Item | Value |
 |---|---|
