@@ -316,15 +316,20 @@ def kit_size(cell):
         raise DatasheetError(f"{path}: cannot read the SIZE of {cell}") from None
 
 
-def clock_slew(folder, cell):
+def record(folder, cell, command):
+    """A cell's JSON record from one of the characteriser's commands, and where it is"""
     path = Path(folder) / f"{cell}.json"
     if not path.is_file():
-        raise DatasheetError(f"{shown_path(path)} is missing; run {CLOCK_SLEW.strip('`')}")
+        raise DatasheetError(f"{shown_path(path)} is missing; run {command.strip('`')}")
     where = shown_path(path)
     try:
-        data = json.loads(path.read_text())
+        return path, where, json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{where}: {error}") from None
+
+
+def clock_slew(folder, cell):
+    path, where, data = record(folder, cell, CLOCK_SLEW)
 
     def value(entry, name, at):
         found = entry.get(name) if isinstance(entry, dict) else None
@@ -381,14 +386,7 @@ def shortest(rows):
 
 def count_energy(folder, cell, libraries):
     """Energy of the two counts of one loop at every corner of the libraries, in fJ"""
-    path = Path(folder) / f"{cell}.json"
-    if not path.is_file():
-        raise DatasheetError(f"{shown_path(path)} is missing; run {COUNT.strip('`')}")
-    where = shown_path(path)
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{where}: {error}") from None
+    path, where, data = record(folder, cell, COUNT)
 
     def value(entry, name, at, positive=True):
         found = entry.get(name) if isinstance(entry, dict) else None
