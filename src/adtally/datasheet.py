@@ -12,6 +12,7 @@ import tomllib
 
 from adtally import kit, lef
 from adtally.characterize import count, liberty
+from adtally.characterize.count import shown_path
 from adtally.characterize.cells import SLEWS
 from adtally.template import Template
 
@@ -169,14 +170,6 @@ class Library:
 
     def has(self, cell):
         return any(group.name == cell for group in self.top.all("cell"))
-
-
-def shown_path(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 @contextmanager
