@@ -36,10 +36,20 @@ def schematic(cell, root=Path(".")):
 def draw_klayout(cell, template, gds_path, root=Path(".")):
     module = recipe(cell)
     parameters = module.parameters
-    canvas = Canvas(cell, template, parameters["sites"] * template.site_width)
-    canvas.frame(psd=parameters.get("psd_band", True))
+    rows = parameters.get("rows")
+    canvas = Canvas(cell, template, parameters["sites"] * template.site_width, rows or 1)
+    if rows is None:
+        canvas.frame(psd=parameters.get("psd_band", True))
     module.layout(canvas, schematic(cell, root))
     canvas.write(gds_path)
+
+
+def is_block(cell):
+    """A recipe that gives its height in rows draws a block, with its own frame"""
+    try:
+        return "rows" in recipe(cell).parameters
+    except BuildError:
+        return False
 
 
 def draw(cell, entry, template, gds_path, root=Path(".")):
@@ -80,7 +90,7 @@ def build(cells=None, template=None, out=Path("build"), root=Path("."), say=prin
         try:
             draw(cell, entries[cell], template, gds_path, root)
             text = lef.write(gds_path, schematic(cell, root), template,
-                             welltap=cell.startswith("adtally_tap"),
+                             block=is_block(cell), welltap=cell.startswith("adtally_tap"),
                              spacer=cell.startswith("adtally_fill"))
             problems = lef.cut_problems(gds_path, cell, text)
             if problems:

@@ -13,13 +13,15 @@ def inside(inner, outer):
 
 
 class Canvas:
-    def __init__(self, name, template, width):
+    def __init__(self, name, template, width, rows=1):
         if not template.is_width(width):
             raise DrawError(f"{name}: width {width} nm is not a whole number of sites")
+        if rows < 1 or rows != int(rows):
+            raise DrawError(f"{name}: {rows} rows is not a whole number of rows")
         self.name = name
         self.template = template
         self.width = width
-        self.height = template.height
+        self.height = int(rows) * template.height
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)

@@ -1,0 +1,268 @@
+"""BiCMOS N latch block recipe"""
+
+from adtally import kit
+from adtally.cdl import CdlError
+from adtally.layout import DrawError, npn
+from adtally.template import METAL1_PITCH
+
+parameters = {
+    "sites": 62,
+    "rows": 3,
+    "slot": 420,
+    "first_slot": 2160,
+    "n_top": 2400,
+    "p_bottom": 6520,
+    "first_track": 2940,
+    "npn_y": 5340,
+    "npn_x": (20160, 25960),
+}
+
+# Gate slots, odd, with the device drawn there: NMOS hang from the channel, PMOS stand on it.
+# MPU is two fingers of half its width.
+NMOS = {1: "MNX", 3: "MNC", 7: "MNA2", 9: "MNA1", 13: "MN5", 15: "MN6", 17: "MNH",
+        21: "MN9", 25: "MN7", 27: "MN2", 29: "MN3", 31: "MND1", 33: "MND2"}
+PMOS = {1: "MPX", 3: "MPC", 7: "MPA1", 9: "MPA2", 13: "MP4C", 15: "MP4", 17: "MPH",
+        21: "MP8", 25: "MP0", 27: "MPU", 29: "MPU", 31: "MP1"}
+FINGERS = {"MPU": 2}
+
+# Diffusion between the gates, by even slot; an inner node has no contact
+N_NETS = {0: "X", 2: "VSS", 4: "CLKB", 6: "VSS", 8: "NA", 10: "A", 12: "G", 14: "N5",
+          16: "VSS", 18: "H", 20: "B2", 22: "VSS", 24: "Q", 26: "B1", 28: "N2", 30: "VSS",
+          32: "ND", 34: "Q"}
+P_NETS = {0: "X", 2: "VDD", 4: "CLKB", 6: "A", 8: "VDD", 10: "A", 12: "VDD", 14: "G",
+          16: "VDD", 18: "H", 20: "B2", 22: "Q", 24: "B1", 26: "U", 28: "Q", 30: "U",
+          32: "VDD"}
+INNER = {"NA", "N5", "N2", "ND"}
+
+# Channel track of each routed net, counted up from the NMOS; D, G and U share one
+TRACKS = {"Q": 0, "H": 1, "B1": 2, "B2": 3, "D": 4, "G": 4, "U": 4, "X": 5, "CLK": 6,
+          "A": 7, "CLKB": 8}
+
+# Input pins at the block's left edge, on the tracks of their nets
+PINS = {"D": "D", "CLK": "CLK", "Q": "Q"}
+PIN_X = (575, 1825)
+PIN_VIA_X = 1680
+
+# Supply rails and ties
+VSS_RAIL = (580, 840)
+VDD_RAIL = (8520, 8780)
+PTAP = (560, 860)
+NTAP = (8500, 8800)
+RAIL_MARGIN = 310
+
+# Metal1 lines and pads in the channel
+LINE = 105
+PAD_M1 = 220
+VIA_CAP = 145
+
+
+def _checked(schematic):
+    """Every device of the schematic drawn once, on the nets it has there"""
+    drawn = {}
+    for nets, devices, kind in ((N_NETS, NMOS, "nmos"), (P_NETS, PMOS, "pmos")):
+        for slot, name in devices.items():
+            device = schematic.device(name)
+            if kind not in device.model:
+                raise CdlError(f"{schematic.name}: {name} is {device.model}, drawn as {kind}")
+            drain, gate, source, _ = (net.upper() for net in device.nets)
+            sides = {nets[slot - 1], nets[slot + 1]}
+            if sides != {drain, source}:
+                raise CdlError(f"{schematic.name}: {name} joins {drain} and {source}, "
+                               f"drawn between {' and '.join(sorted(sides))}")
+            drawn.setdefault(name, []).append((slot, gate))
+    for name, places in drawn.items():
+        if len(places) != FINGERS.get(name, 1):
+            raise CdlError(f"{schematic.name}: {name} is drawn {len(places)} times")
+    models = {"npn13g2"}
+    listed = {device.name for device in schematic.devices if device.model.lower() not in models}
+    if listed != set(drawn):
+        raise CdlError(f"{schematic.name}: the recipe draws {sorted(drawn)}, "
+                       f"the schematic has {sorted(listed)}")
+    return {name: dict(places) for name, places in drawn.items()}
+
+
+def layout(canvas, schematic):
+    gates = _checked(schematic)
+    slot, first = parameters["slot"], parameters["first_slot"]
+    n_top, p_bottom = parameters["n_top"], parameters["p_bottom"]
+    contact = kit.rule_nm("Cnt_a")
+    half = contact // 2
+    reach = half + kit.rule_nm("Cnt_c")
+    endcap = kit.rule_nm("Gat_c")
+    pad = half + kit.rule_nm("Cnt_d")
+    m1_cap = half + kit.rule_nm("M1_c1")
+    width, height = canvas.width, canvas.height
+
+    def x_of(index):
+        return first + index * slot
+
+    def track(net):
+        return parameters["first_track"] + TRACKS[net] * METAL1_PITCH
+
+    def m1(x1, y1, x2, y2):
+        canvas.box("Metal1.drawing", x1, y1, x2, y2)
+
+    def m2(x1, y1, x2, y2):
+        canvas.box("Metal2.drawing", x1, y1, x2, y2)
+
+    def poly(x1, y1, x2, y2):
+        canvas.box("GatPoly.drawing", x1, y1, x2, y2)
+
+    # Outline
+    canvas.box("prBoundary.boundary", 0, 0, width, height)
+
+    # Devices, each Activ as wide as the device, from its left to its right contact
+    widths = {}
+    for devices, kind in ((NMOS, "n"), (PMOS, "p")):
+        for gate_slot, name in devices.items():
+            device = schematic.device(name)
+            size = device.size_nm("w") // FINGERS.get(name, 1)
+            widths[(kind, gate_slot)] = size
+            x1, x2 = x_of(gate_slot - 1) - reach, x_of(gate_slot + 1) + reach
+            if kind == "n":
+                canvas.box("Activ.drawing", x1, n_top - size, x2, n_top)
+            else:
+                canvas.box("Activ.drawing", x1, p_bottom, x2, p_bottom + size)
+
+    # Gate columns: poly up to a pad on the track of the gate's net
+    pads = {}
+    for gate_slot in sorted(set(NMOS) | set(PMOS)):
+        x = x_of(gate_slot)
+        n_name, p_name = NMOS.get(gate_slot), PMOS.get(gate_slot)
+        n_net = gates[n_name][gate_slot] if n_name else None
+        p_net = gates[p_name][gate_slot] if p_name else None
+        for kind, name, net in (("n", n_name, n_net), ("p", p_name, p_net)):
+            if name is None:
+                continue
+            length = schematic.device(name).size_nm("l")
+            y = track(net)
+            if kind == "n":
+                bottom = n_top - widths[("n", gate_slot)] - endcap
+                poly(x - length // 2, bottom, x + length // 2, y - pad)
+            else:
+                top = p_bottom + widths[("p", gate_slot)] + endcap
+                poly(x - length // 2, y + pad, x + length // 2, top)
+            if (x, y) not in pads:
+                pads[(x, y)] = net
+                poly(x - pad, y - pad, x + pad, y + pad)
+                canvas.contact(x, y)
+                m1(x - LINE, y - PAD_M1, x + LINE, y + PAD_M1)
+                canvas.via1(x, y)
+            elif pads[(x, y)] != net:
+                raise DrawError(f"{canvas.name}: gate pad at slot {gate_slot} is both "
+                                f"{pads[(x, y)]} and {net}")
+
+    # Contact columns
+    vias = {}
+    for index in sorted(set(N_NETS) | set(P_NETS)):
+        x = x_of(index)
+        n_net, p_net = N_NETS.get(index), P_NETS.get(index)
+        n_rows = p_rows = None
+        if n_net and n_net not in INNER:
+            size = max(widths.get(("n", index - 1), 0), widths.get(("n", index + 1), 0))
+            n_rows = canvas.contacts_along(n_top - size, n_top, x)
+        if p_net and p_net not in INNER:
+            size = max(widths.get(("p", index - 1), 0), widths.get(("p", index + 1), 0))
+            p_rows = canvas.contacts_along(p_bottom, p_bottom + size, x)
+
+        # Rails
+        if n_net == "VSS":
+            m1(x - LINE, VSS_RAIL[0], x + LINE, n_rows[-1] + m1_cap)
+        if p_net == "VDD":
+            m1(x - LINE, p_rows[0] - m1_cap, x + LINE, VDD_RAIL[1])
+
+        # One line joins both sides of a net, else each side runs to its own track
+        if n_rows and p_rows and n_net == p_net:
+            m1(x - LINE, n_rows[0] - m1_cap, x + LINE, p_rows[-1] + m1_cap)
+            vias.setdefault(n_net, []).append(x)
+            continue
+        if n_rows and n_net != "VSS":
+            m1(x - LINE, n_rows[0] - m1_cap, x + LINE, track(n_net) + VIA_CAP)
+            vias.setdefault(n_net, []).append(x)
+        if p_rows and p_net != "VDD":
+            m1(x - LINE, track(p_net) - VIA_CAP, x + LINE, p_rows[-1] + m1_cap)
+            vias.setdefault(p_net, []).append(x)
+    for (x, y), net in pads.items():
+        vias.setdefault(net, []).append(x)
+    for net, places in vias.items():
+        for x in places:
+            if (x, track(net)) not in pads:
+                canvas.via1(x, track(net))
+
+    # Wells, implants and ties
+    n_left, n_right = x_of(0) - reach, x_of(max(N_NETS)) + reach
+    p_left, p_right = x_of(0) - reach, x_of(max(P_NETS)) + reach
+    p_top = p_bottom + max(size for (kind, _), size in widths.items() if kind == "p")
+    nwell = kit.rule_nm("NW_c")
+    canvas.box("NWell.drawing", p_left - nwell, p_bottom - nwell, p_right + nwell,
+               NTAP[1] + kit.rule_nm("NW_e"))
+    implant, gate_implant = kit.rule_nm("pSD_c"), kit.rule_nm("pSD_i")
+    canvas.box("pSD.drawing", p_left - implant, p_bottom - gate_implant, p_right + implant,
+               p_top + gate_implant)
+    canvas.box("Activ.drawing", p_left, NTAP[0], p_right, NTAP[1])
+    canvas.box("Activ.drawing", n_left, PTAP[0], n_right, PTAP[1])
+    canvas.box("pSD.drawing", n_left - 30, PTAP[0] - 30, n_right + 30, PTAP[1] + 30)
+    for row, (left, right) in ((sum(NTAP) // 2, (p_left, p_right)),
+                               (sum(PTAP) // 2, (n_left, n_right))):
+        canvas.contacts_along(left, right, row, vertical=False)
+
+    # Rails across the block, labelled as the supply pins
+    for net, (low, high) in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
+        canvas.pin(net, RAIL_MARGIN, low, width - RAIL_MARGIN, high)
+
+    # Channel tracks on Metal2, from the first to the last via of each net
+    ends = {net: [min(places), max(places)] for net, places in vias.items()}
+    for label, net in PINS.items():
+        y = track(net)
+        ends[net][0] = PIN_VIA_X
+        canvas.via1(PIN_VIA_X, y)
+        canvas.pin(label, PIN_X[0], y - VIA_CAP, PIN_X[1], y + VIA_CAP)
+
+    # npn13G2 pair: Q2 beside the channel, Q1 beyond it, sharing one ring
+    q2_x, q1_x = parameters["npn_x"]
+    npn_y = parameters["npn_y"]
+    npn.place(canvas, q2_x, npn_y)
+    npn.place(canvas, q1_x, npn_y)
+    base_y, collector_y = npn_y - 1140, npn_y + 1130
+    jog = x_of(max(N_NETS) + 1)
+
+    # Q: the channel's lowest track jogs up on Metal1 to Q2's collector and Q1's emitter
+    ends["Q"][1] = jog
+    canvas.via1(jog, track("Q"))
+    m1(jog - LINE, track("Q") - VIA_CAP, jog + LINE, collector_y + VIA_CAP)
+    canvas.via1(jog, collector_y)
+    m2(jog - VIA_CAP, collector_y - 100, q1_x + 300, collector_y + 100)
+    canvas.via1(q2_x - 600, collector_y)
+    m2(q1_x - 300, npn_y + 400, q1_x + 300, collector_y - 100)
+
+    # B2 on its track to Q2's base strip
+    ends["B2"][1] = q2_x - 600 + VIA_CAP
+    canvas.via1(q2_x - 600, track("B2"))
+    if track("B2") != base_y:
+        raise DrawError(f"{canvas.name}: B2 track at {track('B2')} misses the base at {base_y}")
+
+    # B1 under Q2 to Q1's base strip, arriving along the strip
+    bend = q1_x - 1300
+    ends["B1"][1] = bend + 100
+    m2(bend - 100, track("B1") + 105, bend + 100, base_y + 100)
+    m2(bend + 100, base_y - 100, q1_x - 600 + VIA_CAP, base_y + 100)
+    canvas.via1(q1_x - 600, base_y)
+
+    for net, (low, high) in ends.items():
+        cap = 0 if net in ("B1", "B2") else VIA_CAP
+        m2(low - VIA_CAP, track(net) - LINE, high + cap, track(net) + LINE)
+
+    # Q1's collector up to VDD
+    m1(q1_x - 300, collector_y, q1_x + 300, VDD_RAIL[0] + 100)
+
+    # Ring to VSS: contacts along its bottom and up the shared side to Q2's emitter
+    ring_bottom = npn_y - 2880
+    shared = (q2_x + q1_x) // 2
+    canvas.contacts_along(q2_x - 3000, q1_x + 3000, ring_bottom, vertical=False)
+    m1(q2_x - 3000, ring_bottom - LINE, q1_x + 3000, ring_bottom + LINE)
+    canvas.contacts_along(ring_bottom + 300, npn_y + 100, shared)
+    m1(shared - LINE, ring_bottom + LINE, shared + LINE, npn_y + VIA_CAP)
+    m2(q2_x + 925, npn_y - LINE, shared + VIA_CAP, npn_y + LINE)
+    canvas.via1(shared, npn_y)
+    for x in (q2_x - 2000, shared - 1000, q1_x + 2000):
+        m1(x - LINE, VSS_RAIL[1] - 100, x + LINE, ring_bottom - LINE + 10)
