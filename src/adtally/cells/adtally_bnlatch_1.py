@@ -38,10 +38,13 @@ INNER = {"NA", "N5", "N2", "ND"}
 TRACKS = {"Q": 0, "H": 1, "B1": 2, "B2": 3, "D": 4, "G": 4, "U": 4, "X": 5, "CLK": 6,
           "A": 7, "CLKB": 8}
 
-# Input pins at the block's left edge, on the tracks of their nets
-PINS = {"D": "D", "CLK": "CLK", "Q": "Q"}
+# Input pins at the block's left edge, on the tracks of their nets. Q's pin sits where its
+# track turns up to the npn13G2 pair, which keeps its wire short, because every released
+# latch on a column line adds its Q wiring to the line.
+PINS = {"D": "D", "CLK": "CLK"}
 PIN_X = (575, 1825)
 PIN_VIA_X = 1680
+Q_PIN_END = 18200
 
 # Supply rails and ties
 VSS_RAIL = (580, 840)
@@ -230,6 +233,7 @@ def layout(canvas, schematic):
     ends["Q"][1] = jog
     canvas.via1(jog, track("Q"))
     m1(jog - LINE, track("Q") - VIA_CAP, jog + LINE, collector_y + VIA_CAP)
+    canvas.pin("Q", jog - LINE, track("Q") - VIA_CAP, Q_PIN_END, track("Q") + VIA_CAP)
     canvas.via1(jog, collector_y)
     m2(jog - VIA_CAP, collector_y - 100, q1_x + 300, collector_y + 100)
     canvas.via1(q2_x - 600, collector_y)

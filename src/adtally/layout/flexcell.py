@@ -20,6 +20,12 @@ RECIPES = {
     "adtally_fill_1": lambda factory: factory.fill(),
 }
 
+# Cells that the stack cannot give at all, with the reason
+NO_RECIPE = {
+    "adtally_bnlatch_1": "a block around two npn13G2, and c4m-flexcell draws rows of MOS "
+                         "devices only",
+}
+
 PINS = {
     "adtally_inv_1": {"i": "A", "nq": "Y", "vdd": "VDD", "vss": "VSS"},
     "adtally_tap_1": {"vdd": "VDD", "vss": "VSS"},
@@ -100,7 +106,8 @@ def _finish(layout, boundary, cell, db):
 
 def generate(cell: str, template: Template, gds_path: pathlib.Path) -> None:
     if cell not in RECIPES:
-        raise PathError(f"generate: no flexcell recipe for {cell}")
+        why = f" ({NO_RECIPE[cell]})" if cell in NO_RECIPE else ""
+        raise PathError(f"generate: no flexcell recipe for {cell}{why}")
 
     stack = _stack()
     db = stack[-1]
