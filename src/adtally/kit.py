@@ -4,6 +4,7 @@ import functools
 import json
 import os
 from pathlib import Path
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 
@@ -82,6 +83,20 @@ def rules():
     path = klayout_tech() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
     with open(path) as handle:
         return json.load(handle)["drc_rules"]
+
+
+@functools.cache
+def devices():
+    """Lower-case names of the subcircuits in the kit's ngspice models, such as npn13g2"""
+    folder = root() / "libs.tech" / "ngspice" / "models"
+    names = set()
+    for path in sorted(folder.glob("*.lib")):
+        found = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"),
+                           re.M | re.I)
+        names.update(name.lower() for name in found)
+    if "npn13g2" not in names:
+        raise KitError(f"the kit's ngspice models in {folder} define no npn13G2")
+    return frozenset(names)
 
 
 def rule_nm(name):
