@@ -8,6 +8,7 @@ from pathlib import Path
 import re
 
 from adtally import busload, kit, ngspice
+from adtally.emitters import budget as emitter_budget, count as emitters  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
 TITLE = "adtally bus study"
@@ -75,25 +76,6 @@ def designs(root=ROOT):
         "kit": Design("kit", "kit_dlhq_ebufn", "sg13g2_dlhq_1 with sg13g2_ebufn_2",
                       pair + keeper),
     }
-
-
-# Emitters
-
-def emitters(subcircuit):
-    """npn13G2 emitters of a schematic: Nx emitters per device, times its multiplier"""
-    count = 0
-    for device in subcircuit.devices:
-        if device.model.lower() == "npn13g2":
-            count += round(device.params.get("nx", 1) * device.params.get("m", 1))
-    return count
-
-
-def emitter_budget():
-    """The kit's recommended emitter limit per chip, rule npn13G2.bR"""
-    try:
-        return int(kit.rules()["npn13G2_bR"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise StudyError(f"the kit's DRC deck gives no readable npn13G2_bR: {error}") from error
 
 
 # Runs

@@ -125,7 +125,7 @@ The paper found its BiCMOS stage faster than CMOS for fan-outs above 2 and down 
 
 ## Emitter budget and area
 
-The kit recommends at most 4,000 npn13G2 emitters per chip (rule npn13G2.bR, read from the kit's DRC deck by `adtally.busstudy.emitter_budget`). `adtally_bnlatch_1` has two, so a chip holds at most 2,000 drivers. With one driver per counter bit, that is 250 pixels of 8 bits, less than one 256-pixel column.
+The kit recommends at most 4,000 npn13G2 emitters per chip (rule npn13G2.bR, read from the kit's DRC deck by `adtally.emitters.budget`). `adtally_bnlatch_1` has two, so a chip holds at most 2,000 drivers, as `adtally emitters cells/adtally_bnlatch_1.cdl` prints. With one driver per counter bit, that is 250 pixels of 8 bits, less than one 256-pixel column.
 
 The kit's npn13G2 PCell at its defaults is 6.70 x 7.11 um (`python -m adtally.busstudy npn`), so the two transistors alone take 95.3 um2, three times a 30.6 um2 flip-flop of this library. Medipix3, in a 0.13 um process, fits 24 counter bits and their logic in 52 um by 21 um, about 45 um2 per bit ("Design Considerations for Area-Constrained In-Pixel Photon Counting in Medipix3", Summary). One BiCMOS driver per bit therefore costs more than twice a whole Medipix3 bit.
 
