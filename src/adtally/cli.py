@@ -6,7 +6,7 @@ import sys
 import tempfile
 import time
 
-from adtally import build, busload, paths
+from adtally import build, busload, emitters, paths
 from adtally.cdl import CdlError
 from adtally.kit import KitError
 from adtally.layout import FLEXCELL, KLAYOUT, PathError
@@ -83,6 +83,13 @@ def run_bus(arguments):
                                "renew them with adtally bus --update")
 
 
+def run_emitters(arguments):
+    limit = emitters.budget()
+    for name in arguments.netlists:
+        circuit, count = emitters.read(name)
+        print(f"adtally emitters: {emitters.summary(circuit, count, limit, name)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="adtally")
     parser.add_argument("--pitch", type=str, default=str(DEFAULT_PITCH_UM),
@@ -116,11 +123,16 @@ def main(argv=None):
                        help="fail if a generated block in these decks is stale")
     command.set_defaults(run=run_bus)
 
+    command = commands.add_parser("emitters", help="count npn13G2 emitters against the kit's "
+                                                   "budget per chip")
+    command.add_argument("netlists", nargs="+", metavar="NETLIST")
+    command.set_defaults(run=run_emitters)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (TemplateError, build.BuildError, paths.RecordError, CdlError, KitError,
-            busload.BusError) as error:
+            busload.BusError, emitters.EmitterError) as error:
         print(f"adtally: {error}", file=sys.stderr)
         return 1
     return 0
