@@ -91,6 +91,8 @@ The other planned cells are not built yet. Each one stands as a row in `signoff/
 
 `adtally bus --pixels 256 --own 0` prints the column-bus load that the benches use: a 20-section RC ladder from the technology LEF's Metal2 figures over 256 pixels at the template's pitch, with the other pixels as released drivers and the keeper at the foot. The bench decks hold it in a generated block, and `adtally bus --update benches/*.sp` renews them after a change of pitch or ladder.
 
+To count the npn13G2 emitters of a block, run `adtally emitters NETLIST ...` on its CDL schematic or extracted SPICE netlist. It prints how many such blocks you can place on a chip within the kit's recommended 4,000 (rule npn13G2.bR, read from the kit's DRC deck), such as 2000 for the 2 emitters of `cells/adtally_bnlatch_1.cdl`, counts instances of the file's other subcircuits too, and stops with a message when a netlist is missing or garbled or one block alone exceeds the budget.
+
 ## Layout paths
 
 Every cell is first tried on PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, on a canvas with the template's height, grid, rails and well edge. Where that path cannot install, cannot generate at the template, or gives a cell off the template, the cell is drawn with klayout.db instead. The outcome for each cell is recorded in `cells/paths.toml`, and `doc/cell_paths.md` lists it with the reason. The build follows the record and stops with a message where the recorded path cannot run, so it never switches path by itself. To try the first path again and renew the record, run `adtally paths --update` and commit the result.
