@@ -6,6 +6,7 @@ Each cell is drawn by the path recorded in `cells/paths.toml`. A cell on the kla
 
 | Cell | Path | Reason for the fallback |
 |---|---|---|
+| `adtally_buskeep_1` | klayout.db | flexcell generate: no flexcell recipe for adtally_buskeep_1 |
 | `adtally_dfrtn_1` | klayout.db | flexcell generate: no flexcell recipe for adtally_dfrtn_1 |
 | `adtally_fill_1` | klayout.db | flexcell template: adtally_fill_1 VSS rail on Metal1 at y=0..260 nm, want y=-130..130 nm (260 nm centred on y=0); VDD rail on Metal1 at y=3100..3360 nm, want y=3230..3490 nm (260 nm centred on y=3360); pSD does not cover the VDD edge 310 nm deep over the full width |
 | `adtally_inv_1` | klayout.db | flexcell template: adtally_inv_1 VSS rail on Metal1 at y=0..260 nm, want y=-130..130 nm (260 nm centred on y=0); VDD rail on Metal1 at y=3100..3360 nm, want y=3230..3490 nm (260 nm centred on y=3360) |
