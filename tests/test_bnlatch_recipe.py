@@ -22,15 +22,20 @@ def build(folder, patch=None):
     return run_adtally(folder, "build", CELL)
 
 
-def pin_rows(text):
-    """Centre y of each signal pin's Metal1, in nm"""
-    macro = lef.read(text)
+def pin_rows(gds):
+    """Centre y of each labelled signal pin shape, in nm"""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    pins = db.Region(top.shapes(layout.find_layer(*kit.layer("Metal1.pin"))))
     rows = {}
-    for pin in macro.signals:
-        boxes = macro.shapes[pin]["Metal1"]
-        rows[pin] = sorted({(box.bottom + box.top) // 2 for box in boxes
-                            if box.left < 2000})
-    return macro, rows
+    for shape in top.shapes(layout.find_layer(*kit.layer("Metal1.text"))).each():
+        if shape.is_text() and shape.text_string not in ("VDD", "VSS"):
+            spot = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1))
+            for polygon in pins.interacting(spot).each():
+                box = polygon.bbox()
+                rows.setdefault(shape.text_string, []).append((box.bottom + box.top) // 2)
+    return rows
 
 
 def cuts(gds, name):
@@ -47,7 +52,8 @@ def test_block_builds_on_whole_sites_and_rows(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     text = (tmp_path / "build" / "lef" / f"{CELL}.lef").read_text()
     assert "CLASS BLOCK ;" in text and "SITE" not in text
-    macro, rows = pin_rows(text)
+    macro = lef.read(text)
+    rows = pin_rows(tmp_path / "build" / "gds" / f"{CELL}.gds")
     template = Template()
     print(f"{macro.width} x {macro.height} nm, pins {rows}")
     assert macro.width % template.site_width == 0
@@ -124,7 +130,7 @@ def test_clock_swap_changes_only_the_layout(tmp_path):
     assert clean.returncode == 0 and swapped.returncode == 0, swapped.stdout + swapped.stderr
     schematic = f"cells/{CELL}.cdl"
     assert (tmp_path / "swapped" / schematic).read_text() == (ROOT / schematic).read_text()
-    rows = {name: pin_rows((tmp_path / name / "build" / "lef" / f"{CELL}.lef").read_text())[1]
+    rows = {name: pin_rows(tmp_path / name / "build" / "gds" / f"{CELL}.gds")
             for name in ("clean", "swapped")}
     print(rows)
     assert rows["swapped"]["D"] == rows["clean"]["CLK"]

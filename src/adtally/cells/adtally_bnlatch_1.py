@@ -6,7 +6,7 @@ from adtally.layout import DrawError, npn
 from adtally.template import METAL1_PITCH
 
 parameters = {
-    "sites": 62,
+    "sites": 63,
     "rows": 3,
     "slot": 420,
     "first_slot": 2160,
@@ -14,37 +14,42 @@ parameters = {
     "p_bottom": 6520,
     "first_track": 2940,
     "npn_y": 5340,
-    "npn_x": (20160, 25960),
+    "npn_x": (20640, 26440),
+    "link_y": 7140,
 }
 
 # Gate slots, odd, with the device drawn there: NMOS hang from the channel, PMOS stand on it.
-# MPU is two fingers of half its width.
+# MPU is two fingers of half its width, on either side of the one Q column.
 NMOS = {1: "MNX", 3: "MNC", 7: "MNA2", 9: "MNA1", 13: "MN5", 15: "MN6", 17: "MNH",
-        21: "MN9", 25: "MN7", 27: "MN2", 29: "MN3", 31: "MND1", 33: "MND2"}
+        21: "MN3", 23: "MN2", 25: "MN7", 27: "MND2", 29: "MND1", 31: "MN9"}
 PMOS = {1: "MPX", 3: "MPC", 7: "MPA1", 9: "MPA2", 13: "MP4C", 15: "MP4", 17: "MPH",
-        21: "MP8", 25: "MP0", 27: "MPU", 29: "MPU", 31: "MP1"}
+        23: "MP0", 25: "MPU", 27: "MPU", 29: "MP1", 33: "MP8"}
 FINGERS = {"MPU": 2}
 
 # Diffusion between the gates, by even slot; an inner node has no contact
 N_NETS = {0: "X", 2: "VSS", 4: "CLKB", 6: "VSS", 8: "NA", 10: "A", 12: "G", 14: "N5",
-          16: "VSS", 18: "H", 20: "B2", 22: "VSS", 24: "Q", 26: "B1", 28: "N2", 30: "VSS",
-          32: "ND", 34: "Q"}
+          16: "VSS", 18: "H", 20: "VSS", 22: "N2", 24: "B1", 26: "Q", 28: "ND", 30: "VSS",
+          32: "B2"}
 P_NETS = {0: "X", 2: "VDD", 4: "CLKB", 6: "A", 8: "VDD", 10: "A", 12: "VDD", 14: "G",
-          16: "VDD", 18: "H", 20: "B2", 22: "Q", 24: "B1", 26: "U", 28: "Q", 30: "U",
-          32: "VDD"}
+          16: "VDD", 18: "H", 22: "B1", 24: "U", 26: "Q", 28: "U", 30: "VDD", 32: "Q",
+          34: "B2"}
 INNER = {"NA", "N5", "N2", "ND"}
 
-# Channel track of each routed net, counted up from the NMOS; D, G and U share one
-TRACKS = {"Q": 0, "H": 1, "B1": 2, "B2": 3, "D": 4, "G": 4, "U": 4, "X": 5, "CLK": 6,
-          "A": 7, "CLKB": 8}
+# Channel track of each routed net, counted up from the NMOS; D and G share one
+TRACKS = {"H": 0, "X": 1, "B2": 2, "B1": 3, "D": 4, "G": 4, "U": 5, "CLK": 6, "A": 7,
+          "CLKB": 8}
 
-# Input pins at the block's left edge, on the tracks of their nets. Q's pin sits where its
-# track turns up to the npn13G2 pair, which keeps its wire short, because every released
-# latch on a column line adds its Q wiring to the line.
+# Q runs above the channel on Metal2, from MP8's drain over the Q column to the npn13G2
+# pair, clear of the channel's tracks
+LINKED = {26: "Q", 32: "Q"}
+
+# Input pins at the block's left edge, on the tracks of their nets. Q's pin sits between
+# the channel and Q1, under Q's own wire. Keep that wire short and away from other nets,
+# because every released latch on a column line adds it to the line.
 PINS = {"D": "D", "CLK": "CLK"}
 PIN_X = (575, 1825)
 PIN_VIA_X = 1680
-Q_PIN_END = 18200
+Q_PIN = (16900, 18075)
 
 # Supply rails and ties
 VSS_RAIL = (580, 840)
@@ -177,12 +182,16 @@ def layout(canvas, schematic):
         # One line joins both sides of a net, else each side runs to its own track
         if n_rows and p_rows and n_net == p_net:
             m1(x - LINE, n_rows[0] - m1_cap, x + LINE, p_rows[-1] + m1_cap)
-            vias.setdefault(n_net, []).append(x)
+            if index not in LINKED:
+                vias.setdefault(n_net, []).append(x)
             continue
         if n_rows and n_net != "VSS":
             m1(x - LINE, n_rows[0] - m1_cap, x + LINE, track(n_net) + VIA_CAP)
             vias.setdefault(n_net, []).append(x)
-        if p_rows and p_net != "VDD":
+        if p_rows and index in LINKED:
+            link = parameters["link_y"]
+            m1(x - LINE, min(p_rows[0] - m1_cap, link - 2 * PAD_M1), x + LINE, link + VIA_CAP)
+        elif p_rows and p_net != "VDD":
             m1(x - LINE, track(p_net) - VIA_CAP, x + LINE, p_rows[-1] + m1_cap)
             vias.setdefault(p_net, []).append(x)
     for (x, y), net in pads.items():
@@ -221,36 +230,37 @@ def layout(canvas, schematic):
         canvas.via1(PIN_VIA_X, y)
         canvas.pin(label, PIN_X[0], y - VIA_CAP, PIN_X[1], y + VIA_CAP)
 
-    # npn13G2 pair: Q2 beside the channel, Q1 beyond it, sharing one ring
-    q2_x, q1_x = parameters["npn_x"]
+    # npn13G2 pair: Q1 beside the channel, Q2 beyond it, sharing one ring
+    q1_x, q2_x = parameters["npn_x"]
     npn_y = parameters["npn_y"]
-    npn.place(canvas, q2_x, npn_y)
     npn.place(canvas, q1_x, npn_y)
+    npn.place(canvas, q2_x, npn_y)
     base_y, collector_y = npn_y - 1140, npn_y + 1130
-    jog = x_of(max(N_NETS) + 1)
 
-    # Q: the channel's lowest track jogs up on Metal1 to Q2's collector and Q1's emitter
-    ends["Q"][1] = jog
-    canvas.via1(jog, track("Q"))
-    m1(jog - LINE, track("Q") - VIA_CAP, jog + LINE, collector_y + VIA_CAP)
-    canvas.pin("Q", jog - LINE, track("Q") - VIA_CAP, Q_PIN_END, track("Q") + VIA_CAP)
-    canvas.via1(jog, collector_y)
-    m2(jog - VIA_CAP, collector_y - 100, q1_x + 300, collector_y + 100)
+    # Q: one Metal2 line from MP8's drain over the Q column to Q2's collector, dropping
+    # onto Q1's emitter on the way
+    link = parameters["link_y"]
+    for index in LINKED:
+        canvas.via1(x_of(index), link)
+    m2(x_of(min(LINKED)) - VIA_CAP, link - LINE, q2_x - 500, link + LINE)
+    m2(q1_x - 900, npn_y + 400, q1_x - 690, link - LINE)
+    m2(q2_x - 700, collector_y - VIA_CAP, q2_x - 500, link - LINE)
     canvas.via1(q2_x - 600, collector_y)
-    m2(q1_x - 300, npn_y + 400, q1_x + 300, collector_y - 100)
+    canvas.pin("Q", Q_PIN[0], link - VIA_CAP, Q_PIN[1], link + VIA_CAP)
+    canvas.via1(Q_PIN[1] - VIA_CAP, link)
 
-    # B2 on its track to Q2's base strip
-    ends["B2"][1] = q2_x - 600 + VIA_CAP
-    canvas.via1(q2_x - 600, track("B2"))
-    if track("B2") != base_y:
-        raise DrawError(f"{canvas.name}: B2 track at {track('B2')} misses the base at {base_y}")
+    # B1 on its track to Q1's base strip
+    ends["B1"][1] = q1_x - 600 + VIA_CAP
+    canvas.via1(q1_x - 600, track("B1"))
+    if track("B1") != base_y:
+        raise DrawError(f"{canvas.name}: B1 track at {track('B1')} misses the base at {base_y}")
 
-    # B1 under Q2 to Q1's base strip, arriving along the strip
-    bend = q1_x - 1300
-    ends["B1"][1] = bend + 100
-    m2(bend - 100, track("B1") + 105, bend + 100, base_y + 100)
-    m2(bend + 100, base_y - 100, q1_x - 600 + VIA_CAP, base_y + 100)
-    canvas.via1(q1_x - 600, base_y)
+    # B2 under Q1 to Q2's base strip, arriving along the strip
+    bend = q2_x - 1300
+    ends["B2"][1] = bend + 100
+    m2(bend - 100, track("B2") + 105, bend + 100, base_y + 100)
+    m2(bend + 100, base_y - 100, q2_x - 600 + VIA_CAP, base_y + 100)
+    canvas.via1(q2_x - 600, base_y)
 
     for net, (low, high) in ends.items():
         cap = 0 if net in ("B1", "B2") else VIA_CAP
@@ -261,12 +271,12 @@ def layout(canvas, schematic):
 
     # Ring to VSS: contacts along its bottom and up the shared side to Q2's emitter
     ring_bottom = npn_y - 2880
-    shared = (q2_x + q1_x) // 2
-    canvas.contacts_along(q2_x - 3000, q1_x + 3000, ring_bottom, vertical=False)
-    m1(q2_x - 3000, ring_bottom - LINE, q1_x + 3000, ring_bottom + LINE)
+    shared = (q1_x + q2_x) // 2
+    canvas.contacts_along(q1_x - 3000, q2_x + 3000, ring_bottom, vertical=False)
+    m1(q1_x - 3000, ring_bottom - LINE, q2_x + 3000, ring_bottom + LINE)
     canvas.contacts_along(ring_bottom + 300, npn_y + 100, shared)
     m1(shared - LINE, ring_bottom + LINE, shared + LINE, npn_y + VIA_CAP)
-    m2(q2_x + 925, npn_y - LINE, shared + VIA_CAP, npn_y + LINE)
+    m2(shared - VIA_CAP, npn_y - LINE, q2_x - 925, npn_y + LINE)
     canvas.via1(shared, npn_y)
-    for x in (q2_x - 2000, shared - 1000, q1_x + 2000):
+    for x in (q1_x - 2000, shared + 1000, q2_x + 2000):
         m1(x - LINE, VSS_RAIL[1] - 100, x + LINE, ring_bottom - LINE + 10)
