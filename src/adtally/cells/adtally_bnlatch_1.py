@@ -6,7 +6,7 @@ from adtally.layout import DrawError, npn
 from adtally.template import METAL1_PITCH
 
 parameters = {
-    "sites": 63,
+    "sites": 64,
     "rows": 3,
     "slot": 420,
     "first_slot": 2160,
@@ -119,6 +119,25 @@ def layout(canvas, schematic):
     # Outline
     canvas.box("prBoundary.boundary", 0, 0, width, height)
 
+    # Row NWell bands carried along both sides, so a row cell's P+ Activ at the block's edge
+    # keeps its NW_c enclosure. They follow rows that start upright at the block's bottom
+    # edge, which the block meets upright there and flipped about x in the other rows.
+    template = canvas.template
+    bands = []
+    for row in range(height // template.height):
+        low, high = template.nwell
+        if row % 2:
+            low, high = template.height - high, template.height - low
+        low, high = max(0, low + row * template.height), min(height, high + row * template.height)
+        if bands and low <= bands[-1][1]:
+            bands[-1][1] = max(bands[-1][1], high)
+        else:
+            bands.append([low, high])
+    side = kit.rule_nm("NW_a")
+    for low, high in bands:
+        canvas.box("NWell.drawing", 0, low, side, high)
+        canvas.box("NWell.drawing", width - side, low, width, high)
+
     # Devices, each Activ as wide as the device, from its left to its right contact
     widths = {}
     for devices, kind in ((NMOS, "n"), (PMOS, "p")):
@@ -206,8 +225,17 @@ def layout(canvas, schematic):
     p_left, p_right = x_of(0) - reach, x_of(max(P_NETS)) + reach
     p_top = p_bottom + max(size for (kind, _), size in widths.items() if kind == "p")
     nwell = kit.rule_nm("NW_c")
-    canvas.box("NWell.drawing", p_left - nwell, p_bottom - nwell, p_right + nwell,
-               NTAP[1] + kit.rule_nm("NW_e"))
+    well = (p_left - nwell, p_bottom - nwell, p_right + nwell, NTAP[1] + kit.rule_nm("NW_e"))
+    canvas.box("NWell.drawing", *well)
+
+    # Join the left side's bands to this well, because an unjoined band counts as another
+    # net and would need NW_b1 of PWell to it
+    for low, high in bands:
+        if low < well[3] and high > well[1]:
+            canvas.box("NWell.drawing", side, max(low, well[1]), well[0], min(high, well[3]))
+        elif high <= well[1]:
+            canvas.box("NWell.drawing", side, high - side, well[0] + side, high)
+            canvas.box("NWell.drawing", well[0], high, well[0] + side, well[1])
     implant, gate_implant = kit.rule_nm("pSD_c"), kit.rule_nm("pSD_i")
     canvas.box("pSD.drawing", p_left - implant, p_bottom - gate_implant, p_right + implant,
                p_top + gate_implant)
