@@ -75,7 +75,9 @@ The table gives the Via1 positions on the template's track grid (Metal2 track x,
 
 These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. Pin access stops looking once a pin has three points, so a pin may have more legal positions than it lists. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (8.88, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
 
-The BiCMOS column-bus driver `adtally_bnlatch_1` exists as a schematic so far, and the line keeper `adtally_buskeep_1` is drawn. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the schematic in every `signoff run`. The circuit, the bench results and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`. The driver's layout comes later, so its drawn checks and the extracted rows stand in `signoff/pending`.
+The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` are drawn. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the extracted netlists in every `signoff run`. The circuit and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`.
+
+The driver is a block of 64 sites by three rows (30.72 x 10.08 um), with its MOS devices around a routing channel on the left and two npn13G2 from the kit's PCell library on the right. Place it upright where the row at its bottom edge is upright, and flipped about x otherwise, because its sides carry the NWell bands of those rows for the cells beside it. `doc/bnlatch_layout.md` gives its floorplan, pins and bench figures after extraction. At ss and 25 C the extracted driver reads a 16-pixel line to 88.9 % of the supply in the 3.9 ns that `bus_sharing_16` allows, so that row stays in `signoff/pending`.
 
 The keeper is 4 sites wide (6.45 um2). Its recipe turns the weak feedback pair MP2/MN2 through 90 degrees into one column, so MN2's 0.5 um gate runs along y below the well edge, and joins ZI to that gate with a poly run under the sense inverter. Z is a Metal1 bar on the pin track at y = 1.68 um, where OpenROAD finds on-grid access at (0.24, 1.68) and (0.72, 1.68) in every orientation. The keeper's Liberty and Verilog, and its place in the routed block, come with the driver's.
 
@@ -99,7 +101,7 @@ To count the npn13G2 emitters of a block, run `adtally emitters NETLIST ...` on 
 
 Every cell is first tried on PDKMaster with c4m-flexcell and c4m-pdk-ihpsg13g2, on a canvas with the template's height, grid, rails and well edge. Where that path cannot install, cannot generate at the template, or gives a cell off the template, the cell is drawn with klayout.db instead. The outcome for each cell is recorded in `cells/paths.toml`, and `doc/cell_paths.md` lists it with the reason. The build follows the record and stops with a message where the recorded path cannot run, so it never switches path by itself. To try the first path again and renew the record, run `adtally paths --update` and commit the result.
 
-At the default template c4m-flexcell draws the inverter, the tap and the fill, but it places each rail inside the cell rather than centred on the row edge, so they fall back to klayout.db. It has no recipe for a TSPC flip-flop or for the bus keeper, so `adtally_dfrtn_1`, `adtally_tbit_1` and `adtally_buskeep_1` are drawn with klayout.db as well. The flip-flop and the toggle bit share the helper `adtally.layout.columns`, which places gate columns, diffusion strips, contact rows and gate pads on the template's tracks.
+At the default template c4m-flexcell draws the inverter, the tap and the fill, but it places each rail inside the cell rather than centred on the row edge, so they fall back to klayout.db. It has no recipe for a TSPC flip-flop or for the bus keeper, and it draws rows of MOS devices only, with no npn13G2, so `adtally_dfrtn_1`, `adtally_tbit_1`, `adtally_buskeep_1` and the block `adtally_bnlatch_1` are drawn with klayout.db as well. The flip-flop and the toggle bit share the helper `adtally.layout.columns`, which places gate columns, diffusion strips, contact rows and gate pads on the template's tracks.
 
 ## Views
 
