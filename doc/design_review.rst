@@ -16,12 +16,12 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The BiCMOS latch cannot write at 1.2 V. The npn13G2 pull-up stops near 0.42 V and the quasi-complementary pull-down near 0.7 V to 0.8 V, while a keeper trips near 0.58 V.
      - high
      - Each transition is finished at the rail by a MOS path that the N section drives while CLK is high, shown on the schematic at 1.08 V and -40 C before layout.
-     - The latch-write bench ``benches/bnlatch_write.sp`` (rows ``bnlatch_write_50f`` and ``bnlatch_write_bus``: 1 over 0 and 0 over 1 into 50 fF and from the far pixel of the 256-pixel line, at tt and ss with -40 C, 25 C and 125 C), met on the schematic and pending on the extracted netlist as ``adtally:spec:bnlatch_write_50f`` and ``adtally:spec:bnlatch_write_bus``. ``doc/bicmos_study.md`` gives the levels of the bipolar pair alone (``python -m adtally.busstudy bipolar``).
+     - The latch-write bench ``benches/bnlatch_write.sp`` (rows ``bnlatch_write_50f`` and ``bnlatch_write_bus``: 1 over 0 and 0 over 1 into 50 fF and from the far pixel of the 256-pixel line, at tt and ss with -40 C, 25 C and 125 C), met on the schematic and on the netlists of ``signoff extract`` in every ``signoff run`` (``doc/bnlatch_layout.md``). ``doc/bicmos_study.md`` gives the levels of the bipolar pair alone (``python -m adtally.busstudy bipolar``).
    * - 2
      - One driver against 255 pixel keepers leaves a shared bit line at 0.08 V, and two pixels holding opposite bits overwrite each other.
      - high
      - Q is three-state and released while CLK is low. One ``adtally_buskeep_1`` per line sits at the column foot. The bench load uses extracted released drivers holding the opposite value.
-     - The bus-sharing bench ``benches/bus_sharing.sp`` (row ``bus_sharing_16``: each pixel of a 16-pixel line read in turn against 15 released pixels holding the opposite value) and the 256-pixel read of ``benches/bnlatch_write.sp`` (row ``bus_hold``: the line held by ``adtally_buskeep_1`` against 255 released pixels), at tt and ss with -40 C, 25 C and 125 C. Both are met on the schematic and pending on the extracted netlist. The extracted reads at four positions of the 256-pixel line are pending as ``plan:bench:bus_sharing``.
+     - The bus-sharing bench ``benches/bus_sharing.sp`` (row ``bus_sharing_16``: each pixel of a 16-pixel line read in turn against 15 released pixels holding the opposite value) and the 256-pixel read of ``benches/bnlatch_write.sp`` (row ``bus_hold``: the line held by ``adtally_buskeep_1`` against 255 released pixels), at tt and ss with -40 C, 25 C and 125 C, on the netlists of ``signoff extract``. ``bus_hold`` is met. ``bus_sharing_16`` is met at tt and misses at ss and 25 C (11.2 % against 10 %), so it stands in ``signoff/pending`` with its figures. The extracted reads at four positions of the 256-pixel line are pending as ``plan:bench:bus_sharing``.
    * - 3
      - Characterising both corners at full grids takes 144 minutes on two cores, and a 1 ms hold at a 1 ns step takes 10.5 minutes.
      - high
@@ -56,7 +56,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The kit recommends at most 4,000 npn13G2 emitters per chip (rule npn13G2.bR), and one 256-pixel column of 8-bit drivers already has 4,096.
      - medium
      - The datasheet states the budget of 2,000 drivers, and the slice prints its emitter count.
-     - ``doc/bicmos_study.md`` states the budget from the kit's rule value and what it allows for a pixel matrix. ``adtally.busstudy.emitters`` counts the emitters of a schematic, checked against a count by hand in ``tests/test_busstudy.py``. The slice's printed count is pending as ``plan:bench:emitter_count``.
+     - ``doc/bicmos_study.md`` states the budget from the kit's rule value and what it allows for a pixel matrix. ``adtally emitters NETLIST`` counts the emitters of a schematic or an extracted netlist against the kit's budget, with the latch's count by hand and the failing inputs in ``tests/test_emitters.py``. The block's printed count is pending as ``plan:bench:emitter_count``.
    * - 10
      - The bus driver's load reaches 2.59 pF at 256 pixels, far past a 0.18 pF Liberty index, so its delay would be extrapolated.
      - medium
@@ -171,7 +171,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The BiCMOS latch, two npn13G2 of 6.70 um by 7.11 um, cannot join the routed block as the flow stands. The placement script packs every instance into a row, no row cell may stand beside the macro's P+ Activ (rule NW.c), the fill count stops on the empty sites around it, the power grid never reaches its supply pins, and the rail check counts strap vias per rail height, so a rail piece cut off by the macro would pass unseen.
      - high
      - The latch stands outside the rows in a region of its own at the column foot, with an outline that holds every well margin to a neighbour. Its VDD and VSS pins are joined to the block's straps, and the rail check counts strap vias per connected rail piece and per macro supply pin.
-     - Sign-off ``routed`` on the block with the latch and its keepers, and a rail-check case with a rail piece cut off from its strap. Both are pending as ``plan:cell:adtally_block``, ``plan:view:bnlatch_block_lef`` and ``adtally:routed:adtally_buskeep_1``.
+     - ``python -m adtally.neighbours`` runs the kit's DRC deck on the latch with row cells against each side, upright and flipped (no violation, ``doc/bnlatch_layout.md``). Sign-off ``routed`` on the block with the latch and its keepers, and a rail-check case with a rail piece cut off from its strap, are pending as ``plan:cell:adtally_block``, ``plan:view:bnlatch_block_lef`` and ``adtally:routed:adtally_buskeep_1``.
    * - 33
      - With every cell of the plan, the three of the next release included, CI projects to about 124 CPU-minutes, 74 minutes on two cores against the 60-minute limit. The clock-slew sweeps take half of characterisation today, not a fifth.
      - high
