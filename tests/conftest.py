@@ -19,6 +19,15 @@ def copy_project(destination, record):
     shutil.copy(record, destination / "cells" / "paths.toml")
 
 
+def patched_copy(folder, patch=None):
+    """A copy of the sources with a deliberate test patch applied, when one is given"""
+    copy_project(folder, ROOT / "cells" / "paths.toml")
+    if patch:
+        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder,
+                                 capture_output=True, text=True)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+
+
 def run_adtally(folder, *arguments, extra_path=None, unset=()):
     search = [str(folder / "src")]
     if extra_path:

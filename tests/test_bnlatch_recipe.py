@@ -1,11 +1,9 @@
 """BiCMOS N latch block recipe against its schematic"""
 
-import subprocess
-
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, copy_project, run_adtally
+from conftest import ROOT, copy_project, patched_copy, run_adtally
 from adtally import kit, lef
 from adtally.template import METAL1_PITCH, Template
 
@@ -14,11 +12,7 @@ FAULTS = ROOT / "tests" / "faults"
 
 
 def build(folder, patch=None):
-    copy_project(folder, ROOT / "cells" / "paths.toml")
-    if patch:
-        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder,
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
+    patched_copy(folder, patch)
     return run_adtally(folder, "build", CELL)
 
 

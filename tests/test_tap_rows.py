@@ -1,13 +1,9 @@
 """Taps diagonal across a shared VDD edge"""
 
-import subprocess
-import sys
-
 import klayout.db as db
-import klayout.rdb as rdb
 
-from conftest import ROOT, copy_project, run_adtally
-from adtally import kit
+from conftest import ROOT, patched_copy, run_adtally
+from adtally import kit, neighbours
 from adtally.template import Template
 
 # The taps of the two rows touch at one corner on the VDD edge (x = 3.36 um)
@@ -19,13 +15,7 @@ ROWS = (
 
 def copy_cells(layout, gds_folder, names):
     """Built cells copied into layout, in the order named"""
-    cells = []
-    for name in names:
-        source = db.Layout()
-        source.read(str(gds_folder / f"{name}.gds"))
-        cells.append(layout.create_cell(name))
-        cells[-1].copy_tree(source.cell(name))
-    return cells
+    return [neighbours.load_cell(layout, gds_folder, name) for name in names]
 
 
 def place(gds_folder, out):
@@ -52,32 +42,17 @@ def place(gds_folder, out):
 
 
 def drc(gds, run_dir, topcell="diagonal_taps"):
-    runner = kit.klayout_tech() / "drc" / "run_drc.py"
-    command = [sys.executable, str(runner), f"--path={gds}", f"--topcell={topcell}",
-               "--no_density", f"--run_dir={run_dir}"]
     print("running the kit's DRC deck on", gds.name)
-    result = subprocess.run(command, capture_output=True, text=True)
-    reports = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*.lyrdb"))
-    assert reports, f"the kit's DRC wrote no report:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    assert "Number of DRC errors for maximum rule set" in result.stdout + result.stderr, \
-        "the kit's DRC did not finish its maximal rule set"
+    found, code = neighbours.markers(gds, run_dir, topcell=topcell)
     counts = {}
-    for report in reports:
-        database = rdb.ReportDatabase("")
-        database.load(str(report))
-        for item in database.each_item():
-            rule = database.category_by_id(item.category_id()).name()
-            counts[rule] = counts.get(rule, 0) + 1
+    for rule, _ in found:
+        counts[rule] = counts.get(rule, 0) + 1
     print("  violations:", counts or "none")
-    return result.returncode, counts
+    return code, counts
 
 
 def build_copy(folder, patch=None):
-    copy_project(folder, ROOT / "cells" / "paths.toml")
-    if patch:
-        applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder,
-                                 capture_output=True, text=True)
-        assert applied.returncode == 0, applied.stdout + applied.stderr
+    patched_copy(folder, patch)
     result = run_adtally(folder, "build")
     assert result.returncode == 0, result.stdout + result.stderr
     return folder / "build" / "gds"

@@ -32,7 +32,8 @@ class NeighbourError(RuntimeError):
     pass
 
 
-def _load(layout, gds_folder, name):
+def load_cell(layout, gds_folder, name):
+    """A built cell copied into layout"""
     path = Path(gds_folder) / f"{name}.gds"
     if not path.is_file():
         raise NeighbourError(f"{path} is missing; run 'adtally build' first")
@@ -86,7 +87,7 @@ def arrangement(gds_folder, template=None):
     layout = db.Layout()
     layout.dbu = 0.001
     names = {BLOCK, TAP, FILL} | {name for pair in BESIDE for name in pair}
-    cells = {name: _load(layout, gds_folder, name) for name in sorted(names)}
+    cells = {name: load_cell(layout, gds_folder, name) for name in sorted(names)}
     top = layout.create_cell("neighbours")
     height = template.height
     block = cells[BLOCK]
@@ -124,20 +125,23 @@ def arrangement(gds_folder, template=None):
     return layout, top, placed
 
 
-def drc(gds, run_dir, workers, near):
-    """Violations of the kit's deck by rule within the given boxes (um), without the
-    chip-level density rules"""
+def markers(gds, run_dir, workers=1, topcell="neighbours"):
+    """Each marker of the kit's deck as its rule and box in um, without the chip-level
+    density rules, and the deck's exit code"""
     script = kit.klayout_tech() / "drc" / "run_drc.py"
-    command = [sys.executable, str(script), f"--path={gds}", "--topcell=neighbours",
+    command = [sys.executable, str(script), f"--path={gds}", f"--topcell={topcell}",
                "--no_density", f"--run_dir={run_dir}", f"--mp={workers}"]
     result = subprocess.run(command, capture_output=True, text=True)
+    output = result.stdout + result.stderr
     databases = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if not databases:
         raise NeighbourError(f"the kit's DRC wrote no report (exit {result.returncode}): "
-                             f"{result.stdout[-400:]}{result.stderr[-400:]}")
+                             f"{output[-400:]}")
+    if "Number of DRC errors for maximum rule set" not in output:
+        raise NeighbourError("the kit's DRC did not finish its maximal rule set")
     report = rdb.ReportDatabase("")
     report.load(str(databases[0]))
-    counts, far = {}, 0
+    found = []
     for category in report.each_category():
         for item in report.each_item_per_category(category.rdb_id()):
             where = db.DBox()
@@ -152,10 +156,21 @@ def drc(gds, run_dir, workers, near):
                     where += value.edge().bbox()
                 else:
                     raise NeighbourError(f"cannot place a {category.name()} marker")
-            if any(where.overlaps(zone) or where.inside(zone) for zone in near):
-                counts[category.name()] = counts.get(category.name(), 0) + 1
-            else:
-                far += 1
+            found.append((category.name(), where))
+    return found, result.returncode
+
+
+def drc(gds, run_dir, workers, near):
+    """Violations by rule within the given boxes (um), and the count of those outside"""
+    found, code = markers(gds, run_dir, workers)
+    if code and not found:
+        raise NeighbourError(f"the kit's DRC stopped with exit {code} and no marker")
+    counts, far = {}, 0
+    for rule, where in found:
+        if any(where.overlaps(zone) or where.inside(zone) for zone in near):
+            counts[rule] = counts.get(rule, 0) + 1
+        else:
+            far += 1
     return counts, far
 
 
