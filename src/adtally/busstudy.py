@@ -377,16 +377,12 @@ def bipolar_check(folder):
 
 def npn_footprint():
     """Bounding box of the kit's npn13G2 PCell at its defaults, in um"""
-    import sys
     import klayout.db as db
-    python = kit.root() / "libs.tech" / "klayout" / "python"
-    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    from adtally.layout import npn
+    npn.library()
     layout = db.Layout()
     top = layout.create_cell("top")
-    cell = layout.create_cell("npn13G2", "SG13_dev", {})
+    cell = layout.create_cell(npn.DEVICE, npn.LIBRARY, {})
     if cell is None:
         raise StudyError("the kit's PCell library SG13_dev has no npn13G2")
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
