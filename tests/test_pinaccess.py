@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 INVERTER = ROOT / "build" / "lef" / "adtally_inv_1.lef"
 FLOP = ROOT / "build" / "lef" / "adtally_dfrtn_1.lef"
 TOGGLE = ROOT / "build" / "lef" / "adtally_tbit_1.lef"
+KEEPER = ROOT / "build" / "lef" / "adtally_buskeep_1.lef"
+LATCH = ROOT / "build" / "lef" / "adtally_bnlatch_1.lef"
 
 
 def run_module(folder, *arguments, path=None):
@@ -77,6 +79,21 @@ def test_toggle_bit_pins_have_two_on_grid_points(tmp_path, orientation):
     assert grid["Q"] == [(7.44, 1.68), (7.44, 2.52)]
     assert grid["Q_N"] == [(8.88, 0.84), (8.88, 1.26), (8.88, 1.68), (8.88, 2.1), (8.88, 2.52)]
     assert all(len(points) >= 2 for points in grid.values())
+
+
+@pytest.mark.parametrize("orientation", ["N", "FS"])
+def test_keeper_pin_has_two_on_grid_points(tmp_path, orientation):
+    grid = on_grid_points(KEEPER, orientation, tmp_path)
+    assert sorted(grid) == ["Z"]
+    assert len(grid["Z"]) >= 2
+
+
+def test_latch_block_pins_have_two_on_grid_points(tmp_path):
+    grid = on_grid_points(LATCH, "N", tmp_path)
+    assert sorted(grid) == ["CLK", "D", "Q"]
+    assert grid["D"][:2] == [(0.72, 4.62), (1.2, 4.62)]
+    assert grid["CLK"][:2] == [(0.72, 5.46), (1.2, 5.46)]
+    assert {(17.04, 7.14), (17.52, 7.14)} <= set(grid["Q"])
 
 
 def test_missing_lef_fails(tmp_path):
