@@ -35,9 +35,23 @@ def built(request, tmp_path_factory):
 def test_every_cell_meets_the_template(built):
     template, out = built
     for cell in paths.read(ROOT / paths.RECORD):
+        if build.is_block(cell):
+            continue
         problems = template_problems(out / "gds" / f"{cell}.gds", cell, template)
         print(f"  {cell}: {problems or 'on the template'}")
         assert problems == [], f"{cell} is off the {template.pitch_um:g} um template"
+
+
+def test_every_block_spans_whole_rows_and_sites(built):
+    template, out = built
+    blocks = [cell for cell in paths.read(ROOT / paths.RECORD) if build.is_block(cell)]
+    assert blocks, "no recorded cell is a block"
+    for cell in blocks:
+        outline = regions(out / "gds" / f"{cell}.gds", cell)["prBoundary.boundary"].bbox()
+        print(f"  {cell}: {outline.width()} x {outline.height()} nm")
+        assert (outline.left, outline.bottom) == (0, 0)
+        assert outline.width() % template.site_width == 0
+        assert outline.height() % template.height == 0 and outline.height() > template.height
 
 
 def test_tap_nwell_tie_keeps_its_enclosure_and_band_space(built):
