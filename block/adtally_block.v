@@ -10,7 +10,8 @@ module adtally_block (
     input  FLOP_D,
     input  FLOP_RESET_B,
     output FLOP_Q,
-    output FLOP_Q_N
+    output FLOP_Q_N,
+    inout  KEEP_Z
 );
 
     // Ripple counter slice, Q_N of each bit clocks the next
@@ -30,5 +31,7 @@ module adtally_block (
 
     adtally_dfrtn_1 flop (.CLK(FLOP_CLK), .D(FLOP_D), .RESET_B(FLOP_RESET_B),
                           .Q(FLOP_Q), .Q_N(FLOP_Q_N));
+
+    adtally_buskeep_1 keeper (.Z(KEEP_Z));
 
 endmodule

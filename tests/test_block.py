@@ -120,7 +120,7 @@ def test_plan_puts_taps_at_both_row_ends(tmp_path):
     plan = block.plan(block.read_netlist(NETLIST), lef_folder(tmp_path))
     print(f"{plan.rows} rows of {plan.sites} sites, core {plan.core}, die {plan.die}")
     assert plan.rows == 9
-    assert plan.sites == 2 + 3 + 19 + 2
+    assert plan.sites == 2 + 3 + 19 + 4 + 2
     assert plan.core[:2] == (3360, 3360)
     for row in range(plan.rows):
         sites = sorted(site for _, tap_row, site in plan.taps if tap_row == row)

@@ -22,7 +22,7 @@ PIN_WIDTH = 200
 # Tile pattern: one counter bit per row, tap | bit | tap, bit 0 at the bottom
 SLICE = [[f"bit{k}"] for k in range(8)]
 # Every other row cell, in rows of their own above the slice
-OTHERS = [["inverter", "flop"]]
+OTHERS = [["inverter", "flop", "keeper"]]
 # Block pins at the top edge, in this order from the left
 TOP_PINS = [f"Q[{k}]" for k in range(8)]
 

@@ -10,7 +10,8 @@ module adtally_block (
     input  FLOP_D,
     input  FLOP_RESET_B,
     output FLOP_Q,
-    output FLOP_Q_N
+    output FLOP_Q_N,
+    inout  KEEP_Z
 );
 
     wire [7:0] q_n;
@@ -27,5 +28,7 @@ module adtally_block (
 
     adtally_dfrtn_1 flop (.CLK(FLOP_CLK), .D(FLOP_D), .RESET_B(FLOP_RESET_B),
                           .Q(FLOP_Q), .Q_N(FLOP_Q_N));
+
+    adtally_buskeep_1 keeper (.Z(KEEP_Z));
 
 endmodule

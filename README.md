@@ -79,7 +79,7 @@ The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_bu
 
 The driver is a block of 64 sites by three rows (30.72 x 10.08 um), with its MOS devices around a routing channel on the left and two npn13G2 from the kit's PCell library on the right. Place it upright where the row at its bottom edge is upright, and flipped about x otherwise, because its sides carry the NWell bands of those rows for the cells beside it. `doc/bnlatch_layout.md` gives its floorplan, pins and bench figures after extraction. At ss and 25 C the extracted driver reads a 16-pixel line to 88.9 % of the supply in the 3.9 ns that `bus_sharing_16` allows, so that row stays in `signoff/pending`.
 
-The keeper is 4 sites wide (6.45 um2). Its recipe turns the weak feedback pair MP2/MN2 through 90 degrees into one column, so MN2's 0.5 um gate runs along y below the well edge, and joins ZI to that gate with a poly run under the sense inverter. Z is a Metal1 bar on the pin track at y = 1.68 um, where OpenROAD finds on-grid access at (0.24, 1.68) and (0.72, 1.68) in every orientation. The keeper's Liberty and Verilog, and its place in the routed block, come with the driver's.
+The keeper is 4 sites wide (6.45 um2). Its recipe turns the weak feedback pair MP2/MN2 through 90 degrees into one column, so MN2's 0.5 um gate runs along y below the well edge, and joins ZI to that gate with a poly run under the sense inverter. Z is a Metal1 bar on the pin track at y = 1.68 um, where OpenROAD finds on-grid access at (0.24, 1.68) and (0.72, 1.68) in every orientation. The routed block places one keeper beside the flip-flop on a pin of its own, and its Liberty and Verilog come with the driver's.
 
 The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.3 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 110 ps from CLK to Q rising and 147 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`). A whole count (the rising CLK edge that toggles Q and the falling edge after it) draws 26.1 fJ from VDD at tt, against 58.1 fJ for sg13g2_dfrbp_1 with D tied to Q_N, with 1 fF on each output (the run at 150c857 in `doc/characterisation.md`).
 

@@ -54,7 +54,7 @@ The figures below come from `make block` at commit 9bb1f86.
 | Detailed routing | 7.6 s wall, 0 violations after 5 iterations (18 after the first) |
 | Whole route step of `make block` | 7.9 s wall, 12.9 s CPU |
 
-`signoff run signoff/adtally.toml --only routed -v` at the same commit found no DRC violation in the merged GDS, matched 236 devices in LVS and judged the placed toggle bit, flip-flop, inverter, tap and fill as now drawn. It also reports `adtally_buskeep_1`, which has a schematic but no layout yet, so the block cannot place it. That item is open in `signoff/pending`.
+`signoff run signoff/adtally.toml --only routed -v` at the same commit found no DRC violation in the merged GDS, matched 236 devices in LVS and judged the placed toggle bit, flip-flop, inverter, tap and fill as now drawn. It also reported `adtally_buskeep_1`, which had no layout then. The block now places one keeper beside the flip-flop, on a block pin of its own (`KEEP_Z`), in a core of 30 sites per row, and the same check then matched 240 devices with no DRC violation.
 
 ## Carry wires
 
