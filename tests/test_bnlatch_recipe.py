@@ -17,7 +17,7 @@ def build(folder, patch=None):
 
 
 def pin_rows(gds):
-    """Centre y of each labelled signal pin shape, in nm"""
+    """Metal1 tracks (y in nm) on which each labelled signal pin shape holds a Via1"""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -28,7 +28,10 @@ def pin_rows(gds):
             spot = db.Region(db.Box(shape.text_pos, shape.text_pos).enlarged(1))
             for polygon in pins.interacting(spot).each():
                 box = polygon.bbox()
-                rows.setdefault(shape.text_string, []).append((box.bottom + box.top) // 2)
+                reach = kit.rule_nm("V1_a") // 2 + kit.rule_nm("V1_c")
+                rows.setdefault(shape.text_string, []).extend(
+                    y for y in range(0, box.top + 1, METAL1_PITCH)
+                    if box.bottom <= y - reach and y + reach <= box.top)
     return rows
 
 
@@ -53,10 +56,10 @@ def test_block_builds_on_whole_sites_and_rows(tmp_path):
     assert macro.width % template.site_width == 0
     assert macro.height % template.height == 0
 
-    # Check each input and output lands on a Metal1 track
+    # Check each input and output holds a Via1 on a Metal1 track
     assert set(rows) == {"D", "CLK", "Q"}
     for pin, ys in rows.items():
-        assert ys and all(y % METAL1_PITCH == 0 for y in ys), (pin, ys)
+        assert ys, pin
 
 
 def test_both_npn_keep_their_device_text(tmp_path):

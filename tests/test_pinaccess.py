@@ -93,7 +93,7 @@ def test_latch_block_pins_have_two_on_grid_points(tmp_path):
     assert sorted(grid) == ["CLK", "D", "Q"]
     assert grid["D"][:2] == [(0.72, 4.62), (1.2, 4.62)]
     assert grid["CLK"][:2] == [(0.72, 5.46), (1.2, 5.46)]
-    assert {(17.04, 7.14), (17.52, 7.14)} <= set(grid["Q"])
+    assert {(15.6, 6.72), (15.6, 7.14)} <= set(grid["Q"])
 
 
 def test_missing_lef_fails(tmp_path):

@@ -6,7 +6,7 @@ from adtally.layout import DrawError, npn
 from adtally.template import METAL1_PITCH
 
 parameters = {
-    "sites": 64,
+    "sites": 65,
     "rows": 3,
     "slot": 420,
     "first_slot": 2160,
@@ -14,7 +14,8 @@ parameters = {
     "p_bottom": 6520,
     "first_track": 2940,
     "npn_y": 5340,
-    "npn_x": (20640, 26440),
+    "npn_x": (20640, 26870),
+    "q2_rise": 20,
     "link_y": 7140,
 }
 
@@ -43,13 +44,13 @@ TRACKS = {"H": 0, "X": 1, "B2": 2, "B1": 3, "D": 4, "G": 4, "U": 5, "CLK": 6, "A
 # pair, clear of the channel's tracks
 LINKED = {26: "Q", 32: "Q"}
 
-# Input pins at the block's left edge, on the tracks of their nets. Q's pin sits between
-# the channel and Q1, under Q's own wire. Keep that wire short and away from other nets,
+# Input pins at the block's left edge, on the tracks of their nets. Q's pin is the Metal1
+# of MP8's drain, under Q's own wire. Keep that wire short and away from other nets,
 # because every released latch on a column line adds it to the line.
 PINS = {"D": "D", "CLK": "CLK"}
 PIN_X = (575, 1825)
 PIN_VIA_X = 1680
-Q_PIN = (16900, 18075)
+Q_PIN_SLOT = 32
 
 # Supply rails and ties
 VSS_RAIL = (580, 840)
@@ -209,7 +210,11 @@ def layout(canvas, schematic):
             vias.setdefault(n_net, []).append(x)
         if p_rows and index in LINKED:
             link = parameters["link_y"]
-            m1(x - LINE, min(p_rows[0] - m1_cap, link - 2 * PAD_M1), x + LINE, link + VIA_CAP)
+            column = (x - LINE, min(p_rows[0] - m1_cap, link - 2 * PAD_M1), x + LINE,
+                      link + VIA_CAP)
+            m1(*column)
+            if index == Q_PIN_SLOT:
+                canvas.label("Q", *column)
         elif p_rows and p_net != "VDD":
             m1(x - LINE, track(p_net) - VIA_CAP, x + LINE, p_rows[-1] + m1_cap)
             vias.setdefault(p_net, []).append(x)
@@ -258,24 +263,25 @@ def layout(canvas, schematic):
         canvas.via1(PIN_VIA_X, y)
         canvas.pin(label, PIN_X[0], y - VIA_CAP, PIN_X[1], y + VIA_CAP)
 
-    # npn13G2 pair: Q1 beside the channel, Q2 beyond it, sharing one ring
+    # npn13G2 pair: Q1 beside the channel, Q2 beyond it turned a quarter turn, so its
+    # collector faces Q1's emitter, the two sharing one side of their ring
     q1_x, q2_x = parameters["npn_x"]
     npn_y = parameters["npn_y"]
+    q2_y = npn_y + parameters["q2_rise"]
     npn.place(canvas, q1_x, npn_y)
-    npn.place(canvas, q2_x, npn_y)
-    base_y, collector_y = npn_y - 1140, npn_y + 1130
+    npn.place(canvas, q2_x, q2_y, turn=90)
+    base_y = npn_y - 1140
+    q2_collector_x, q2_base_x = q2_x - 1130, q2_x + 1140
 
-    # Q: one Metal2 line from MP8's drain over the Q column to Q2's collector, dropping
-    # onto Q1's emitter on the way
+    # Q: one Metal2 line from MP8's drain over the Q column, dropping onto Q1's emitter,
+    # and from that emitter straight across to Q2's collector
     link = parameters["link_y"]
     for index in LINKED:
         canvas.via1(x_of(index), link)
-    m2(x_of(min(LINKED)) - VIA_CAP, link - LINE, q2_x - 500, link + LINE)
-    m2(q1_x - 900, npn_y + 400, q1_x - 690, link - LINE)
-    m2(q2_x - 700, collector_y - VIA_CAP, q2_x - 500, link - LINE)
-    canvas.via1(q2_x - 600, collector_y)
-    canvas.pin("Q", Q_PIN[0], link - VIA_CAP, Q_PIN[1], link + VIA_CAP)
-    canvas.via1(Q_PIN[1] - VIA_CAP, link)
+    m2(x_of(min(LINKED)) - VIA_CAP, link - LINE, q1_x - 690, link + LINE)
+    m2(q1_x - 900, npn_y + 600, q1_x - 690, link - LINE)
+    m2(q1_x + 825, npn_y - LINE, q2_collector_x + VIA_CAP, npn_y + LINE)
+    canvas.via1(q2_collector_x, npn_y)
 
     # B1 on its track to Q1's base strip
     ends["B1"][1] = q1_x - 600 + VIA_CAP
@@ -283,28 +289,30 @@ def layout(canvas, schematic):
     if track("B1") != base_y:
         raise DrawError(f"{canvas.name}: B1 track at {track('B1')} misses the base at {base_y}")
 
-    # B2 under Q1 to Q2's base strip, arriving along the strip
-    bend = q2_x - 1300
-    ends["B2"][1] = bend + 100
-    m2(bend - 100, track("B2") + 105, bend + 100, base_y + 100)
-    m2(bend + 100, base_y - 100, q2_x - 600 + VIA_CAP, base_y + 100)
-    canvas.via1(q2_x - 600, base_y)
+    # B2 under Q1 and Q2's emitter, then up to Q2's base strip on its far side
+    ends["B2"][1] = q2_base_x + 100
+    m2(q2_base_x - 100, track("B2") + 105, q2_base_x + 100, q2_y - 760 + VIA_CAP)
+    canvas.via1(q2_base_x, q2_y - 760)
 
     for net, (low, high) in ends.items():
         cap = 0 if net in ("B1", "B2") else VIA_CAP
         m2(low - VIA_CAP, track(net) - LINE, high + cap, track(net) + LINE)
 
     # Q1's collector up to VDD
-    m1(q1_x - 300, collector_y, q1_x + 300, VDD_RAIL[0] + 100)
+    m1(q1_x - 300, npn_y + 1130, q1_x + 300, VDD_RAIL[0] + 100)
 
-    # Ring to VSS: contacts along its bottom and up the shared side to Q2's emitter
+    # Ring to VSS: contacts along its bottom, up the shared side, and up the far side to
+    # Q2's emitter
     ring_bottom = npn_y - 2880
-    shared = (q1_x + q2_x) // 2
-    canvas.contacts_along(q1_x - 3000, q2_x + 3000, ring_bottom, vertical=False)
-    m1(q1_x - 3000, ring_bottom - LINE, q2_x + 3000, ring_bottom + LINE)
+    shared = (q1_x + 3150 + q2_x - 3580) // 2
+    far = q2_x + 2880
+    canvas.contacts_along(q1_x - 3000, q2_x + 2980, ring_bottom, vertical=False)
+    m1(q1_x - 3000, ring_bottom - LINE, q2_x + 2980, ring_bottom + LINE)
     canvas.contacts_along(ring_bottom + 300, npn_y + 100, shared)
     m1(shared - LINE, ring_bottom + LINE, shared + LINE, npn_y + VIA_CAP)
-    m2(shared - VIA_CAP, npn_y - LINE, q2_x - 925, npn_y + LINE)
-    canvas.via1(shared, npn_y)
+    canvas.contacts_along(ring_bottom + 300, q2_y + 100, far)
+    m1(far - LINE, ring_bottom + LINE, far + LINE, q2_y + VIA_CAP)
+    m2(q2_x + 685, q2_y - LINE, far + VIA_CAP, q2_y + LINE)
+    canvas.via1(far, q2_y)
     for x in (q1_x - 2000, shared + 1000, q2_x + 2000):
         m1(x - LINE, VSS_RAIL[1] - 100, x + LINE, ring_bottom - LINE + 10)

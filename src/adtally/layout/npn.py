@@ -24,8 +24,9 @@ def library():
     return found
 
 
-def place(canvas, x, y):
-    """Flattened npn13G2 at its defaults with its origin at x, y.
+def place(canvas, x, y, turn=0):
+    """Flattened npn13G2 at its defaults with its origin at x, y, turned counterclockwise
+    by turn degrees.
 
     Every shape is kept, the PCell's pins and texts too, because the kit's DRC deck knows
     the transistor by its npn13G2 text and its emitter pin.
@@ -35,7 +36,9 @@ def place(canvas, x, y):
     pcell = layout.create_cell(DEVICE, LIBRARY, {})
     if pcell is None:
         raise DrawError(f"the kit's PCell library {LIBRARY} has no {DEVICE}")
-    shift = db.ICplxTrans(db.Trans(x, y))
+    if turn % 90:
+        raise DrawError(f"an {DEVICE} turns by whole quarter turns, not {turn} degrees")
+    shift = db.ICplxTrans(1, turn, False, x, y)
     for index in layout.layer_indexes():
         shapes = pcell.begin_shapes_rec(index)
         while not shapes.at_end():
