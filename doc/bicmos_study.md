@@ -129,7 +129,7 @@ The kit recommends at most 4,000 npn13G2 emitters per chip (rule npn13G2.bR, rea
 
 The kit's npn13G2 PCell at its defaults is 6.70 x 7.11 um (`python -m adtally.busstudy npn`), so the two transistors alone take 95.3 um2, three times a 30.6 um2 flip-flop of this library. Medipix3, in a 0.13 um process, fits 24 counter bits and their logic in 52 um by 21 um, about 45 um2 per bit ("Design Considerations for Area-Constrained In-Pixel Photon Counting in Medipix3", Summary). One BiCMOS driver per bit therefore costs more than twice a whole Medipix3 bit.
 
-The driver a user should take is a CMOS three-state driver such as the doubled n-C2MOS stage of this study. It is faster and needs no emitters, and at about half a micrometre of row per transistor its 10 transistors take about 17 um2, an estimate for a driver that is not laid out. `adtally_bnlatch_1` as drawn is a block of 309.7 um2 with its two npn13G2. Put one driver per bit where a matrix can carry eight lines per column, or one per pixel behind a bit select where it cannot. One BiCMOS driver per column at the foot gains nothing, because the line inside the column still needs a driver in every pixel. The specification still names `adtally_bnlatch_1` as the column-bus driver, so it is built and signed off as specified, and this study is the evidence for changing that choice.
+The driver a user should take is a CMOS three-state driver such as the doubled n-C2MOS stage of this study. It is faster and needs no emitters, and at about half a micrometre of row per transistor its 10 transistors take about 17 um2, an estimate for a driver that is not laid out. `adtally_bnlatch_1` as drawn is a block of 314.5 um2 with its two npn13G2. Put one driver per bit where a matrix can carry eight lines per column, or one per pixel behind a bit select where it cannot. One BiCMOS driver per column at the foot gains nothing, because the line inside the column still needs a driver in every pixel. The specification still names `adtally_bnlatch_1` as the column-bus driver, so it is built and signed off as specified, and this study is the evidence for changing that choice.
 
 ## Rerunning the study
 

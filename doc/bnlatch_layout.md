@@ -1,45 +1,45 @@
 # BiCMOS N latch layout
 
-`adtally_bnlatch_1` is a block (LEF `CLASS BLOCK`), 64 sites wide and three rows high: 30.72 x 10.08 um, 309.7 um2. Its recipe is `src/adtally/cells/adtally_bnlatch_1.py`, and it is drawn from `cells/adtally_bnlatch_1.cdl` on the klayout.db path. The 24 MOS devices stand in one row of gate columns on the left, and the two npn13G2 on the right. The block holds 2 npn13G2 emitters, so the kit's recommended 4,000 per chip (rule npn13G2.bR) allow 2,000 of them, as `adtally emitters cells/adtally_bnlatch_1.cdl` prints.
+`adtally_bnlatch_1` is a block (LEF `CLASS BLOCK`), 65 sites wide and three rows high: 31.20 x 10.08 um, 314.5 um2. Its recipe is `src/adtally/cells/adtally_bnlatch_1.py`, and it is drawn from `cells/adtally_bnlatch_1.cdl` on the klayout.db path. The 24 MOS devices stand in one row of gate columns on the left, and the two npn13G2 on the right. The block holds 2 npn13G2 emitters, so the kit's recommended 4,000 per chip (rule npn13G2.bR) allow 2,000 of them, as `adtally emitters cells/adtally_bnlatch_1.cdl` prints.
 
 ## Floorplan
 
 The NMOS hang below a routing channel of nine Metal2 tracks (y = 2.94 um to 6.30 um, on the template's Metal1 grid), and the PMOS stand above it in an NWell that an N+ tie under the VDD rail holds. Each routed net runs along a track, or a stretch of one, and every device terminal reaches it on a Metal1 line in its own column, so no two Metal1 lines cross. Gate columns are 0.84 um apart. MPU is drawn as two fingers of 1.25 um on either side of one Q column, and the recipe checks that every device of the schematic is drawn once on the nets that the schematic gives it.
 
-Both npn13G2 come from the kit's PCell library (SG13_dev) at their defaults and are flattened into the block with their texts, because the kit's DRC deck finds the transistor by its `npn13G2` text and its emitter pin. The two stand 5.8 um apart, so they share one side of their substrate ring. Q1 (the pull-up) sits beside the MOS devices and Q2 beyond it. Contacts along the bottom of the ring and up the shared side tie it to VSS, and a P+ tie under the VSS rail ties the substrate under the NMOS.
+Both npn13G2 come from the kit's PCell library (SG13_dev) at their defaults and are flattened into the block with their pins and texts, because the kit's DRC deck knows the transistor by its `npn13G2` text and its emitter pin. Q1 (the pull-up) sits beside the MOS devices. Q2 stands beyond it, turned a quarter turn counterclockwise so that its collector strip faces Q1's emitter, and the two share one side of their substrate ring. Contacts along the bottom of the ring and up both of Q2's sides tie it to VSS, and a P+ tie under the VSS rail ties the substrate under the NMOS.
 
-Q is kept in one place, because every released latch on a column line adds its Q to the line. MND2, MN7 and both MPU fingers share one diffusion column, which a single Metal1 line joins across the channel, and one Metal2 line at y = 7.14 um, above the channel's tracks, joins that column, MP8's drain, Q1's emitter and Q2's collector. The netlist of `signoff extract` gives Q 3.5 fF of wiring.
+Q is kept short, because every released latch on a column line adds its Q to the line. MND2, MN7 and both MPU fingers share one diffusion column, which a single Metal1 line joins across the channel. One Metal2 line at y = 7.14 um, above the channel's tracks, joins that column and MP8's drain and drops onto Q1's emitter, and a second runs from that emitter straight across to Q2's collector. The netlist of `signoff extract` gives Q 3.3 fF of wiring.
 
 ## Pins
 
-| Pin | Layer | Where (um) | Notes |
+| Pin | Layer | Where (um) | Metal2 access on the grid |
 |---|---|---|---|
-| D | Metal1 | x 0.575 to 1.825, on y = 4.62 | Metal2 access at x = 0.72 and 1.20 |
-| CLK | Metal1 | x 0.575 to 1.825, on y = 5.46 | Metal2 access at x = 0.72 and 1.20 |
-| Q | Metal1 and Metal2 | x 16.90 to 18.075, on y = 7.14 | Metal2 access at x = 17.04 and 17.52 |
-| VDD | Metal1 | rail at y 8.52 to 8.78, x 0.31 to 30.41 | |
-| VSS | Metal1 | rail at y 0.58 to 0.84, x 0.31 to 30.41 | |
+| D | Metal1 | x 0.575 to 1.825, on y = 4.62 | x = 0.72 and 1.20 |
+| CLK | Metal1 | x 0.575 to 1.825, on y = 5.46 | x = 0.72 and 1.20 |
+| Q | Metal1 and Metal2 | MP8's drain at x = 15.60, y 6.54 to 7.285, and Q's Metal2 | (15.60, 6.72) and (15.60, 7.14) |
+| VDD | Metal1 | rail at y 8.52 to 8.78, x 0.31 to 30.89 | |
+| VSS | Metal1 | rail at y 0.58 to 0.84, x 0.31 to 30.89 | |
 
-OpenROAD's pin access (`python -m adtally.pinaccess lef/adtally_bnlatch_1.lef`) finds 3 on-grid points each for D and CLK and 13 for Q, upright and flipped.
+OpenROAD's pin access (`python -m adtally.pinaccess lef/adtally_bnlatch_1.lef`) finds 3 on-grid points each for D and CLK and 10 for Q, upright and flipped.
 
 ## Placing the block
 
 Place the block's origin on a multiple of 0.48 um in x and of 3.36 um in y, so its pins stay on the block's tracks. Its own wells, implants and diffusions keep the kit's spacings to what a row cell or fill draws at the block's edge, and its left and right sides carry the NWell bands of the rows beside it (0.62 um wide), so a neighbour's P+ Activ 0.195 um from its edge keeps its 0.31 um of NWell (rule NW.c). Those bands follow rows that start upright at the block's bottom edge. Place the block upright where the row at its bottom is upright (VSS at the bottom), and flipped about x where it is flipped. The bands on the left side join the block's own well, and those on the right join the rows' wells once the rows are placed.
 
-`python -m adtally.neighbours` places the block both ways, with row cells against each side and rows of fill, taps and cells above and below, and runs the kit's DRC deck on the result. At 01e2ebb it found no violation.
+`python -m adtally.neighbours` places the block both ways, with row cells against each side and rows of fill, taps and cells above and below, and runs the kit's DRC deck on the result. At 22494a0 it found no violation.
 
 ## Benches after extraction
 
-The bus rows of `signoff/adtally.toml` run on the netlists that `signoff extract` writes, for the latch and the keeper both. The worst figures below come from `signoff sim signoff/adtally.toml BENCH --corner tt` and `--corner ss` at 01e2ebb, each at -40 C, 25 C and 125 C.
+The bus rows of `signoff/adtally.toml` run on the netlists that `signoff extract` writes, for the latch and the keeper both. The worst figures below come from `signoff sim signoff/adtally.toml BENCH --corner tt` and `--corner ss` at 22494a0, each at -40 C, 25 C and 125 C.
 
 | Row | Limit | tt | ss |
 |---|---|---|---|
 | `bnlatch_write_50f` | 10 % | 0.001 % | 0.0004 % |
-| `bnlatch_write_bus` | 10 % | 0.26 % | 0.48 % |
-| `bus_hold` | 10 % | 0.34 % | 0.42 % |
-| `bus_sharing_16` | 10 % | 0.77 % | 11.2 % (25 C), 9.7 % (-40 C), 10.0 % (125 C) |
+| `bnlatch_write_bus` | 10 % | 0.26 % | 0.45 % |
+| `bus_hold` | 10 % | 0.34 % | 0.41 % |
+| `bus_sharing_16` | 10 % | 0.72 % | 10.6 % (25 C), 9.1 % (-40 C), 9.5 % (125 C) |
 | `bus_release` | 1 | 0.24 | 0.10 |
 
-At tt and 25 C the extracted latch brings the foot of the 256-pixel line to 90 % 42.1 ns after CLK rises and to 10 % after 37.9 ns, against 40.1 ns and 34.9 ns on the schematic with the same bench (`signoff sim signoff/adtally.toml bnlatch_write --corner tt --schematic`). At ss the rise takes 54.1 ns to 56.4 ns.
+At tt and 25 C the extracted latch brings the foot of the 256-pixel line to 90 % 41.5 ns after CLK rises and to 10 % after 37.5 ns, against 40.1 ns and 34.9 ns on the schematic with the same bench (`signoff sim signoff/adtally.toml bnlatch_write --corner tt --schematic`). At ss the rise takes 53.4 ns to 55.7 ns.
 
-`bus_sharing_16` misses at ss and 25 C. The bench reads each pixel 3.9 ns after its CLK rises, and there the first read of 1 leaves the foot at 0.960 V of 1.08 V, 0.12 V short of the rail, while every read of 0 ends within 7 mV of VSS. Each of the 15 released latches on the 16-pixel line adds its Q diffusions and 3.5 fF of wiring that the schematic does not have. The row stays in `signoff/pending` with these figures.
+`bus_sharing_16` misses at ss and 25 C. The bench reads each pixel 3.9 ns after its CLK rises, and there the first read of 1 leaves the foot at 0.966 V of 1.08 V, 0.114 V short of the rail, while every read of 0 ends within 7 mV of VSS. Each of the 15 released latches on the 16-pixel line adds its Q diffusions and 3.3 fF of wiring that the schematic does not have. The row stays in `signoff/pending` with these figures.
