@@ -27,6 +27,11 @@ PMOS = {1: "MPX", 3: "MPC", 7: "MPA1", 9: "MPA2", 13: "MP4C", 15: "MP4", 17: "MP
         23: "MP0", 25: "MPU", 27: "MPU", 29: "MP1", 33: "MP8"}
 FINGERS = {"MPU": 2}
 
+# Gates beside the Q column stand Cnt_f from its contacts, so Q's diffusion is as short as
+# the rules allow. Their pads stay on the column pitch and their poly jogs over. MN7 stops
+# short of that, because its end cap passes MND2's wider strip, which needs Gat_d.
+PULLED = {(25, "n"): 135, (25, "p"): 165, (27, "n"): -165, (27, "p"): -165}
+
 # Diffusion between the gates, by even slot; an inner node has no contact
 N_NETS = {0: "X", 2: "VSS", 4: "CLKB", 6: "VSS", 8: "NA", 10: "A", 12: "G", 14: "N5",
           16: "VSS", 18: "H", 20: "VSS", 22: "N2", 24: "B1", 26: "Q", 28: "ND", 30: "VSS",
@@ -164,12 +169,20 @@ def layout(canvas, schematic):
                 continue
             length = schematic.device(name).size_nm("l")
             y = track(net)
-            if kind == "n":
+            pulled = x + PULLED.get((gate_slot, kind), 0)
+            if kind == "n" and pulled != x:
+                bottom = n_top - widths[("n", gate_slot)] - endcap
+                jog = (n_top + kit.rule_nm("Gat_d"), n_top + endcap + length // 2)
+                poly(pulled - length // 2, bottom, pulled + length // 2, jog[1])
+                poly(min(x, pulled) - length // 2, jog[0], max(x, pulled) + length // 2, jog[1])
+                poly(x - length // 2, jog[0], x + length // 2, y - pad)
+            elif kind == "n":
                 bottom = n_top - widths[("n", gate_slot)] - endcap
                 poly(x - length // 2, bottom, x + length // 2, y - pad)
             else:
                 top = p_bottom + widths[("p", gate_slot)] + endcap
-                poly(x - length // 2, y + pad, x + length // 2, top)
+                poly(pulled - length // 2, y + pad if pulled == x else y - pad,
+                     pulled + length // 2, top)
             if (x, y) not in pads:
                 pads[(x, y)] = net
                 poly(x - pad, y - pad, x + pad, y + pad)
