@@ -21,7 +21,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - One driver against 255 pixel keepers leaves a shared bit line at 0.08 V, and two pixels holding opposite bits overwrite each other.
      - high
      - Q is three-state and released while CLK is low. One ``adtally_buskeep_1`` per line sits at the column foot. The bench load uses extracted released drivers holding the opposite value.
-     - The bus-sharing bench ``benches/bus_sharing.sp`` (row ``bus_sharing_16``: each pixel of a 16-pixel line read in turn against 15 released pixels holding the opposite value) and the 256-pixel read of ``benches/bnlatch_write.sp`` (row ``bus_hold``: the line held by ``adtally_buskeep_1`` against 255 released pixels), at tt and ss with -40 C, 25 C and 125 C, on the netlists of ``signoff extract``. ``bus_hold`` is met. ``bus_sharing_16`` is met at tt and misses at ss and 25 C (10.6 % against 10 %), so it stands in ``signoff/pending`` with its figures. The extracted reads at four positions of the 256-pixel line are pending as ``plan:bench:bus_sharing``.
+     - The bus-sharing bench ``benches/bus_sharing.sp`` (row ``bus_sharing_16``: each pixel of a 16-pixel line read in turn against 15 released pixels holding the opposite value) and the 256-pixel read of ``benches/bnlatch_write.sp`` (row ``bus_hold``: the line held by ``adtally_buskeep_1`` against 255 released pixels), at tt and ss with -40 C, 25 C and 125 C, on the netlists of ``signoff extract``. Both are met, ``bus_sharing_16`` with the least margin (8.99 % at ss and 25 C, ``doc/bnlatch_layout.md``). The extracted reads at four positions of the 256-pixel line are pending as ``plan:bench:bus_sharing``.
    * - 3
      - Characterising both corners at full grids takes 144 minutes on two cores, and a 1 ms hold at a 1 ns step takes 10.5 minutes.
      - high
