@@ -148,3 +148,15 @@ def test_base_contact_patch_removes_one_contact_bar(tmp_path):
     assert len(before) - len(after) == 1 and len(gone) == 1
     assert db.Box.from_s(gone[0]).width() > 1000
 
+
+
+def test_line_above_the_channel_joins_only_q(monkeypatch):
+    print("pointing the Q line at a U column of the recipe")
+    from adtally import build
+    from adtally.cdl import CdlError
+    recipe = build.recipe(CELL)
+    schematic = build.schematic(CELL, ROOT)
+    recipe._checked(schematic)
+    monkeypatch.setattr(recipe, "LINKED", (26, 28))
+    with pytest.raises(CdlError, match="joins Q only, not Q, U"):
+        recipe._checked(schematic)

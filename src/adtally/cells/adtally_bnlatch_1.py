@@ -47,7 +47,7 @@ TRACKS = {"H": 0, "X": 1, "B2": 2, "B1": 3, "D": 4, "G": 4, "U": 5, "CLK": 6, "A
 
 # Q runs above the channel on Metal2, from MP8's drain over the Q column to the npn13G2
 # pair, clear of the channel's tracks
-LINKED = {26: "Q", 32: "Q"}
+LINKED = (26, 32)
 
 # Input pins at the block's left edge, on the tracks of their nets. Q's pin is the Metal1
 # of MP8's drain, under Q's own wire. Keep that wire short and away from other nets,
@@ -87,6 +87,10 @@ def _checked(schematic):
     for name, places in drawn.items():
         if len(places) != FINGERS.get(name, 1):
             raise CdlError(f"{schematic.name}: {name} is drawn {len(places)} times")
+    linked = {P_NETS.get(index) for index in LINKED}
+    if linked != {"Q"}:
+        raise CdlError(f"{schematic.name}: the Metal2 line above the channel joins Q only, "
+                       f"not {', '.join(sorted(str(net) for net in linked))}")
     models = {"npn13g2"}
     listed = {device.name for device in schematic.devices if device.model.lower() not in models}
     if listed != set(drawn):
