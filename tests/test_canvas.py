@@ -100,3 +100,16 @@ def test_same_two_shapes_on_other_layers_are_accepted():
 def test_width_off_the_site_grid_is_refused():
     with pytest.raises(DrawError, match="not a whole number of sites"):
         Canvas("adtally_test_1", Template(), 1000)
+
+
+@pytest.mark.parametrize("rows, height", [(1, 3360), (3, 10080)])
+def test_block_canvas_spans_whole_rows(rows, height):
+    print(f"a canvas of {rows} rows")
+    assert Canvas("adtally_block_1", Template(), 480, rows).height == height
+
+
+@pytest.mark.parametrize("rows", [0, 1.5, -2])
+def test_block_canvas_refuses_part_rows(rows):
+    print(f"a canvas of {rows} rows must be refused")
+    with pytest.raises(DrawError, match="whole number of rows"):
+        Canvas("adtally_block_1", Template(), 480, rows)

@@ -37,7 +37,8 @@ def draw_klayout(cell, template, gds_path, root=Path(".")):
     module = recipe(cell)
     parameters = module.parameters
     rows = parameters.get("rows")
-    canvas = Canvas(cell, template, parameters["sites"] * template.site_width, rows or 1)
+    canvas = Canvas(cell, template, parameters["sites"] * template.site_width,
+                    1 if rows is None else rows)
     if rows is None:
         canvas.frame(psd=parameters.get("psd_band", True))
     module.layout(canvas, schematic(cell, root))
