@@ -1,6 +1,8 @@
 """npn13G2 from the kit's PCell library"""
 
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -12,12 +14,25 @@ DEVICE = "npn13G2"
 
 
 def library():
-    """The kit's device PCells, loaded once"""
+    """The kit's device PCells, loaded once.
+
+    On loading, the kit's library writes each preprocessed device module to a fixed name
+    in the temporary folder and removes it again, so two processes loading it at once
+    remove each other's file. The import is therefore given a folder of its own.
+    """
     python = kit.klayout_tech().parent / "python"
     for path in (python, python / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
-    import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+    if "sg13g2_pycell_lib" not in sys.modules:
+        own = tempfile.mkdtemp(prefix="adtally-pycell-")
+        before = tempfile.tempdir
+        tempfile.tempdir = own
+        try:
+            import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+        finally:
+            tempfile.tempdir = before
+            shutil.rmtree(own, ignore_errors=True)
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
         raise DrawError(f"the kit's PCell library {LIBRARY} did not load")
