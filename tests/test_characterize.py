@@ -8,7 +8,7 @@ import re
 import pytest
 
 from adtally import ngspice
-from adtally.characterize import decks, flop, liberty
+from adtally.characterize import bisect, decks, flop, liberty
 from adtally.characterize.cells import GLITCH, CharacteriseError, Context
 from adtally.characterize.decks import Point, Wave, deck
 from adtally.characterize.pool import Pool, Tally
@@ -127,6 +127,56 @@ def test_removal_holds_q_low(high, works):
 def test_judge_without_a_figure_fails():
     with pytest.raises(CharacteriseError, match="g0_q_check"):
         flop.judge(context(), SETUP, {"g0_q_end": VDD, "g0_q_n_end": 0.0}, "g0", (0.1, 0.05))
+
+
+@pytest.mark.parametrize("check, low", [(VDD / 2 + 0.01, (1 - GLITCH) * VDD - 0.002),
+                                        ((1 - GLITCH) * VDD - 0.002, VDD / 2 + 0.01)],
+                         ids=["glitch is the worse", "push-out is the worse"])
+def test_margin_is_the_worse_of_two_checks_in_either_order(check, low):
+    found = flop.margin(context(), SETUP, figures(q_check=check, q_min=low), "g0", (0.1, 0.05))
+    expected = max(VDD / 2 - check, (1 - GLITCH) * VDD - low) / VDD
+    print(f"q_check {check:.3f} V, q_min {low:.3f} V: margin {found:.5f}")
+    assert found == pytest.approx(expected)
+
+
+def test_margin_of_a_removal_is_its_largest_glitch():
+    values = {"g0_q_end": 0.0, "g0_q_n_end": VDD, "g0_q_max": 0.2, "g0_q_n_min": VDD - 0.05}
+    assert flop.margin(context(), REMOVAL, values, "g0", None) == pytest.approx(
+        (0.2 - GLITCH * VDD) / VDD)
+
+
+def test_margin_of_a_trial_that_never_settles_fails():
+    # Q ends between the rails
+    values = figures(q_end=VDD / 2, q_n_end=VDD / 2)
+    assert flop.margin(context(), SETUP, values, "g0", None) > 0
+    assert not flop.judge(context(), SETUP, values, "g0", None)
+
+
+@pytest.mark.parametrize("delays, kept", [
+    ({(0, 1): [0.30, 0.80], (1, 1): [0.40, 0.60]}, [(0, 1), (1, 1)]),
+    ({(1, 1): [0.40, 0.60], (0, 1): [0.30, 0.80]}, [(1, 1), (0, 1)]),
+    ({(0, 1): [0.30, 0.50], (1, 1): [0.40, 0.60]}, [(1, 1)]),
+    ({(1, 1): [0.40, 0.60], (0, 1): [0.30, 0.50]}, [(1, 1)]),
+], ids=["crossing", "crossing, swapped", "one slowest", "one slowest, swapped"])
+def test_slowest_side_states_at_the_probed_points(delays, kept):
+    assert flop.slowest_sides(delays) == kept
+
+
+@pytest.mark.parametrize("delays", [{}, {(0, 1): [0.3, 0.4], (1, 1): [0.5]},
+                                    {(0, 1): [], (1, 1): []}],
+                         ids=["nothing", "unequal points", "no points"])
+def test_slowest_side_states_refuse_what_cannot_be_compared(delays):
+    with pytest.raises(CharacteriseError):
+        flop.slowest_sides(delays)
+
+
+def test_guess_scales_by_the_corners_clk_to_q():
+    key = ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186)
+    ss = Context("x", "", ngspice.corners()["ss"], 1.0, 0.4, guesses={key: (0.05, (0.1, 0.02))})
+    assert flop.guess(ss, key, (0.18, 0.03)) == pytest.approx(0.09)
+    assert flop.guess(ss, key, None) == pytest.approx(0.05 * 1.8)
+    assert flop.guess(ss, ("D",), (0.18, 0.03)) is None
+    assert flop.guess(context(), key, (0.18, 0.03)) is None
 
 
 def test_clock_index_is_trimmed_to_the_limit():
@@ -291,3 +341,90 @@ def test_toggle_builder_refuses_a_cell_that_does_not_toggle(tmp_path, stub, stor
             print(raised.value)
     finally:
         pool.close()
+
+
+# --- constraint search against a finer bisection ---------------------------------
+
+class Bisection(bisect.Search):
+    """A plain bisection in the secant's place, steered by the verdict alone"""
+
+    def judge(self, passed, margin):
+        super().judge(passed)
+
+    def aim(self, guess):
+        if guess is not None:
+            raise AssertionError("a bisection starts from its ends")
+
+
+def test_setup_time_against_a_sixteen_step_bisection(tmp_path):
+    netlist = (EXTRACTED / "adtally_dfrtn_1.spice").read_text()
+    ctx = Context("adtally_dfrtn_1", netlist, TT, 30.6, 1.263)
+    key = ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186)
+    pool = Pool(tmp_path, 2)
+    tally = Tally()
+    try:
+        nodes = decks.inner_nodes(netlist, ctx.cell)
+        (stored,) = pool.run([deck("states", ctx.cell, netlist, TT,
+                                   flop.leakage_points(ctx, nodes), flop.OUTPUTS)], tally)
+        state = flop.State(ctx, nodes, stored)
+        slews = ctx.clock_slews()
+        new, _ = flop.bounds(ctx, pool.run, tally, slews, state, only={key})[key]
+        runs = tally.runs
+        fine, _ = flop.bounds(ctx, pool.run, tally, slews, state, only={key},
+                              searcher=lambda good, bad, tolerance, name: Bisection(
+                                  good, bad, 16, name=name))[key]
+    finally:
+        pool.close()
+
+    # the range of the setup search at tt, widened by half the CLK ramp
+    widen = 0.0186 / 0.6 / 2
+    resolution = (0.6 + 0.3 + 2 * widen) / 2 ** 8
+    print(f"setup at tt: secant {new.passing * 1e3:.2f} ps in {new.runs} runs, 16-step "
+          f"bisection {fine.passing * 1e3:.2f} ps in {fine.runs} runs, resolution "
+          f"{resolution * 1e3:.2f} ps; {runs} and {tally.runs - runs} transients")
+    assert not new.beyond and not fine.beyond
+    assert abs(new.passing - new.failing) <= resolution * (1 + 1e-9)
+    assert abs(new.passing - fine.passing) <= resolution
+
+
+# --- committed bounds to start from ------------------------------------------------
+
+def test_committed_bounds_of_both_table_shapes():
+    found = flop.committed_bounds(liberty.parse((CASES / "liberty_constraints.lib").read_text()),
+                                  "flop")
+    print(found)
+    assert found == {
+        ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186): 0.16091,
+        ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.3294): 0.273648,
+        ("D", "CLK", "setup_rising", "rise_constraint", 1.263, 0.0186): 0.232168,
+        ("D", "CLK", "setup_rising", "rise_constraint", 1.263, 0.3294): 0.337812,
+        ("CLK", "CLK", "min_pulse_width", "rise_constraint", 0.0186, 0.0186): 0.0989453,
+        ("CLK", "CLK", "min_pulse_width", "rise_constraint", 1.263, 1.263): 0.60168,
+    }
+
+
+def test_a_committed_bound_comes_before_another_corners():
+    key = ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186)
+    ss = Context("x", "", ngspice.corners()["ss"], 1.0, 0.4, start={key: 0.3},
+                 guesses={key: (0.05, (0.1, 0.02))})
+    assert flop.guess(ss, key, (0.18, 0.03)) == 0.3
+
+
+def test_a_garbled_committed_library_stops_the_run(tmp_path):
+    from adtally.characterize.__main__ import committed_start, start_library
+    library = start_library(str(CASES / "liberty_constraints_garbled.lib"), "x")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        committed_start(library, "flop")
+    (tmp_path / "cut.lib").write_text(
+        (CASES / "liberty_constraints.lib").read_text().rsplit("}", 2)[0])
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        start_library(str(tmp_path / "cut.lib"), "x")
+
+
+def test_a_missing_committed_library_starts_from_the_ends(tmp_path, capsys):
+    from adtally.characterize.__main__ import committed_start, start_library
+    assert start_library(str(tmp_path / "{library}.lib"), "x") is None
+    assert start_library("none", "x") is None
+    library = liberty.parse((CASES / "liberty_constraints.lib").read_text())
+    assert committed_start(library, "other") is None
+    assert "starts from its ends" in capsys.readouterr().out

@@ -29,6 +29,10 @@ class Context:
     slews: list = field(default_factory=lambda: list(SLEWS))
     loads: list = field(default_factory=lambda: list(LOADS))
     constraints: bool = True
+    start: dict | None = None           # committed constraint bounds, to start from
+    guesses: dict | None = None         # constraint bounds of another corner, to start from
+    guess_process: str = "tt"
+    bounds: dict | None = None          # constraint bounds found here
 
     @property
     def vdd(self):

@@ -5,9 +5,9 @@ from functools import partial
 import itertools
 
 from adtally.characterize import liberty
-from adtally.characterize.bisect import Search
+from adtally.characterize.bisect import Secant
 from adtally.characterize.cells import (BISECTION_STEPS, GLITCH, PUSH_OUT, SIDE_LOAD,
-                                        SLEWS, CharacteriseError, energy, ramp,
+                                        SLEWS, SLOWER, CharacteriseError, energy, ramp,
                                         table)
 from adtally.characterize.decks import Point, Wave, deck, inner_nodes, op_deck
 
@@ -156,14 +156,22 @@ def side_states(internal_d):
     return [(clk, 0) for clk in (0, 1)] if internal_d else SIDE_STATES
 
 
-def clear_points(ctx, out, clk, d, internal_d=False):
-    """RESET_B falls with Q high and CLK and D at one side state"""
+def grid_corners(ctx):
+    """(slew, load) indices of the four corners of the table grid"""
+    return [(i, j) for i in (0, len(ctx.slews) - 1) for j in (0, len(ctx.loads) - 1)]
+
+
+def clear_points(ctx, out, clk, d, internal_d=False, only=None):
+    """RESET_B falls with Q high and CLK and D at one side state, at every grid point or
+    at the (slew, load) indices of `only`"""
     vdd = ctx.vdd
     other = "Q_N" if out == "Q" else "Q"
     edge = "fall" if out == "Q" else "rise"
     points = []
     for i, slew in enumerate(ctx.slews):
         for j, load in enumerate(ctx.loads):
+            if only is not None and (i, j) not in only:
+                continue
             start, _ = stored(ctx, 1, clk, d, internal_d=internal_d)
             r = ramp(slew)
             event = start.ready + r / 2
@@ -268,6 +276,23 @@ def slowest(trials):
     if not trials:
         raise CharacteriseError("no side state to pick the slowest from")
     return max(trials, key=lambda trial: trial[0])
+
+
+def slowest_sides(delays):
+    """The side states that are slowest at one or more probed points, in their first order
+
+    `delays` maps each side state to its delays at the same probed points.
+    """
+    if not delays:
+        raise CharacteriseError("no side state to pick the slowest from")
+    counts = {len(found) for found in delays.values()}
+    if len(counts) != 1 or counts == {0}:
+        raise CharacteriseError(f"side states probed at unequal numbers of points: "
+                                f"{ {side: len(found) for side, found in delays.items()} }")
+    kept = set()
+    for point in range(counts.pop()):
+        kept.add(max(delays, key=lambda side: delays[side][point]))
+    return [side for side in delays if side in kept]
 
 
 def when(clk, d, reset_b, q, internal_d=False):
@@ -379,74 +404,150 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
     return point, event, key
 
 
-def judge(ctx, constraint, figures, name, reference):
-    """True when the trial works: the right value, in time, and no glitch"""
+def margin(ctx, constraint, figures, name, reference):
+    """How far the trial is from failing, as a share of the supply: below zero when it works
+
+    The margin is the worst of the level checks: the right value at the end, Q across half
+    the supply at the push-out time, and no glitch after it (or, for a removal, none at all).
+    """
     vdd = ctx.vdd
     low, high = GLITCH * vdd, (1 - GLITCH) * vdd
     q_end, q_n_end = fetch(figures, f"{name}_q_end"), fetch(figures, f"{name}_q_n_end")
     if constraint.expect == "hold":
-        return (fetch(figures, f"{name}_q_max") < low and fetch(figures, f"{name}_q_n_min") > high
-                and q_end < low and q_n_end > high)
+        worst = max(fetch(figures, f"{name}_q_max") - low, high - fetch(figures, f"{name}_q_n_min"),
+                    q_end - low, high - q_n_end)
+        return worst / vdd
     rising = constraint.expect == "rise"
-    settled = (q_end > high and q_n_end < low) if rising else (q_end < low and q_n_end > high)
-    if reference is None:
-        return settled
-    check = fetch(figures, f"{name}_q_check")
-    in_time = check > vdd / 2 if rising else check < vdd / 2
-    if rising:
-        steady = fetch(figures, f"{name}_q_min") > high
-    else:
-        steady = fetch(figures, f"{name}_q_max") < low
-    return settled and in_time and steady
+    worst = max(high - q_end, q_n_end - low) if rising else max(q_end - low, high - q_n_end)
+    if reference is not None:
+        check = fetch(figures, f"{name}_q_check")
+        if rising:
+            worst = max(worst, vdd / 2 - check, high - fetch(figures, f"{name}_q_min"))
+        else:
+            worst = max(worst, check - vdd / 2, fetch(figures, f"{name}_q_max") - low)
+    return worst / vdd
 
 
-def constraints(ctx, run, tally, clock_slews, state, internal_d=False):
-    """Every constraint by bisection, all searches of a round in one deck per constraint"""
+def judge(ctx, constraint, figures, name, reference):
+    """True when the trial works: the right value, in time, and no glitch"""
+    return margin(ctx, constraint, figures, name, reference) < 0
+
+
+def guess(ctx, key, reference):
+    """Where to start a search: the committed table's bound, or else the bound of another
+    corner scaled to this one by the two corners' CLK to Q delays"""
+    if ctx.start and key in ctx.start:
+        return ctx.start[key]
+    if not ctx.guesses or key not in ctx.guesses:
+        return None
+    bound, other = ctx.guesses[key]
+    if reference is not None and other is not None:
+        return bound * reference[0] / other[0]
+    return bound * ctx.scale / SLOWER[ctx.guess_process]
+
+
+CONSTRAINT_TYPES = {c.timing_type for c in CONSTRAINTS}
+
+
+def committed_bounds(library, cell):
+    """{key: bound} of every constraint table of a cell in a parsed Liberty library"""
+    found = {}
+    for pin, timing, tables in liberty.timings(library, cell):
+        timing_type = timing.attributes.get("timing_type")
+        if timing_type not in CONSTRAINT_TYPES:
+            continue
+        related = timing.attributes.get("related_pin")
+        for kind, tab in tables.items():
+            if tab.index_2 is None:
+                for i, slew in enumerate(tab.index_1):
+                    found[(pin, related, timing_type, kind, slew, slew)] = tab.at(i)
+                continue
+            for i, slew in enumerate(tab.index_1):
+                for j, pin_slew in enumerate(tab.index_2):
+                    found[(pin, related, timing_type, kind, slew, pin_slew)] = tab.at(i, j)
+    return found
+
+
+def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, searcher=Secant):
+    """Every constraint bound, or those whose keys are in `only`, as {key: (Edge, reference)}
+
+    A key is (pin, related pin, timing type, kind, related slew, pin slew). The searches of
+    a round share one deck per constraint. Each `searcher(good, bad, tolerance, name)` ends
+    within the resolution that a bisection of BISECTION_STEPS steps over the same range
+    reaches. With `ctx.guesses` from another corner a search starts from that corner's
+    bound, scaled by the two corners' CLK to Q delays.
+    """
     s = ctx.scale
     searches = {}
     references = {}
+    keys = {}
     chosen = constraint_list(internal_d)
     for number, c in enumerate(chosen):
         for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
-            key = (number, k)
+            key = (c.pin, c.related, c.timing_type, c.kind, related, pin)
+            if only is not None and key not in only:
+                continue
             # a slow edge moves the cell's trip point up to half its ramp from 50 %
             widen = 0 if c.timing_type == "min_pulse_width" else ramp(related) / 2
-            searches[key] = Search(c.good * s + widen, c.bad * s - widen, BISECTION_STEPS,
-                                   name=f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/"
-                                        f"{c.kind}/{related:g}/{pin:g}")
+            good, bad = c.good * s + widen, c.bad * s - widen
+            keys[(number, k)] = key
+            searches[(number, k)] = searcher(
+                good, bad, abs(bad - good) / 2 ** BISECTION_STEPS,
+                name=f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/{c.kind}/{related:g}/{pin:g}")
+    if only is not None and len(keys) != len(set(only)):
+        raise CharacteriseError(f"{ctx.cell}: no constraint for "
+                                f"{sorted(set(only) - set(keys.values()))}")
+
     while any(search.value() is not None for search in searches.values()):
         decks, plans = [], []
         for number, c in enumerate(chosen):
-            points, keys, start = [], [], None
+            points, taken, start = [], [], None
             for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
-                search = searches[(number, k)]
-                value = search.value()
+                search = searches.get((number, k))
+                value = None if search is None else search.value()
                 if value is None:
                     continue
                 point, _, start = constraint_point(ctx, c, f"g{k}", value, related, pin,
                                                    references.get((number, k)), internal_d)
                 points.append(point)
-                keys.append((number, k))
+                taken.append((number, k))
             if points:
                 name = f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}_{c.kind}"
                 decks.append(state.deck(name, ctx, start, points))
-                plans.append((c, keys, start, name))
-        for figures, (c, keys, start, name) in zip(run(decks, tally), plans):
+                plans.append((c, taken, start, name))
+        for figures, (c, taken, start, name) in zip(run(decks, tally), plans):
             state.check(figures, start, name)
-            for number, k in keys:
+            for number, k in taken:
                 name = f"g{k}"
+                search = searches[(number, k)]
                 reference = references.get((number, k))
-                passed = judge(ctx, c, figures, name, reference)
-                if reference is None and c.expect != "hold" and passed:
-                    references[(number, k)] = (fetch(figures, f"{name}_ref_delay") * 1e9,
-                                               fetch(figures, f"{name}_ref_slew") * 1e9)
-                searches[(number, k)].judge(passed)
+                found = margin(ctx, c, figures, name, reference)
+
+                # the good end gives the CLK to Q that later trials are held to
+                if search.runs == 0:
+                    if c.expect != "hold" and found < 0:
+                        reference = (fetch(figures, f"{name}_ref_delay") * 1e9,
+                                     fetch(figures, f"{name}_ref_slew") * 1e9)
+                        references[(number, k)] = reference
+                    search.aim(guess(ctx, keys[(number, k)], reference))
+                search.judge(found < 0, found)
+    return {keys[key]: (search.edge(), references.get(key)) for key, search in searches.items()}
+
+
+def constraints(ctx, run, tally, clock_slews, state, internal_d=False):
+    """Constraint tables of every timing type; the bounds are kept in `ctx.bounds` for the
+    next corner"""
+    found_bounds = bounds(ctx, run, tally, clock_slews, state, internal_d)
+    ctx.bounds = {key: (edge.passing, reference)
+                  for key, (edge, reference) in found_bounds.items()}
+    chosen = constraint_list(internal_d)
 
     # tables
     found = {}
-    for number, c in enumerate(chosen):
+    for c in chosen:
         grid = constraint_grid(c, clock_slews)
-        edges = [searches[(number, k)].edge() for k in range(len(grid))]
+        edges = [found_bounds[(c.pin, c.related, c.timing_type, c.kind, related, pin)][0]
+                 for related, pin in grid]
         for edge, (related, pin) in zip(edges, grid):
             if edge.beyond:
                 raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: {c.timing_type} "
@@ -479,11 +580,13 @@ def characterise(ctx, run, tally, internal_d=False):
                           leakage_points(ctx, nodes, internal_d), OUTPUTS)], tally)
     state = State(ctx, nodes, states, internal_d)
 
-    # arcs, input pins and leakage
+    # arcs, input pins and leakage, with every clear side state at the grid's corners
+    corners = grid_corners(ctx)
     plans = [(CAPTURE_STATE, f"{name}/clk_to_{out.lower()}",
               capture_points(ctx, out, clock_slews, internal_d)) for out in OUTPUTS]
-    plans += [((clk, d, 1, 1), f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}",
-               clear_points(ctx, out, clk, d, internal_d)) for out in OUTPUTS for clk, d in sides]
+    plans += [((clk, d, 1, 1), f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}_corners",
+               clear_points(ctx, out, clk, d, internal_d, corners))
+              for out in OUTPUTS for clk, d in sides]
     plans += [((clk, d, reset_b, q), f"{name}/{passive_name(pin, q, clk, reset_b)}",
                passive_points(ctx, clock_slews, pin, q, clk, d, reset_b, internal_d))
               for pin, q, clk, d, reset_b in cases]
@@ -492,10 +595,24 @@ def characterise(ctx, run, tally, internal_d=False):
     found = {title: state.check(figures, key, title)
              for (key, title, _), figures in zip(plans, results)}
     capture_q, capture_q_n = (found[f"{name}/clk_to_{out.lower()}"] for out in OUTPUTS)
-    clear = {(out, clk, d): found[f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}"]
-             for out in OUTPUTS for clk, d in sides}
+    probed = {(out, clk, d): found[f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}_corners"]
+              for out in OUTPUTS for clk, d in sides}
     passive = [found[f"{name}/{passive_name(pin, q, clk, reset_b)}"]
                for pin, q, clk, d, reset_b in cases]
+
+    # the rest of the grid for the side states that are slowest at a corner
+    kept = {out: slowest_sides({side: [fetch(probed[(out, *side)], f"p{i}{j}_clear_delay")
+                                       for i, j in corners] for side in sides})
+            for out in OUTPUTS}
+    inside = [(i, j) for i in range(len(ctx.slews)) for j in range(len(ctx.loads))
+              if (i, j) not in corners]
+    plans = [((clk, d, 1, 1), f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}",
+              clear_points(ctx, out, clk, d, internal_d, inside))
+             for out in OUTPUTS for clk, d in kept[out]]
+    results = run([state.deck(title, ctx, key, points) for key, title, points in plans], tally)
+    clear = {(out, clk, d): state.check(figures, key, title)
+             for ((key, title, _), figures), (out, (clk, d)) in
+             zip(zip(plans, results), [(out, side) for out in OUTPUTS for side in kept[out]])}
 
     # leakage in every state
     leakage = []
@@ -539,8 +656,9 @@ def characterise(ctx, run, tally, internal_d=False):
         for i, _ in enumerate(ctx.slews):
             for j, load in enumerate(ctx.loads):
                 trials = []
-                for clk, d in sides:
-                    figures, p = clear[(out, clk, d)], f"p{i}{j}"
+                taken = probed if (i, j) in corners else clear
+                for clk, d in (sides if (i, j) in corners else kept[out]):
+                    figures, p = taken[(out, clk, d)], f"p{i}{j}"
                     charged = load if edge == "rise" else SIDE_LOAD
                     trials.append((fetch(figures, f"{p}_clear_delay") * 1e9,
                                    fetch(figures, f"{p}_clear_slew") * 1e9,

@@ -13,14 +13,22 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Table | How it is measured |
 |---|---|
 | Delay and transition | straight input ramps (20 % to 80 % is the index slew), delay from 50 % to 50 %, transition from 20 % to 80 % of the output; an output that is not measured carries 1 fF |
-| Clear and preset | every level of CLK and D beside RESET_B, and the slowest of them |
+| Clear and preset | every level of CLK and D beside RESET_B at the four corners of the grid, then the whole grid for each side state that is the slowest at one or more corners, and at each point the slowest of them |
 | Input capacitance | charge drawn from the input source over its edge, divided by the supply, in states where no output moves |
 | Internal energy | supply energy of the event, less the CV2 that it puts on the loads (leakage over the event, under 0.01 fJ, is left in); both outputs of the flip-flop carry the whole energy of an event, as in the kit's Liberty of sg13g2_dfrbp_1 |
 | Leakage | operating point of every state, each seeded with the node voltages of a transient that stored it |
-| Setup, hold, recovery, removal | bisection in 8 steps on a 2 x 2 grid of slews; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
+| Setup, hold, recovery, removal | bracketed search on a 2 x 2 grid of slews, to the resolution of an 8-step bisection over the same range; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
 
-Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states.
+Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. At tt and 18.6 ps the slowest clear of Q took 260.9 ps with CLK and D high at 1 fF, against 150.5 ps with CLK low, and 860.6 ps with CLK low and D high at 0.18 pF, against 659.0 ps with CLK high. This is why the corners of the grid, and not one point, choose the side states that are run at every point. For the preset of Q_N, CLK and D high is the slowest at every point, so it runs alone.
+
+## Constraint searches
+
+Each setup, hold, recovery, removal and pulse-width bound is found by a bracketed search. Its first trial lies at the end of the range that must work, and gives the CLK to Q delay that the later trials are held to. Each trial also gives a margin, the distance of its worst level check from failing as a share of the supply. The search places its next trial at the root of the straight line through the margins of its passing and failing ends, at least one resolution inside them, and halves the bracket where a margin sits at a rail or a root did not halve it. It stops once the passing and failing trials lie within the resolution that an 8-step bisection reaches over the same range (3.6 ps for a setup at tt with a fast CLK).
+
+The search starts from the bound in the committed Liberty file of the same corner (`lib/`, or `--start`). It tries that bound after the first trial and then one resolution further. When the cell is unchanged, the first passes and the second fails, so the bound is settled by three transients, and both of them are simulated again in every run. A changed cell moves its edge and the search steps outward, one resolution and then in doubling steps, until it has a passing and a failing trial. A cell without committed tables starts from the range's far end at the first corner, and at later corners from the first corner's bound, scaled by the two corners' CLK to Q delays.
+
+The test `test_setup_time_against_a_sixteen_step_bisection` searches the flip-flop's setup time at tt (D rising, 18.6 ps on both pins) from the ends of its range and again by a 16-step bisection. In its run on the working tree for the commit that added it, the search gave 162.01 ps in 9 transients and the bisection 159.72 ps in 18, against a resolution of 3.64 ps.
 
 The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. Q_N also drives the gates of the first stage, so its preset with CLK high ends later than the flip-flop's, and the toggle bit's clear transients run 0.1 ns longer (scaled by the corner). Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
 
