@@ -42,11 +42,17 @@ build/extracted/extract.stamp: build/cells.stamp
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 	touch $@
 
-# Slowest CLK edges of each clocked cell, the CLK max_transition of the Liberty
+# Slowest CLK edges of each clocked cell up to 2.53 ns, the CLK max_transition of the Liberty
 clockslew: $(CLOCKED:%=build/clock_slew/%.json)
 
 build/clock_slew/%.json: build/extracted/extract.stamp src/adtally/characterize/clockslew.py
 	$(BIN)/python -m adtally.characterize.clockslew --cell $* --out build/clock_slew --workers $(WORKERS)
+
+# Clock-slew study to 20 ns, outside CI; the records in studies/clock_slew are committed
+.PHONY: clockslew-study
+clockslew-study: build/extracted/extract.stamp
+	$(BIN)/python -m adtally.characterize.clockslew --study studies/clock_slew \
+		--out build/clock_slew_study --workers $(WORKERS)
 
 # Liberty at both corners, the kit cells at the datasheet points, the energy per count of
 # the toggle bit and the kit flip-flop, and the specify blocks

@@ -3,6 +3,7 @@
 import json
 import math
 import re
+import subprocess
 
 import pytest
 
@@ -226,3 +227,142 @@ def test_toggle_bit_sweep_on_its_ideal_stand_in(tmp_path):
 def test_sweep_without_a_netlist_fails(tmp_path):
     with pytest.raises(clockslew.SlewError, match="missing"):
         clockslew.sweep(tmp_path, 1, tmp_path / "nothing.sp")
+
+
+# CI range
+
+class StandInPool:
+    """Passes every slew up to `limit` seconds, without ngspice"""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.slews = []
+
+    def __call__(self, folder, workers):
+        return self
+
+    def run(self, decks, tally):
+        figures = []
+        for deck in decks:
+            slew = bench_slew(deck.text)
+            edge = deck.needed[0].split("_")[0]
+            self.slews.append(slew)
+            tally.add(1, 0.0)
+            if slew <= self.limit * (1 + 1e-9):
+                figures.append(counts(edge))
+            else:
+                figures.append(counts(edge, wrong_edges=1.0, wrong=1.0))
+        return figures
+
+    def close(self):
+        pass
+
+
+def test_ci_slow_end_is_twice_the_table_top_rounded_to_10_ps():
+    print(f"table top {clockslew.TABLE_TOP * 1e9:g} ns, "
+          f"CI slow end {clockslew.SLOWEST * 1e9:g} ns")
+    assert clockslew.SLOWEST == pytest.approx(2.53e-9, abs=1e-18)
+    assert clockslew.SLOWEST == pytest.approx(
+        round(2 * clockslew.TABLE_TOP / 10e-12) * 10e-12, abs=1e-18)
+    assert clockslew.STUDY_SLOWEST == pytest.approx(20e-9)
+
+
+@pytest.mark.parametrize("limit, beyond", [(2.52e-9, False), (2.53e-9, True), (2.54e-9, True)])
+def test_ci_search_ends_at_2p53_ns(tmp_path, monkeypatch, limit, beyond):
+    pool = StandInPool(limit)
+    monkeypatch.setattr(clockslew, "Pool", pool)
+    print(f"stand-in passing up to {limit * 1e9:g} ns")
+    results, _ = clockslew.sweep(tmp_path, 1, CASES / "tbit_stub_ideal.sp", loop=TOGGLE)
+    print(clockslew.table(results))
+    assert max(pool.slews) == pytest.approx(2.53e-9, abs=1e-18)
+    for _, _, found in results:
+        assert found.beyond == beyond
+        if beyond:
+            assert found.passing == pytest.approx(2.53e-9, abs=1e-18) and found.runs == 2
+        else:
+            assert limit / 1.02 < found.passing <= limit < found.failing <= 2.53e-9
+    data = clockslew.record(results, 0.0, loop=TOGGLE)
+    assert data["range_ns"] == [0.05, 2.53]
+    assert data["shortest"]["beyond"] == beyond
+    assert data["shortest"]["max_transition_ns"] == 1.263
+
+
+def test_ci_search_just_past_the_table_top_keeps_its_rounded_limit(tmp_path, monkeypatch):
+    monkeypatch.setattr(clockslew, "Pool", StandInPool(1.27e-9))
+    results, _ = clockslew.sweep(tmp_path, 1, CASES / "tbit_stub_ideal.sp", loop=TOGGLE)
+    data = clockslew.record(results, 0.0, loop=TOGGLE)
+    print(clockslew.table(results), json.dumps(data["shortest"]))
+    assert not data["shortest"]["beyond"]
+    assert 1.25 < data["shortest"]["limit_ns"] <= 1.27
+    assert data["shortest"]["max_transition_ns"] == min(data["shortest"]["rounded_ns"], 1.263)
+
+
+def test_ci_search_failing_at_its_fast_end_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(clockslew, "Pool", StandInPool(0.04e-9))
+    with pytest.raises(clockslew.BisectError, match="must pass") as raised:
+        clockslew.sweep(tmp_path, 1, CASES / "tbit_stub_ideal.sp", loop=TOGGLE)
+    print(raised.value)
+
+
+def test_command_searches_to_2p53_ns_by_default(tmp_path, monkeypatch):
+    monkeypatch.setattr(clockslew, "Pool", StandInPool(20e-9))
+    assert clockslew.main(["--cell", TOGGLE.cell, "--netlist", str(CASES / "tbit_stub_ideal.sp"),
+                           "--out", str(tmp_path), "--workers", "1"]) == 0
+    data = json.loads((tmp_path / f"{TOGGLE.cell}.json").read_text())
+    print(json.dumps(data["shortest"]))
+    assert data["range_ns"] == [0.05, 2.53]
+    assert data["shortest"]["beyond"] and data["shortest"]["max_transition_ns"] == 1.263
+    assert "note" not in data and "netlist_sha256" not in data
+
+
+def test_command_refuses_a_failing_fast_end(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(clockslew, "Pool", StandInPool(0.04e-9))
+    assert clockslew.main(["--cell", TOGGLE.cell, "--netlist", str(CASES / "tbit_stub_ideal.sp"),
+                           "--out", str(tmp_path), "--workers", "1"]) == 1
+    assert "because a search failed" in capsys.readouterr().err
+    assert not (tmp_path / f"{TOGGLE.cell}.json").exists()
+
+
+def test_sweep_on_the_ideal_stand_in_over_the_ci_range(tmp_path):
+    results, seconds = clockslew.sweep(tmp_path, 2, CASES / "tbit_stub_ideal.sp", loop=TOGGLE)
+    data = clockslew.record(results, seconds, loop=TOGGLE)
+    print(clockslew.table(results), f"\n{seconds:.1f} s CPU")
+    assert all(found.beyond and found.passing == pytest.approx(2.53e-9) and found.runs == 2
+               for _, _, found in results)
+    assert data["range_ns"] == [0.05, 2.53] and data["shortest"]["max_transition_ns"] == 1.263
+
+
+# Study run
+
+def test_study_records_its_commit_command_and_netlist(tmp_path, monkeypatch):
+    netlist = CASES / "clockslew_study_netlist.spice"
+    monkeypatch.setattr(clockslew, "Pool", StandInPool(5e-9))
+    arguments = ["--cell", TOGGLE.cell, "--netlist", str(netlist), "--study",
+                 str(tmp_path / "studies"), "--out", str(tmp_path / "runs"), "--workers", "1"]
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    assert clockslew.main(arguments) == 0
+    data = json.loads((tmp_path / "studies" / f"{TOGGLE.cell}.json").read_text())
+    print(json.dumps({name: data[name] for name in ("note", "command", "commit", "clean",
+                                                    "netlist", "netlist_sha256")}, indent=1))
+    assert data["commit"] == head and isinstance(data["clean"], bool)
+    assert data["command"] == "python -m adtally.characterize.clockslew " + " ".join(arguments)
+    assert data["netlist_sha256"] == clockslew.digest(netlist)
+    assert data["netlist"] == "tests/cases/clockslew_study_netlist.spice"
+    assert data["range_ns"] == [0.05, 20.0]
+    assert not data["shortest"]["beyond"] and data["shortest"]["limit_ns"] <= 5
+    assert not (tmp_path / "runs" / f"{TOGGLE.cell}.json").exists()
+    assert clockslew.study_current(TOGGLE.cell, netlist, tmp_path / "studies") == data
+
+
+def test_study_outside_a_git_checkout_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(clockslew, "ROOT", tmp_path)
+    monkeypatch.setattr(clockslew, "Pool", StandInPool(5e-9))
+    with pytest.raises(clockslew.SlewError, match="needs the commit") as raised:
+        clockslew.revision()
+    print(raised.value)
+    assert clockslew.main(["--cell", TOGGLE.cell, "--netlist",
+                           str(CASES / "clockslew_study_netlist.spice"), "--study",
+                           str(tmp_path / "studies"), "--out", str(tmp_path / "runs")]) == 1
+    assert "needs the commit" in capsys.readouterr().err
+    assert not (tmp_path / "studies").exists()

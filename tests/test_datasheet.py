@@ -22,6 +22,7 @@ SS = "adtally_ss_1p08V_125C.lib"
 KIT_TT = "kit_tt_1p20V_25C.lib"
 KIT_SS = "kit_ss_1p08V_125C.lib"
 SLEW = "adtally_dfrtn_1.json"
+STUDY_NETLIST = "clockslew_study_netlist.spice"
 
 
 @pytest.fixture(scope="module")
@@ -40,7 +41,9 @@ def inputs(tmp_path):
                                ("lib", SS, "datasheet_adtally_ss.lib"),
                                ("kit", KIT_TT, "datasheet_kit_tt.lib"),
                                ("kit", KIT_SS, "datasheet_kit_ss.lib"),
-                               ("slew", SLEW, "datasheet_clock_slew.json")):
+                               ("slew", SLEW, "datasheet_clock_slew.json"),
+                               ("study", SLEW, "datasheet_clock_slew_study.json"),
+                               ("extracted", "adtally_dfrtn_1.spice", STUDY_NETLIST)):
         (tmp_path / folder).mkdir(exist_ok=True)
         shutil.copy(CASES / case, tmp_path / folder / name)
     return tmp_path
@@ -54,6 +57,8 @@ def toggle_inputs(tmp_path):
                                ("kit", KIT_TT, "datasheet_kit_tt.lib"),
                                ("kit", KIT_SS, "datasheet_kit_ss.lib"),
                                ("slew", f"{TOGGLE}.json", "datasheet_tbit_clock_slew.json"),
+                               ("study", f"{TOGGLE}.json", "datasheet_tbit_clock_slew_study.json"),
+                               ("extracted", f"{TOGGLE}.spice", STUDY_NETLIST),
                                ("count", f"{TOGGLE}.json", f"datasheet_count_{TOGGLE}.json"),
                                ("count", f"{KIT_FLOP}.json", f"datasheet_count_{KIT_FLOP}.json")):
         (tmp_path / folder).mkdir(exist_ok=True)
@@ -67,7 +72,8 @@ def make(folder, built, *cells):
         [sys.executable, "-m", "adtally.datasheet", *cells, "--out", str(folder / "out"),
          "--lib", str(folder / "lib"), "--kit-lib", str(folder / "kit"),
          "--lef", str(built / "lef"), "--gds", str(built / "gds"),
-         "--clock-slew", str(folder / "slew"), "--count-energy", str(folder / "count")],
+         "--clock-slew", str(folder / "slew"), "--count-energy", str(folder / "count"),
+         "--clock-slew-study", str(folder / "study"), "--extracted", str(folder / "extracted")],
         env=dict(os.environ, PYTHONPATH=str(ROOT / "src")), capture_output=True, text=True)
     print(result.stdout, result.stderr)
     return result
@@ -147,9 +153,17 @@ def test_pages_from_the_cases(inputs, built):
     assert "| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 98.9 | 148 |" in checks
     assert "| minimum pulse width | RESET_B low pulse |" in checks
     slew = section(flop, "Clock slew")
-    assert "| ff (1.32 V, -40 C) | at least 20.000 | at least 20.000 |" in slew
+    search, study = slew.split("For slower edges")
+    assert "| ff (1.32 V, -40 C) | at least 2.530 | at least 2.530 |" in search
+    assert "passed at the slow end of the search (2.53 ns)" in search
     assert "The shortest limit is 0.405 ns, for a slow CLK rise at ss (1.08 V, 125 C). " \
-        "Both Liberty files give CLK a max_transition of 0.4 ns" in slew
+        "Both Liberty files give CLK a max_transition of 0.4 ns" in search
+    assert f"the study `{inputs / 'study' / SLEW}` runs the same search from 0.05 ns to " \
+        "20 ns on the same extracted netlist. It was run at commit 0000000, and " \
+        "`make clockslew-study` renews it. An entry marked at least passed at the slow end " \
+        "of the search (20 ns)" in study
+    assert "| tt (1.20 V, 25 C) | 1.250 | 0.880 |" in study
+    assert "| ff (1.32 V, -40 C) | at least 20.000 | at least 20.000 |" in study
     comparison = section(flop, "Comparison with sg13g2_dfrbp_1")
     assert "| CLK rise to Q | rise delay | tt | 109 / 152 |" in comparison
     assert "The kit file has no RESET_B to Q_N (preset) arc, so it is not compared." in comparison
@@ -300,6 +314,16 @@ def write_sweep(folder, limits, stated=None, max_transition=0.4):
                         "edge": "", "beyond": False, "max_transition_ns": max_transition}
     (folder / "slew" / SLEW).write_text(json.dumps(data))
 
+    # give the study the same conditions and limits
+    change_study(folder, lambda study: study.update(conditions=data["conditions"]))
+
+
+def change_study(folder, change, cell=SLEW):
+    path = folder / "study" / cell
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
 
 @pytest.mark.parametrize("order", ["tt first", "ss first", "fall shortest"])
 def test_shortest_clock_slew_in_both_orders(inputs, built, order):
@@ -335,6 +359,106 @@ def test_clock_slew_record_is_checked(inputs, built, case):
     result = make(inputs, built)
     assert result.returncode == 1
     assert message in result.stderr
+
+
+# Clock-slew study
+
+def drop_condition(data):
+    del data["conditions"]["ff-40C"]
+
+
+def failing_at_its_limit(data):
+    data["conditions"]["tt"]["rise"]["failing_ns"] = 1.25
+
+
+def failing_beyond(data):
+    data["conditions"]["ff-40C"]["fall"]["failing_ns"] = 20.0
+
+
+def reversed_range(data):
+    data["range_ns"] = [20.0, 0.05]
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "one width", "no netlist", "conditions",
+                                  "failing at its limit", "failing beyond", "reversed range"])
+def test_clock_slew_study_is_checked(inputs, built, case):
+    print(f"clock-slew study with a fault: {case}")
+    study = inputs / "study" / SLEW
+    netlist = inputs / "extracted" / "adtally_dfrtn_1.spice"
+    if case == "missing":
+        study.unlink()
+        message = f"{study} missing; run make clockslew-study"
+    elif case == "garbled":
+        shutil.copy(CASES / "clockslew_study_garbled.json", study)
+        message = f"{study}: Unterminated string"
+    elif case == "one width":
+        shutil.copy(CASES / "clockslew_study_one_width.spice", netlist)
+        message = f"{study} was run on a netlist of SHA-256 77a24fe7c9a50b2f..., but {netlist} " \
+            "has"
+    elif case == "no netlist":
+        netlist.unlink()
+        message = f"{netlist} missing, run make extract first"
+    elif case == "conditions":
+        change_study(inputs, drop_condition)
+        message = f"{study} covers tt, ss+125C, but {inputs / 'slew' / SLEW} covers tt, " \
+            "ss+125C, ff-40C"
+    elif case == "failing at its limit":
+        change_study(inputs, failing_at_its_limit)
+        message = f"{study}: conditions.tt.rise.failing_ns = 1.25 is not past its limit 1.25"
+    elif case == "failing beyond":
+        change_study(inputs, failing_beyond)
+        message = f"{study}: conditions.ff-40C.fall.failing_ns = 20.0, but the slow end passed"
+    else:
+        change_study(inputs, reversed_range)
+        message = f"{study}: range_ns = [20.0, 0.05] is not a fast and a slow end"
+    result = make(inputs, built, "adtally_dfrtn_1")
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+@pytest.mark.parametrize("fails_in, limit, failing, passes", [
+    ("study", 2.4, 2.53, False),
+    ("study", 2.5, 2.54, True),
+    ("search", 1.31, 1.33, False),
+    ("search", 1.3, 1.32, True),
+])
+def test_study_and_search_must_agree_in_both_orders(inputs, built, fails_in, limit, failing,
+                                                     passes):
+    where = "ff-40C" if fails_in == "study" else "tt"
+    print(f"study limit {limit} ns, failing at {failing} ns, at {where}; the search "
+          f"{'passes at 2.53 ns' if fails_in == 'study' else 'fails at 1.31 ns'}")
+    change_study(inputs, lambda data: data["conditions"][where]["rise"].update(
+        limit_ns=limit, failing_ns=failing, beyond=False))
+    result = make(inputs, built, "adtally_dfrtn_1")
+    assert result.returncode == (0 if passes else 1)
+    label = "ff (1.32 V, -40 C)" if fails_in == "study" else "tt (1.20 V, 25 C)"
+    if fails_in == "study":
+        message = f"{inputs / 'study' / SLEW}: {label} CLK rise fails at 2.53 ns, but " \
+            f"{inputs / 'slew' / SLEW} passes at 2.53 ns"
+    else:
+        message = f"{inputs / 'slew' / SLEW}: {label} CLK rise fails at 1.31 ns, but " \
+            f"{inputs / 'study' / SLEW} passes at 1.31 ns"
+    assert (message in result.stderr) != passes
+
+
+def test_study_from_an_unclean_tree_says_so(inputs, built):
+    change_study(inputs, lambda data: data.update(clean=False))
+    result = make(inputs, built, "adtally_dfrtn_1")
+    assert result.returncode == 0
+    text = (inputs / "out" / "adtally_dfrtn_1.md").read_text()
+    assert "at commit 0000000 from a tree with uncommitted changes, and " in text
+
+
+def test_toggle_bit_cites_its_study(toggle_inputs, built):
+    result = make(toggle_inputs, built)
+    assert result.returncode == 0
+    slew = section((toggle_inputs / "out" / f"{TOGGLE}.md").read_text(), "Clock slew")
+    search, study = slew.split("For slower edges")
+    print(slew)
+    assert "| ss (1.08 V, -40 C) | at least 2.530 | at least 2.530 |" in search
+    assert "a max_transition of 1.263 ns, the slowest slew of the characterised tables" in search
+    assert "| ss (1.08 V, -40 C) | at least 20.000 | at least 20.000 |" in study
+    assert "at commit 0000000, and `make clockslew-study` renews it." in study
 
 
 def test_picture_is_repeatable(tmp_path, built):

@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 from adtally import kit, lef
-from adtally.characterize import count, liberty
+from adtally.characterize import clockslew, count, liberty
 from adtally.characterize.count import shown_path
 from adtally.characterize.cells import SLEWS
 from adtally.template import Template
@@ -21,6 +21,7 @@ CONFIG = ROOT / "signoff" / "adtally.toml"
 COMMAND = "python -m adtally.datasheet"
 CHARACTERISER = "`python -m adtally.characterize`"
 CLOCK_SLEW = "`python -m adtally.characterize.clockslew`"
+CLOCK_SLEW_STUDY = f"`{clockslew.STUDY_COMMAND}`"
 COUNT = f"`{count.COMMAND}`"
 
 # Liberty files of the project and of the kit cells at each corner
@@ -321,8 +322,8 @@ def record(folder, cell, command):
         raise DatasheetError(f"{where}: {error}") from None
 
 
-def clock_slew(folder, cell):
-    path, where, data = record(folder, cell, CLOCK_SLEW)
+def slew_rows(data, where):
+    """Limits of a clock-slew record, as (name, label, {edge: (limit, beyond, failing)})"""
 
     def value(entry, name, at):
         found = entry.get(name) if isinstance(entry, dict) else None
@@ -337,8 +338,6 @@ def clock_slew(folder, cell):
             raise DatasheetError(f"{where}: {at}{name} = {found!r} is not true or false")
         return found
 
-    if data.get("cell") != cell:
-        raise DatasheetError(f"{where} is for {data.get('cell')!r}, not {cell}")
     conditions = data.get("conditions")
     if not isinstance(conditions, dict) or not conditions:
         raise DatasheetError(f"{where}: no conditions")
@@ -351,27 +350,86 @@ def clock_slew(folder, cell):
         for edge in ("rise", "fall"):
             if not isinstance(entry.get(edge), dict):
                 raise DatasheetError(f"{where}: {at}{edge} is missing")
-            edges[edge] = (value(entry[edge], "limit_ns", f"{at}{edge}."),
-                           flag(entry[edge], "beyond", f"{at}{edge}."))
+            limit = value(entry[edge], "limit_ns", f"{at}{edge}.")
+            beyond = flag(entry[edge], "beyond", f"{at}{edge}.")
+
+            # a fail is seen past the limit, or not at all when the slow end passed
+            failing = None
+            if beyond:
+                if entry[edge].get("failing_ns") is not None:
+                    raise DatasheetError(f"{where}: {at}{edge}.failing_ns = "
+                                         f"{entry[edge]['failing_ns']!r}, but the slow end "
+                                         "passed")
+            else:
+                failing = value(entry[edge], "failing_ns", f"{at}{edge}.")
+                if failing <= limit:
+                    raise DatasheetError(f"{where}: {at}{edge}.failing_ns = {failing:g} is not "
+                                         f"past its limit {limit:g}")
+            edges[edge] = (limit, beyond, failing)
         vdd = value(entry, "vdd", at)
         temp = entry.get("temp")
         if isinstance(temp, bool) or not isinstance(temp, (int, float)):
             raise DatasheetError(f"{where}: {at}temp = {temp!r} is not a number")
         label = f"{entry.get('process', name)} ({vdd:.2f} V, {temp:g} C)"
         rows.append((name, label, edges))
+
+    reach = data.get("range_ns")
+    if not isinstance(reach, list) or len(reach) != 2 \
+            or any(isinstance(end, bool) or not isinstance(end, (int, float))
+                   or not math.isfinite(end) or end <= 0 for end in reach) \
+            or reach[0] >= reach[1]:
+        raise DatasheetError(f"{where}: range_ns = {reach!r} is not a fast and a slow end")
     stated = data.get("shortest")
     if not isinstance(stated, dict):
         raise DatasheetError(f"{where}: no shortest limit")
-    return {"path": path, "rows": rows, "range": data.get("range_ns"),
+    return {"rows": rows, "range": [float(end) for end in reach],
             "stated": (value(stated, "limit_ns", "shortest."), flag(stated, "beyond", "shortest.")),
             "max_transition": value(stated, "max_transition_ns", "shortest.")}
+
+
+def clock_slew(folder, cell):
+    path, where, data = record(folder, cell, CLOCK_SLEW)
+    if not isinstance(data, dict) or data.get("cell") != cell:
+        found = data.get("cell") if isinstance(data, dict) else None
+        raise DatasheetError(f"{where} is for {found!r}, not {cell}")
+    return {"path": path, **slew_rows(data, where)}
+
+
+def clock_slew_study(folder, extracted, cell):
+    """The committed study of a cell, refused unless it was run on the extracted netlist"""
+    path = Path(folder) / f"{cell}.json"
+    try:
+        data = clockslew.study_current(cell, Path(extracted) / f"{cell}.spice", folder)
+    except clockslew.SlewError as error:
+        raise DatasheetError(str(error)) from None
+    return {"path": path, "commit": data["commit"], "clean": data["clean"],
+            **slew_rows(data, shown_path(path))}
+
+
+def agree(sweep, study):
+    """Refuse a study and a search where one fails at or below a slew the other passed"""
+    where, there = shown_path(sweep["path"]), shown_path(study["path"])
+    ours = {name: (label, edges) for name, label, edges in sweep["rows"]}
+    theirs = {name: edges for name, _, edges in study["rows"]}
+    if set(ours) != set(theirs):
+        raise DatasheetError(f"{there} covers {', '.join(theirs)}, but {where} covers "
+                             f"{', '.join(ours)}")
+    for name, (label, edges) in ours.items():
+        for edge in ("rise", "fall"):
+            pairs = ((where, edges[edge], there, theirs[name][edge]),
+                     (there, theirs[name][edge], where, edges[edge]))
+            for passed_in, (limit, _, _), failed_in, (_, _, failing) in pairs:
+                if failing is not None and failing <= limit:
+                    raise DatasheetError(f"{failed_in}: {label} CLK {edge} fails at "
+                                         f"{failing:g} ns, but {passed_in} passes at "
+                                         f"{limit:g} ns")
 
 
 def shortest(rows):
     """The least limit over every condition and edge, as (limit, beyond, label, edge)"""
     found = None
     for _, label, edges in rows:
-        for edge, (limit, beyond) in edges.items():
+        for edge, (limit, beyond, _) in edges.items():
             if found is None or limit < found[0]:
                 found = (limit, beyond, label, edge)
     return found
@@ -719,7 +777,7 @@ def check_section(cell, libraries, corners):
             table(header + [f"{library.corner} (ps)" for library in libraries], rows)]
 
 
-def clock_section(cell, libraries, corners, folder):
+def clock_section(cell, libraries, corners, folder, study_folder, extracted):
     if not cell.clocks:
         return []
     if len(cell.clocks) != 1:
@@ -744,23 +802,31 @@ def clock_section(cell, libraries, corners, folder):
             raise DatasheetError(f"{shown_path(library.path)}: {cell.name}/{clock} max_transition "
                                  f"is {found}, but {where} gives {capped:g} ns")
 
-    def shown(value, past):
+    # hold the study to the same netlist and to the search
+    study = clock_slew_study(study_folder, extracted, cell.name)
+    agree(sweep, study)
+
+    def shown(value, past, _=None):
         return f"at least {value:.3f}" if past else f"{value:.3f}"
 
-    rows = [[label, shown(*edges["rise"]), shown(*edges["fall"])]
-            for _, label, edges in sweep["rows"]]
-    reach = sweep["range"]
+    def rows(found):
+        return [[label, shown(*edges["rise"]), shown(*edges["fall"])]
+                for _, label, edges in found["rows"]]
+
+    def passed_at_the_end(found):
+        if any(past for _, _, edges in found["rows"] for _, past, _ in edges.values()):
+            return (f" An entry marked at least passed at the slow end of the search "
+                    f"({found['range'][1]:g} ns), so the real limit lies beyond it.")
+        return ""
+
+    header = ["Condition", f"{clock} rise (ns)", f"{clock} fall (ns)"]
     lines = ["## Clock slew", "",
              f"The cell keeps toggling correctly with one slow {clock} edge up to the limit "
              f"below, in ns from 20 % to 80 %. The other edge stays fast. The limits are "
-             f"from `{where}`, written by {CLOCK_SLEW}."]
-    if any(past for _, _, edges in sweep["rows"] for _, past in edges.values()) \
-            and isinstance(reach, list) and len(reach) == 2:
-        lines[-1] += (f" An entry marked at least passed at the slow end of the search "
-                      f"({reach[1]:g} ns), so the real limit lies beyond it.")
-    lines += ["", table(["Condition", f"{clock} rise (ns)", f"{clock} fall (ns)"], rows), "",
-              f"The shortest limit is {shown(limit, beyond)} ns, for a slow {clock} {edge} at "
-              f"{label}."]
+             f"from `{where}`, written by {CLOCK_SLEW}.{passed_at_the_end(sweep)}",
+             "", table(header, rows(sweep)), "",
+             f"The shortest limit is {shown(limit, beyond)} ns, for a slow {clock} {edge} at "
+             f"{label}."]
     if capped < rounded:
         lines[-1] += (f" Both Liberty files give {clock} a max_transition of {capped:g} ns, "
                       f"the slowest slew of the characterised tables, because timing tools "
@@ -769,6 +835,15 @@ def clock_section(cell, libraries, corners, folder):
         lines[-1] += (f" Both Liberty files give {clock} a max_transition of {capped:g} ns, "
                       f"which is this limit rounded down to 10 ps.")
     lines[-1] += f" You must keep the {clock} slew below it at every corner."
+
+    # cite the study for slower edges
+    state = "" if study["clean"] else " from a tree with uncommitted changes"
+    lines += ["",
+              f"For slower edges, the study `{shown_path(study['path'])}` runs the same search "
+              f"from {study['range'][0]:g} ns to {study['range'][1]:g} ns on the same extracted "
+              f"netlist. It was run at commit {study['commit']}{state}, and "
+              f"{CLOCK_SLEW_STUDY} renews it.{passed_at_the_end(study)}",
+              "", table(header, rows(study))]
     return lines
 
 
@@ -1138,7 +1213,8 @@ def drawn_layers(gds):
     return found
 
 
-def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder, count_folder):
+def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder, count_folder,
+         study_folder, extracted):
     if cell_name not in KIT_CELLS:
         raise DatasheetError(f"no kit cell is named for {cell_name}; add it to KIT_CELLS in "
                              "adtally.datasheet")
@@ -1181,7 +1257,8 @@ def page(cell_name, libraries, kits, lef_folder, gds_folder, clock_folder, count
         lines += delay_section(cell, libraries, corners) + [""]
     lines += power_section(cell, libraries, corners) + [""]
     for section in (check_section(cell, libraries, corners),
-                    clock_section(cell, libraries, corners, clock_folder),
+                    clock_section(cell, libraries, corners, clock_folder, study_folder,
+                                  extracted),
                     chain_section(cell, libraries, corners)):
         if section:
             lines += section + [""]
@@ -1249,6 +1326,10 @@ def main(argv=None):
     parser.add_argument("--lef", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--clock-slew", default=str(ROOT / "build" / "clock_slew"))
+    parser.add_argument("--clock-slew-study", default=str(clockslew.STUDIES),
+                        help="folder of the committed clock-slew studies")
+    parser.add_argument("--extracted", default=str(ROOT / "build" / "extracted"),
+                        help="folder of the extracted netlists that the studies must match")
     parser.add_argument("--count-energy", default=str(ROOT / "build" / "count_energy"),
                         help="folder of the energy-per-count records")
     parser.add_argument("--config", default=str(CONFIG))
@@ -1302,7 +1383,8 @@ def main(argv=None):
         for name in cells:
             print(f"datasheet: {name}", flush=True)
             pages[name] = page(name, libraries, kits, arguments.lef, arguments.gds,
-                               arguments.clock_slew, arguments.count_energy)
+                               arguments.clock_slew, arguments.count_energy,
+                               arguments.clock_slew_study, arguments.extracted)
         out.mkdir(parents=True, exist_ok=True)
         for name, text in pages.items():
             (out / f"{name}.md").write_text(text)

@@ -1,9 +1,13 @@
 """Clock-slew limit of the TSPC toggle loops"""
 
 from dataclasses import dataclass
+import hashlib
 import json
 import math
 from pathlib import Path
+import re
+import shlex
+import subprocess
 import sys
 
 from adtally import ngspice
@@ -18,16 +22,24 @@ SETTLE = 2e-9
 CYCLES = 4
 LEVEL = 0.1
 FASTEST = 0.05e-9
-SLOWEST = 20e-9
 STEPS = 8
 Q_N_LOAD_FF = 1
+
+# the slowest slew of the Liberty tables, past which timing tools would extrapolate
+TABLE_TOP = 1.263e-9
+# The CI search stops at twice the table top, rounded to 10 ps. The Liberty never uses a
+# slower CLK edge, and a pass there keeps a margin of two on the capped max_transition.
+SLOWEST = round(2 * TABLE_TOP * 1e11) / 1e11
+
+# The study searches on to 20 ns outside CI and keeps its record in the repository.
+STUDY_SLOWEST = 20e-9
+STUDIES = ROOT / "studies" / "clock_slew"
+STUDY_COMMAND = "make clockslew-study"
 
 # Q and Q_N before each of the 2 CYCLES + 1 edges, then the toggles after each edge
 CHECKS = 2 * (2 * CYCLES + 1) + 2 * CYCLES
 
 BENCH_NOTE = "CLK max_transition of both Liberty files"
-# the slowest slew of the Liberty tables, past which timing tools would extrapolate
-TABLE_TOP = 1.263e-9
 SWEEP_NOTE = "slow CLK edge under test, 20 % to 80 %"
 
 
@@ -290,25 +302,29 @@ def table(results):
     return "\n".join(lines)
 
 
+def nanoseconds(seconds):
+    return round(seconds * 1e9, 6)
+
+
 def record(results, seconds, slowest=SLOWEST, loop=FLIP_FLOP):
     found_at = {}
     for corner, edge, found in results:
         entry = found_at.setdefault(corner.name, {
             "process": corner.process, "vdd": corner.vdd, "temp": corner.temp})
-        entry[edge] = {"limit_ns": found.passing * 1e9,
-                       "failing_ns": None if found.beyond else found.failing * 1e9,
+        entry[edge] = {"limit_ns": nanoseconds(found.passing),
+                       "failing_ns": None if found.beyond else nanoseconds(found.failing),
                        "beyond": found.beyond, "runs": found.runs}
     corner, edge, found = shortest(results)
     return {
         "cell": loop.cell,
-        "range_ns": [FASTEST * 1e9, slowest * 1e9],
+        "range_ns": [nanoseconds(FASTEST), nanoseconds(slowest)],
         "steps": STEPS,
         "fast_slew_ns": FAST_SLEW * 1e9,
         "cycles": CYCLES,
         "load": f"Q open, {loop.load}",
         "conditions": found_at,
-        "shortest": {"limit_ns": found.passing * 1e9, "condition": corner.name, "edge": edge,
-                     "beyond": found.beyond,
+        "shortest": {"limit_ns": nanoseconds(found.passing), "condition": corner.name,
+                     "edge": edge, "beyond": found.beyond,
                      "rounded_ns": round(rounded_down(found.passing) * 1e9, 2),
                      "max_transition_ns": round(max_transition(found.passing) * 1e9, 4)},
         "runs": sum(found.runs for _, _, found in results),
@@ -316,8 +332,79 @@ def record(results, seconds, slowest=SLOWEST, loop=FLIP_FLOP):
     }
 
 
+# Study
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def shown_path(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def revision():
+    """The short commit of the checkout and whether its tree is clean"""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise SlewError(f"a study needs the commit it is run at, and git gave none: {error}") \
+            from None
+    if not commit:
+        raise SlewError("a study needs the commit it is run at, and git gave none")
+    return commit, not changes.strip()
+
+
+def study(data, command, commit, clean, netlist, sha256):
+    return {"note": "Generated file, rerun its command to renew it rather than edit it.",
+            "command": command, "commit": commit, "clean": clean,
+            "netlist": shown_path(netlist), "netlist_sha256": sha256, **data}
+
+
+def study_current(cell, netlist=None, folder=STUDIES):
+    """The study record of a cell, refused unless it was run on this very netlist"""
+    loop = loop_of(cell)
+    netlist = Path(netlist or loop.netlist)
+    path = Path(folder) / f"{cell}.json"
+    where = shown_path(path)
+
+    # read the record
+    if not path.is_file():
+        raise SlewError(f"{where} missing; run {STUDY_COMMAND}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SlewError(f"{where}: {error}") from None
+    if not isinstance(data, dict) or data.get("cell") != cell:
+        found = data.get("cell") if isinstance(data, dict) else None
+        raise SlewError(f"{where} is for {found!r}, not {cell}")
+    stated = data.get("netlist_sha256")
+    if not isinstance(stated, str) or not re.fullmatch(r"[0-9a-f]{64}", stated):
+        raise SlewError(f"{where}: netlist_sha256 = {stated!r} is not a SHA-256 digest")
+    commit = data.get("commit")
+    if not isinstance(commit, str) or not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise SlewError(f"{where}: commit = {commit!r} is not a git commit")
+    if not isinstance(data.get("clean"), bool):
+        raise SlewError(f"{where}: clean = {data.get('clean')!r} is not true or false")
+
+    # hold it to the netlist
+    if not netlist.is_file():
+        raise SlewError(f"{shown_path(netlist)} missing, run make extract first")
+    found = digest(netlist)
+    if found != stated:
+        raise SlewError(f"{where} was run on a netlist of SHA-256 {stated[:16]}..., but "
+                        f"{shown_path(netlist)} has {found[:16]}...; rerun {STUDY_COMMAND}")
+    return data
+
+
+# Command
+
 def main(argv=None):
     import argparse
+    argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python -m adtally.characterize.clockslew")
     parser.add_argument("--cell", action="append", choices=sorted(LOOPS),
                         help="clocked cell to sweep (default: every one)")
@@ -325,8 +412,12 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--netlist", help="netlist of the one cell swept "
                         "(default: build/extracted/CELL.spice)")
-    parser.add_argument("--slowest", type=float, default=SLOWEST * 1e9,
-                        help="slow end of the search in ns")
+    parser.add_argument("--slowest", type=float,
+                        help=f"slow end of the search in ns (default: {SLOWEST * 1e9:g}, "
+                        f"or {STUDY_SLOWEST * 1e9:g} for a study)")
+    parser.add_argument("--study", metavar="FOLDER",
+                        help="write the record as a study into FOLDER, with the commit, the "
+                        "command and the netlist's digest; the runs stay in --out")
     parser.add_argument("--bench", help="write the sign-off bench of the one cell swept here "
                         "at the rounded limit")
     arguments = parser.parse_args(argv)
@@ -334,27 +425,58 @@ def main(argv=None):
     if (arguments.bench or arguments.netlist) and len(cells) != 1:
         parser.error("--bench and --netlist need exactly one --cell")
     out = Path(arguments.out)
-    slowest = arguments.slowest * 1e-9
+    if arguments.slowest is not None:
+        slowest = arguments.slowest * 1e-9
+    else:
+        slowest = STUDY_SLOWEST if arguments.study else SLOWEST
     out.mkdir(parents=True, exist_ok=True)
+
+    # take the commit before any record is written, which would leave the tree unclean
+    provenance = None
+    if arguments.study:
+        try:
+            commit, clean = revision()
+        except SlewError as failure:
+            print(f"clockslew: {failure}", file=sys.stderr)
+            return 1
+        command = shlex.join(["python", "-m", "adtally.characterize.clockslew", *argv])
+        provenance = (command, commit, clean)
+        print(f"clockslew: study at commit {commit}, "
+              f"{'clean tree' if clean else 'tree with uncommitted changes'}", flush=True)
+
     for cell in cells:
-        if one(LOOPS[cell], out, arguments, slowest):
+        if one(LOOPS[cell], out, arguments, slowest, provenance):
             return 1
     return 0
 
 
-def one(loop, out, arguments, slowest):
+def one(loop, out, arguments, slowest, provenance=None):
     """Sweep one cell and write its record; non-zero when a search failed"""
-    result = out / f"{loop.cell}.json"
+    netlist = Path(arguments.netlist or loop.netlist)
+    if provenance:
+        folder = Path(arguments.study)
+        folder.mkdir(parents=True, exist_ok=True)
+        result = folder / f"{loop.cell}.json"
+    else:
+        result = out / f"{loop.cell}.json"
 
-    # start without an old result
-    result.unlink(missing_ok=True)
+        # start without an old result
+        result.unlink(missing_ok=True)
+
+    # hash the netlist before it is swept
+    sha256 = None
+    if provenance:
+        if not netlist.is_file():
+            print(f"clockslew: {netlist} missing, run make extract first", file=sys.stderr)
+            return 1
+        sha256 = digest(netlist)
 
     # bisect every edge at every condition
     print(f"clockslew: {loop.cell}, {2 * len(conditions())} searches of {STEPS} steps from "
           f"{FASTEST * 1e9:g} ns to {slowest * 1e9:g} ns on {arguments.workers} workers in {out}",
           flush=True)
     try:
-        results, seconds = sweep(out, arguments.workers, arguments.netlist, slowest, loop)
+        results, seconds = sweep(out, arguments.workers, netlist, slowest, loop)
     except (BisectError, SlewError, ngspice.SpiceError) as failure:
         print(f"clockslew: no limit for {loop.cell}, because a search failed: {failure}",
               file=sys.stderr)
@@ -375,6 +497,8 @@ def one(loop, out, arguments, slowest):
     print(f"clockslew: {loop.cell} shortest limit {'at least ' if best['beyond'] else ''}"
           f"{best['limit_ns']:.3f} ns, CLK {best['edge']} at {best['condition']}; "
           f"max_transition {best['max_transition_ns']:g} ns; {data['runs']} runs")
+    if provenance:
+        data = study(data, *provenance, netlist, sha256)
     result.write_text(json.dumps(data, indent=1) + "\n")
     print(f"clockslew: wrote {result}")
     if arguments.bench:
