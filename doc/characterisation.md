@@ -26,7 +26,28 @@ The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken a
 
 ## Clock slew
 
-`python -m adtally.characterize.clockslew` wires each clocked cell as a toggle loop and slows one CLK edge at a time until the loop fails to toggle exactly once per rising edge. For `adtally_dfrtn_1` D is tied to Q_N outside the cell. `adtally_tbit_1` has the loop inside, and its Q_N carries 1 fF. The search runs at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, in 8 geometric steps from 0.05 ns to 20 ns. Each cell gets its own record, `build/clock_slew/CELL.json`, and `--cell` limits a run to one cell. `adtally_dfrtn_1` passes at 20 ns everywhere. CLK's max_transition is the shortest limit, capped at 1.263 ns, the slowest slew of the tables. The characteriser never uses a slower CLK edge.
+`python -m adtally.characterize.clockslew` wires each clocked cell as a toggle loop and slows one CLK edge at a time until the loop fails to toggle exactly once per rising edge. For `adtally_dfrtn_1` D is tied to Q_N outside the cell. `adtally_tbit_1` has the loop inside, and its Q_N carries 1 fF. The search runs at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, in 8 geometric steps from 0.05 ns upwards. A fail at 0.05 ns stops the run with an error, and so does a printed count that cannot be read.
+
+`make clockslew` runs the search that CI uses. It ends at 2.53 ns, which is twice the slowest slew of the tables (1.263 ns) rounded to 10 ps, and writes `build/clock_slew/CELL.json` for each cell (`--cell` limits a run to one cell). CLK's max_transition is the shortest limit rounded down to 10 ps and capped at 1.263 ns, so a cell that passes at 2.53 ns gets 1.263 ns, as it did with the old end of 20 ns. The characteriser never uses a slower CLK edge.
+
+The search to 20 ns is kept as a study outside CI. You run it with
+
+    make clockslew-study WORKERS=4
+
+and it writes `studies/clock_slew/CELL.json`, the same record plus the commit, whether the tree was clean, the command and the SHA-256 digest of the swept netlist `build/extracted/CELL.spice`. The records are generated, so you commit them as written and never edit them. `tests/test_clockslew_study.py` fails when an extracted netlist no longer matches the digest of its study, so you must rerun the study and commit the new records whenever a clocked cell changes. The datasheets print the CI limits and cite the study, with its commit, for slower edges.
+
+Both cells pass at the slow end of each search for both edges at all five conditions. The study was run at commit 6149087 from a clean tree, and the CI search at the same commit. The CPU seconds are those of ngspice on 4 workers, and the 20 ns search at commit c57cfeb is the CI search that this one replaced.
+
+| Cell | Search | Every limit (ns) | Runs | ngspice CPU (s) |
+|---|---|---|---|---|
+| adtally_dfrtn_1 | CI, to 2.53 ns, at 6149087 | at least 2.53 | 20 | 66.0 |
+| adtally_dfrtn_1 | study, to 20 ns, at 6149087 | at least 20 | 20 | 170.2 |
+| adtally_dfrtn_1 | former CI, to 20 ns, at c57cfeb | at least 20 | 20 | 178.6 |
+| adtally_tbit_1 | CI, to 2.53 ns, at 6149087 | at least 2.53 | 20 | 62.9 |
+| adtally_tbit_1 | study, to 20 ns, at 6149087 | at least 20 | 20 | 145.5 |
+| adtally_tbit_1 | former CI, to 20 ns, at c57cfeb | at least 20 | 20 | 177.6 |
+
+Every search here ends after its two end runs, so its time follows the length of the slow edge. The runs at 0.05 ns take 35 % to 40 % of the CI search.
 
 ## Energy per count
 
