@@ -356,6 +356,8 @@ def test_study_records_its_commit_command_and_netlist(tmp_path, monkeypatch):
 
 
 def test_study_outside_a_git_checkout_fails(tmp_path, monkeypatch, capsys):
+    # stop git at tmp_path, in case the temporary folder lies inside some other checkout
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
     monkeypatch.setattr(clockslew, "ROOT", tmp_path)
     monkeypatch.setattr(clockslew, "Pool", StandInPool(5e-9))
     with pytest.raises(clockslew.SlewError, match="needs the commit") as raised:
