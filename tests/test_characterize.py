@@ -170,6 +170,16 @@ def test_slowest_side_states_refuse_what_cannot_be_compared(delays):
         flop.slowest_sides(delays)
 
 
+def test_grid_corners_and_inner_points():
+    full = context()
+    assert flop.grid_corners(full) == [(0, 0), (0, 3), (3, 0), (3, 3)]
+    assert len(flop.inner_points(full)) == 12
+    assert not set(flop.inner_points(full)) & set(flop.grid_corners(full))
+    kit = Context("x", "", TT, 1.0, 0.0966, [0.0186, 0.0966], [0.001, 0.0234])
+    assert flop.inner_points(kit) == []
+    assert len(flop.grid_corners(kit)) == 4
+
+
 def test_guess_scales_by_the_corners_clk_to_q():
     key = ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186)
     ss = Context("x", "", ngspice.corners()["ss"], 1.0, 0.4, guesses={key: (0.05, (0.1, 0.02))})

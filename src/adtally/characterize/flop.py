@@ -161,6 +161,13 @@ def grid_corners(ctx):
     return [(i, j) for i in (0, len(ctx.slews) - 1) for j in (0, len(ctx.loads) - 1)]
 
 
+def inner_points(ctx):
+    """(slew, load) indices of the grid points that are not corners; none on a 2 x 2 grid"""
+    corners = grid_corners(ctx)
+    return [(i, j) for i in range(len(ctx.slews)) for j in range(len(ctx.loads))
+            if (i, j) not in corners]
+
+
 def clear_points(ctx, out, clk, d, internal_d=False, only=None):
     """RESET_B falls with Q high and CLK and D at one side state, at every grid point or
     at the (slew, load) indices of `only`"""
@@ -604,11 +611,10 @@ def characterise(ctx, run, tally, internal_d=False):
     kept = {out: slowest_sides({side: [fetch(probed[(out, *side)], f"p{i}{j}_clear_delay")
                                        for i, j in corners] for side in sides})
             for out in OUTPUTS}
-    inside = [(i, j) for i in range(len(ctx.slews)) for j in range(len(ctx.loads))
-              if (i, j) not in corners]
+    inside = inner_points(ctx)
     plans = [((clk, d, 1, 1), f"{name}/reset_b_to_{out.lower()}_c{clk}d{d}",
               clear_points(ctx, out, clk, d, internal_d, inside))
-             for out in OUTPUTS for clk, d in kept[out]]
+             for out in OUTPUTS for clk, d in kept[out] if inside]
     results = run([state.deck(title, ctx, key, points) for key, title, points in plans], tally)
     clear = {(out, clk, d): state.check(figures, key, title)
              for ((key, title, _), figures), (out, (clk, d)) in

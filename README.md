@@ -133,7 +133,7 @@ The Liberty files come from the project's own characteriser, which simulates the
 
 The Verilog delays are the tt table entries at 96.6 ps input slew and 23.4 fF load, and the timing checks are the entries at the fastest slews. A timing simulation with these models therefore assumes that load, and a static timing run with the Liberty files gives the right figure for yours.
 
-The flip-flop passes the clock-slew sweep with either CLK edge as slow as 20 ns (20 % to 80 %) at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, which is the slow end of the search (`python -m adtally.characterize.clockslew`). The Liberty cannot describe an edge slower than its slowest table point, so CLK's max_transition is 1.263 ns. The retention bench (rows `dfrtn_retention_*` of `signoff run`) holds both values for 1 ms with CLK stopped high and with CLK stopped low at tt and ss, each at -40 C and 125 C, and at ff 1.32 V 125 C, and the next edge then writes the opposite value.
+The clock-slew search in CI (`python -m adtally.characterize.clockslew`) ends at 2.53 ns, twice the slowest table slew, because the Liberty cannot describe a slower edge. The flip-flop passes it with either CLK edge at tt, at ss with -40 C and 125 C, and at ff 1.32 V with -40 C and 125 C, so CLK's max_transition is 1.263 ns. The full sweep to 20 ns is a committed study (`make clockslew-study`, records in `studies/clock_slew/`), in which both clocked cells pass at 20 ns everywhere. Each record holds the digest of the extracted netlist it swept, and a test fails when a cell's netlist no longer matches, so a changed cell must run its study again. The retention bench (rows `dfrtn_retention_*` of `signoff run`) holds both values for 1 ms with CLK stopped high and with CLK stopped low at tt and ss, each at -40 C and 125 C, and at ff 1.32 V 125 C, and the next edge then writes the opposite value.
 
 The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its D being Q_N inside the cell, so it has no setup or hold. Its clock-slew sweep (`python -m adtally.characterize.clockslew --cell adtally_tbit_1`) and its retention bench (rows `tbit_clock_slew_*` and `tbit_retention_*`) repeat the flip-flop's, with every rising edge toggling Q. Its datasheet also gives the transition of Q_N into the CLK pin of the next bit of a ripple counter.
 
@@ -141,7 +141,7 @@ The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its
 
 Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. The comparison covers delay, transition, input capacitance, leakage, the internal energy of every event and the area. The toggle bit's page also compares the supply energy of a whole count with that of sg13g2_dfrbp_1 with D tied to Q_N, as measured by `python -m adtally.characterize.count` (see Characterisation, section Energy per count). Every table names the file it was read from.
 
-`make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/kit/`, the clock-slew sweep in `build/clock_slew/`, the count-energy records in `build/count_energy/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.
+`make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/kit/`, the clock-slew sweep in `build/clock_slew/` with the committed studies in `studies/clock_slew/` (checked against the netlists in `build/extracted/`), the count-energy records in `build/count_energy/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.
 
 ## Counter slice and routed block
 
