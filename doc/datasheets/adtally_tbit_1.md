@@ -91,7 +91,19 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 
 ## Clock slew
 
-The cell keeps toggling correctly with one slow CLK edge up to the limit below, in ns from 20 % to 80 %. The other edge stays fast. The limits are from `build/clock_slew/adtally_tbit_1.json`, written by `python -m adtally.characterize.clockslew`. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
+The cell keeps toggling correctly with one slow CLK edge up to the limit below, in ns from 20 % to 80 %. The other edge stays fast. The limits are from `build/clock_slew/adtally_tbit_1.json`, written by `python -m adtally.characterize.clockslew`. An entry marked at least passed at the slow end of the search (2.53 ns), so the real limit lies beyond it.
+
+| Condition | CLK rise (ns) | CLK fall (ns) |
+|---|---|---|
+| tt (1.20 V, 25 C) | at least 2.530 | at least 2.530 |
+| ss (1.08 V, -40 C) | at least 2.530 | at least 2.530 |
+| ss (1.08 V, 125 C) | at least 2.530 | at least 2.530 |
+| ff (1.32 V, -40 C) | at least 2.530 | at least 2.530 |
+| ff (1.32 V, 125 C) | at least 2.530 | at least 2.530 |
+
+The shortest limit is at least 2.530 ns, for a slow CLK rise at tt (1.20 V, 25 C). Both Liberty files give CLK a max_transition of 1.263 ns, the slowest slew of the characterised tables, because timing tools would have to extrapolate the tables beyond it. You must keep the CLK slew below it at every corner.
+
+For slower edges, the study `studies/clock_slew/adtally_tbit_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 6149087, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
 
 | Condition | CLK rise (ns) | CLK fall (ns) |
 |---|---|---|
@@ -100,8 +112,6 @@ The cell keeps toggling correctly with one slow CLK edge up to the limit below, 
 | ss (1.08 V, 125 C) | at least 20.000 | at least 20.000 |
 | ff (1.32 V, -40 C) | at least 20.000 | at least 20.000 |
 | ff (1.32 V, 125 C) | at least 20.000 | at least 20.000 |
-
-The shortest limit is at least 20.000 ns, for a slow CLK rise at tt (1.20 V, 25 C). Both Liberty files give CLK a max_transition of 1.263 ns, the slowest slew of the characterised tables, because timing tools would have to extrapolate the tables beyond it. You must keep the CLK slew below it at every corner.
 
 ## Driving the next bit
 
