@@ -25,7 +25,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
    * - 3
      - Characterising both corners at full grids takes 144 minutes on two cores, and a 1 ms hold at a 1 ns step takes 10.5 minutes.
      - high
-     - CI characterises every built cell at tt and ss. One ngspice process runs every grid point of an arc, each transient ends once its slowest edge has settled, and every bisection search of a round shares one deck per constraint. Constraints use a 2 x 2 grid with 8 bisection steps, kit cells get only the datasheet points, and the 1 ms holds of the retention bench run at a 1 us step.
+     - CI characterises every built cell at tt and ss. One ngspice process runs every grid point of an arc, each transient ends once its slowest edge has settled, and every constraint search of a round shares one deck per constraint. Constraints use a 2 x 2 grid, each searched to the resolution of 8 bisection steps from the committed bound, kit cells get only the datasheet points, and the 1 ms holds of the retention bench run at a 1 us step.
      - ``.ci/run`` prints the wall and CPU time of every stage, and ``python -m adtally.characterize`` prints its deck count, run count and CPU time for each cell and corner. The projection for every cell of the plan is over the budget and stays open as ``plan:goal:ci_budget``.
    * - 4
      - A Via1 pad on track 1 beside a 0.30 um rail clears it by 0.165 um, under rule M1.b.
@@ -176,12 +176,12 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - With every cell of the plan, the three of the next release included, CI projects to about 124 CPU-minutes, 74 minutes on two cores against the 60-minute limit. The clock-slew sweeps take half of characterisation today, not a fifth.
      - high
      - Characterisation is projected again from measured deck times for all seventeen cells and cut before the cells multiply, by constraint searches that converge in fewer steps, ss searches narrowed from the tt result, one clear side state and a CI clock-slew search that ends at twice the slowest table slew.
-     - The stage times that ``.ci/run`` prints and the characteriser's deck and CPU table. The projection stays open as ``plan:goal:ci_budget``.
+     - The stage times that ``.ci/run`` prints and the characteriser's deck and CPU table. With the cuts made, the clean run at f85e765 took 27.8 CPU-minutes against 41.6 at c57cfeb, clockslew 1.8 against 5.9 and characterise 7.0 against 13.6. The clear side states are chosen at the four corners of the grid, not at one point, because the slowest clear of Q changes side state with the load. The projection for all seventeen cells in ``doc/characterisation.md`` is 139 CPU-minutes, over the budget because of the bus drivers' heavy-load delay arcs at the 5 ps step and their sign-off rows, and stays open as ``plan:goal:ci_budget``.
    * - 34
      - Once the CI clock-slew search ends at 2.53 ns, a changed toggle bit that stops toggling between 2.53 ns and 20 ns passes CI while the committed study still shows 20 ns.
      - medium
      - The committed full sweep records the digest of each extracted netlist it swept, and a CI test fails when a swept cell's netlist differs, so a changed cell runs its study again. The hit latch's CI search runs to the slowest HIT edge that its datasheet states.
-     - The CI search still runs to 20 ns today (``python -m adtally.characterize.clockslew`` in ``make clockslew``), so every run sweeps a changed cell over the whole range. The digest test, with a changed netlist as its failing case, comes with the shorter search and stays open as ``plan:goal:ci_budget``.
+     - ``make clockslew`` ends the CI search at 2.53 ns, and ``make clockslew-study`` writes the sweep to 20 ns into ``studies/clock_slew/`` with the SHA-256 digest of each netlist it swept. ``tests/test_clockslew_study.py`` fails when an extracted netlist differs from its study's digest, with a netlist changed in one device width and a missing study file as its failing cases. The hit latch's search comes with that cell, as ``plan:bench:clock_slew``.
    * - 35
      - With FLOW_HOME unset, ``make block`` stopped in the wire extraction with a raw Tcl error, after the routed database was written.
      - low

@@ -213,3 +213,16 @@ def test_secant_run_limit_is_the_midpoint_bound():
     assert search.limit == 2 + 2 * STEPS
     search.aim(0.1)
     assert search.limit == 2 + 3 * STEPS
+
+
+def test_secant_refuses_a_verdict_after_its_end_or_a_non_boolean():
+    search = Secant(GOOD, BAD, TOLERANCE)
+    with pytest.raises(BisectError, match="before it ended"):
+        search.edge()
+    with pytest.raises(BisectError, match="not a pass or a fail"):
+        search.judge(None, -0.1)
+    search.judge(True, -0.5)
+    search.judge(True, -0.5)        # the bad end passes, so the search ends
+    assert search.edge().beyond
+    with pytest.raises(BisectError, match="after it ended"):
+        search.judge(True, -0.5)

@@ -8,6 +8,17 @@ class BisectError(RuntimeError):
     pass
 
 
+def _tried(search, passed):
+    """The value a verdict is for, refusing a verdict after the end or one that is no boolean"""
+    value = search.value()
+    if value is None:
+        raise BisectError(f"{search.name}: judged after it ended")
+    if passed not in (True, False):
+        raise BisectError(f"{search.name}: the test at {value:g} gave {passed!r}, "
+                          "not a pass or a fail")
+    return value
+
+
 @dataclass(frozen=True)
 class Edge:
     passing: float      # the last value seen to pass
@@ -55,12 +66,7 @@ class Search:
         return (self.good + self.bad) / 2
 
     def judge(self, passed):
-        value = self.value()
-        if value is None:
-            raise BisectError(f"{self.name}: judged after it ended")
-        if passed not in (True, False):
-            raise BisectError(f"{self.name}: the test at {value:g} gave {passed!r}, "
-                              "not a pass or a fail")
+        value = _tried(self, passed)
         self.runs += 1
 
         # ends first
@@ -164,12 +170,7 @@ class Secant:
         return None if self.result is not None else self.next
 
     def judge(self, passed, margin):
-        value = self.value()
-        if value is None:
-            raise BisectError(f"{self.name}: judged after it ended")
-        if passed not in (True, False):
-            raise BisectError(f"{self.name}: the test at {value:g} gave {passed!r}, "
-                              "not a pass or a fail")
+        value = _tried(self, passed)
         if isinstance(margin, bool) or not isinstance(margin, (int, float)) or \
                 not math.isfinite(margin):
             raise BisectError(f"{self.name}: the test at {value:g} gave the margin {margin!r}")

@@ -28,7 +28,7 @@ Each setup, hold, recovery, removal and pulse-width bound is found by a brackete
 
 The search starts from the bound in the committed Liberty file of the same corner (`lib/`, or `--start`). It tries that bound after the first trial and then one resolution further. When the cell is unchanged, the first passes and the second fails, so the bound is settled by three transients, and both of them are simulated again in every run. A changed cell moves its edge and the search steps outward, one resolution and then in doubling steps, until it has a passing and a failing trial. A cell without committed tables starts from the range's far end at the first corner, and at later corners from the first corner's bound, scaled by the two corners' CLK to Q delays.
 
-The test `test_setup_time_against_a_sixteen_step_bisection` searches the flip-flop's setup time at tt (D rising, 18.6 ps on both pins) from the ends of its range and again by a 16-step bisection. In its run on the working tree for the commit that added it, the search gave 162.01 ps in 9 transients and the bisection 159.72 ps in 18, against a resolution of 3.64 ps.
+The test `test_setup_time_against_a_sixteen_step_bisection` searches the flip-flop's setup time at tt (D rising, 18.6 ps on both pins) from the ends of its range and again by a 16-step bisection. A run of the test at commit f85e765 (`pytest -s -k sixteen`) gave 162.01 ps in 9 transients for the search and 159.72 ps in 18 for the bisection, against a resolution of 3.64 ps. From its ends the search saves little, because the margin is nearly flat on the passing side and sits at a rail on the failing side. A characterisation of both corners with `--start none` on the code of commit bce125b took 438 and 316 transients for the flip-flop against 493 before, and every bound stayed within 0.84 of the resolution of the committed one.
 
 The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. Q_N also drives the gates of the first stage, so its preset with CLK high ends later than the flip-flop's, and the toggle bit's clear transients run 0.1 ns longer (scaled by the corner). Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
 
@@ -74,15 +74,70 @@ The test `test_energy_per_count_against_a_second_simulation` simulates the extra
 
 ## Cost
 
-A clean run of `.ci/run` at commit 5045307 on two cores (`taskset -c 0,1`) gave these CPU times of the ngspice processes:
+The characteriser prints the decks, runs and ngspice CPU of every cell and corner. Two clean runs of `.ci/run` on 8 cores with an empty HOME, the first at commit c57cfeb before the cuts and the second at commit f85e765 after them, gave these figures:
 
-| Cell | Corner | Decks | Runs | CPU (s) |
-|---|---|---|---|---|
-| adtally_inv_1 | tt | 2 | 17 | 1.5 |
-| adtally_inv_1 | ss | 2 | 17 | 1.8 |
-| adtally_dfrtn_1 | tt | 107 | 493 | 177 |
-| adtally_dfrtn_1 | ss | 107 | 493 | 226 |
-| adtally_tbit_1 | tt | 60 | 251 | 92 |
-| adtally_tbit_1 | ss | 60 | 251 | 114 |
+| Cell | Corner | Decks before | Runs before | CPU before (s) | Decks after | Runs after | CPU after (s) |
+|---|---|---|---|---|---|---|---|
+| adtally_inv_1 | tt | 2 | 17 | 1.6 | 2 | 17 | 1.1 |
+| adtally_inv_1 | ss | 2 | 17 | 2.0 | 2 | 17 | 1.6 |
+| adtally_dfrtn_1 | tt | 107 | 493 | 208.6 | 47 | 223 | 93.4 |
+| adtally_dfrtn_1 | ss | 107 | 493 | 272.6 | 47 | 223 | 129.4 |
+| adtally_tbit_1 | tt | 60 | 251 | 122.2 | 28 | 141 | 56.6 |
+| adtally_tbit_1 | ss | 60 | 251 | 143.1 | 28 | 141 | 81.8 |
 
-The toggle bit needs about half of the flip-flop's time, because it has no setup or hold search and half as many clear side states. The kit cells at the datasheet points took 44 s, and the clock-slew sweeps 165 s for the flip-flop and 163 s for the toggle bit. The whole run took 1127 s and 31.6 CPU-minutes. Note that the same flip-flop decks took 129 s and 160 s in the clean run at commit 19dde1b on the same machine, so CPU times from one run to the next differ by up to about 40 %. The constraint searches took 57 % of the flip-flop's time in that run (300 transients at each corner) and the clear arcs over four side states 23 % to 25 %.
+The constraint searches now take 3 transients each where the cell is unchanged, 90 at each corner for the flip-flop instead of 300. The clear arcs take 68 transients instead of 128. The CPU time of each CI stage (user and system, in seconds) moved as follows:
+
+| Stage | c57cfeb | f85e765 |
+|---|---|---|
+| setup | 49.6 | 32.5 |
+| clockslew | 353.9 | 105.1 |
+| characterise (own cells, kit cells, energy per count) | 815.9 | 421.4 |
+| block | 19.1 | 15.9 |
+| test | 411.7 | 349.3 |
+| signoff | 833.7 | 736.5 |
+| whole run | 2496 (996 s wall) | 1670 (641 s wall) |
+
+The two runs produced the same Liberty files, byte for byte, and the committed ones. Note that CPU times of the same decks differ by up to about 40 % from one run to the next on this machine.
+
+### Projection for the whole plan
+
+The table below projects the characteriser's cost for all seventeen cells of the plan. Built cells carry the figures of the run at f85e765. A cell that is not characterised yet is scaled from the built cell nearest in kind, each category of deck on its own: delay arcs by their count, constraint arcs by their count, the states, input pins and leakage as they are, and the CPU time of every run by the ratio of device counts. Device counts of cells that are not built are estimates from their circuits in the plan.
+
+The column-bus drivers are different, because their load index reaches 4 pF (3 pF for `adtally_busdrv_1`) and a transient at the 5 ps time step lasts as long as the slow line needs. Their delay runs therefore take the CPU time measured for the extracted `adtally_bnlatch_1` driving 0.001, 0.1, 1 and 4 pF with the flip-flop's settling rule at 12 ns/pF (the 256-pixel write of 3.6 pF takes 40 ns): 3.18 s per run at tt and 5.55 s at ss, scaled by device count. A flip-flop delay run takes 0.46 s at tt.
+
+| Cell | Source | Devices | Delay arcs | Constraint arcs | tt decks, runs, CPU-min | ss decks, runs, CPU-min |
+|---|---|---|---|---|---|---|
+| adtally_inv_1 | measured | 2 | 1 | 0 | 2, 17, 0.02 | 2, 17, 0.03 |
+| adtally_tap_1 | no Liberty tables | 0 | 0 | 0 | 0 | 0 |
+| adtally_fill_1 | no Liberty tables | 0 | 0 | 0 | 0 | 0 |
+| adtally_dfrtn_1 | measured | 26 | 4 | 6 | 47, 223, 1.55 | 47, 223, 2.16 |
+| adtally_tbit_1 | measured | 26 | 4 | 4 | 28, 141, 0.95 | 28, 141, 1.37 |
+| adtally_bnlatch_1 | flip-flop, bus loads | 28 | 3 | 0 | 17, 108, 4.17 | 17, 108, 7.23 |
+| adtally_buskeep_1 | inverter, leakage and capacitance only | 4 | 0 | 0 | 1, 1, 0.00 | 1, 1, 0.00 |
+| adtally_nlatch_1 | flip-flop | 12 | 2 | 3 | 27, 128, 0.40 | 27, 128, 0.56 |
+| adtally_platch_1 | flip-flop | 12 | 2 | 3 | 27, 128, 0.40 | 27, 128, 0.56 |
+| adtally_bnlatch_m10_1 | flip-flop, bus loads | 34 | 2 | 3 | 27, 128, 3.85 | 27, 128, 6.48 |
+| adtally_hitlatch_1 | flip-flop | 20 | 3 | 7 | 48, 213, 1.12 | 48, 213, 1.55 |
+| adtally_buf_1 | inverter | 4 | 1 | 0 | 2, 17, 0.04 | 2, 17, 0.05 |
+| adtally_tie_1 | inverter, leakage only | 4 | 0 | 0 | 1, 1, 0.00 | 1, 1, 0.00 |
+| adtally_busdrv_1 | inverter, bus loads | 14 | 3 | 0 | 4, 49, 1.28 | 4, 49, 2.23 |
+| adtally_bplatch_1 | flip-flop, bus loads | 30 | 3 | 0 | 17, 108, 4.47 | 17, 108, 7.74 |
+| adtally_bnlatch_mux2_1 | flip-flop, bus loads | 34 | 5 | 0 | 23, 158, 8.29 | 23, 158, 14.39 |
+| adtally_nlatch_mux2_1 | flip-flop | 18 | 4 | 7 | 52, 238, 1.14 | 52, 238, 1.58 |
+| Total | | | | | 27.7 CPU-min | 45.9 CPU-min |
+
+With the other stages the whole CI run projects as follows, in CPU-minutes:
+
+| Stage | f85e765 | Whole plan | How it is scaled |
+|---|---|---|---|
+| setup | 0.5 | 0.5 | unchanged |
+| cells and extraction | 0.1 | 0.3 | by the number of cells |
+| clockslew | 1.8 | 6.1 | seven clocked cells (the flip-flop, the toggle bit, the N, P, hit, M10 and multiplexer latches) at 0.88 CPU-min each |
+| characterise | 7.0 | 77.6 | the table above, the kit cells at 0.84 CPU-min today and four more of the flip-flop's size (sg13g2_dlhq_1, sg13g2_ebufn_2, sg13g2_mux2_1, sg13g2_dllrq_1) |
+| block | 0.3 | 0.5 | the macro and more rows |
+| test | 5.8 | 8 | about 0.2 CPU-min for each new cell |
+| signoff | 12.3 | 46 | the checks outside the bus rows (about 4.3 CPU-min) by the characterised cells, 3 to 15, and the bus rows (about 8 CPU-min today) once for each of the three line drivers |
+| whole run | 27.8 | 139 | 70 min on 2 cores |
+
+The projection does not fit the 85 CPU-minutes the plan is set at. Two items cause it. The heavy-load delay arcs of the five bus drivers take 57 CPU-min at the 5 ps time step, and the same four transients of `adtally_bnlatch_1` took 2.4 s at tt and 3.1 s at ss with a 50 ps step instead of 12.7 s and 22.2 s, with every delay within 4 ps (0.6 %). A step that grows with the load would need the plan's time-step rule to change, and the second simulation with a ten times finer step that the latch's Liberty comes with. Sign-off's bus rows for each driver are the other item. The open row `plan:goal:ci_budget` in `signoff/pending` carries these figures.
+
