@@ -481,8 +481,8 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
     A key is (pin, related pin, timing type, kind, related slew, pin slew). The searches of
     a round share one deck per constraint. Each `searcher(good, bad, tolerance, name)` ends
     within the resolution that a bisection of BISECTION_STEPS steps over the same range
-    reaches. With `ctx.guesses` from another corner a search starts from that corner's
-    bound, scaled by the two corners' CLK to Q delays.
+    reaches. A search starts from the committed bound in `ctx.start`, or else from the bound
+    of another corner in `ctx.guesses`, scaled by the two corners' CLK to Q delays.
     """
     s = ctx.scale
     searches = {}
