@@ -100,8 +100,8 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
    * - 18
      - The characterisation budget of 45 CPU-minutes had no measured deck times behind it. At about 2.6 s per 18 ns transient, the 2,272 transients of both corners take about 62 CPU-minutes before pulse width, capacitance, leakage and the 3 pF driver decks, and the stage budgets added up to exactly 100 CPU-minutes.
      - medium
-     - CI is planned at 85 CPU-minutes. Stage budgets come from measured deck times, the ss bisection starts from the tt result in a narrowed range, and sign-off's own benches share 25 CPU-minutes.
-     - ``.ci/run`` prints the wall and CPU time of every stage. The characteriser's deck count and CPU time per cell and corner, and the projection, are pending as ``plan:view:tt_liberty``, ``plan:view:ss_liberty`` and ``plan:goal:ci_budget``.
+     - CI is planned at 85 CPU-minutes. Stage budgets come from measured deck times, each constraint search starts from the committed bound (an ss search without one from the tt result), and sign-off's own benches share 25 CPU-minutes.
+     - ``.ci/run`` prints the wall and CPU time of every stage, and the characteriser prints its deck count, run count and CPU time per cell and corner. The projection for the whole plan in ``doc/characterisation.md`` is over the budget and stays open as ``plan:goal:ci_budget``.
    * - 19
      - A routed block of 32 inverters and 12 taps left gaps between cells. Every gap broke the NWell band, so each inverter lost its tie (32 times LU.a), and P+ Activ 0.195 um from a cell edge lost its NWell enclosure (15 times NW.c, 3 times NW.b1). Every abutted pair had passed.
      - high
