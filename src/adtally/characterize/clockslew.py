@@ -1,7 +1,6 @@
 """Clock-slew limit of the TSPC toggle loops"""
 
 from dataclasses import dataclass
-import hashlib
 import json
 import math
 from pathlib import Path
@@ -12,6 +11,7 @@ import sys
 
 from adtally import ngspice
 from adtally.characterize.bisect import BisectError, Search
+from adtally.characterize.count import digest, shown_path
 from adtally.characterize.pool import Deck, Pool, Tally
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -333,15 +333,6 @@ def record(results, seconds, slowest=SLOWEST, loop=FLIP_FLOP):
 
 
 # Study
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def shown_path(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
 
 def revision():
     """The short commit of the checkout and whether its tree is clean"""
