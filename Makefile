@@ -10,7 +10,7 @@ SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -
 WORKERS ?= $(shell nproc)
 CLOCKED := adtally_dfrtn_1 adtally_tbit_1
 
-.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block
+.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block slice
 
 all: cells
 
@@ -82,6 +82,10 @@ block: cells
 	$(call step,wires) sh -c 'openroad -exit -no_init -threads 1 block/wires.tcl >$(BLOCK)/wires.log 2>&1; \
 		status=$$?; grep -E "^wires:|ERROR" $(BLOCK)/wires.log; exit $$status'
 	$(BIN)/python -m adtally.wires
+
+# Place and route the counter slice alone with the same scripts
+slice: cells
+	PYTHON=$(BIN)/python sh block/slice.sh
 
 compare: extract
 	$(BIN)/python -m adtally.compare

@@ -1,4 +1,4 @@
-# adtally_block place and route
+# adtally_block and adtally_slice place and route
 
 source [file join [file dirname [info script]] checks.tcl]
 
@@ -9,7 +9,7 @@ proc setting {name default} {
   return $default
 }
 
-set design adtally_block
+set design [setting BLOCK_DESIGN adtally_block]
 set out [setting BLOCK_OUT build/block]
 set netlist [setting BLOCK_NETLIST block/adtally_block.v]
 set lef_dir [setting BLOCK_LEF_DIR build/lef]

@@ -134,6 +134,30 @@ def test_plan_puts_taps_at_both_row_ends(tmp_path):
         assert y == (plan.die[3] if name.startswith("Q[") else 0)
 
 
+def test_slice_plan_is_the_block_slice_alone(tmp_path):
+    netlist = block.read_netlist(ROOT / "block" / "adtally_slice.v")
+    slice_rows, others, top_pins = block.PATTERNS[netlist.module]
+    plan = block.plan(netlist, lef_folder(tmp_path), slice_rows=slice_rows, others=others,
+                      top_pins=top_pins)
+    print(f"{plan.rows} rows of {plan.sites} sites, core {plan.core}")
+    assert (plan.rows, plan.sites) == (8, 2 + 19 + 2)
+    assert sorted(name for name, *_ in plan.pins) == sorted(
+        ["CLK", "RESET_B", *(f"Q{k}" for k in range(8))])
+
+
+def test_unknown_module_has_no_pattern(tmp_path):
+    netlist = tmp_path / "other.v"
+    netlist.write_text((ROOT / "block" / "adtally_slice.v").read_text().replace(
+        "module adtally_slice", "module other_slice"))
+    result = subprocess.run(
+        [sys.executable, "-m", "adtally.block", "--netlist", str(netlist), "--lef",
+         str(lef_folder(tmp_path)), "--out", str(tmp_path / "placement.tcl")],
+        capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "no tile pattern for the module other_slice" in result.stderr
+
+
 def wide_row(fills):
     instances = {**{f"flop{k}": "adtally_dfrtn_1" for k in range(3)},
                  **{f"inverter{k}": "adtally_inv_1" for k in range(8)},

@@ -26,6 +26,12 @@ OTHERS = [["inverter", "flop", "keeper"]]
 # Block pins at the top edge, in this order from the left
 TOP_PINS = [f"Q[{k}]" for k in range(8)]
 
+# Rows and top pins of each design the scripts place
+PATTERNS = {
+    "adtally_block": (SLICE, OTHERS, TOP_PINS),
+    "adtally_slice": (SLICE, [], [f"Q{k}" for k in range(8)]),
+}
+
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "assign"}
 
 
@@ -215,7 +221,11 @@ def main(argv=None):
     try:
         template = Template(arguments.pitch, arguments.rows)
         netlist = read_netlist(arguments.netlist)
-        result = plan(netlist, arguments.lef, template)
+        if netlist.module not in PATTERNS:
+            raise BlockError(f"{arguments.netlist}: no tile pattern for the module "
+                             f"{netlist.module}; the patterns are {', '.join(PATTERNS)}")
+        slice_rows, others, top_pins = PATTERNS[netlist.module]
+        result = plan(netlist, arguments.lef, template, slice_rows, others, top_pins)
     except (BlockError, TemplateError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
