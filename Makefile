@@ -10,7 +10,8 @@ SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -
 WORKERS ?= $(shell nproc)
 CLOCKED := adtally_dfrtn_1 adtally_tbit_1
 
-.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block
+.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block \
+	pins
 
 all: cells
 
@@ -82,6 +83,10 @@ block: cells
 	$(call step,wires) sh -c 'openroad -exit -no_init -threads 1 block/wires.tcl >$(BLOCK)/wires.log 2>&1; \
 		status=$$?; grep -E "^wires:|ERROR" $(BLOCK)/wires.log; exit $$status'
 	$(BIN)/python -m adtally.wires
+
+# Own count of on-grid Via1 positions per pin, with OpenROAD's pin access beside it
+pins: cells
+	$(BIN)/adtally pins --openroad --out build/pin_access build/lef
 
 compare: extract
 	$(BIN)/python -m adtally.compare

@@ -38,19 +38,27 @@ FLOP_Q = [
     ("Q", 7440, 1680, "up"),
     pytest.param(("Q", 7440, 2520, "down"), marks=pytest.mark.xfail(
         strict=True, reason="listed miss: the pad lies 0.175 um from Z's PMOS contact patch "
-                            "(M1.b), so Q of adtally_dfrtn_1 has one clean on-grid position")),
+                            "(M1.b), so a router's usual via has one clean on-grid position "
+                            "on Q of adtally_dfrtn_1, and a turned one two")),
 ]
+
+# The same Q position with the via turned, its Metal1 pad along y as in the kit's Via1_YX
+FLOP_Q_TURNED = ("Q", 7440, 2520, "down", "turned")
 
 ROW_GAP = 20000
 
 
-def router_via(cell, layout, x, y, way):
-    """Via1 with the kit's Via1_XX Metal1 pad and a 0.72 um Metal2 stub along the track"""
+def router_via(cell, layout, x, y, way, turned=False):
+    """Via1 with the kit's Via1_XX Metal1 pad, or Via1_YX's when turned, and a 0.72 um Metal2
+    stub along the track"""
     def put(name, box):
         cell.shapes(layout.layer(*kit.layer(name))).insert(box)
 
     put("Via1.drawing", db.Box(x - 95, y - 95, x + 95, y + 95))
-    put("Metal1.drawing", db.Box(x - 145, y - 105, x + 145, y + 105))
+    if turned:
+        put("Metal1.drawing", db.Box(x - 105, y - 145, x + 105, y + 145))
+    else:
+        put("Metal1.drawing", db.Box(x - 145, y - 105, x + 145, y + 105))
     if way == "up":
         put("Metal2.drawing", db.Box(x - 100, y - 145, x + 100, y + 575))
     else:
@@ -67,11 +75,11 @@ def rows(gds_folder, cases, out, cell="adtally_dfrtn_1"):
     boundary = layout.layer(*kit.layer("prBoundary.boundary"))
     tap = masters["adtally_tap_1"].bbox_per_layer(boundary).width()
     width = masters[cell].bbox_per_layer(boundary).width()
-    for row, (pin, x, y, way) in enumerate(cases):
+    for row, (pin, x, y, way, *turned) in enumerate(cases):
         base = row * ROW_GAP
         for name, at in (("adtally_tap_1", 0), (cell, tap), ("adtally_tap_1", tap + width)):
             top.insert(db.CellInstArray(masters[name].cell_index(), db.Trans(at, base)))
-        router_via(top, layout, tap + x, base + y, way)
+        router_via(top, layout, tap + x, base + y, way, bool(turned))
     layout.write(str(out))
 
 
@@ -96,14 +104,14 @@ def test_router_vias_on_d_and_q_n_are_drc_clean(tmp_path):
     out = tmp_path / "built"
     build.build(["adtally_tap_1", "adtally_dfrtn_1"], Template(), out, ROOT, say=print)
     gds = tmp_path / "pin_vias.gds"
-    rows(out / "gds", [*POSITIONS, OVERLAP, NOTCH], gds)
+    rows(out / "gds", [*POSITIONS, FLOP_Q_TURNED, OVERLAP, NOTCH], gds)
     code, counts = drc(gds, tmp_path / "drc", "pin_vias")
     found = rule_rows(tmp_path / "drc")
     print("rules by row:", found)
-    overlap_row, notch_row = len(POSITIONS), len(POSITIONS) + 1
+    overlap_row, notch_row = len(POSITIONS) + 1, len(POSITIONS) + 2
     clean = {rule: sorted(rows - {overlap_row, notch_row}) for rule, rows in found.items()
              if rows - {overlap_row, notch_row}}
-    assert clean == {}, f"rows of D and Q_N vias with DRC markers: {clean}"
+    assert clean == {}, f"rows of D, Q_N and turned Q vias with DRC markers: {clean}"
     assert found.get("V1.a") == {overlap_row}, "the overlapping via on Q was not seen"
     assert found.get("M1.b") == {notch_row}, "the notch under Q_N's contact patch was not seen"
     assert code != 0

@@ -6,7 +6,7 @@ import sys
 import tempfile
 import time
 
-from adtally import build, busload, emitters, paths
+from adtally import build, busload, emitters, paths, pincount
 from adtally.cdl import CdlError
 from adtally.kit import KitError
 from adtally.layout import FLEXCELL, KLAYOUT, PathError
@@ -90,6 +90,11 @@ def run_emitters(arguments):
         print(f"adtally emitters: {emitters.summary(circuit, count, limit, name)}")
 
 
+def run_pins(arguments):
+    if pincount.main(arguments):
+        raise SystemExit(1)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="adtally")
     parser.add_argument("--pitch", type=str, default=str(DEFAULT_PITCH_UM),
@@ -127,6 +132,10 @@ def main(argv=None):
                                                    "budget per chip")
     command.add_argument("netlists", nargs="+", metavar="NETLIST")
     command.set_defaults(run=run_emitters)
+
+    command = commands.add_parser("pins", help="count the on-grid Via1 positions of every pin")
+    pincount.add_options(command)
+    command.set_defaults(run=run_pins)
 
     arguments = parser.parse_args(argv)
     try:
