@@ -90,11 +90,6 @@ def run_emitters(arguments):
         print(f"adtally emitters: {emitters.summary(circuit, count, limit, name)}")
 
 
-def run_pins(arguments):
-    if pincount.main(arguments):
-        raise SystemExit(1)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="adtally")
     parser.add_argument("--pitch", type=str, default=str(DEFAULT_PITCH_UM),
@@ -135,13 +130,13 @@ def main(argv=None):
 
     command = commands.add_parser("pins", help="count the on-grid Via1 positions of every pin")
     pincount.add_options(command)
-    command.set_defaults(run=run_pins)
+    command.set_defaults(run=pincount.main)
 
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (TemplateError, build.BuildError, paths.RecordError, CdlError, KitError,
-            busload.BusError, emitters.EmitterError) as error:
+            busload.BusError, emitters.EmitterError, pincount.PinCountError) as error:
         print(f"adtally: {error}", file=sys.stderr)
         return 1
     return 0

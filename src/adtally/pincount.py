@@ -3,13 +3,11 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 import resource
-import sys
 import time
 
 import klayout.db as db
 
 from adtally import kit, pinaccess
-from adtally.kit import KitError
 from adtally.lef import OBSTRUCTION, LefError, read as read_lef
 from adtally.pinaccess import PinAccessError
 from adtally.template import METAL1_PITCH, METAL2_OFFSET, METAL2_PITCH, SITE_NAME, um
@@ -462,9 +460,8 @@ def add_options(parser):
 
 
 def main(arguments):
+    # Stop on any input or run that cannot be read; a pin below two is only listed
     try:
         run(arguments.lefs or [LEF_FOLDER], arguments.openroad, Path(arguments.out))
-    except (PinCountError, PinAccessError, KitError, OSError) as error:
-        print(f"adtally pins: {error}", file=sys.stderr)
-        return 1
-    return 0
+    except (PinAccessError, OSError) as error:
+        raise PinCountError(str(error)) from None
