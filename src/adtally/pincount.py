@@ -254,7 +254,7 @@ def count_cell(cell, limits):
     return [count_pin(cell, pin, limits) for pin in cell.signals]
 
 
-# Second method: OpenROAD's pin access
+# OpenROAD's pin access beside the count
 
 @dataclass
 class Router:

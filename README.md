@@ -68,12 +68,38 @@ The table gives the Via1 positions on the template's track grid (Metal2 track x,
 | Pin | On-grid access points |
 |---|---|
 | D | (1.20, 0.84), (1.68, 0.84) |
-| Q | (7.44, 1.68), and (7.44, 2.52), where the kit's deck refuses a router's via (rule M1.b) |
+| Q | (7.44, 1.68), and (7.44, 2.52), where the kit's deck refuses a router's usual via (rule M1.b) and passes a turned one |
 | Q_N | (8.88, 1.26), (8.88, 1.68), (8.88, 2.52) |
 | CLK | Metal2 at y = 0.42, x = 2.16 to 5.04 |
 | RESET_B | Metal2 at y = 2.94, x = 0.72 to 6.48 |
 
 These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. Pin access stops looking once a pin has three points, so a pin may have more legal positions than it lists. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (8.88, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
+
+`adtally pins` is the project's own count of these positions. For every signal pin of every cell LEF it takes each crossing of a Metal2 track with a Metal1 track that lies on the pin's Metal1, and places there a Via1 with the Metal1 and Metal2 pads that the enclosure rules give (0.21 x 0.29 um and 0.20 x 0.29 um). The position counts when the cut does not overlap one of the cell's own cuts and the cut and both pads keep rules V1.b, M1.a, M1.b, M2.a and M2.b to every other shape of the cell, the rails and the pin's own shapes included, so a pad that leaves a notch fails. Each pad is tried along x and along y, because a router can turn its via, and the vias that clear are named by the long axes of their Metal1 and Metal2 pads, as in the kit's Via1_XX to Via1_YY. The rule values come from the kit's DRC deck. Power pins are left out, because they are joined by abutment and by the straps.
+
+Run `adtally pins` to count the committed LEF, or give it LEF files or folders. It prints a table of counts and positions, then every pin with fewer than two positions. It stops with a message on a missing LEF, a RECT it cannot read or a pin without a shape. With `--openroad` it also runs OpenROAD's pin access on each cell placed alone and upright, prints beside the own count the number of OpenROAD's on-grid points with a Via1 up and of all its points on Metal2 tracks, and gives the reason for every position where the two differ. `make pins` does this on `build/lef`, and CI runs it as the stage `pins` in under 30 s of CPU, nearly all of it in OpenROAD.
+
+| Cell | Pin | Own | OpenROAD | Own positions (x, y um) |
+|---|---|---|---|---|
+| `adtally_inv_1` | A | 2 | 2 | (0.24, 1.68), (0.72, 1.68) turned |
+| `adtally_inv_1` | Y | 6 | 6 | x = 1.20, y = 0.84 to 2.94 |
+| `adtally_dfrtn_1` | D | 2 | 2 | (1.20, 0.84), (1.68, 0.84) |
+| `adtally_dfrtn_1` | Q | 2 | 2 | (7.44, 1.68), (7.44, 2.52) turned |
+| `adtally_dfrtn_1` | Q_N | 3 | 3 | (8.88, 1.26), (8.88, 1.68), (8.88, 2.52) |
+| `adtally_dfrtn_1` | CLK | 0 | 0 | none, Metal2 only |
+| `adtally_dfrtn_1` | RESET_B | 0 | 0 | none, Metal2 only |
+| `adtally_tbit_1` | CLK | 3 | 3 | (2.16, 0.42), (3.60, 0.42), (5.04, 0.42) |
+| `adtally_tbit_1` | Q | 3 | 2 | (7.44, 1.26), (7.44, 1.68), (7.44, 2.52) |
+| `adtally_tbit_1` | Q_N | 4 | 5 | x = 8.88, y = 1.26 to 2.52 |
+| `adtally_tbit_1` | RESET_B | 0 | 0 | none, Metal2 only |
+| `adtally_buskeep_1` | Z | 2 | 2 | (0.24, 1.68), (0.72, 1.68) |
+| `adtally_bnlatch_1` | CLK | 2 | 3 | (0.72, 5.46), (1.20, 5.46) Metal2 pad along y |
+| `adtally_bnlatch_1` | D | 2 | 3 | (0.72, 4.62), (1.20, 4.62) Metal2 pad along y |
+| `adtally_bnlatch_1` | Q | 3 | 1 | (15.60, 6.72), (25.68, 4.62), (25.68, 5.88) |
+
+The figures are from commit 5738542. "Turned" means that only a via with its Metal1 pad along y clears. At Q (7.44, 2.52) of the flip-flop the usual pad along x leaves 0.175 um to Z's contact patch (M1.b), and the kit's deck passes the turned via (`tests/test_pin_vias.py`). OpenROAD offers more where it stacks on one of the cell's own cuts (CLK (1.68, 5.46), D (1.68, 4.62) and Q (15.60, 7.14) of the driver, Q_N (8.88, 0.84) of the toggle bit), which the own count does not take as a new position. It offers fewer where it gives only planar Metal1 access (Q (15.60, 6.72) of the driver) or does not list a clean position even with `min_access_points` 12 (Q (25.68, 4.62) and (25.68, 5.88) of the driver, Q (7.44, 1.26) of the toggle bit). CLK and RESET_B of the flip-flop and RESET_B of the toggle bit have no Via1 position, because every crossing on their Metal1 overlaps the cell's own cut, and a router reaches them on their Metal2. They stand in `signoff/pending`.
+
+Note that the count checks the via and its pads, not the Metal2 wire that leaves the pad along its track. At Q (25.68, 4.62) of the driver such a wire can only go up onto Q's own Metal2, and at Q (7.44, 1.26) of the toggle bit only up, away from Q_N's Metal2.
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` are drawn. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the extracted netlists in every `signoff run`. The circuit and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`.
 
