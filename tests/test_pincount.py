@@ -84,7 +84,7 @@ def test_cut_over_the_cells_own_cut_scores_zero():
                                    ["pincount_order_none_first.lef"],
                                    ["pincount_order_one_first.lef",
                                     "pincount_order_none_first.lef"]])
-def test_list_below_two_keeps_its_order(tmp_path, names):
+def test_list_below_two_keeps_its_order(names):
     print(f"adtally pins on {' '.join(names)}")
     result = run_adtally(ROOT, "pins", *(str(CASES / name) for name in names))
     print(result.stdout, result.stderr)
