@@ -10,7 +10,8 @@ SOURCES := pyproject.toml $(shell find src cells -name '*.py' -o -name '*.cdl' -
 WORKERS ?= $(shell nproc)
 CLOCKED := adtally_dfrtn_1 adtally_tbit_1
 
-.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block slice
+.PHONY: all setup cells views extract clockslew lib compare test pending signoff study clean block \
+	slice pins
 
 all: cells
 
@@ -86,6 +87,10 @@ block: cells
 # Place and route the counter slice alone with the same scripts
 slice: cells
 	PYTHON=$(BIN)/python sh block/slice.sh
+
+# Own count of on-grid Via1 positions per pin, with OpenROAD's pin access beside it
+pins: cells
+	$(BIN)/adtally pins --openroad --out build/pin_access build/lef
 
 compare: extract
 	$(BIN)/python -m adtally.compare

@@ -6,7 +6,7 @@ import sys
 import tempfile
 import time
 
-from adtally import build, busload, emitters, paths
+from adtally import build, busload, emitters, paths, pincount
 from adtally.cdl import CdlError
 from adtally.kit import KitError
 from adtally.layout import FLEXCELL, KLAYOUT, PathError
@@ -128,11 +128,15 @@ def main(argv=None):
     command.add_argument("netlists", nargs="+", metavar="NETLIST")
     command.set_defaults(run=run_emitters)
 
+    command = commands.add_parser("pins", help="count the on-grid Via1 positions of every pin")
+    pincount.add_options(command)
+    command.set_defaults(run=pincount.main)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
     except (TemplateError, build.BuildError, paths.RecordError, CdlError, KitError,
-            busload.BusError, emitters.EmitterError) as error:
+            busload.BusError, emitters.EmitterError, pincount.PinCountError) as error:
         print(f"adtally: {error}", file=sys.stderr)
         return 1
     return 0
