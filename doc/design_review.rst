@@ -31,12 +31,12 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A Via1 pad on track 1 beside a 0.30 um rail clears it by 0.165 um, under rule M1.b.
      - medium
      - Rails are 0.26 um wide and pins use tracks 2 to 6.
-     - ``tests/test_template.py`` (rails and pin tracks of the default template). The pin-access count is pending as ``plan:bench:pin_access``.
+     - ``tests/test_template.py`` (rails and pin tracks of the default template). ``adtally pins``, run in CI as ``make pins``, applies M1.b to the rails with every other shape, and ``tests/test_pincount.py`` holds the cases: a pad beside a 0.30 um rail on track 1 scores 0, and beside the 0.26 um rail on tracks 1 and 2 it scores.
    * - 5
      - 40 counting pulses reach count 20 at most, so bits 5 to 7 never toggle and an open CLK on bit 5 goes unseen.
      - medium
-     - 264 pulses with a reset after pulse 240, compared with Icarus and with the plain binary count.
-     - Counting bench and its planted case, pending as ``plan:bench:counting`` and ``plan:fault:slice_bit5_clk_open``.
+     - 264 pulses, first with a reset after pulse 240 and now with the reset at 11111111 (case 25), compared with Icarus and with the plain binary count.
+     - The counting bench ``benches/counting.sp`` on the extracted ``adtally_slice`` (rows ``counting_tt`` and ``counting_ss``: 264 pulses with the reset at 11111111, every sample against Icarus and the count), and the fault ``slice_bit5_clk_open.patch``, which must fail ``counting_tt``.
    * - 6
      - The reduced-swing nodes of the split-output stages reach only 0.5 V to 0.6 V at ss, 1.08 V, -40 C, so a keeper there cannot be flipped, and Q_N from the third stage is slow.
      - medium
@@ -136,7 +136,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - The counting bench cleared the count at 11110000, where bits 0 to 3 are already 0, so a reset fault on those bits left no trace. A toggle bit chained on Q counts down, and then a fixed pulse number lands on another count.
      - medium
      - The reset comes at the count 11111111, so every bit is cleared from 1, and the reference count follows the count direction that the toggle bit states.
-     - The counting bench on the extracted slice, pending as ``plan:bench:counting``, with the planted case of bit 0's RESET_B left open, pending as ``plan:fault:slice_bit0_reset_open``.
+     - The counting bench on the extracted slice (rows ``counting_tt`` and ``counting_ss``), with the fault ``slice_bit0_reset_open.patch``, which must fail ``counting_tt``. ``tests/test_counting.py`` checks that the reference reaches 11111111 just before the reset when counting up, and after one pulse when counting down.
    * - 26
      - Half of ``sg13g2_dfrbp_1`` with ``sg13g2_inv_1`` is 29.0304 um2, exactly an 18-site toggle bit, so a limit of 17 sites or fewer rested on a rounded figure.
      - low
@@ -151,7 +151,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - A routed ripple counter of eight ``adtally_dfrtn_1`` had no router violations, but the merged GDS failed V1.a four times and M2.c1 twice. The router's Via1 for Q overlapped the cell's own Via1 under Q's Metal2, which the LEF did not show. OpenROAD's pin access also found no point on a Metal2 track for D or Q_N.
      - high
      - Every LEF pin port carries the Via1 cuts of its net and the obstruction carries the rest, and the build refuses a LEF that leaves a cut out. D and Q_N are redrawn so that each has Via1 positions on the Metal2 tracks.
-     - ``tests/test_lef.py`` (every cut of every built cell is in its LEF under the right owner, and a LEF with a cut left out, moved or added fails). ``tests/test_pinaccess.py`` (OpenROAD's pin access on the lone flip-flop finds at least two on-grid points for D and Q_N). Sign-off ``routed`` on the block of eight ``adtally_tbit_1``, whose merged GDS passes the kit's DRC. The project's own pin-access count is pending as ``plan:bench:pin_access``.
+     - ``tests/test_lef.py`` (every cut of every built cell is in its LEF under the right owner, and a LEF with a cut left out, moved or added fails). ``tests/test_pinaccess.py`` (OpenROAD's pin access on the lone flip-flop finds at least two on-grid points for D and Q_N). Sign-off ``routed`` on the block of eight ``adtally_tbit_1``, whose merged GDS passes the kit's DRC. ``adtally pins`` counts the on-grid Via1 positions of every pin, with OpenROAD's points beside it, and lists each pin below two as a ``plan:pins`` row.
    * - 29
      - A draw of sixteen single-shape deletions in the flip-flop's layout found fifteen caught by lvs or drc. The one that passed removed one of two identical Metal1 rectangles on Q_N, so no deletion there could ever be caught.
      - low

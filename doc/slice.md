@@ -23,6 +23,32 @@ The target draws the cells if needed, writes the placement (`python -m adtally.b
 
 `python -m adtally.block` refuses a slice with more rows than the template's rows per pixel (16 at the default 55 um pitch), a pattern that names a cell the netlist lacks, a netlist cell that the pattern does not place, and a row whose taps would be more than 40 um apart. After filling, the flow counts the empty sites of each row from the database, prints them, and stops if any is left. After the power grid is built, it checks that every rail has a via of its own supply to a strap. LVS alone would pass a VSS rail left off its strap, because the substrate ties join every VSS rail. The flow also stops on any OpenROAD error and on any violation in the detailed router's report. The database and the DEF are written under temporary names and renamed only at the end, and the outputs of an earlier run are deleted first, so a failed run leaves none.
 
+## Slice alone
+
+`make slice` places and routes the slice on its own with the same scripts as the block, from the netlist `block/adtally_slice.v`, and merges it into `build/slice/adtally_slice.gds`. Its pins are CLK and RESET_B at the bottom edge and Q0 to Q7 at the top, all on Metal2 tracks. Sign-off lists it as the block `adtally_slice` (`row = false`) with the hierarchical schematic `cells/adtally_slice.cdl`, eight `adtally_tbit_1` chained Q_N to CLK. The taps are left out of the schematic, because their ties are only wires to LVS. `signoff extract signoff/adtally.toml adtally_slice` writes its netlist with the wiring capacitance, 208 devices and 686 capacitors at 0ccad4b. The slice has no LEF of its own yet, because nothing places it as a macro.
+
+| Item | Value |
+|---|---|
+| Die | 17.76 x 33.60 um, the core with a 3.36 um margin on every side |
+| Core | 11.04 x 26.88 um, 8 rows of 23 sites (tap, bit, tap) |
+| Detailed routing | 0 violations, 6 s to 9 s wall on two threads |
+
+## Counting sequence
+
+The counting bench drives the extracted slice in ngspice with 264 CLK pulses and samples Q0 to Q7 0.5 ns before each rising edge. The pulses have a 5 ns period and 50 ps edges, and each Q carries 2 fF. RESET_B is low at power-up. Because Q_N of each bit clocks the next, the slice counts up, so the count reaches 11111111 after pulse 255. RESET_B is then asserted for 5 ns while CLK is low, which clears every bit from 1, and nine more pulses follow. There are 266 samples, one before the first pulse, one after each pulse and one after the reset.
+
+Icarus runs the Verilog models (`block/adtally_slice.v` with `verilog/adtally_tbit_1.v`, specify delays on) on the same CLK and RESET_B, switched at the 50 % points of the ngspice edges, and prints the count at the same times. A level above 90 % of the supply reads 1 and one below 10 % reads 0. Anything between is undecided and counts as wrong. The sign-off rows `counting_tt` (tt, 25 C) and `counting_ss` (ss at -40 C and 125 C) allow no sample that differs from Icarus or from the binary count upward. The deck `benches/counting.sp` is written by `python -m adtally.counting --deck benches/counting.sp`, and the comparison runs after each ngspice run as the bench's post script.
+
+| Condition | Samples unlike Icarus or the count | CPU time of the run |
+|---|---|---|
+| tt, 25 C | 0 of 266 | 136 s |
+| ss, -40 C | 0 of 266 | about 125 s |
+| ss, 125 C | 0 of 266 | about 125 s |
+
+These figures come from `signoff sim signoff/adtally.toml counting --corner tt` and `--corner ss --at temp=-40,125` on the deck of 0ccad4b. Each run takes about 17,600 time points, because the deck holds the step at 0.1 ns or less. A 0.5 ns limit took half the points but counted wrongly at ss and -40 C (248 of 266 samples wrong), and it stopped with "timestep too small" at ss and 125 C, so do not raise it. The ss, -40 C run was repeated outside sign-off with a 25 ps limit on the same netlist. It gave the same count in every sample, and every sampled level within 0.82 mV of the 0.1 ns run.
+
+Two faults are planted in copies of the project, and each must fail `counting_tt`. `tests/faults/slice_bit5_clk_open.patch` leaves bit 5's CLK unconnected in the router's netlist, and `tests/faults/slice_bit0_reset_open.patch` does the same to bit 0's RESET_B. In both, the routed slice draws no wire to the pin, so its gates float. With bit 5's CLK open, 224 of the 266 samples were wrong.
+
 ## Slice area
 
 The kit's figures are the areas in its typical Liberty. The kit has no tap cell, so its slice is eight sg13g2_dfrbp_1 with eight sg13g2_inv_1 in its 3.78 um rows.
