@@ -72,21 +72,14 @@ step = /usr/bin/time -f "block $(1): %e s wall, %U s user + %S s system CPU"
 
 block: cells
 	@$(BIN)/python -m adtally.kit rcx-rules >/dev/null
-	@mkdir -p $(BLOCK)
-	rm -f $(BLOCK)/adtally_block.odb $(BLOCK)/adtally_block.def $(BLOCK)/adtally_block.gds \
-		$(BLOCK)/adtally_block.spef
-	$(call step,placement) $(BIN)/python -m adtally.block --out $(BLOCK)/placement.tcl
-	$(call step,tracks) $(BIN)/adtally template --tracks $(BLOCK)/tracks.tcl --top-layer Metal4 >/dev/null
-	$(call step,route) sh -c 'openroad -exit -no_init -threads 2 block/flow.tcl >$(BLOCK)/flow.log 2>&1; \
-		status=$$?; grep -E "^(block|fill count|rail check):|ERROR" $(BLOCK)/flow.log; exit $$status'
-	$(call step,merge) $(BIN)/python block/merge.py
+	PYTHON=$(BIN)/python sh block/route.sh adtally_block block/adtally_block.v $(BLOCK)
 	$(call step,wires) sh -c 'openroad -exit -no_init -threads 1 block/wires.tcl >$(BLOCK)/wires.log 2>&1; \
 		status=$$?; grep -E "^wires:|ERROR" $(BLOCK)/wires.log; exit $$status'
 	$(BIN)/python -m adtally.wires
 
 # Place and route the counter slice alone with the same scripts
 slice: cells
-	PYTHON=$(BIN)/python sh block/slice.sh
+	PYTHON=$(BIN)/python sh block/route.sh adtally_slice block/adtally_slice.v build/slice
 
 # Own count of on-grid Via1 positions per pin, with OpenROAD's pin access beside it
 pins: cells

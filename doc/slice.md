@@ -47,7 +47,7 @@ Icarus runs the Verilog models (`block/adtally_slice.v` with `verilog/adtally_tb
 
 These figures come from `signoff sim signoff/adtally.toml counting --corner tt` and `--corner ss --at temp=-40,125` on the deck of 0ccad4b, and the whole `signoff run` of `.ci/run` at 1d69bfd found no wrong sample at any of the three either. Each run takes about 17,600 time points, because the deck holds the step at 0.1 ns or less. A 0.5 ns limit took half the points but counted wrongly at ss and -40 C (248 of 266 samples wrong), and it stopped with "timestep too small" at ss and 125 C, so do not raise it. The ss, -40 C run was repeated outside sign-off with a 25 ps limit on the same netlist. It gave the same count in every sample, and every sampled level within 0.82 mV of the 0.1 ns run.
 
-Two faults are planted in copies of the project, and each must fail `counting_tt`. `tests/faults/slice_bit5_clk_open.patch` makes `block/slice.sh` route the slice from a copy of its netlist in which bit 5's CLK is unconnected, and `tests/faults/slice_bit0_reset_open.patch` does the same to bit 0's RESET_B. The routed slice then draws no wire to the pin, so its gates float, while the schematic and the Verilog models that Icarus runs stay as they are. With bit 5's CLK open, 224 of the 266 samples were wrong. With bit 0's RESET_B open, 10 were, which are the sample after the reset at 11111111 and the nine after it, because bit 0 stays at 1 (`signoff sim signoff/adtally.toml counting --corner tt` in a patched copy of 9dbac5c, and the faults check of `.ci/run` at 1d69bfd gave the same counts).
+Two faults are planted in copies of the project, and each must fail `counting_tt`. `tests/faults/slice_bit5_clk_open.patch` makes `block/route.sh` route the slice from a copy of its netlist in which bit 5's CLK is unconnected, and `tests/faults/slice_bit0_reset_open.patch` does the same to bit 0's RESET_B. The routed slice then draws no wire to the pin, so its gates float, while the schematic and the Verilog models that Icarus runs stay as they are. With bit 5's CLK open, 224 of the 266 samples were wrong. With bit 0's RESET_B open, 10 were, which are the sample after the reset at 11111111 and the nine after it, because bit 0 stays at 1 (`signoff sim signoff/adtally.toml counting --corner tt` in a patched copy of 9dbac5c, and the faults check of `.ci/run` at 1d69bfd gave the same counts).
 
 In the whole `signoff run` of `.ci/run` at 1d69bfd each slice fault took 177 s, and the three counting runs 209 s to 267 s each, against 125 s to 136 s alone, because every core was busy. Note that `signoff run --only faults` has no spec results to compare with, so it first runs every spec row of the library one at a time as its clean baseline, which took 1438 s of wall time and 27 CPU-minutes at 0ccad4b.
 
