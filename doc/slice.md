@@ -6,7 +6,7 @@ You build the block with:
 
     make block
 
-The target draws the cells if needed, writes the placement (`python -m adtally.block`) and the template's tracks (`adtally template --tracks --top-layer Metal4`), runs OpenROAD on `block/flow.tcl` with two threads, and merges the routed DEF with the cells' GDS (`block/merge.py`). It leaves `adtally_block.odb`, `adtally_block.def` and `adtally_block.gds` in `build/block/`. Sign-off judges the block with `signoff run signoff/adtally.toml --only routed`.
+The target draws the cells if needed and then, through `block/route.sh`, writes the placement (`python -m adtally.block`) and the template's tracks (`adtally template --tracks --top-layer Metal4`), runs OpenROAD on `block/flow.tcl` with two threads, and merges the routed DEF with the cells' GDS (`block/merge.py`). It leaves `adtally_block.odb`, `adtally_block.def` and `adtally_block.gds` in `build/block/`. Sign-off judges the block with `signoff run signoff/adtally.toml --only routed`.
 
 ## Placement
 
