@@ -1,0 +1,384 @@
+"""Load on Q of the reset flip-flop and the toggle bit"""
+
+import argparse
+import glob
+import math
+import os
+from pathlib import Path
+import sys
+import tomllib
+
+from adtally import ngspice
+from adtally.characterize import liberty
+from adtally.characterize.cells import LOADS, SIDE_LOAD, SLOWER, ramp
+from adtally.characterize.decks import FAST_SLEW, RAMP_PER_SLEW, DeckError, Point, Wave, deck
+
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = Path("signoff") / "adtally.toml"
+VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+# figure prefix of each cell
+CELLS = {"adtally_dfrtn_1": "dfrtn", "adtally_tbit_1": "tbit"}
+OUTPUTS = ["Q", "Q_N"]
+
+# loads on Q past the side load, and the one of the CLK to Q_N check
+Q_LOADS = LOADS[1:]
+ARC_LOAD = LOADS[1]
+
+# share of the supply within which an output counts as at its rail
+RAIL_SHARE = 0.1
+
+# the arcs check's tolerance: 5 % of the table or 2 ps (ns)
+TOLERANCE_SHARE = 0.05
+TOLERANCE_FLOOR = 0.002
+
+# stimulus (ns)
+RELEASE_AT = 0.2
+FIRST_EDGE = 1.0
+DATA_AFTER_FALL = 0.3
+SECOND_AFTER_FALL = 1.5
+PROBE_BEFORE = 0.01
+
+
+class QloadError(RuntimeError):
+    pass
+
+
+def settle(slew):
+    """Time (ns) an output edge into the heaviest Q load needs at the slowest corner
+
+    This is the characteriser's settle, taken at 180 fF and the ss scale whatever the corner,
+    so a lost write into that load has come to rest before it is judged.
+    """
+    return (0.25 + 16 * LOADS[-1]) * SLOWER["ss"] + slew * RAMP_PER_SLEW
+
+
+def at_rail(level, rail, vdd):
+    """True when a level (V) lies within RAIL_SHARE of the supply from its rail (0 or 1)"""
+    return abs(level - rail * vdd) <= RAIL_SHARE * vdd
+
+
+def arc_ratio(simulated, table):
+    """Distance of a delay (ns) from its table value, in units of the arcs check's tolerance"""
+    return abs(simulated - table) / max(TOLERANCE_SHARE * table, TOLERANCE_FLOOR)
+
+
+def worst_ratio(edges):
+    """The worse of {edge: (simulated, table)}"""
+    return max(arc_ratio(simulated, table) for simulated, table in edges.values())
+
+
+# Liberty figures
+
+def library_paths(corner, config, root=ROOT):
+    """Liberty files of a corner, as the sign-off configuration's [[corner]] entries list them"""
+    # find the corner's entry
+    try:
+        table = tomllib.loads(Path(root, config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise QloadError(f"cannot read {config}: {error}") from None
+    entries = [entry for entry in table.get("corner", []) if entry.get("name") == corner]
+    if len(entries) != 1:
+        raise QloadError(f"{config} has {len(entries)} [[corner]] entries named {corner!r}, "
+                         "not one")
+    patterns = entries[0].get("lib", [])
+    if isinstance(patterns, str):
+        patterns = [patterns]
+    if not patterns:
+        raise QloadError(f"{config}: corner {corner} lists no Liberty file")
+
+    # expand each listed file from the project's root
+    paths = []
+    for pattern in patterns:
+        found = sorted(glob.glob(str(Path(root, pattern))))
+        if not found:
+            raise QloadError(f"no Liberty file {pattern} for corner {corner}")
+        paths += [Path(path) for path in found]
+    return paths
+
+
+def read_library(path):
+    try:
+        top = liberty.parse(path.read_text())
+    except OSError as error:
+        raise QloadError(f"cannot read {path}: {error.strerror}") from None
+    except liberty.LibertyError as error:
+        raise QloadError(f"{path}: {error}") from None
+
+    # refuse units other than the characteriser's
+    unit = top.attributes.get("time_unit")
+    load_unit = [word.lower() for word in top.complex.get("capacitive_load_unit", [])]
+    if unit != "1ns" or load_unit != ["1", "pf"]:
+        raise QloadError(f"{path}: time in {unit!r} and loads in {load_unit!r}, not 1ns and 1 pF")
+    return top
+
+
+def cell_library(paths, cell):
+    """(path, parsed library) of the one file that holds a cell"""
+    holding = []
+    for path in paths:
+        top = read_library(path)
+        if any(group.name == cell for group in top.all("cell")):
+            holding.append((path, top))
+    if len(holding) != 1:
+        names = ", ".join(str(path) for path in paths)
+        raise QloadError(f"{len(holding)} of the Liberty files {names} hold {cell}, not one")
+    return holding[0]
+
+
+def grid_index(index, value, what):
+    for position, point in enumerate(index):
+        if math.isclose(point, value, rel_tol=1e-6):
+            return position
+    raise QloadError(f"{what} has no index point at {value:g}")
+
+
+def figures_of(path, top, cell):
+    """The pulse widths and CLK to Q_N delays (ns) that the bench holds the cell to"""
+    try:
+        found = liberty.timings(top, cell)
+    except liberty.LibertyError as error:
+        raise QloadError(f"{path}: {error}") from None
+
+    def one(pin, related, timing_type, kind):
+        tables = [tables[kind] for name, timing, tables in found
+                  if name == pin and timing.attributes.get("related_pin") == related
+                  and timing.attributes.get("timing_type") == timing_type and kind in tables]
+        if len(tables) != 1:
+            raise QloadError(f"{path}: {cell}/{pin} has {len(tables)} {timing_type} {kind} "
+                             f"tables from {related}, not one")
+        return tables[0]
+
+    # take each pulse width at its fastest slew
+    widths = {}
+    for pin, kind in (("CLK", "rise_constraint"), ("RESET_B", "fall_constraint")):
+        table = one(pin, pin, "min_pulse_width", kind)
+        if table.index_2 is not None:
+            raise QloadError(f"{path}: {cell}/{pin} min_pulse_width {kind} has two indexes")
+        widths[pin] = (table.index_1[0], table.at(0))
+        if widths[pin][1] <= 0:
+            raise QloadError(f"{path}: {cell}/{pin} min_pulse_width {kind} is "
+                             f"{widths[pin][1]:g} ns")
+
+    # read Q_N at the fastest slew and the side load
+    delays = {}
+    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        table = one("Q_N", "CLK", "rising_edge", kind)
+        what = f"{path}: {cell}/Q_N {kind}"
+        if table.index_2 is None:
+            raise QloadError(f"{what} has one index")
+        delays[edge] = table.at(grid_index(table.index_1, FAST_SLEW, what),
+                                grid_index(table.index_2, SIDE_LOAD, what))
+    return widths, delays
+
+
+# Deck
+
+def write_point(name, cell, load, clock):
+    """After a reset, one CLK high pulse of the width given, with D = 1 on the flip-flop"""
+    slew, width = clock
+    waves = {"CLK": Wave(0).pulse(FIRST_EDGE, width, slew), "RESET_B": Wave(0).to(RELEASE_AT, 1)}
+    if cell == "adtally_dfrtn_1":
+        waves["D"] = Wave(1)
+    stop = FIRST_EDGE + width + settle(slew)
+    point = Point(name, waves, {"Q": load, "Q_N": SIDE_LOAD}, stop)
+    point.level("q_before", "q", FIRST_EDGE - ramp(slew) / 2 - PROBE_BEFORE)
+    point.level("q_end", "q", stop - PROBE_BEFORE)
+    point.level("q_n_end", "q_n", stop - PROBE_BEFORE)
+    return point
+
+
+def reset_point(name, cell, load, reset):
+    """Q = 1 stored by a long CLK pulse, then one RESET_B low pulse of the width given"""
+    slew, width = reset
+    rest = settle(FAST_SLEW)
+    fall_at = FIRST_EDGE + rest
+    reset_at = fall_at + rest
+    waves = {"CLK": Wave(0).to(FIRST_EDGE, 1).to(fall_at, 0),
+             "RESET_B": Wave(0).to(RELEASE_AT, 1).pulse(reset_at, width, slew)}
+    if cell == "adtally_dfrtn_1":
+        waves["D"] = Wave(1)
+    stop = reset_at + width + settle(slew)
+    point = Point(name, waves, {"Q": load, "Q_N": SIDE_LOAD}, stop)
+    point.level("q_before", "q", reset_at - ramp(slew) / 2 - PROBE_BEFORE)
+    point.level("q_end", "q", stop - PROBE_BEFORE)
+    point.level("q_n_end", "q_n", stop - PROBE_BEFORE)
+    return point
+
+
+def arc_point(name, cell, vdd):
+    """Capture 1 then 0 at the fastest CLK slew, with ARC_LOAD on Q, timing Q_N both ways
+
+    The toggle bit captures the same two values, from its own Q_N.
+    """
+    rest = settle(FAST_SLEW)
+    fall_at = FIRST_EDGE + rest
+    second = fall_at + SECOND_AFTER_FALL
+    waves = {"CLK": Wave(0).to(FIRST_EDGE, 1).to(fall_at, 0).to(second, 1),
+             "RESET_B": Wave(0).to(RELEASE_AT, 1)}
+    if cell == "adtally_dfrtn_1":
+        waves["D"] = Wave(1).to(fall_at + DATA_AFTER_FALL, 0)
+    point = Point(name, waves, {"Q": ARC_LOAD, "Q_N": SIDE_LOAD}, second + rest)
+    before = ramp(FAST_SLEW)
+    point.delay("fall", "clk", "rise", FIRST_EDGE - before, "q_n", "fall", FIRST_EDGE - before, vdd)
+    point.delay("rise", "clk", "rise", second - before, "q_n", "rise", second - before, vdd)
+    return point
+
+
+def cell_deck(cell, netlist, corner, widths):
+    points = []
+    for kind, make, pin in (("write", write_point, "CLK"), ("reset", reset_point, "RESET_B")):
+        points.append(make(f"{kind}_side", cell, SIDE_LOAD, widths[pin]))
+        points += [make(f"{kind}{n}", cell, load, widths[pin]) for n, load in enumerate(Q_LOADS)]
+    points.append(arc_point("arc", cell, corner.vdd))
+    try:
+        return deck(f"{cell}/{corner.name}/q_load", cell, netlist, corner, points, OUTPUTS)
+    except DeckError as error:
+        raise QloadError(f"{cell}: {error}") from None
+
+
+# Judging
+
+def fetch(figures, name):
+    try:
+        return figures[name]
+    except KeyError:
+        raise QloadError(f"no figure {name} in the run") from None
+
+
+def judge(cell, figures, vdd, widths, delays):
+    """{figure: value} of one cell, from the figures of its deck"""
+    prefix = CELLS[cell]
+    wrong = {"clk_width": 0, "reset_width": 0}
+    for kind, point, pin, before, after in (("clk_width", "write", "CLK", 0, 1),
+                                            ("reset_width", "reset", "RESET_B", 1, 0)):
+        for name, load in [(f"{point}_side", SIDE_LOAD),
+                           *((f"{point}{n}", load) for n, load in enumerate(Q_LOADS))]:
+            start = fetch(figures, f"{name}_q_before")
+            q, q_n = fetch(figures, f"{name}_q_end"), fetch(figures, f"{name}_q_n_end")
+            where = f"{cell}, {pin} pulse {widths[pin][1] * 1e3:.1f} ps, {load * 1e3:g} fF on Q"
+
+            # refuse a run that did not start from the intended state
+            if not at_rail(start, before, vdd):
+                raise QloadError(f"{where}: Q at {start:.3f} V before the pulse, not {before}")
+
+            held = at_rail(q, after, vdd) and at_rail(q_n, 1 - after, vdd)
+            print(f"qload: {where}: Q {q:.3f} V, Q_N {q_n:.3f} V, "
+                  f"{'right' if held else 'wrong'}", flush=True)
+
+            # The side load is the Liberty's own point, so a miss there is the stimulus's fault
+            # and no count of the loads above it would mean anything.
+            if load == SIDE_LOAD:
+                if not held:
+                    raise QloadError(f"{where}: Q {q:.3f} V and Q_N {q_n:.3f} V at the end, so the "
+                                     "pulse fails even at the Liberty's own load")
+                continue
+            wrong[kind] += not held
+
+    # compare Q_N with its tables
+    edges = {}
+    for edge in ("rise", "fall"):
+        simulated = fetch(figures, f"arc_{edge}_delay") * 1e9
+        edges[edge] = (simulated, delays[edge])
+        print(f"qload: {cell}, CLK to Q_N {edge}, {ARC_LOAD * 1e3:g} fF on Q: "
+              f"{simulated * 1e3:.1f} ps against {delays[edge] * 1e3:.1f} ps", flush=True)
+
+    result = {f"{prefix}_clk_width_wrong": wrong["clk_width"],
+              f"{prefix}_reset_width_wrong": wrong["reset_width"],
+              f"{prefix}_q_n_ratio": worst_ratio(edges)}
+    for edge, (simulated, table) in edges.items():
+        result[f"{prefix}_q_n_{edge}_ps"] = simulated * 1e3
+        result[f"{prefix}_q_n_{edge}_table_ps"] = table * 1e3
+    return result
+
+
+# Command
+
+def signoff_corner():
+    """The corner and the files that sign-off hands over"""
+    missing = [name for name in VARIABLES if not os.environ.get(name)]
+    if missing:
+        raise QloadError(f"{', '.join(missing)} not set; run this as a sign-off command")
+
+    # read the supply and the temperature
+    values = {}
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        text = os.environ[name]
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise QloadError(f"{name} is {text!r}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise QloadError(f"{name} is {text!r}, not a finite number")
+    if values["SIGNOFF_VDD"] <= 0:
+        raise QloadError(f"SIGNOFF_VDD is {values['SIGNOFF_VDD']:g}, not a supply")
+
+    corner = ngspice.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                            values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"],
+                            os.environ.get("SIGNOFF_HBT", ""))
+    return corner, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), \
+        Path(os.environ["SIGNOFF_DIR"])
+
+
+def run(config, root=ROOT):
+    """Every figure of both cells at sign-off's corner"""
+    corner, header, netlist_path, folder = signoff_corner()
+
+    # read the Liberty figures first, so a bad file costs no simulation
+    paths = library_paths(corner.name, config, root)
+    wanted = {}
+    for cell in CELLS:
+        path, top = cell_library(paths, cell)
+        wanted[cell] = figures_of(path, top, cell)
+        widths, delays = wanted[cell]
+        print(f"qload: {cell} at {corner.name} from {path}: CLK pulse "
+              f"{widths['CLK'][1] * 1e3:.1f} ps, RESET_B pulse "
+              f"{widths['RESET_B'][1] * 1e3:.1f} ps, Q_N rise {delays['rise'] * 1e3:.1f} ps "
+              f"and fall {delays['fall'] * 1e3:.1f} ps", flush=True)
+
+    # read the handed-over files, which the decks include
+    try:
+        netlist = netlist_path.read_text()
+        header.read_text()
+    except OSError as error:
+        raise QloadError(f"cannot read {error.filename}: {error.strerror}") from None
+
+    # simulate each cell in a folder of its own, since the runner empties it
+    figures = {}
+    for cell, (widths, delays) in wanted.items():
+        built = cell_deck(cell, netlist, corner, widths)
+        usage = []
+        printed = ngspice.run(folder / CELLS[cell], built.text, corner,
+                              f'.include "{netlist_path}"\n', needed=built.needed,
+                              title=built.name, header=f'.include "{header}"\n', usage=usage)
+        print(f"qload: {cell} at {corner.name}: {len(built.needed)} measures, "
+              f"{sum(usage):.1f} s CPU", flush=True)
+        figures.update(judge(cell, printed, corner.vdd, widths, delays))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m adtally.qload",
+        description="Judge the Liberty pulse widths and CLK to Q_N of the flip-flop and the "
+                    "toggle bit with a load on Q, as a sign-off command bench")
+    parser.add_argument("--config", type=Path, default=CONFIG,
+                        help="sign-off configuration whose [[corner]] entries name the "
+                             "Liberty files")
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = run(arguments.config)
+    except (QloadError, ngspice.SpiceError) as problem:
+        message = "; ".join(line.strip() for line in str(problem).splitlines() if line.strip())
+        print(f"qload: failed: {message}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
