@@ -163,6 +163,8 @@ The clock-slew search in CI (`python -m adtally.characterize.clockslew`) ends at
 
 The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its D being Q_N inside the cell, so it has no setup or hold. Its clock-slew sweep (`python -m adtally.characterize.clockslew --cell adtally_tbit_1`) and its retention bench (rows `tbit_clock_slew_*` and `tbit_retention_*`) repeat the flip-flop's, with every rising edge toggling Q. Its datasheet also gives the transition of Q_N into the CLK pin of the next bit of a ripple counter.
 
+Q of both clocked cells is an inner node: the Z keepers MP10 and MN10 and the Q_N inverter take their gates from it. The load-on-Q bench (`python -m adtally.qload`, bench `q_load` and rows `dfrtn_*_load` and `tbit_*_load` of `signoff/adtally.toml`) puts 23.4, 64.8 and 180 fF on Q and holds each cell to the CLK and RESET_B min_pulse_width of its Liberty at the fastest slew, and holds CLK to Q_N with 23.4 fF on Q to the Q_N tables at 18.6 ps and 1 fF within the arcs check's 5 % or 2 ps. It reads the Liberty of sign-off's corner from the `[[corner]]` entries of that file. On today's cells every one of its rows fails at tt and ss, and `signoff/pending` gives the figures.
+
 ### Datasheets
 
 Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. The comparison covers delay, transition, input capacitance, leakage, the internal energy of every event and the area. The toggle bit's page also compares the supply energy of a whole count with that of sg13g2_dfrbp_1 with D tied to Q_N, as measured by `python -m adtally.characterize.count` (see Characterisation, section Energy per count). Every table names the file it was read from.
