@@ -31,17 +31,21 @@ MN8 Z CLK N3 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 MN9 N3 YY VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 
 * Z keepers, clocked off or data-gated off while Z is written
-MP10 Z Q P1 VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
+MP10 Z QI P1 VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
 MP11 P1 CLK VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
-MN10 Z Q N4 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+MN10 Z QI N4 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 MN11 N4 Y VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 
 * reset forces Z high
 MP9 Z RESET_B VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
 
+* QI copies Q for the keepers and Q_N, so no load on Q reaches Z
+MP14 QI Z VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
+MN14 QI Z VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+
 * static outputs; Q_N also clocks the next bit
 MP12 Q Z VDD VDD sg13_lv_pmos w=0.675u l=0.13u ng=1 m=1
 MN12 Q Z VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP13 Q_N Q VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
-MN13 Q_N Q VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
+MP13 Q_N QI VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
+MN13 Q_N QI VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1
 .ENDS
