@@ -145,10 +145,10 @@ def capture_points(ctx, out, clock_slews, internal_d=False):
 SIDE_STATES = list(itertools.product((0, 1), (0, 1)))      # (CLK, D)
 
 
-# Q_N of the toggle bit also drives MP1 and MN1, so its preset with CLK high and a light load
-# ends about 20 ps past the flip-flop's window at tt. Only the toggle bit's clear transients
-# run this much longer, which leaves the flip-flop's tables as they were.
-TOGGLE_CLEAR_EXTRA = 0.1        # ns, scaled by the corner
+# With CLK high, Z rises against the third stage until XX has cut it off, and Q_N follows
+# two stages later through QI, so the preset of Q_N into a light load ends past the settling
+# rule's window at tt. Every clear transient runs this much longer.
+CLEAR_EXTRA = 0.1               # ns, scaled by the corner
 
 
 def side_states(internal_d):
@@ -182,9 +182,7 @@ def clear_points(ctx, out, clk, d, internal_d=False, only=None):
             start, _ = stored(ctx, 1, clk, d, internal_d=internal_d)
             r = ramp(slew)
             event = start.ready + r / 2
-            stop = event + r / 2 + ctx.settle(load, slew)
-            if internal_d:
-                stop += TOGGLE_CLEAR_EXTRA * ctx.scale
+            stop = event + r / 2 + ctx.settle(load, slew) + CLEAR_EXTRA * ctx.scale
             start.waves["RESET_B"].to(event, 0, slew)
             point = Point(f"p{i}{j}", start.waves, {out: load, other: SIDE_LOAD}, stop)
             point.delay("clear", "reset_b", "fall", event - r, out.lower(), edge, event - r, vdd)
