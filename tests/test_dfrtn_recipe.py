@@ -11,7 +11,7 @@ EDITS = {
     "long gate": ("MP1 X {d} VDD VDD sg13_lv_pmos w=0.55u l=0.13u",
                   "MP1 X {d} VDD VDD sg13_lv_pmos w=0.55u l=0.15u",
                   "MP1 has l=1.5e-07, the recipe draws 130 nm"),
-    "extra device": (".ENDS", "MN14 Q_N Q VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1\n.ENDS",
+    "extra device": (".ENDS", "MN15 Q_N QI VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1\n.ENDS",
                      "the schematic has"),
 }
 DATA = {"adtally_dfrtn_1": "D", "adtally_tbit_1": "Q_N"}

@@ -53,6 +53,9 @@ VIAS_T4 = (510, 1020, 6630)
 # QI's pad for MP13/MN13, right of its gate and 0.18 um clear of the VSS strap at 8415
 QI_PAD = 8825
 
+# Q's bar, from the left edge of a via pad on the Metal2 track at 7.92 um to its drains' right
+Q_BAR = (7740, 7985)
+
 # Q_N contacts and the bar on the Metal2 track at 9.36 um that joins them
 Q_N_CONTACT = 8925
 Q_N_BAR = 9285
@@ -133,8 +136,9 @@ def outputs(cell):
     canvas.via1(QI_PAD, t1)
     m2(6120 - 145, t1 - 100, QI_PAD + 145, t1 + 100)
 
-    # Q: drains joined
-    strap(7905, n_contact_y, p_contact_y)
+    # Q: drains joined by a bar as wide as a router's via pad on the Metal2 track at 7.92 um,
+    # so a via there leaves no notch beside the contact patches
+    m1(Q_BAR[0], n_contact_y - half, Q_BAR[1], p_contact_y + half)
 
     # Q_N: contacts out to the bar
     for y in (n_contact_y, p_contact_y):
@@ -193,5 +197,5 @@ def layout(canvas, schematic):
     canvas.pin("D", 980, t2 - 80, 1750, t2 + 80)
     canvas.label("CLK", 3570 - 150, t1 - 105, 3570 + 150, t1 + 205)
     canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
-    canvas.label("Q", 7905 - 80, n_contact_y, 7905 + 80, p_contact_y)
+    canvas.label("Q", Q_BAR[0], n_contact_y - half, Q_BAR[1], p_contact_y + half)
     canvas.pin("Q_N", Q_N_BAR - 80, n_contact_y - half, Q_N_BAR + 80, p_contact_y + half)

@@ -85,5 +85,5 @@ def layout(canvas, schematic):
     for x in CLK_T1:
         canvas.label("CLK", x - 150, t1 - 105, x + 150, t1 + 205)
     canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
-    canvas.label("Q", 7905 - 80, n_contact_y, 7905 + 80, p_contact_y)
+    canvas.label("Q", flop.Q_BAR[0], n_contact_y - half, flop.Q_BAR[1], p_contact_y + half)
     canvas.pin("Q_N", bar - 145, t2 - 145, bar + 105, p_contact_y + half)
