@@ -141,7 +141,7 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - Half of ``sg13g2_dfrbp_1`` with ``sg13g2_inv_1`` is 29.0304 um2, exactly an 18-site toggle bit, so a limit of 17 sites or fewer rested on a rounded figure.
      - low
      - The exact value is used. The locked limit of 29.0 um2 allows 17 sites (27.42 um2) or fewer.
-     - The locked area row ``tbit_area``. ``adtally_tbit_1`` is drawn at 19 sites (30.64 um2), so the row stays open as ``adtally:spec:tbit_area``.
+     - The locked area row ``tbit_area``. ``adtally_tbit_1`` is drawn at 20 sites (32.26 um2), so the row stays open as ``adtally:spec:tbit_area``.
    * - 27
      - The BiCMOS latch's Liberty load index ended at 3 pF while a 256-pixel line with its released drivers is 3.61 pF, and the wire delay quoted for the line came from an older load.
      - low
@@ -192,3 +192,8 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - low
      - The canvas refuses a shape that lies wholly inside another shape of its layer, in either drawing order. The flip-flop and the toggle bit no longer draw the contact and pad patches that lay inside their wiring, and every cell was rebuilt with the same merged layers and LEF.
      - ``tests/test_canvas.py`` (a shape inside another and a shape holding another are refused, one a database unit past its neighbour on any side is accepted, and the same two shapes on different layers are accepted), and the build of every cell.
+   * - 37
+     - A load on Q delayed Q_N and, through the Z keepers gated by Q, lost writes and resets of the Liberty's pulse widths.
+     - high
+     - The keepers and Q_N take QI, an inner copy.
+     - Rows ``*_load`` of bench ``q_load``.

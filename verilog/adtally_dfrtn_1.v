@@ -18,15 +18,15 @@ module adtally_dfrtn_1 (Q, Q_N, CLK, D, RESET_B);
   specify
     // written by python -m adtally.verilog from adtally_tt_1p20V_25C.lib,
     // delays at 96.6 ps input slew and 23.4 fF load, checks at the fastest slews
-    (posedge CLK => (Q +: D)) = (0.248, 0.232);
-    (negedge RESET_B => (Q +: 1'b0)) = 0.358;
-    (posedge CLK => (Q_N -: D)) = (0.332, 0.270);
-    (negedge RESET_B => (Q_N +: 1'b1)) = 0.458;
-    $setuphold(posedge CLK, D, 0.215, 0.088);
+    (posedge CLK => (Q +: D)) = (0.248, 0.238);
+    (negedge RESET_B => (Q +: 1'b0)) = 0.360;
+    (posedge CLK => (Q_N -: D)) = (0.358, 0.288);
+    (negedge RESET_B => (Q_N +: 1'b1)) = 0.479;
+    $setuphold(posedge CLK, D, 0.219, 0.094);
     $recrem(posedge RESET_B, posedge CLK, 0.175, -0.035);
-    $width(posedge CLK, 0.099);
+    $width(posedge CLK, 0.095);
     $width(negedge CLK, 0.230);
-    $width(negedge RESET_B, 0.258);
+    $width(negedge RESET_B, 0.254);
   endspecify
 endmodule
 `endcelldefine

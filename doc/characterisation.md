@@ -20,7 +20,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Setup, hold, recovery, removal | bracketed search on a 2 x 2 grid of slews, to the resolution of an 8-step bisection over the same range; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
 
-Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. At tt and 18.6 ps the slowest clear of Q took 260.9 ps with CLK and D high at 1 fF, against 150.5 ps with CLK low, and 860.6 ps with CLK low and D high at 0.18 pF, against 659.0 ps with CLK high. This is why the corners of the grid, and not one point, choose the side states that are run at every point. For the preset of Q_N, CLK and D high is the slowest at every point, so it runs alone.
+Note that the flip-flop's clear from RESET_B is slower with CLK high at light loads and slower with CLK low at heavy loads, so the table mixes side states. At tt and 18.6 ps the slowest clear of Q took 260.9 ps with CLK and D high at 1 fF, against 150.5 ps with CLK low, and 860.6 ps with CLK low and D high at 0.18 pF, against 659.0 ps with CLK high. This is why the corners of the grid, and not one point, choose the side states that are run at every point. For the preset of Q_N, CLK and D high is the slowest at every point, so it runs alone. Every clear transient runs 0.1 ns (scaled by the corner) past the settling rule of the delay decks, because with CLK high Z rises against the third stage until XX has cut it off, and Q_N follows two stages later through QI.
 
 ## Constraint searches
 
@@ -30,7 +30,7 @@ The search starts from the bound in the committed Liberty file of the same corne
 
 The test `test_setup_time_against_a_sixteen_step_bisection` searches the flip-flop's setup time at tt (D rising, 18.6 ps on both pins) from the ends of its range and again by a 16-step bisection. A run of the test at commit f85e765 (`pytest -s -k sixteen`) gave 162.01 ps in 9 transients for the search and 159.72 ps in 18 for the bisection, against a resolution of 3.64 ps. From its ends the search saves little, because the margin is nearly flat on the passing side and sits at a rail on the failing side. A characterisation of both corners with `--start none` on the code of commit bce125b took 438 and 316 transients for the flip-flop against 493 before, and every bound stayed within 0.84 of the resolution of the committed one.
 
-The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. Q_N also drives the gates of the first stage, so its preset with CLK high ends later than the flip-flop's, and the toggle bit's clear transients run 0.1 ns longer (scaled by the corner). Note also that the keeper of the stored node takes its feedback from Q, so with a heavy load on Q the clock must stay high until Q has crossed. The CLK to Q decks hold CLK high that long, and the minimum pulse widths hold for a 1 fF load only.
+The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken as Q_N inside the cell (`flop.tbit`). Each stored state is reached by counting rising CLK edges from reset, and the states deck stops the run when a state does not hold the expected Q. The clear arcs have CLK as their only side pin. Because every rising CLK edge toggles Q, the capacitance and internal energy of CLK are measured with RESET_B held low. There is no setup or hold. The CLK to Q decks hold CLK high until Q has settled. The keepers of the stored node and the Q_N inverter take QI, an inner copy of the stored value, so a load on Q reaches neither, and the pulse widths and Q_N tables measured with 1 fF on Q hold at every load of the index. The sign-off bench `q_load` (`python -m adtally.qload`) checks this on both cells at tt and ss. It gives one CLK high pulse and one RESET_B low pulse of the Liberty's width at the fastest slew with 23.4 fF, 64.8 fF and 180 fF on Q, and measures CLK to Q_N with 23.4 fF on Q against the Q_N tables at 18.6 ps and 1 fF, within 5 % or 2 ps.
 
 ## Clock slew
 

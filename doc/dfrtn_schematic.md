@@ -1,6 +1,6 @@
 # adtally_dfrtn_1 schematic
 
-`adtally_dfrtn_1` is a positive-edge D flip-flop with an asynchronous low-true reset, built from the split-output TSPC flip-flop of the TSPC lecture notes ("D flip-flops from TSPC latches", page 153) with the reset of pages 154 and 155. It has 26 transistors and one clock pin. Q and Q_N come from static inverters, and every node that would float while the clock is stopped has a keeper. The schematic is `cells/adtally_dfrtn_1.cdl`.
+`adtally_dfrtn_1` is a positive-edge D flip-flop with an asynchronous low-true reset, built from the split-output TSPC flip-flop of the TSPC lecture notes ("D flip-flops from TSPC latches", page 153) with the reset of pages 154 and 155. It has 28 transistors and one clock pin. Q and Q_N come from static inverters, and every node that would float while the clock is stopped has a keeper. The schematic is `cells/adtally_dfrtn_1.cdl`.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -16,7 +16,7 @@ The first stage is a p-type latch that is transparent while CLK is low. MP1 (gat
 
 The second stage gives two outputs. Y is the NAND of CLK and XX: MP5 precharges it while CLK is low, MP6 holds it high while XX is low, and MN6 with MN7 discharge it when CLK rises with XX high. YY is the full-swing inverse of XX, from MP7 and MN7. YY is the split output of this stage: it already holds the new value before the rising edge, so the third stage never sees the precharged Y fall at the edge, and Z does not glitch.
 
-The third stage writes Z, the inverse of the stored value, while CLK is high. MP8 pulls Z up when Y falls, and MN8 with MN9 pull it down when CLK rises with YY high. Q is the inverse of Z (MP12, MN12), and Q_N is the inverse of Q (MP13, MN13).
+The third stage writes Z, the inverse of the stored value, while CLK is high. MP8 pulls Z up when Y falls, and MN8 with MN9 pull it down when CLK rises with YY high. QI, the inverse of Z from MP14 and MN14, is a copy of the stored value that only the cell loads. It gates the keepers of Z and drives Q_N (MP13, MN13). Q is a second inverse of Z (MP12, MN12), so a load on Q never reaches Z, QI or Q_N. A clock or reset pulse of the Liberty's width therefore leaves Z written and held at any load that the Liberty allows on Q, and CLK to Q_N does not depend on that load.
 
 ## Why the first stage is full-swing
 
@@ -49,8 +49,9 @@ Every node that can float while the clock is stopped, for either stored value, i
 | Y high | CLK high, 1 stored | MP6 (gate XX) | XX is high, that is while MN6 and MN7 can conduct |
 | Y low | CLK high, 0 stored | driven by MN6 and MN7 while XX is held high | |
 | YY | never | static inverter of XX (MP7, MN7) | |
-| Z high | CLK low, 0 stored | MP10 (Q) with MP11 (CLK) | CLK is high, when MN8 and MN9 can conduct |
-| Z low | CLK low, 1 stored | MN10 (Q) with MN11 (Y) | Y is low, that is while MP8 conducts |
+| Z high | CLK low, 0 stored | MP10 (QI) with MP11 (CLK) | CLK is high, when MN8 and MN9 can conduct |
+| Z low | CLK low, 1 stored | MN10 (QI) with MN11 (Y) | Y is low, that is while MP8 conducts |
+| QI, Q, Q_N | never | static inverters | |
 
 X, and the nodes inside the series stacks (between MN1 and MN2, MN3 and MN4, MN8 and MN9, MN10 and MN11, MP10 and MP11), drive no gate, so they are not held.
 
@@ -58,7 +59,7 @@ X, and the nodes inside the series stacks (between MN1 and MN2, MN3 and MN4, MN8
 
 RESET_B low turns on MP4, which pulls XX high, and turns off MN5, which cuts the pull-down of MN1 and MN2. With CLK high, XX high makes Y and YY low, and MP8 pulls Z high. With CLK low, MP9 pulls Z high directly. Q is then 0 and Q_N is 1. Released while CLK is high, the flip-flop stays cleared, because Y is low and MN2 keeps a rising D from pulling XX down. The next rising edge takes D.
 
-Two keepers hold the other value while RESET_B falls, and the reset devices overdrive them: MN3 with MN4 against MP4 (CLK high, 1 stored), and MN10 with MN11 against MP9 (CLK low, 1 stored). The keeper is a stack of two devices and turns off once its node crosses, so the reset wins by ratio. At ss, 1.08 V and -40 C, with CLK high and 1 stored, XX crosses mid-rail 137 ps after RESET_B falls and Q 447 ps after it (a plain ngspice run on the schematic). The reset pulse width, recovery and removal are measured by the characterisation.
+Two keepers hold the other value while RESET_B falls, and the reset devices overdrive them: MN3 with MN4 against MP4 (CLK high, 1 stored), and MN10 with MN11 against MP9 (CLK low, 1 stored). The keeper is a stack of two devices and turns off once its node crosses, so the reset wins by ratio. At ss, 1.08 V and -40 C, with CLK high and 1 stored, XX crosses mid-rail 137 ps after RESET_B falls and Q 434 ps after it (a plain ngspice run on the schematic with 20 ps edges and 1 fF on Q and Q_N). The reset pulse width, recovery and removal are measured by the characterisation.
 
 ## Schematic proof
 

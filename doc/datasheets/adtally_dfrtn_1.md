@@ -5,15 +5,15 @@ The cell is a flip-flop. Its state IQ takes D at the rising edge of CLK. While R
 
 ![Layout of adtally_dfrtn_1](adtally_dfrtn_1.png)
 
-The cell is 9.12 um wide (19 sites) and 3.36 um high, 30.64 um2, from `build/lef/adtally_dfrtn_1.lef`, written by `adtally build`. The picture is drawn from `build/gds/adtally_dfrtn_1.gds` in the kit's layer colours and shows the cell boundary, NWell, Activ, GatPoly, Cont, Metal1, Via1, Metal2 and the pin labels.
+The cell is 9.60 um wide (20 sites) and 3.36 um high, 32.26 um2, from `build/lef/adtally_dfrtn_1.lef`, written by `adtally build`. The picture is drawn from `build/gds/adtally_dfrtn_1.gds` in the kit's layer colours and shows the cell boundary, NWell, Activ, GatPoly, Cont, Metal1, Via1, Metal2 and the pin labels.
 
 ## Pins
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Limits |
 |---|---|---|---|---|
-| CLK | input, clock | 4.56 | 4.44 | max transition 1.263 ns |
+| CLK | input, clock | 4.63 | 4.51 | max transition 1.263 ns |
 | D | input | 1.57 | 1.53 | none |
-| RESET_B | input | 3.16 | 3.07 | none |
+| RESET_B | input | 2.84 | 2.76 | none |
 | Q | output | n/a | n/a | max load 180 fF |
 | Q_N | output | n/a | n/a | max load 180 fF |
 
@@ -29,30 +29,30 @@ At an input slew of 18.6 ps, in ps:
 
 | Arc | Figure | Corner | 1 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 109 | 217 | 406 | 929 |
-| CLK rise to Q | rise delay | ss | 176 | 345 | 641 | 1460 |
-| CLK rise to Q | rise transition | tt | 48.0 | 193 | 463 | 1217 |
-| CLK rise to Q | rise transition | ss | 73.8 | 299 | 717 | 1885 |
-| CLK rise to Q | fall delay | tt | 145 | 200 | 291 | 543 |
-| CLK rise to Q | fall delay | ss | 233 | 323 | 476 | 899 |
-| CLK rise to Q | fall transition | tt | 25.8 | 90.4 | 214 | 555 |
-| CLK rise to Q | fall transition | ss | 40.6 | 148 | 353 | 920 |
-| RESET_B to Q (clear) | fall delay | tt | 261 | 314 | 422 | 861 |
-| RESET_B to Q (clear) | fall delay | ss | 389 | 477 | 630 | 1295 |
-| RESET_B to Q (clear) | fall transition | tt | 27.3 | 88.8 | 253 | 637 |
-| RESET_B to Q (clear) | fall transition | ss | 44.8 | 146 | 350 | 1032 |
-| CLK rise to Q_N | rise delay | tt | 172 | 299 | 529 | 1169 |
-| CLK rise to Q_N | rise delay | ss | 278 | 477 | 839 | 1846 |
-| CLK rise to Q_N | rise transition | tt | 19.7 | 196 | 527 | 1448 |
-| CLK rise to Q_N | rise transition | ss | 30.4 | 305 | 819 | 2251 |
-| CLK rise to Q_N | fall delay | tt | 141 | 238 | 404 | 863 |
-| CLK rise to Q_N | fall delay | ss | 229 | 392 | 672 | 1449 |
-| CLK rise to Q_N | fall transition | tt | 21.0 | 136 | 360 | 987 |
-| CLK rise to Q_N | fall transition | ss | 33.2 | 227 | 605 | 1659 |
-| RESET_B to Q_N (preset) | rise delay | tt | 288 | 415 | 645 | 1285 |
-| RESET_B to Q_N (preset) | rise delay | ss | 434 | 633 | 995 | 2001 |
-| RESET_B to Q_N (preset) | rise transition | tt | 19.8 | 196 | 527 | 1448 |
-| RESET_B to Q_N (preset) | rise transition | ss | 30.5 | 305 | 819 | 2251 |
+| CLK rise to Q | rise delay | tt | 100 | 217 | 405 | 928 |
+| CLK rise to Q | rise delay | ss | 164 | 348 | 643 | 1462 |
+| CLK rise to Q | rise transition | tt | 30.8 | 167 | 435 | 1190 |
+| CLK rise to Q | rise transition | ss | 49.1 | 260 | 675 | 1843 |
+| CLK rise to Q | fall delay | tt | 140 | 206 | 299 | 551 |
+| CLK rise to Q | fall delay | ss | 225 | 332 | 487 | 910 |
+| CLK rise to Q | fall transition | tt | 19.5 | 85.6 | 202 | 542 |
+| CLK rise to Q | fall transition | ss | 30.4 | 140 | 334 | 898 |
+| RESET_B to Q (clear) | fall delay | tt | 254 | 317 | 408 | 661 |
+| RESET_B to Q (clear) | fall delay | ss | 379 | 482 | 635 | 1057 |
+| RESET_B to Q (clear) | fall transition | tt | 20.9 | 80.9 | 199 | 540 |
+| RESET_B to Q (clear) | fall transition | ss | 35.1 | 133 | 330 | 896 |
+| CLK rise to Q_N | rise delay | tt | 197 | 325 | 555 | 1195 |
+| CLK rise to Q_N | rise delay | ss | 318 | 519 | 882 | 1888 |
+| CLK rise to Q_N | rise transition | tt | 22.2 | 196 | 527 | 1448 |
+| CLK rise to Q_N | rise transition | ss | 34.3 | 306 | 820 | 2252 |
+| CLK rise to Q_N | fall delay | tt | 158 | 256 | 422 | 881 |
+| CLK rise to Q_N | fall delay | ss | 259 | 422 | 702 | 1480 |
+| CLK rise to Q_N | fall transition | tt | 21.7 | 136 | 360 | 987 |
+| CLK rise to Q_N | fall transition | ss | 34.6 | 228 | 606 | 1659 |
+| RESET_B to Q_N (preset) | rise delay | tt | 308 | 436 | 666 | 1306 |
+| RESET_B to Q_N (preset) | rise delay | ss | 468 | 669 | 1031 | 2038 |
+| RESET_B to Q_N (preset) | rise transition | tt | 21.9 | 196 | 527 | 1448 |
+| RESET_B to Q_N (preset) | rise transition | ss | 33.8 | 305 | 820 | 2252 |
 
 ## Power
 
@@ -60,25 +60,25 @@ Internal energy per event in fJ, at the fastest input slew and, for an output ev
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | -1.17 | -0.84 |
-| CLK falls | none | 18.6 | n/a | 5.32 | 4.22 |
-| D rises | none | 18.6 | n/a | 3.03 | 2.48 |
+| CLK rises | none | 18.6 | n/a | -1.06 | -0.74 |
+| CLK falls | none | 18.6 | n/a | 5.20 | 4.13 |
+| D rises | none | 18.6 | n/a | 3.02 | 2.47 |
 | D falls | none | 18.6 | n/a | 3.72 | 2.98 |
-| RESET_B rises | none | 18.6 | n/a | -3.12 | -2.46 |
-| RESET_B falls | none | 18.6 | n/a | 3.10 | 2.45 |
-| Q rises | CLK | 18.6 | 1 | 7.07 | 5.79 |
-| Q falls | CLK | 18.6 | 1 | 10.4 | 8.44 |
-| Q falls | RESET_B | 18.6 | 1 | 57.4 | 43.7 |
-| Q_N rises | CLK | 18.6 | 1 | 10.4 | 8.44 |
-| Q_N falls | CLK | 18.6 | 1 | 7.07 | 5.79 |
-| Q_N rises | RESET_B | 18.6 | 1 | 57.4 | 43.7 |
+| RESET_B rises | none | 18.6 | n/a | -2.93 | -2.31 |
+| RESET_B falls | none | 18.6 | n/a | 2.91 | 2.31 |
+| Q rises | CLK | 18.6 | 1 | 9.33 | 7.61 |
+| Q falls | CLK | 18.6 | 1 | 12.2 | 9.90 |
+| Q falls | RESET_B | 18.6 | 1 | 59.0 | 44.9 |
+| Q_N rises | CLK | 18.6 | 1 | 12.2 | 9.90 |
+| Q_N falls | CLK | 18.6 | 1 | 9.33 | 7.61 |
+| Q_N rises | RESET_B | 18.6 | 1 | 59.0 | 44.9 |
 
 Leakage in pW, the mean over the states of the Liberty entry and its range, from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, written by `python -m adtally.characterize`:
 
 | Corner | States | Mean | Least | In state | Most | In state |
 |---|---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 12 | 279 | 209 | `!CLK&D&!RESET_B&!Q&Q_N` | 373 | `!CLK&D&RESET_B&Q&!Q_N` |
-| ss (1.08 V, 125 C) | 12 | 1265 | 757 | `!CLK&!D&!RESET_B&!Q&Q_N` | 1929 | `!CLK&D&RESET_B&Q&!Q_N` |
+| tt (1.20 V, 25 C) | 12 | 312 | 251 | `!CLK&D&!RESET_B&!Q&Q_N` | 390 | `!CLK&D&RESET_B&Q&!Q_N` |
+| ss (1.08 V, 125 C) | 12 | 1438 | 986 | `!CLK&!D&!RESET_B&!Q&Q_N` | 1990 | `!CLK&D&RESET_B&Q&!Q_N` |
 
 ## Constraints
 
@@ -86,15 +86,15 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 
 | Check | Pin | Reference | Reference slew (ps) | Pin slew (ps) | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 98.9 | 150 |
+| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 95.1 | 157 |
 | minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 230 | 373 |
 | setup | D rise | CLK rise | 18.6 | 18.6 | 161 | 270 |
-| setup | D fall | CLK rise | 18.6 | 18.6 | 215 | 341 |
-| hold | D rise | CLK rise | 18.6 | 18.6 | 88.2 | 154 |
+| setup | D fall | CLK rise | 18.6 | 18.6 | 219 | 341 |
+| hold | D rise | CLK rise | 18.6 | 18.6 | 94.4 | 160 |
 | hold | D fall | CLK rise | 18.6 | 18.6 | -79.1 | -123 |
 | recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 175 | 289 |
-| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -52.5 |
-| minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 258 | 373 |
+| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -58.9 |
+| minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 254 | 373 |
 
 ## Clock slew
 
@@ -110,7 +110,7 @@ The cell keeps toggling correctly with one slow CLK edge up to the limit below, 
 
 The shortest limit is at least 2.530 ns, for a slow CLK rise at tt (1.20 V, 25 C). Both Liberty files give CLK a max_transition of 1.263 ns, the slowest slew of the characterised tables, because timing tools would have to extrapolate the tables beyond it. You must keep the CLK slew below it at every corner.
 
-For slower edges, the study `studies/clock_slew/adtally_dfrtn_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 6149087, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
+For slower edges, the study `studies/clock_slew/adtally_dfrtn_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 3ff3fbe, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
 
 | Condition | CLK rise (ns) | CLK fall (ns) |
 |---|---|---|
@@ -126,57 +126,57 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 
 | Arc | Figure | Corner | 18.6 ps, 1 fF | 18.6 ps, 23.4 fF | 96.6 ps, 1 fF | 96.6 ps, 23.4 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 109 / 158 | 217 / 223 | 140 / 192 | 248 / 257 |
-| CLK rise to Q | rise delay | ss | 176 / 250 | 345 / 351 | 208 / 285 | 377 / 387 |
-| CLK rise to Q | rise transition | tt | 48.0 / 19.9 | 193 / 103 | 48.1 / 20.3 | 193 / 103 |
-| CLK rise to Q | rise transition | ss | 73.8 / 30.5 | 299 / 160 | 73.8 / 30.6 | 299 / 160 |
-| CLK rise to Q | fall delay | tt | 145 / 158 | 200 / 212 | 177 / 192 | 232 / 246 |
-| CLK rise to Q | fall delay | ss | 233 / 255 | 323 / 344 | 266 / 290 | 357 / 379 |
-| CLK rise to Q | fall transition | tt | 25.8 / 16.7 | 90.4 / 78.6 | 26.3 / 16.7 | 90.7 / 78.6 |
-| CLK rise to Q | fall transition | ss | 40.6 / 26.1 | 148 / 130 | 41.0 / 26.0 | 149 / 130 |
-| RESET_B to Q (clear) | fall delay | tt | 261 / 241 | 314 / 294 | 304 / 275 | 358 / 328 |
-| RESET_B to Q (clear) | fall delay | ss | 389 / 385 | 477 / 474 | 430 / 421 | 519 / 510 |
-| RESET_B to Q (clear) | fall transition | tt | 27.3 / 16.2 | 88.8 / 78.5 | 27.3 / 16.2 | 88.8 / 78.5 |
-| RESET_B to Q (clear) | fall transition | ss | 44.8 / 25.3 | 146 / 130 | 44.8 / 25.3 | 146 / 130 |
-| CLK rise to Q_N | rise delay | tt | 172 / 126 | 299 / 206 | 205 / 160 | 332 / 240 |
-| CLK rise to Q_N | rise delay | ss | 278 / 202 | 477 / 328 | 311 / 238 | 511 / 363 |
-| CLK rise to Q_N | rise transition | tt | 19.7 / 26.0 | 196 / 111 | 20.1 / 26.0 | 196 / 111 |
-| CLK rise to Q_N | rise transition | ss | 30.4 / 41.4 | 305 / 173 | 30.4 / 41.3 | 305 / 173 |
-| CLK rise to Q_N | fall delay | tt | 141 / 121 | 238 / 207 | 172 / 155 | 270 / 241 |
-| CLK rise to Q_N | fall delay | ss | 229 / 191 | 392 / 328 | 262 / 226 | 424 / 363 |
-| CLK rise to Q_N | fall transition | tt | 21.0 / 30.4 | 136 / 102 | 21.0 / 30.3 | 136 / 102 |
-| CLK rise to Q_N | fall transition | ss | 33.2 / 48.3 | 227 / 165 | 33.2 / 48.4 | 227 / 165 |
-| RESET_B to Q_N (preset) | rise delay | tt | 288 / 209 | 415 / 286 | 332 / 243 | 458 / 321 |
-| RESET_B to Q_N (preset) | rise delay | ss | 434 / 335 | 633 / 456 | 475 / 371 | 674 / 492 |
-| RESET_B to Q_N (preset) | rise transition | tt | 19.8 / 26.4 | 196 / 110 | 19.8 / 26.4 | 196 / 110 |
-| RESET_B to Q_N (preset) | rise transition | ss | 30.5 / 41.3 | 305 / 170 | 30.5 / 41.3 | 305 / 170 |
+| CLK rise to Q | rise delay | tt | 100 / 158 | 217 / 223 | 132 / 192 | 248 / 257 |
+| CLK rise to Q | rise delay | ss | 164 / 250 | 348 / 351 | 196 / 285 | 380 / 387 |
+| CLK rise to Q | rise transition | tt | 30.8 / 19.9 | 167 / 103 | 30.7 / 20.3 | 167 / 103 |
+| CLK rise to Q | rise transition | ss | 49.1 / 30.5 | 260 / 160 | 49.2 / 30.6 | 260 / 160 |
+| CLK rise to Q | fall delay | tt | 140 / 158 | 206 / 212 | 172 / 192 | 238 / 246 |
+| CLK rise to Q | fall delay | ss | 225 / 255 | 332 / 344 | 258 / 290 | 366 / 379 |
+| CLK rise to Q | fall transition | tt | 19.5 / 16.7 | 85.6 / 78.6 | 19.7 / 16.7 | 85.7 / 78.6 |
+| CLK rise to Q | fall transition | ss | 30.4 / 26.1 | 140 / 130 | 30.5 / 26.0 | 140 / 130 |
+| RESET_B to Q (clear) | fall delay | tt | 254 / 241 | 317 / 294 | 298 / 275 | 360 / 328 |
+| RESET_B to Q (clear) | fall delay | ss | 379 / 385 | 482 / 474 | 420 / 421 | 523 / 510 |
+| RESET_B to Q (clear) | fall transition | tt | 20.9 / 16.2 | 80.9 / 78.5 | 21.0 / 16.2 | 80.9 / 78.5 |
+| RESET_B to Q (clear) | fall transition | ss | 35.1 / 25.3 | 133 / 130 | 35.2 / 25.3 | 133 / 130 |
+| CLK rise to Q_N | rise delay | tt | 197 / 126 | 325 / 206 | 229 / 160 | 358 / 240 |
+| CLK rise to Q_N | rise delay | ss | 318 / 202 | 519 / 328 | 351 / 238 | 553 / 363 |
+| CLK rise to Q_N | rise transition | tt | 22.2 / 26.0 | 196 / 111 | 22.4 / 26.0 | 196 / 111 |
+| CLK rise to Q_N | rise transition | ss | 34.3 / 41.4 | 306 / 173 | 34.3 / 41.3 | 306 / 173 |
+| CLK rise to Q_N | fall delay | tt | 158 / 121 | 256 / 207 | 189 / 155 | 288 / 241 |
+| CLK rise to Q_N | fall delay | ss | 259 / 191 | 422 / 328 | 291 / 226 | 455 / 363 |
+| CLK rise to Q_N | fall transition | tt | 21.7 / 30.4 | 136 / 102 | 21.7 / 30.3 | 136 / 102 |
+| CLK rise to Q_N | fall transition | ss | 34.6 / 48.3 | 228 / 165 | 34.4 / 48.4 | 228 / 165 |
+| RESET_B to Q_N (preset) | rise delay | tt | 308 / 209 | 436 / 286 | 351 / 243 | 479 / 321 |
+| RESET_B to Q_N (preset) | rise delay | ss | 468 / 335 | 669 / 456 | 509 / 371 | 710 / 492 |
+| RESET_B to Q_N (preset) | rise transition | tt | 21.9 / 26.4 | 196 / 110 | 21.9 / 26.4 | 196 / 110 |
+| RESET_B to Q_N (preset) | rise transition | ss | 33.8 / 41.3 | 305 / 170 | 33.7 / 41.3 | 305 / 170 |
 
 Input capacitance and leakage, adtally_dfrtn_1 first, from the same files:
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK capacitance (fF) | 4.56 / 3.31 | 4.44 / 3.20 |
+| CLK capacitance (fF) | 4.63 / 3.31 | 4.51 / 3.20 |
 | D capacitance (fF) | 1.57 / 2.05 | 1.53 / 2.00 |
-| RESET_B capacitance (fF) | 3.16 / 5.71 | 3.07 / 5.56 |
-| leakage mean (pW) | 279 / 508 | 1265 / 2595 |
-| leakage least (pW) | 209 / 432 | 757 / 2139 |
-| leakage most (pW) | 373 / 592 | 1929 / 3137 |
+| RESET_B capacitance (fF) | 2.84 / 5.71 | 2.76 / 5.56 |
+| leakage mean (pW) | 312 / 508 | 1438 / 2595 |
+| leakage least (pW) | 251 / 432 | 986 / 2139 |
+| leakage most (pW) | 390 / 592 | 1990 / 3137 |
 
 Internal energy per event, adtally_dfrtn_1 first, in fJ from the same files, at the fastest input slew and, for an output event, the smallest load of the kit file. As in the power table, the energy that charges the load is excluded.
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | -1.17 / 9.33 | -0.84 / 7.64 |
-| CLK falls | none | 18.6 | n/a | 5.32 / 13.0 | 4.22 / 10.5 |
-| D rises | none | 18.6 | n/a | 3.03 / 8.03 | 2.48 / 6.61 |
+| CLK rises | none | 18.6 | n/a | -1.06 / 9.33 | -0.74 / 7.64 |
+| CLK falls | none | 18.6 | n/a | 5.20 / 13.0 | 4.13 / 10.5 |
+| D rises | none | 18.6 | n/a | 3.02 / 8.03 | 2.47 / 6.61 |
 | D falls | none | 18.6 | n/a | 3.72 / 8.42 | 2.98 / 6.86 |
-| RESET_B rises | none | 18.6 | n/a | -3.12 / -3.92 | -2.46 / -3.10 |
-| RESET_B falls | none | 18.6 | n/a | 3.10 / 3.93 | 2.45 / 3.16 |
-| Q rises | CLK | 18.6 | 1 | 7.07 / 25.4 | 5.79 / 20.6 |
-| Q falls | CLK | 18.6 | 1 | 10.4 / 27.1 | 8.44 / 21.9 |
-| Q falls | RESET_B | 18.6 | 1 | 57.4 / 33.5 | 43.7 / 27.0 |
-| Q_N rises | CLK | 18.6 | 1 | 10.4 / 27.1 | 8.44 / 21.9 |
-| Q_N falls | CLK | 18.6 | 1 | 7.07 / 25.4 | 5.79 / 20.6 |
-| Q_N rises | RESET_B | 18.6 | 1 | 57.4 / 33.5 | 43.7 / 27.0 |
+| RESET_B rises | none | 18.6 | n/a | -2.93 / -3.92 | -2.31 / -3.10 |
+| RESET_B falls | none | 18.6 | n/a | 2.91 / 3.93 | 2.31 / 3.16 |
+| Q rises | CLK | 18.6 | 1 | 9.33 / 25.4 | 7.61 / 20.6 |
+| Q falls | CLK | 18.6 | 1 | 12.2 / 27.1 | 9.90 / 21.9 |
+| Q falls | RESET_B | 18.6 | 1 | 59.0 / 33.6 | 44.9 / 27.0 |
+| Q_N rises | CLK | 18.6 | 1 | 12.2 / 27.1 | 9.90 / 21.9 |
+| Q_N falls | CLK | 18.6 | 1 | 9.33 / 25.4 | 7.61 / 20.6 |
+| Q_N rises | RESET_B | 18.6 | 1 | 59.0 / 33.6 | 44.9 / 27.0 |
 
-adtally_dfrtn_1 is 9.12 x 3.36 um (30.64 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`), so adtally_dfrtn_1 takes 58 % of its area.
+adtally_dfrtn_1 is 9.60 x 3.36 um (32.26 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`), so adtally_dfrtn_1 takes 61 % of its area.

@@ -5,14 +5,14 @@ The cell is a toggle flip-flop. Its state IQ takes its inverse IQN at the rising
 
 ![Layout of adtally_tbit_1](adtally_tbit_1.png)
 
-The cell is 9.12 um wide (19 sites) and 3.36 um high, 30.64 um2, from `build/lef/adtally_tbit_1.lef`, written by `adtally build`. The picture is drawn from `build/gds/adtally_tbit_1.gds` in the kit's layer colours and shows the cell boundary, NWell, Activ, GatPoly, Cont, Metal1, Via1, Metal2 and the pin labels.
+The cell is 9.60 um wide (20 sites) and 3.36 um high, 32.26 um2, from `build/lef/adtally_tbit_1.lef`, written by `adtally build`. The picture is drawn from `build/gds/adtally_tbit_1.gds` in the kit's layer colours and shows the cell boundary, NWell, Activ, GatPoly, Cont, Metal1, Via1, Metal2 and the pin labels.
 
 ## Pins
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Limits |
 |---|---|---|---|---|
-| CLK | input, clock | 4.50 | 4.38 | max transition 1.263 ns |
-| RESET_B | input | 3.69 | 3.60 | none |
+| CLK | input, clock | 4.57 | 4.45 | max transition 1.263 ns |
+| RESET_B | input | 3.35 | 3.26 | none |
 | Q | output | n/a | n/a | max load 180 fF |
 | Q_N | output | n/a | n/a | max load 180 fF |
 
@@ -28,30 +28,30 @@ At an input slew of 18.6 ps, in ps:
 
 | Arc | Figure | Corner | 1 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 110 | 218 | 407 | 930 |
-| CLK rise to Q | rise delay | ss | 178 | 347 | 643 | 1463 |
-| CLK rise to Q | rise transition | tt | 49.5 | 199 | 472 | 1225 |
-| CLK rise to Q | rise transition | ss | 76.4 | 306 | 731 | 1897 |
-| CLK rise to Q | fall delay | tt | 147 | 201 | 293 | 545 |
-| CLK rise to Q | fall delay | ss | 236 | 326 | 479 | 902 |
-| CLK rise to Q | fall transition | tt | 26.8 | 91.3 | 215 | 559 |
-| CLK rise to Q | fall transition | ss | 42.0 | 150 | 355 | 926 |
-| RESET_B to Q (clear) | fall delay | tt | 240 | 293 | 418 | 856 |
-| RESET_B to Q (clear) | fall delay | ss | 359 | 448 | 620 | 1288 |
-| RESET_B to Q (clear) | fall transition | tt | 27.9 | 89.8 | 255 | 641 |
-| RESET_B to Q (clear) | fall transition | ss | 46.1 | 148 | 409 | 1038 |
-| CLK rise to Q_N | rise delay | tt | 196 | 323 | 553 | 1193 |
-| CLK rise to Q_N | rise delay | ss | 314 | 514 | 877 | 1884 |
-| CLK rise to Q_N | rise transition | tt | 39.1 | 217 | 548 | 1469 |
-| CLK rise to Q_N | rise transition | ss | 60.7 | 337 | 852 | 2284 |
-| CLK rise to Q_N | fall delay | tt | 163 | 259 | 425 | 885 |
-| CLK rise to Q_N | fall delay | ss | 266 | 425 | 707 | 1486 |
-| CLK rise to Q_N | fall transition | tt | 37.4 | 154 | 379 | 1006 |
-| CLK rise to Q_N | fall transition | ss | 60.1 | 258 | 636 | 1690 |
-| RESET_B to Q_N (preset) | rise delay | tt | 289 | 417 | 647 | 1287 |
-| RESET_B to Q_N (preset) | rise delay | ss | 439 | 639 | 1002 | 2008 |
-| RESET_B to Q_N (preset) | rise transition | tt | 38.7 | 217 | 548 | 1469 |
-| RESET_B to Q_N (preset) | rise transition | ss | 60.0 | 337 | 852 | 2284 |
+| CLK rise to Q | rise delay | tt | 101 | 217 | 406 | 928 |
+| CLK rise to Q | rise delay | ss | 164 | 349 | 644 | 1462 |
+| CLK rise to Q | rise transition | tt | 30.8 | 168 | 436 | 1190 |
+| CLK rise to Q | rise transition | ss | 49.1 | 261 | 675 | 1843 |
+| CLK rise to Q | fall delay | tt | 141 | 207 | 300 | 552 |
+| CLK rise to Q | fall delay | ss | 227 | 334 | 489 | 911 |
+| CLK rise to Q | fall transition | tt | 19.7 | 85.3 | 202 | 542 |
+| CLK rise to Q | fall transition | ss | 30.6 | 139 | 334 | 898 |
+| RESET_B to Q (clear) | fall delay | tt | 232 | 295 | 386 | 639 |
+| RESET_B to Q (clear) | fall delay | ss | 348 | 451 | 604 | 1027 |
+| RESET_B to Q (clear) | fall transition | tt | 21.4 | 80.9 | 199 | 540 |
+| RESET_B to Q (clear) | fall transition | ss | 35.5 | 133 | 330 | 896 |
+| CLK rise to Q_N | rise delay | tt | 227 | 355 | 586 | 1227 |
+| CLK rise to Q_N | rise delay | ss | 366 | 568 | 931 | 1939 |
+| CLK rise to Q_N | rise transition | tt | 43.3 | 220 | 551 | 1472 |
+| CLK rise to Q_N | rise transition | ss | 67.5 | 342 | 857 | 2289 |
+| CLK rise to Q_N | fall delay | tt | 187 | 283 | 449 | 910 |
+| CLK rise to Q_N | fall delay | ss | 306 | 466 | 748 | 1527 |
+| CLK rise to Q_N | fall transition | tt | 40.4 | 157 | 382 | 1009 |
+| CLK rise to Q_N | fall transition | ss | 65.1 | 263 | 641 | 1694 |
+| RESET_B to Q_N (preset) | rise delay | tt | 315 | 444 | 675 | 1315 |
+| RESET_B to Q_N (preset) | rise delay | ss | 484 | 687 | 1050 | 2056 |
+| RESET_B to Q_N (preset) | rise transition | tt | 42.4 | 220 | 551 | 1472 |
+| RESET_B to Q_N (preset) | rise transition | ss | 66.3 | 342 | 857 | 2289 |
 
 ## Power
 
@@ -59,23 +59,23 @@ Internal energy per event in fJ, at the fastest input slew and, for an output ev
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | 1.04 | 0.95 |
-| CLK falls | none | 18.6 | n/a | 7.19 | 5.74 |
-| RESET_B rises | none | 18.6 | n/a | 5.75 | 4.65 |
-| RESET_B falls | none | 18.6 | n/a | 8.86 | 7.16 |
-| Q rises | CLK | 18.6 | 1 | 9.95 | 8.10 |
-| Q falls | CLK | 18.6 | 1 | 13.9 | 11.2 |
-| Q falls | RESET_B | 18.6 | 1 | 56.2 | 43.2 |
-| Q_N rises | CLK | 18.6 | 1 | 13.9 | 11.2 |
-| Q_N falls | CLK | 18.6 | 1 | 9.95 | 8.10 |
-| Q_N rises | RESET_B | 18.6 | 1 | 56.2 | 43.2 |
+| CLK rises | none | 18.6 | n/a | 1.33 | 1.21 |
+| CLK falls | none | 18.6 | n/a | 6.93 | 5.53 |
+| RESET_B rises | none | 18.6 | n/a | 6.10 | 4.93 |
+| RESET_B falls | none | 18.6 | n/a | 8.52 | 6.87 |
+| Q rises | CLK | 18.6 | 1 | 12.6 | 10.3 |
+| Q falls | CLK | 18.6 | 1 | 16.1 | 13.1 |
+| Q falls | RESET_B | 18.6 | 1 | 57.9 | 44.6 |
+| Q_N rises | CLK | 18.6 | 1 | 16.1 | 13.1 |
+| Q_N falls | CLK | 18.6 | 1 | 12.6 | 10.3 |
+| Q_N rises | RESET_B | 18.6 | 1 | 57.9 | 44.6 |
 
 Leakage in pW, the mean over the states of the Liberty entry and its range, from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, written by `python -m adtally.characterize`:
 
 | Corner | States | Mean | Least | In state | Most | In state |
 |---|---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 6 | 280 | 209 | `!CLK&!RESET_B&!Q&Q_N` | 358 | `CLK&RESET_B&Q&!Q_N` |
-| ss (1.08 V, 125 C) | 6 | 1284 | 791 | `!CLK&!RESET_B&!Q&Q_N` | 1746 | `CLK&RESET_B&Q&!Q_N` |
+| tt (1.20 V, 25 C) | 6 | 313 | 251 | `!CLK&!RESET_B&!Q&Q_N` | 375 | `CLK&RESET_B&Q&!Q_N` |
+| ss (1.08 V, 125 C) | 6 | 1457 | 1020 | `!CLK&!RESET_B&!Q&Q_N` | 1806 | `CLK&RESET_B&Q&!Q_N` |
 
 ## Constraints
 
@@ -83,11 +83,11 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 
 | Check | Pin | Reference | Reference slew (ps) | Pin slew (ps) | tt (ps) | ss (ps) |
 |---|---|---|---|---|---|---|
-| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 95.1 | 150 |
+| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 98.9 | 157 |
 | minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 230 | 380 |
-| recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 175 | 289 |
-| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -52.5 |
-| minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 234 | 345 |
+| recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 179 | 296 |
+| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -58.9 |
+| minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 230 | 345 |
 
 ## Clock slew
 
@@ -103,7 +103,7 @@ The cell keeps toggling correctly with one slow CLK edge up to the limit below, 
 
 The shortest limit is at least 2.530 ns, for a slow CLK rise at tt (1.20 V, 25 C). Both Liberty files give CLK a max_transition of 1.263 ns, the slowest slew of the characterised tables, because timing tools would have to extrapolate the tables beyond it. You must keep the CLK slew below it at every corner.
 
-For slower edges, the study `studies/clock_slew/adtally_tbit_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 6149087, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
+For slower edges, the study `studies/clock_slew/adtally_tbit_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 3ff3fbe, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
 
 | Condition | CLK rise (ns) | CLK fall (ns) |
 |---|---|---|
@@ -119,8 +119,8 @@ In a ripple counter Q_N of one bit clocks CLK of the next, so its edges must sta
 
 | Corner | Load (fF) | Q_N rise (ps) | Q_N fall (ps) | CLK max_transition (ps) | Slower edge of the limit |
 |---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 9.50 | 107 | 81.8 | 1263 | 8 % |
-| ss (1.08 V, 125 C) | 9.38 | 164 | 134 | 1263 | 13 % |
+| tt (1.20 V, 25 C) | 9.57 | 111 | 85.2 | 1263 | 9 % |
+| ss (1.08 V, 125 C) | 9.45 | 171 | 140 | 1263 | 14 % |
 
 ## Comparison with sg13g2_dfrbp_1
 
@@ -128,40 +128,40 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 
 | Arc | Figure | Corner | 18.6 ps, 1 fF | 18.6 ps, 23.4 fF | 96.6 ps, 1 fF | 96.6 ps, 23.4 fF |
 |---|---|---|---|---|---|---|
-| CLK rise to Q | rise delay | tt | 110 / 158 | 218 / 223 | 141 / 192 | 249 / 257 |
-| CLK rise to Q | rise delay | ss | 178 / 250 | 347 / 351 | 210 / 285 | 379 / 387 |
-| CLK rise to Q | rise transition | tt | 49.5 / 19.9 | 199 / 103 | 49.7 / 20.3 | 199 / 103 |
-| CLK rise to Q | rise transition | ss | 76.4 / 30.5 | 306 / 160 | 76.4 / 30.6 | 306 / 160 |
-| CLK rise to Q | fall delay | tt | 147 / 158 | 201 / 212 | 179 / 192 | 234 / 246 |
-| CLK rise to Q | fall delay | ss | 236 / 255 | 326 / 344 | 270 / 290 | 360 / 379 |
-| CLK rise to Q | fall transition | tt | 26.8 / 16.7 | 91.3 / 78.6 | 26.9 / 16.7 | 91.5 / 78.6 |
-| CLK rise to Q | fall transition | ss | 42.0 / 26.1 | 150 / 130 | 42.4 / 26.0 | 150 / 130 |
-| RESET_B to Q (clear) | fall delay | tt | 240 / 241 | 293 / 294 | 285 / 275 | 339 / 328 |
-| RESET_B to Q (clear) | fall delay | ss | 359 / 385 | 448 / 474 | 403 / 421 | 492 / 510 |
-| RESET_B to Q (clear) | fall transition | tt | 27.9 / 16.2 | 89.8 / 78.5 | 28.0 / 16.2 | 89.7 / 78.5 |
-| RESET_B to Q (clear) | fall transition | ss | 46.1 / 25.3 | 148 / 130 | 46.0 / 25.3 | 148 / 130 |
-| CLK rise to Q_N | rise delay | tt | 196 / 126 | 323 / 206 | 228 / 160 | 355 / 240 |
-| CLK rise to Q_N | rise delay | ss | 314 / 202 | 514 / 328 | 348 / 238 | 548 / 363 |
-| CLK rise to Q_N | rise transition | tt | 39.1 / 26.0 | 217 / 111 | 39.2 / 26.0 | 217 / 111 |
-| CLK rise to Q_N | rise transition | ss | 60.7 / 41.4 | 337 / 173 | 60.8 / 41.3 | 337 / 173 |
-| CLK rise to Q_N | fall delay | tt | 163 / 121 | 259 / 207 | 195 / 155 | 290 / 241 |
-| CLK rise to Q_N | fall delay | ss | 266 / 191 | 425 / 328 | 298 / 226 | 458 / 363 |
-| CLK rise to Q_N | fall transition | tt | 37.4 / 30.4 | 154 / 102 | 37.5 / 30.3 | 154 / 102 |
-| CLK rise to Q_N | fall transition | ss | 60.1 / 48.3 | 258 / 165 | 60.1 / 48.4 | 258 / 165 |
-| RESET_B to Q_N (preset) | rise delay | tt | 289 / 209 | 417 / 286 | 335 / 243 | 462 / 321 |
-| RESET_B to Q_N (preset) | rise delay | ss | 439 / 335 | 639 / 456 | 483 / 371 | 684 / 492 |
-| RESET_B to Q_N (preset) | rise transition | tt | 38.7 / 26.4 | 217 / 110 | 38.6 / 26.4 | 217 / 110 |
-| RESET_B to Q_N (preset) | rise transition | ss | 60.0 / 41.3 | 337 / 170 | 60.1 / 41.3 | 337 / 170 |
+| CLK rise to Q | rise delay | tt | 101 / 158 | 217 / 223 | 132 / 192 | 249 / 257 |
+| CLK rise to Q | rise delay | ss | 164 / 250 | 349 / 351 | 197 / 285 | 381 / 387 |
+| CLK rise to Q | rise transition | tt | 30.8 / 19.9 | 168 / 103 | 30.7 / 20.3 | 168 / 103 |
+| CLK rise to Q | rise transition | ss | 49.1 / 30.5 | 261 / 160 | 49.2 / 30.6 | 261 / 160 |
+| CLK rise to Q | fall delay | tt | 141 / 158 | 207 / 212 | 174 / 192 | 240 / 246 |
+| CLK rise to Q | fall delay | ss | 227 / 255 | 334 / 344 | 261 / 290 | 368 / 379 |
+| CLK rise to Q | fall transition | tt | 19.7 / 16.7 | 85.3 / 78.6 | 19.5 / 16.7 | 85.5 / 78.6 |
+| CLK rise to Q | fall transition | ss | 30.6 / 26.1 | 139 / 130 | 30.7 / 26.0 | 140 / 130 |
+| RESET_B to Q (clear) | fall delay | tt | 232 / 241 | 295 / 294 | 278 / 275 | 340 / 328 |
+| RESET_B to Q (clear) | fall delay | ss | 348 / 385 | 451 / 474 | 391 / 421 | 494 / 510 |
+| RESET_B to Q (clear) | fall transition | tt | 21.4 / 16.2 | 80.9 / 78.5 | 21.3 / 16.2 | 80.9 / 78.5 |
+| RESET_B to Q (clear) | fall transition | ss | 35.5 / 25.3 | 133 / 130 | 35.6 / 25.3 | 133 / 130 |
+| CLK rise to Q_N | rise delay | tt | 227 / 126 | 355 / 206 | 260 / 160 | 388 / 240 |
+| CLK rise to Q_N | rise delay | ss | 366 / 202 | 568 / 328 | 400 / 238 | 602 / 363 |
+| CLK rise to Q_N | rise transition | tt | 43.3 / 26.0 | 220 / 111 | 43.3 / 26.0 | 220 / 111 |
+| CLK rise to Q_N | rise transition | ss | 67.5 / 41.4 | 342 / 173 | 67.5 / 41.3 | 342 / 173 |
+| CLK rise to Q_N | fall delay | tt | 187 / 121 | 283 / 207 | 218 / 155 | 314 / 241 |
+| CLK rise to Q_N | fall delay | ss | 306 / 191 | 466 / 328 | 338 / 226 | 498 / 363 |
+| CLK rise to Q_N | fall transition | tt | 40.4 / 30.4 | 157 / 102 | 40.5 / 30.3 | 157 / 102 |
+| CLK rise to Q_N | fall transition | ss | 65.1 / 48.3 | 263 / 165 | 65.1 / 48.4 | 263 / 165 |
+| RESET_B to Q_N (preset) | rise delay | tt | 315 / 209 | 444 / 286 | 361 / 243 | 489 / 321 |
+| RESET_B to Q_N (preset) | rise delay | ss | 484 / 335 | 687 / 456 | 527 / 371 | 730 / 492 |
+| RESET_B to Q_N (preset) | rise transition | tt | 42.4 / 26.4 | 220 / 110 | 42.5 / 26.4 | 220 / 110 |
+| RESET_B to Q_N (preset) | rise transition | ss | 66.3 / 41.3 | 342 / 170 | 66.3 / 41.3 | 342 / 170 |
 
 Input capacitance and leakage, adtally_tbit_1 first, from the same files:
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK capacitance (fF) | 4.50 / 3.31 | 4.38 / 3.20 |
-| RESET_B capacitance (fF) | 3.69 / 5.71 | 3.60 / 5.56 |
-| leakage mean (pW) | 280 / 508 | 1284 / 2595 |
-| leakage least (pW) | 209 / 432 | 791 / 2139 |
-| leakage most (pW) | 358 / 592 | 1746 / 3137 |
+| CLK capacitance (fF) | 4.57 / 3.31 | 4.45 / 3.20 |
+| RESET_B capacitance (fF) | 3.35 / 5.71 | 3.26 / 5.56 |
+| leakage mean (pW) | 313 / 508 | 1457 / 2595 |
+| leakage least (pW) | 251 / 432 | 1020 / 2139 |
+| leakage most (pW) | 375 / 592 | 1806 / 3137 |
 
 adtally_tbit_1 has no D pin, because its data comes from inside the cell, so the D capacitance of sg13g2_dfrbp_1 is not compared.
 
@@ -169,16 +169,16 @@ Internal energy per event, adtally_tbit_1 first, in fJ from the same files, at t
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | 1.04 / 9.33 | 0.95 / 7.64 |
-| CLK falls | none | 18.6 | n/a | 7.19 / 13.0 | 5.74 / 10.5 |
-| RESET_B rises | none | 18.6 | n/a | 5.75 / -3.92 | 4.65 / -3.10 |
-| RESET_B falls | none | 18.6 | n/a | 8.86 / 3.93 | 7.16 / 3.16 |
-| Q rises | CLK | 18.6 | 1 | 9.95 / 25.4 | 8.10 / 20.6 |
-| Q falls | CLK | 18.6 | 1 | 13.9 / 27.1 | 11.2 / 21.9 |
-| Q falls | RESET_B | 18.6 | 1 | 56.2 / 33.5 | 43.2 / 27.0 |
-| Q_N rises | CLK | 18.6 | 1 | 13.9 / 27.1 | 11.2 / 21.9 |
-| Q_N falls | CLK | 18.6 | 1 | 9.95 / 25.4 | 8.10 / 20.6 |
-| Q_N rises | RESET_B | 18.6 | 1 | 56.2 / 33.5 | 43.2 / 27.0 |
+| CLK rises | none | 18.6 | n/a | 1.33 / 9.33 | 1.21 / 7.64 |
+| CLK falls | none | 18.6 | n/a | 6.93 / 13.0 | 5.53 / 10.5 |
+| RESET_B rises | none | 18.6 | n/a | 6.10 / -3.92 | 4.93 / -3.10 |
+| RESET_B falls | none | 18.6 | n/a | 8.52 / 3.93 | 6.87 / 3.16 |
+| Q rises | CLK | 18.6 | 1 | 12.6 / 25.4 | 10.3 / 20.6 |
+| Q falls | CLK | 18.6 | 1 | 16.1 / 27.1 | 13.1 / 21.9 |
+| Q falls | RESET_B | 18.6 | 1 | 57.9 / 33.6 | 44.6 / 27.0 |
+| Q_N rises | CLK | 18.6 | 1 | 16.1 / 27.1 | 13.1 / 21.9 |
+| Q_N falls | CLK | 18.6 | 1 | 12.6 / 25.4 | 10.3 / 20.6 |
+| Q_N rises | RESET_B | 18.6 | 1 | 57.9 / 33.6 | 44.6 / 27.0 |
 
 adtally_tbit_1 has no D pin, so the D energies of sg13g2_dfrbp_1 are not compared.
 
@@ -188,10 +188,10 @@ A count is a rising CLK edge that toggles Q and the falling edge after it. The t
 
 | Figure | tt (fJ) | ss (fJ) |
 |---|---|---|
-| count that sets Q | 19.7 / 55.6 | 15.9 / 44.9 |
-| count that clears Q | 32.5 / 60.6 | 26.0 / 49.0 |
-| mean | 26.1 / 58.1 | 21.0 / 47.0 |
-| CLK pin, C V2 | 6.49 / 4.77 | 5.11 / 3.73 |
-| mean with the CLK pin | 32.6 / 62.8 | 26.1 / 50.7 |
+| count that sets Q | 22.3 / 55.6 | 18.0 / 44.9 |
+| count that clears Q | 34.6 / 60.6 | 27.8 / 49.0 |
+| mean | 28.5 / 58.1 | 22.9 / 47.0 |
+| CLK pin, C V2 | 6.58 / 4.77 | 5.19 / 3.73 |
+| mean with the CLK pin | 35.1 / 62.8 | 28.1 / 50.7 |
 
-adtally_tbit_1 is 9.12 x 3.36 um (30.64 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`). It needs sg13g2_inv_1 (5.44 um2) beside it for the same job, 58.06 um2 together, and adtally_tbit_1 takes 53 % of that area.
+adtally_tbit_1 is 9.60 x 3.36 um (32.26 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`). It needs sg13g2_inv_1 (5.44 um2) beside it for the same job, 58.06 um2 together, and adtally_tbit_1 takes 56 % of that area.
