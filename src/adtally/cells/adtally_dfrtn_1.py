@@ -53,8 +53,9 @@ VIAS_T4 = (510, 1020, 6630)
 # QI's pad for MP13/MN13, right of its gate and 0.18 um clear of the VSS strap at 8415
 QI_PAD = 8825
 
-# Q's bar, from the left edge of a via pad on the Metal2 track at 7.92 um to its drains' right
-Q_BAR = (7740, 7985)
+# Q's bar reaches from the left edge of a turned via pad on the Metal2 track at 7.92 um to
+# the right edge of a plain one, so no via there leaves a notch beside the contact patches
+Q_BAR = (7740, 7990)
 
 # Q_N contacts and the bar on the Metal2 track at 9.36 um that joins them
 Q_N_CONTACT = 8925
@@ -136,8 +137,7 @@ def outputs(cell):
     canvas.via1(QI_PAD, t1)
     m2(6120 - 145, t1 - 100, QI_PAD + 145, t1 + 100)
 
-    # Q: drains joined by a bar as wide as a router's via pad on the Metal2 track at 7.92 um,
-    # so a via there leaves no notch beside the contact patches
+    # Q: drains joined by the bar
     m1(Q_BAR[0], n_contact_y - half, Q_BAR[1], p_contact_y + half)
 
     # Q_N: contacts out to the bar

@@ -13,8 +13,10 @@ N_STRIPS, P_STRIPS = flop.N_STRIPS, flop.P_STRIPS
 PADS_T1, PADS_T4, PADS_T7 = flop.PADS_T1, flop.PADS_T4, flop.PADS_T7
 VIAS_T4 = flop.VIAS_T4
 
-# CLK gates, joined by poly below the NMOS and each with a pin landing on t1
+# CLK gates, joined by poly below the NMOS and each with a pin landing on t1. The third
+# landing reaches left to take a router's via on the Metal2 track at 5.52 um.
 CLK_T1 = (2040, 3570, 5610)
+CLK_LEFT = {5610: 5300}
 
 # Q_N fed back from its bar to the MP1/MN1 gate, by x
 FEEDBACK_X = (1530, flop.Q_N_BAR)
@@ -39,7 +41,7 @@ def layout(canvas, schematic):
     cell.pad_beside(flop.QI_PAD, t1, 8670)
     m1(1530 - 130, t1 - half, 1530 + 130, t1 + half)
     for x in CLK_T1:
-        m1(x - 150, t1 - 105, x + 150, t1 + 205)
+        m1(CLK_LEFT.get(x, x - 150), t1 - 105, x + 150, t1 + 205)
     m1(6120 - 150, t1 - 105, 6120 + 150, t1 + 205)
     canvas.via1(6120, t1)
 
@@ -83,7 +85,7 @@ def layout(canvas, schematic):
 
     # Pins
     for x in CLK_T1:
-        canvas.label("CLK", x - 150, t1 - 105, x + 150, t1 + 205)
+        canvas.label("CLK", CLK_LEFT.get(x, x - 150), t1 - 105, x + 150, t1 + 205)
     canvas.label("RESET_B", 510 - 150, t4 - 155, 510 + 150, t4 + 155)
     canvas.label("Q", flop.Q_BAR[0], n_contact_y - half, flop.Q_BAR[1], p_contact_y + half)
     canvas.pin("Q_N", bar - 145, t2 - 145, bar + 105, p_contact_y + half)
