@@ -120,7 +120,7 @@ def test_plan_puts_taps_at_both_row_ends(tmp_path):
     plan = block.plan(block.read_netlist(NETLIST), lef_folder(tmp_path))
     print(f"{plan.rows} rows of {plan.sites} sites, core {plan.core}, die {plan.die}")
     assert plan.rows == 9
-    assert plan.sites == 2 + 3 + 19 + 4 + 2
+    assert plan.sites == 2 + 3 + 20 + 4 + 2
     assert plan.core[:2] == (3360, 3360)
     for row in range(plan.rows):
         sites = sorted(site for _, tap_row, site in plan.taps if tap_row == row)
@@ -140,7 +140,7 @@ def test_slice_plan_is_the_block_slice_alone(tmp_path):
     plan = block.plan(netlist, lef_folder(tmp_path), slice_rows=slice_rows, others=others,
                       top_pins=top_pins)
     print(f"{plan.rows} rows of {plan.sites} sites, core {plan.core}")
-    assert (plan.rows, plan.sites) == (8, 2 + 19 + 2)
+    assert (plan.rows, plan.sites) == (8, 2 + 20 + 2)
     assert sorted(name for name, *_ in plan.pins) == sorted(
         ["CLK", "RESET_B", *(f"Q{k}" for k in range(8))])
 
@@ -159,8 +159,9 @@ def test_unknown_module_has_no_pattern(tmp_path):
 
 
 def wide_row(fills):
+    # Three 20-site flip-flops and seven 3-site inverters fill 81 sites
     instances = {**{f"flop{k}": "adtally_dfrtn_1" for k in range(3)},
-                 **{f"inverter{k}": "adtally_inv_1" for k in range(8)},
+                 **{f"inverter{k}": "adtally_inv_1" for k in range(7)},
                  **{f"fill{k}": "adtally_fill_1" for k in range(fills)}}
     return Netlist("wide", instances, []), [list(instances)]
 

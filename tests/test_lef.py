@@ -156,27 +156,30 @@ def first_obs_cut(text):
     return text[start:text.index("\n", start) + 1]
 
 
-# The cut under Q's Metal2 that a router once overlapped, unseen
-Q_CUT = "        RECT 7.405 1.125 7.595 1.315 ;\n"
+# RESET_B's cut at the far end of its Metal2, which a router's via at (5.04, 2.94) would
+# overlap, as one once overlapped an unlisted cut under Q
+RESET_B_CUT = "        RECT 4.88 2.845 5.07 3.035 ;\n"
 
 
 def test_a_cut_left_out_fails(built):
     gds = built / "gds" / "adtally_dfrtn_1.gds"
     text = (built / "lef" / "adtally_dfrtn_1.lef").read_text()
-    line = Q_CUT
-    assert line in text[text.index("PIN Q\n"):text.index("END Q\n")]
+    line = RESET_B_CUT
+    assert line in text[text.index("PIN RESET_B\n"):text.index("END RESET_B\n")]
     print("dropping", line.strip())
     problems = lef.cut_problems(gds, "adtally_dfrtn_1", text.replace(line, "", 1))
-    assert problems == ["Via1 at (7.5, 1.22) is not in the LEF"]
+    assert problems == ["Via1 at (4.975, 2.94) is not in the LEF"]
 
 
 def test_a_cut_under_the_wrong_owner_fails(built):
     gds = built / "gds" / "adtally_dfrtn_1.gds"
     text = (built / "lef" / "adtally_dfrtn_1.lef").read_text()
-    line = Q_CUT
+    line = RESET_B_CUT
+    assert text.count(line) == 1
+    print("moving", line.strip(), "from RESET_B to OBS")
     moved = text.replace(line, "", 1).replace("  OBS\n", "  OBS\n      LAYER Via1 ;\n" + line, 1)
     assert lef.cut_problems(gds, "adtally_dfrtn_1", moved) == [
-        "Via1 at (7.5, 1.22) is listed under OBS, not Q"]
+        "Via1 at (4.975, 2.94) is listed under OBS, not RESET_B"]
     line = first_obs_cut(text)
     moved = text.replace(line, "", 1).replace(
         "  PIN D\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n",
@@ -208,13 +211,13 @@ def test_garbled_rect_fails(built):
 def test_read_macro_and_refuse_two(built):
     text = (built / "lef" / "adtally_dfrtn_1.lef").read_text()
     macro = lef.read(text)
-    assert (macro.name, macro.width, macro.height) == ("adtally_dfrtn_1", 9120, 3360)
+    assert (macro.name, macro.width, macro.height) == ("adtally_dfrtn_1", 9600, 3360)
     assert macro.signals == ["CLK", "D", "RESET_B", "Q", "Q_N"]
     assert macro.uses["VSS"] == "GROUND"
     with pytest.raises(lef.LefError, match="exactly one MACRO, this one 2"):
         lef.read(text + text.replace("MACRO adtally_dfrtn_1", "MACRO adtally_copy_1"))
     with pytest.raises(lef.LefError, match="has no SIZE"):
-        lef.read(text.replace("  SIZE 9.12 BY 3.36 ;\n", ""))
+        lef.read(text.replace("  SIZE 9.6 BY 3.36 ;\n", ""))
 
 
 def test_missing_gds_cell_is_a_problem(built):

@@ -12,38 +12,44 @@ from test_tap_rows import copy_cells, drc
 POSITIONS = [
     ("D", 1200, 840, "down"),
     ("D", 1680, 840, "down"),
-    ("Q_N", 8880, 1260, "up"),
-    ("Q_N", 8880, 1680, "up"),
-    ("Q_N", 8880, 2520, "down"),
+    ("Q_N", 9360, 1260, "up"),
+    ("Q_N", 9360, 1680, "up"),
+    ("Q_N", 9360, 2520, "down"),
 ]
 
-# Known bad: a router via on Q that overlaps the cell's own cut, as a routed counter once had,
-# and one on Q_N at t5, whose pad leaves a 0.155 um notch under Q_N's PMOS contact patch
-OVERLAP = ("Q", 7440, 1260, "down")
-NOTCH = ("Q_N", 8880, 2100, "down")
+# Known bad: a router via on CLK that overlaps the cell's own cut under the first CLK landing,
+# as a routed counter once had on Q, and one on Q_N at t5, whose pad leaves a 0.155 um notch
+# under Q_N's PMOS contact patch
+OVERLAP = ("CLK", 2160, 420, "up")
+NOTCH = ("Q_N", 9360, 2100, "down")
 
 # Toggle bit access points as OpenROAD lists them, the Metal2 pins left out
 TOGGLE = [
-    ("Q", 7440, 1680, "up"),
-    ("Q", 7440, 2520, "down"),
-    ("Q_N", 8880, 840, "down"),
-    ("Q_N", 8880, 1260, "up"),
-    ("Q_N", 8880, 1680, "up"),
-    ("Q_N", 8880, 2100, "down"),
-    ("Q_N", 8880, 2520, "down"),
+    ("Q", 7920, 1680, "up"),
+    ("Q", 7920, 2100, "down"),
+    ("Q_N", 9360, 840, "down"),
+    ("Q_N", 9360, 1260, "up"),
+    ("Q_N", 9360, 1680, "up"),
+    ("Q_N", 9360, 2100, "down"),
+    ("Q_N", 9360, 2520, "down"),
 ]
 
 # Flip-flop Q access points as OpenROAD lists them
 FLOP_Q = [
-    ("Q", 7440, 1680, "up"),
-    pytest.param(("Q", 7440, 2520, "down"), marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: the pad lies 0.175 um from Z's PMOS contact patch "
-                            "(M1.b), so a router's usual via has one clean on-grid position "
-                            "on Q of adtally_dfrtn_1, and a turned one two")),
+    pytest.param(("Q", 7920, 1260, "up"), marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: the pad lies 0.175 um from QI's NMOS contact patch "
+                            "(M1.b), so a router's usual via fails there and a turned one "
+                            "clears")),
+    ("Q", 7920, 1680, "up"),
+    ("Q", 7920, 2100, "down"),
 ]
 
-# The same Q position with the via turned, its Metal1 pad along y as in the kit's Via1_YX
-FLOP_Q_TURNED = ("Q", 7440, 2520, "down", "turned")
+# The Q positions beside contact patches with the via turned, its Metal1 pad along y as in
+# the kit's Via1_YX
+FLOP_Q_TURNED = [
+    ("Q", 7920, 1260, "up", "turned"),
+    ("Q", 7920, 2100, "down", "turned"),
+]
 
 ROW_GAP = 20000
 
@@ -104,15 +110,16 @@ def test_router_vias_on_d_and_q_n_are_drc_clean(tmp_path):
     out = tmp_path / "built"
     build.build(["adtally_tap_1", "adtally_dfrtn_1"], Template(), out, ROOT, say=print)
     gds = tmp_path / "pin_vias.gds"
-    rows(out / "gds", [*POSITIONS, FLOP_Q_TURNED, OVERLAP, NOTCH], gds)
+    rows(out / "gds", [*POSITIONS, *FLOP_Q_TURNED, OVERLAP, NOTCH], gds)
     code, counts = drc(gds, tmp_path / "drc", "pin_vias")
     found = rule_rows(tmp_path / "drc")
     print("rules by row:", found)
-    overlap_row, notch_row = len(POSITIONS) + 1, len(POSITIONS) + 2
+    overlap_row = len(POSITIONS) + len(FLOP_Q_TURNED)
+    notch_row = overlap_row + 1
     clean = {rule: sorted(rows - {overlap_row, notch_row}) for rule, rows in found.items()
              if rows - {overlap_row, notch_row}}
     assert clean == {}, f"rows of D, Q_N and turned Q vias with DRC markers: {clean}"
-    assert found.get("V1.a") == {overlap_row}, "the overlapping via on Q was not seen"
+    assert found.get("V1.a") == {overlap_row}, "the overlapping via on CLK was not seen"
     assert found.get("M1.b") == {notch_row}, "the notch under Q_N's contact patch was not seen"
     assert code != 0
 

@@ -68,7 +68,7 @@ def on_grid_points(lef, orientation, folder):
 def test_flop_pins_have_two_on_grid_points(tmp_path, orientation):
     grid = on_grid_points(FLOP, orientation, tmp_path)
     assert grid["D"] == [(1.2, 0.84), (1.68, 0.84)]
-    assert grid["Q_N"] == [(8.88, 1.26), (8.88, 1.68), (8.88, 2.52)]
+    assert grid["Q_N"] == [(9.36, 1.26), (9.36, 1.68), (9.36, 2.52)]
     assert all(len(points) >= 2 for points in grid.values())
 
 
@@ -76,8 +76,8 @@ def test_flop_pins_have_two_on_grid_points(tmp_path, orientation):
 def test_toggle_bit_pins_have_two_on_grid_points(tmp_path, orientation):
     grid = on_grid_points(TOGGLE, orientation, tmp_path)
     assert sorted(grid) == ["CLK", "Q", "Q_N", "RESET_B"]
-    assert grid["Q"] == [(7.44, 1.68), (7.44, 2.52)]
-    assert grid["Q_N"] == [(8.88, 0.84), (8.88, 1.26), (8.88, 1.68), (8.88, 2.1), (8.88, 2.52)]
+    assert grid["Q"] == [(7.92, 1.68), (7.92, 2.1)]
+    assert grid["Q_N"] == [(9.36, 0.84), (9.36, 1.26), (9.36, 1.68), (9.36, 2.1), (9.36, 2.52)]
     assert all(len(points) >= 2 for points in grid.values())
 
 

@@ -125,13 +125,14 @@ def test_flip_flop_q_and_q_n():
     print("adtally_dfrtn_1 Q and Q_N")
     results = counts(LEF / "adtally_dfrtn_1.lef")
 
-    # A router's via on Q at (7.44, 2.52) leaves 0.175 um to Z's contact patch, a turned one clears
-    verdict = results["Q"].verdicts[(7440, 2520)]
+    # A router's via on Q at (7.92, 1.26) leaves 0.175 um to QI's NMOS contact patch, a turned
+    # one clears
+    verdict = results["Q"].verdicts[(7920, 1260)]
     assert verdict.faults == ["M1.b 0.175 um (M1 pad along X)"]
     assert verdict.vias == ["YX", "YY"]
 
-    # The via on Q_N at (8.88, 2.10) leaves a 0.155 um notch under Q_N's contact patch
-    verdict = results["Q_N"].verdicts[(8880, 2100)]
+    # The via on Q_N at (9.36, 2.10) leaves a 0.155 um notch under Q_N's contact patch
+    verdict = results["Q_N"].verdicts[(9360, 2100)]
     assert not verdict.clear
     assert "M1.b 0.155 um (M1 pad along X)" in verdict.faults
 
@@ -146,13 +147,16 @@ def test_comparison_with_openroad(tmp_path):
              for fields in (line.split() for line in result.stdout.splitlines())
              if len(fields) >= 5 and fields[0] == "adtally_dfrtn_1" and fields[2].isdigit()}
     assert table["D"] == [2, 2, 3]
-    assert table["Q"] == [2, 2, 4]
+    assert table["Q"] == [3, 3, 3]
     assert table["Q_N"] == [3, 3, 3]
-    assert table["CLK"] == [0, 0, 7]
+    assert table["CLK"] == [0, 0, 8]
 
     # Every difference carries its reason
     notes = result.stdout.split("Where the own count and OpenROAD differ:")[1]
-    assert "adtally_dfrtn_1 CLK OpenROAD lands on the pin's Metal2 at 7 points" in notes
-    assert "adtally_dfrtn_1 Q (7.44, 1.89) OpenROAD offers it off the Metal1 track" in notes
+    assert "adtally_dfrtn_1 CLK OpenROAD lands on the pin's Metal2 at 8 points" in notes
+    assert "adtally_dfrtn_1 RESET_B OpenROAD lands on the pin's Metal2 at 10 points" in notes
     assert "adtally_dfrtn_1 D (1.68, 0.63) OpenROAD offers it off the Metal1 track" in notes
+
+    # Both counts find the same three positions on Q
+    assert "adtally_dfrtn_1 Q " not in notes
     assert "OpenROAD" in result.stdout.splitlines()[-1]
