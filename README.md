@@ -52,12 +52,12 @@ Every cell, the tap included, carries pSD up to the VDD edge. Two taps placed di
 | `adtally_inv_1` | Y = !A | 1.44 x 3.36 um (4.84 um2) | sg13g2_inv_1, 1.44 x 3.78 um (5.44 um2) |
 | `adtally_tap_1` | NWell and substrate ties | 0.96 x 3.36 um | none |
 | `adtally_fill_1` | fill, rails and well bands only | 0.48 x 3.36 um | none |
-| `adtally_dfrtn_1` | positive-edge D flip-flop, asynchronous low-true reset, outputs Q and Q_N | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1, 13.92 x 3.78 um (52.62 um2) |
-| `adtally_tbit_1` | toggle counter bit, Q toggles on each rising CLK, RESET_B clears | 9.12 x 3.36 um (30.64 um2) | sg13g2_dfrbp_1 with sg13g2_inv_1 (58.06 um2) |
+| `adtally_dfrtn_1` | positive-edge D flip-flop, asynchronous low-true reset, outputs Q and Q_N | 9.60 x 3.36 um (32.26 um2) | sg13g2_dfrbp_1, 13.92 x 3.78 um (52.62 um2) |
+| `adtally_tbit_1` | toggle counter bit, Q toggles on each rising CLK, RESET_B clears | 9.60 x 3.36 um (32.26 um2) | sg13g2_dfrbp_1 with sg13g2_inv_1 (58.06 um2) |
 
 The inverter has a 0.74 um NMOS and a 1.00 um PMOS. At tt (1.20 V, 25 C), with an 18.6 ps input slew and a 1 fF load, its extracted netlist gives 19.9 ps rise and 17.4 ps fall delay. The kit's sg13g2_inv_1, extracted the same way and driven by the same deck, gives 19.2 ps and 17.8 ps. These figures come from the sign-off bench `inv_delay` (`signoff sim signoff/adtally.toml inv_delay --corner tt`) and agree within 0.1 % with `make compare` (`python -m adtally.compare`), which runs the same circuit straight in ngspice, outside sign-off, at a 10 times finer time step.
 
-The flip-flop is a TSPC flip-flop with keepers on every node that floats while the clock is stopped, so it holds either value for 1 ms with CLK stopped high or low. Its circuit, the study behind its full-swing first stage, and the schematic proof at tt and at ss with -40 C and 125 C are in `doc/dfrtn_schematic.md`. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its extracted netlist gives 109 ps from CLK to Q rising and 145 ps to Q falling. The kit's sg13g2_dfrbp_1, extracted the same way and driven by the same deck, gives 161 ps and 160 ps. These figures come from the sign-off bench `dfrtn_delay` (`signoff sim signoff/adtally.toml dfrtn_delay --corner tt`), and two goals of `signoff run` keep the flip-flop no slower than the kit's. The flip-flop routes CLK, RESET_B and two inner nets partly on Metal2. Its LEF lists the Metal2 of CLK and RESET_B in their pins and the rest as obstruction.
+The flip-flop is a TSPC flip-flop with keepers on every node that floats while the clock is stopped, so it holds either value for 1 ms with CLK stopped high or low. The keepers of the stored node and the Q_N inverter take an inner copy of the stored value (QI), so a load on Q reaches neither, and the Liberty's pulse widths and CLK to Q_N tables hold at every load that Q's max_capacitance allows. Its circuit, the study behind its full-swing first stage, and the schematic proof at tt and at ss with -40 C and 125 C are in `doc/dfrtn_schematic.md`. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its extracted netlist gives 101 ps from CLK to Q rising and 140 ps to Q falling. The kit's sg13g2_dfrbp_1, extracted the same way and driven by the same deck, gives 161 ps and 160 ps. These figures come from the sign-off bench `dfrtn_delay` (`signoff sim signoff/adtally.toml dfrtn_delay --corner tt`), and two goals of `signoff run` keep the flip-flop no slower than the kit's. The flip-flop routes CLK, RESET_B and three inner nets (Y, Z and QI) partly on Metal2. Its LEF lists the Metal2 of CLK and RESET_B in their pins and the rest as obstruction.
 
 ### Pin access
 
@@ -68,12 +68,12 @@ The table gives the Via1 positions on the template's track grid (Metal2 track x,
 | Pin | On-grid access points |
 |---|---|
 | D | (1.20, 0.84), (1.68, 0.84) |
-| Q | (7.44, 1.68), and (7.44, 2.52), where the kit's deck refuses a router's usual via (rule M1.b) and passes a turned one |
-| Q_N | (8.88, 1.26), (8.88, 1.68), (8.88, 2.52) |
-| CLK | Metal2 at y = 0.42, x = 2.16 to 5.04 |
-| RESET_B | Metal2 at y = 2.94, x = 0.72 to 6.48 |
+| Q | (7.92, 1.26), (7.92, 1.68), (7.92, 2.10) |
+| Q_N | (9.36, 1.26), (9.36, 1.68), (9.36, 2.52) |
+| CLK | Metal2 at y = 0.42, x = 2.16 to 5.52 |
+| RESET_B | Metal2 at y = 2.94, x = 0.72 to 5.04 |
 
-These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. A pin may have more legal positions than OpenROAD lists, as the own count below shows. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (8.88, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
+These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, which needs `openroad` on your `PATH`. A pin may have more legal positions than OpenROAD lists, as the own count below shows. The kit's DRC deck passes a router's Via1 with its Metal1 pad and a Metal2 stub at each D and Q_N position (`tests/test_pin_vias.py`). Note that a via on Q_N at (9.36, 2.10) is refused by rule M1.b, because its pad leaves a 0.155 um notch under the PMOS contact of Q_N, so it is not listed.
 
 `adtally pins` is the project's own count of these positions. For every signal pin of every cell LEF it takes each crossing of a Metal2 track with a Metal1 track that lies on the pin's Metal1, and places there a Via1 with the Metal1 and Metal2 pads that the enclosure rules give (0.21 x 0.29 um and 0.20 x 0.29 um). The position counts when the cut does not overlap one of the cell's own cuts and the cut and both pads keep rules V1.b, M1.a, M1.b, M2.a and M2.b to every other shape of the cell, the rails and the pin's own shapes included, so a pad that leaves a notch fails. Each pad is tried along x and along y, because a router can turn its via, and the vias that clear are named by the long axes of their Metal1 and Metal2 pads, as in the kit's Via1_XX to Via1_YY. The rule values come from the kit's DRC deck. Power pins are left out, because they are joined by abutment and by the straps.
 
@@ -84,22 +84,22 @@ Run `adtally pins` to count the committed LEF, or give it LEF files or folders. 
 | `adtally_inv_1` | A | 2 | 2 | (0.24, 1.68), (0.72, 1.68) turned |
 | `adtally_inv_1` | Y | 6 | 6 | x = 1.20, y = 0.84 to 2.94 |
 | `adtally_dfrtn_1` | D | 2 | 2 | (1.20, 0.84), (1.68, 0.84) |
-| `adtally_dfrtn_1` | Q | 2 | 2 | (7.44, 1.68), (7.44, 2.52) turned |
-| `adtally_dfrtn_1` | Q_N | 3 | 3 | (8.88, 1.26), (8.88, 1.68), (8.88, 2.52) |
+| `adtally_dfrtn_1` | Q | 3 | 3 | (7.92, 1.26) turned, (7.92, 1.68), (7.92, 2.10) |
+| `adtally_dfrtn_1` | Q_N | 3 | 3 | (9.36, 1.26), (9.36, 1.68), (9.36, 2.52) |
 | `adtally_dfrtn_1` | CLK | 0 | 0 | none, Metal2 only |
 | `adtally_dfrtn_1` | RESET_B | 0 | 0 | none, Metal2 only |
-| `adtally_tbit_1` | CLK | 3 | 3 | (2.16, 0.42), (3.60, 0.42), (5.04, 0.42) |
-| `adtally_tbit_1` | Q | 3 | 2 | (7.44, 1.26), (7.44, 1.68), (7.44, 2.52) |
-| `adtally_tbit_1` | Q_N | 4 | 5 | x = 8.88, y = 1.26 to 2.52 |
+| `adtally_tbit_1` | CLK | 3 | 3 | (2.16, 0.42), (3.60, 0.42), (5.52, 0.42) |
+| `adtally_tbit_1` | Q | 3 | 2 | (7.92, 1.26) turned, (7.92, 1.68), (7.92, 2.10) |
+| `adtally_tbit_1` | Q_N | 4 | 5 | x = 9.36, y = 1.26 to 2.52 |
 | `adtally_tbit_1` | RESET_B | 0 | 0 | none, Metal2 only |
 | `adtally_buskeep_1` | Z | 2 | 2 | (0.24, 1.68), (0.72, 1.68) |
 | `adtally_bnlatch_1` | CLK | 2 | 3 | (0.72, 5.46), (1.20, 5.46) Metal2 pad along y |
 | `adtally_bnlatch_1` | D | 2 | 3 | (0.72, 4.62), (1.20, 4.62) Metal2 pad along y |
 | `adtally_bnlatch_1` | Q | 3 | 1 | (15.60, 6.72), (25.68, 4.62), (25.68, 5.88) |
 
-The figures are from commit 5738542. "Turned" means that only a via with its Metal1 pad along y clears. At Q (7.44, 2.52) of the flip-flop the usual pad along x leaves 0.175 um to Z's contact patch (M1.b), and the kit's deck passes the turned via (`tests/test_pin_vias.py`). OpenROAD offers more where it stacks on one of the cell's own cuts (CLK (1.68, 5.46), D (1.68, 4.62) and Q (15.60, 7.14) of the driver, Q_N (8.88, 0.84) of the toggle bit), which the own count does not take as a new position. It offers fewer where it gives only planar Metal1 access (Q (15.60, 6.72) of the driver) or does not list a clean position even with `min_access_points` 12 (Q (25.68, 4.62) and (25.68, 5.88) of the driver, Q (7.44, 1.26) of the toggle bit). CLK and RESET_B of the flip-flop and RESET_B of the toggle bit have no Via1 position, because every crossing on their Metal1 overlaps the cell's own cut, and a router reaches them on their Metal2. They stand in `signoff/pending`.
+The figures of the inverter and the BiCMOS cells are from commit 5738542, and those of the flip-flop and the toggle bit from commit 746f738. "Turned" means that only a via with its Metal1 pad along y clears. At Q (7.92, 1.26) the usual pad along x leaves 0.175 um to the NMOS contact patch of QI (M1.b), and the kit's deck passes the turned via (`tests/test_pin_vias.py`). OpenROAD offers more where it stacks on one of the cell's own cuts (CLK (1.68, 5.46), D (1.68, 4.62) and Q (15.60, 7.14) of the driver, Q_N (9.36, 0.84) of the toggle bit), which the own count does not take as a new position. It offers fewer where it gives only planar Metal1 access (Q (15.60, 6.72) of the driver) or does not list a clean position even with `min_access_points` 12 (Q (25.68, 4.62) and (25.68, 5.88) of the driver, Q (7.92, 1.26) of the toggle bit). CLK and RESET_B of the flip-flop and RESET_B of the toggle bit have no Via1 position, because every crossing on their Metal1 overlaps the cell's own cut, and a router reaches them on their Metal2. They stand in `signoff/pending`.
 
-Note that the count checks the via and its pads, not the Metal2 wire that leaves the pad along its track. At Q (25.68, 4.62) of the driver such a wire can only go up onto Q's own Metal2, and at Q (7.44, 1.26) of the toggle bit only up, away from Q_N's Metal2.
+Note that the count checks the via and its pads, not the Metal2 wire that leaves the pad along its track. At Q (25.68, 4.62) of the driver such a wire can only go up onto Q's own Metal2, and at Q (7.92, 1.26) of the toggle bit only up, away from Q_N's Metal2.
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` are drawn. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the extracted netlists in every `signoff run`. The circuit and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`.
 
@@ -107,15 +107,16 @@ The driver is a block of 65 sites by three rows (31.20 x 10.08 um), with its MOS
 
 The keeper is 4 sites wide (6.45 um2). Its recipe turns the weak feedback pair MP2/MN2 through 90 degrees into one column, so MN2's 0.5 um gate runs along y below the well edge, and joins ZI to that gate with a poly run under the sense inverter. Z is a Metal1 bar on the pin track at y = 1.68 um, where OpenROAD finds on-grid access at (0.24, 1.68) and (0.72, 1.68) in every orientation. The routed block places one keeper beside the flip-flop on a pin of its own, and its Liberty and Verilog come with the driver's.
 
-The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.3 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 110 ps from CLK to Q rising and 147 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`). A whole count (the rising CLK edge that toggles Q and the falling edge after it) draws 26.1 fJ from VDD at tt, against 58.1 fJ for sg13g2_dfrbp_1 with D tied to Q_N, with 1 fF on each output (the run at 150c857 in `doc/characterisation.md`).
+The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.3 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 101 ps from CLK to Q rising and 141 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`). A whole count (the rising CLK edge that toggles Q and the falling edge after it) draws 28.5 fJ from VDD at tt, against 58.1 fJ for sg13g2_dfrbp_1 with D tied to Q_N, with 1 fF on each output (the run of `make lib` at 3ff3fbe in `doc/characterisation.md`).
 
 | Pin | On-grid access points of `adtally_tbit_1` |
 |---|---|
-| CLK | Metal1 landings (2.16, 0.42), (3.60, 0.42), (5.04, 0.42), joined inside the cell on poly |
-| RESET_B | Metal2 at y = 2.94, x = 0.72 to 6.48 |
-| Q | (7.44, 1.68), (7.44, 2.52) |
-| Q_N | x = 8.88, y = 0.84 to 2.52 |
- The cell is 19 sites wide (30.64 um2), over the 29.0 um2 that the locked row `tbit_area` allows, and that row stays open in `signoff/pending`. The slice it tiles and the routed test block are described in `doc/slice.md`.
+| CLK | Metal1 landings (2.16, 0.42), (3.60, 0.42), (5.52, 0.42), joined inside the cell on poly |
+| RESET_B | Metal2 at y = 2.94, x = 0.72 to 5.04 |
+| Q | (7.92, 1.68), (7.92, 2.10) |
+| Q_N | x = 9.36, y = 0.84 to 2.52 |
+
+The cell is 20 sites wide (32.26 um2), over the 29.0 um2 that the locked row `tbit_area` allows, and that row stays open in `signoff/pending`. The slice it tiles and the routed test block are described in `doc/slice.md`.
 
 The other planned cells are not built yet. Each one stands as a row in `signoff/pending`.
 
@@ -163,7 +164,7 @@ The clock-slew search in CI (`python -m adtally.characterize.clockslew`) ends at
 
 The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its D being Q_N inside the cell, so it has no setup or hold. Its clock-slew sweep (`python -m adtally.characterize.clockslew --cell adtally_tbit_1`) and its retention bench (rows `tbit_clock_slew_*` and `tbit_retention_*`) repeat the flip-flop's, with every rising edge toggling Q. Its datasheet also gives the transition of Q_N into the CLK pin of the next bit of a ripple counter.
 
-Q of both clocked cells is an inner node: the Z keepers MP10 and MN10 and the Q_N inverter take their gates from it. The load-on-Q bench (`python -m adtally.qload`, bench `q_load` and rows `dfrtn_*_load` and `tbit_*_load` of `signoff/adtally.toml`) puts 23.4, 64.8 and 180 fF on Q and holds each cell to the CLK and RESET_B min_pulse_width of its Liberty at the fastest slew, and holds CLK to Q_N with 23.4 fF on Q to the Q_N tables at 18.6 ps and 1 fF within the arcs check's 5 % or 2 ps. It reads the Liberty of sign-off's corner from the `[[corner]]` entries of that file. On today's cells every one of its rows fails at tt and ss, and `signoff/pending` gives the figures.
+The load-on-Q bench (`python -m adtally.qload`, bench `q_load` and rows `dfrtn_*_load` and `tbit_*_load` of `signoff/adtally.toml`) checks both clocked cells with a load on Q. With 23.4 fF, 64.8 fF and 180 fF on Q it gives one CLK high pulse and one RESET_B low pulse of the Liberty's min_pulse_width at the fastest slew and counts the loads that lose the write or the clear. It also holds CLK to Q_N with 23.4 fF on Q to the Q_N tables at 18.6 ps and 1 fF, within the arcs check's 5 % or 2 ps. It reads the Liberty of sign-off's corner from the `[[corner]]` entries of that file. In the `signoff run` at d74b051 no load lost a write or a clear at tt or ss, and the worst CLK to Q_N was 0.44 of that tolerance (312.8 ps against the table's 317.8 ps for Q_N of the flip-flop rising at ss).
 
 ### Datasheets
 

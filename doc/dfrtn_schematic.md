@@ -65,21 +65,21 @@ Two keepers hold the other value while RESET_B falls, and the reset devices over
 
 The bench `benches/dfrtn_proof.sp` takes a 1 and a 0, resets with CLK low and with CLK high, checks that the flip-flop stays cleared after RESET_B is released with CLK high, and holds each value for 1 ms with CLK stopped high and with CLK stopped low. D is held at the opposite value through every hold, and the time step is at most 1 us there. Each figure is the distance of Q and Q_N from the expected rails, in percent of the supply, and the sign-off limit is 10 %.
 
-The table comes from `signoff sim signoff/adtally.toml dfrtn_proof --schematic --at temp=-40,25,125`, and each figure is the worse of Q and Q_N.
+The table comes from `signoff sim signoff/adtally.toml dfrtn_proof --schematic --at temp=-40,25,125` at commit 3ff3fbe, and each figure is the worse of Q and Q_N.
 
 | Check | tt 1.20 V 25 C | ss 1.08 V -40 C | ss 1.08 V 125 C |
 |---|---|---|---|
 | capture 1 | 4.5e-06 % | 9.6e-08 % | 5.4e-05 % |
-| capture 0 | 8.5e-06 % | 6.4e-06 % | 5.0e-05 % |
-| reset, CLK low | 5.5e-06 % | 4.5e-07 % | 3.9e-05 % |
-| reset, CLK high | 2.5e-05 % | 6.1e-05 % | 1.5e-04 % |
-| released with CLK high | 4.6e-06 % | 3.5e-07 % | 3.7e-05 % |
-| hold 1 for 1 ms, CLK high | 0.0011 % | 0.0025 % | 0.00049 % |
-| hold 0 for 1 ms, CLK high | 0.00042 % | 0.0011 % | 0.0010 % |
-| hold 1 for 1 ms, CLK low | 0.0022 % | 0.0031 % | 0.0021 % |
-| hold 0 for 1 ms, CLK low | 0.00030 % | 0.0016 % | 0.00030 % |
-| capture 1 after the holds | 0.0037 % | 0.0028 % | 0.0040 % |
+| capture 0 | 5.2e-06 % | 3.1e-06 % | 4.3e-05 % |
+| reset, CLK low | 3.8e-06 % | 1.4e-07 % | 3.8e-05 % |
+| reset, CLK high | 1.4e-05 % | 3.1e-05 % | 9.0e-05 % |
+| released with CLK high | 3.3e-06 % | 1.0e-07 % | 3.6e-05 % |
+| hold 1 for 1 ms, CLK high | 0.00055 % | 0.00065 % | 0.00055 % |
+| hold 0 for 1 ms, CLK high | 0.00038 % | 0.0013 % | 0.00065 % |
+| hold 1 for 1 ms, CLK low | 0.0016 % | 0.0020 % | 0.0015 % |
+| hold 0 for 1 ms, CLK low | 0.00027 % | 0.00019 % | 9.7e-05 % |
+| capture 1 after the holds | 0.0047 % | 0.0030 % | 0.0056 % |
 
-The same run also covers tt at -40 C and 125 C and ss at 25 C, where the worst figure is 0.0045 %. In `signoff run` the bench is four rows of the specification (`dfrtn_capture`, `dfrtn_reset`, `dfrtn_hold` at each corner's own temperature, and `dfrtn_cold` at -40 C), judged on the extracted netlist. The tests in `tests/test_dfrtn_proof.py` run the deck against ideal stand-in flip-flops whose output levels sit just inside and just outside the limit.
+The same run also covers tt at -40 C and 125 C and ss at 25 C, where the worst figure is 0.0055 %. In `signoff run` the bench is four rows of the specification (`dfrtn_capture`, `dfrtn_reset`, `dfrtn_hold` at each corner's own temperature, and `dfrtn_cold` at -40 C), judged on the extracted netlist. The tests in `tests/test_dfrtn_proof.py` run the deck against ideal stand-in flip-flops whose output levels sit just inside and just outside the limit.
 
 Not covered here: the clock-slew sweep and the retention bench with counts (`plan:bench:clock_slew` and `plan:bench:retention` in `signoff/pending`), and the fast hot corner (ff, 1.32 V, 125 C).

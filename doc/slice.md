@@ -14,7 +14,7 @@ The target draws the cells if needed and then, through `block/route.sh`, writes 
 |---|---|
 | Site | `adtally_site`, 0.48 x 3.36 um |
 | Core origin | (3.36, 3.36) um, on both the Metal1 and the Metal2 grid |
-| Rows | 8 slice rows (bit 0 at the bottom), then one row with `inverter` and `flop` |
+| Rows | 8 slice rows (bit 0 at the bottom), then one row with `inverter`, `flop` and `keeper` |
 | Row contents | a tap at each end, the cells packed from the left, `adtally_fill_1` in every gap |
 | Tracks | Metal1 and Metal3 at y = 0.42 j, Metal2 and Metal4 at x = 0.24 + 0.48 i |
 | Signal routing | Metal2 to Metal4 |
@@ -25,13 +25,16 @@ The target draws the cells if needed and then, through `block/route.sh`, writes 
 
 ## Slice alone
 
-`make slice` places and routes the slice on its own with the same scripts as the block, from the netlist `block/adtally_slice.v`, and merges it into `build/slice/adtally_slice.gds`. Its pins are CLK and RESET_B at the bottom edge and Q0 to Q7 at the top, all on Metal2 tracks. Sign-off lists it as the block `adtally_slice` (`row = false`) with the hierarchical schematic `cells/adtally_slice.cdl`, eight `adtally_tbit_1` chained Q_N to CLK. The taps are left out of the schematic, because their ties are only wires to LVS. `signoff extract signoff/adtally.toml adtally_slice` writes its netlist with the wiring capacitance, 208 devices and 686 capacitors at 0ccad4b. The slice has no LEF of its own yet, because nothing places it as a macro.
+`make slice` places and routes the slice on its own with the same scripts as the block, from the netlist `block/adtally_slice.v`, and merges it into `build/slice/adtally_slice.gds`. Its pins are CLK and RESET_B at the bottom edge and Q0 to Q7 at the top, all on Metal2 tracks. Sign-off lists it as the block `adtally_slice` (`row = false`) with the hierarchical schematic `cells/adtally_slice.cdl`, eight `adtally_tbit_1` chained Q_N to CLK. The taps are left out of the schematic, because their ties are only wires to LVS. The schematic holds 224 transistors (8 x 28), and `signoff extract signoff/adtally.toml adtally_slice` writes the slice's netlist with the wiring capacitance. The slice has no LEF of its own yet, because nothing places it as a macro.
+
+The figures below come from `make slice` at commit 28de363.
 
 | Item | Value |
 |---|---|
-| Die | 17.76 x 33.60 um, the core with a 3.36 um margin on every side |
-| Core | 11.04 x 26.88 um, 8 rows of 23 sites (tap, bit, tap) |
-| Detailed routing | 0 violations, 6 s to 9 s wall on two threads |
+| Die | 18.24 x 33.60 um, the core with a 3.36 um margin on every side |
+| Core | 11.52 x 26.88 um, 8 rows of 24 sites (tap, bit, tap) |
+| Detailed routing | 7.3 s wall on two threads, 0 violations after 2 iterations (10 after the first) |
+| Whole route step of `make slice` | 7.8 s wall, 13.2 s CPU |
 
 ## Counting sequence
 
@@ -53,49 +56,51 @@ In the whole `signoff run` of `.ci/run` at 1d69bfd each slice fault took 177 s, 
 
 ## Slice area
 
-The kit's figures are the areas in its typical Liberty. The kit has no tap cell, so its slice is eight sg13g2_dfrbp_1 with eight sg13g2_inv_1 in its 3.78 um rows.
+The adtally row is the core of `make slice` at commit 28de363. The kit's figures are the areas in its typical Liberty. The kit has no tap cell, so its slice is eight sg13g2_dfrbp_1 with eight sg13g2_inv_1 in its 3.78 um rows.
 
 | Slice | Row | Row width | Height of 8 rows | Area of 8 rows |
 |---|---|---|---|---|
-| adtally, `adtally_tbit_1` of 19 sites | tap, bit, tap (23 sites) | 11.04 um | 26.88 um | 296.76 um2 |
+| adtally, `adtally_tbit_1` of 20 sites | tap, bit, tap (24 sites) | 11.52 um | 26.88 um | 309.66 um2 |
 | kit, sg13g2_dfrbp_1 and sg13g2_inv_1 | 52.6176 um2 and 5.4432 um2 | 15.36 um | 30.24 um | 464.49 um2 |
 
-The slice fits the default 55 um pitch. It takes 8 of the 16 rows (26.88 um of the 53.76 um that 16 rows take) and 11.04 um of the 55 um width, which leaves 8 rows for the hit-capture latch, its clear buffers and the bus drivers.
+The slice fits the default 55 um pitch. It takes 8 of the 16 rows (26.88 um of the 53.76 um that 16 rows take) and 11.52 um of the 55 um width, which leaves 8 rows for the hit-capture latch, its clear buffers and the bus drivers.
 
 ## Toggle bit area
 
-`adtally_tbit_1` is 19 sites wide, 30.64 um2 inside its outline, against the 29.0 um2 of the locked row `tbit_area`, which allows 17 sites (27.42 um2). Sign-off judges that row at the cell's GDS bounding box, which also holds the NWell 0.31 um above the VDD edge and the half of the VSS rail below the row, so the row reads 34.66 um2 for this cell and would read 31.0 um2 for a 17-site one. The row stays open in `signoff/pending`.
+`adtally_tbit_1` is 20 sites wide (9.60 x 3.36 um), 32.26 um2 inside its outline, against the 29.0 um2 of the locked row `tbit_area`, which allows 17 sites (27.42 um2). Sign-off judges that row at the cell's GDS bounding box, which also holds the NWell 0.31 um above the VDD edge and the half of the VSS rail below the row, so the row reads 36.48 um2 for this cell and would read 31.0 um2 for a 17-site one. A cell that the bounding box passes must be 15 sites or fewer. The row stays open in `signoff/pending`.
 
-This is the first attempt at the row. It draws the flip-flop's 26 devices in the flip-flop's column order, every gate column at the contacted pitch of 0.51 um, with the feedback from Q_N to the first stage on Metal2 along the second Metal1 track. The PMOS devices need at least three diffusion strips, because six of their nets end an odd number of devices, so that order needs 13 gate columns and 2 strip breaks. With the pSD margin of 0.18 um to each cell edge (rule pSD.c) this takes at least 8.31 um, more than the 8.16 um of 17 sites. The next attempt must change more than the layout. It can take the chain and a bus driver from one output of the stored node (the chain then counts down), share keepers between nodes, or put series devices at the uncontacted poly pitch with gate columns that carry different nets on their NMOS and PMOS halves. A cell that sign-off's bounding box passes must be 15 sites or fewer.
+The cell draws its 28 devices in the flip-flop's column order, in 16 gate columns at the contacted pitch of 0.51 um, with the feedback from Q_N to the first stage on Metal2 along the second Metal1 track. The NMOS devices lie in three diffusion strips and the PMOS devices in four, the last of which holds only MP12 and MP13. The PMOS row therefore spans 17 contacted pitches (14 devices and 3 breaks), which with the pSD margin of 0.18 um to each cell edge (rule pSD.c) take 9.33 um, more than the 9.12 um of 19 sites. The QI inverter (MP14, MN14) costs that site, because without its column the same order spans 16 pitches and takes 8.82 um.
+
+A 17-site cell is 8.16 um wide, which leaves room for 14 contacted pitches with the same margins. The 14 PMOS devices need at least three strips, because six of their nets (XX, YY, Z, QI, Q and Q_N) end an odd number of devices, and therefore at least 16 pitches (8.82 um). Placing MP1 with MP2 and MP10 with MP11 at the uncontacted poly pitch of 0.31 um saves only 0.40 um of the 0.66 um needed. A 17-site cell must therefore also drop PMOS devices, for example by sharing keepers between nodes.
 
 ## Routed block
 
-The figures below come from `make block` at commit 9bb1f86.
+The figures below come from `make block` at commit 28de363. The keeper (`adtally_buskeep_1`) sits beside the flip-flop, on a block pin of its own (`KEEP_Z`).
 
 | Item | Value |
 |---|---|
-| Die | 19.20 x 36.96 um (709.6 um2) |
-| Core | 12.48 x 30.24 um, 9 rows of 26 sites |
-| Instances | 10 cells, 18 taps and 24 fills |
+| Die | 21.60 x 36.96 um (798.3 um2) |
+| Core | 14.88 x 30.24 um, 9 rows of 31 sites |
+| Instances | 11 cells, 18 taps and 56 fills |
 | Empty sites after filling | 0 in every row |
 | Rails with a via to their strap | 10 of 10 |
-| Detailed routing | 7.6 s wall, 0 violations after 5 iterations (18 after the first) |
-| Whole route step of `make block` | 7.9 s wall, 12.9 s CPU |
+| Detailed routing | 10.4 s wall, 0 violations after 3 iterations (12 after the first) |
+| Whole route step of `make block` | 10.9 s wall, 17.8 s CPU |
 
-`signoff run signoff/adtally.toml --only routed -v` at the same commit found no DRC violation in the merged GDS, matched 236 devices in LVS and judged the placed toggle bit, flip-flop, inverter, tap and fill as now drawn. It also reported `adtally_buskeep_1`, which had no layout then. The block now places one keeper beside the flip-flop, on a block pin of its own (`KEEP_Z`), in a core of 30 sites per row, and the same check then matched 240 devices with no DRC violation.
+The block's netlist holds 258 transistors: eight toggle bits and the flip-flop at 28 each, the keeper at 4 and the inverter at 2. `signoff run signoff/adtally.toml` at d74b051 passed all 8 items of the routed check on this block, so the block places every row cell as now drawn and its merged GDS passes DRC and LVS.
 
 ## Carry wires
 
-Each bit's Q_N drives the next bit's CLK through a routed wire. `python -m adtally.wires`, run by `make block` after OpenRCX has extracted the block with the kit platform's rules, lists the load of each wire beside its routed length times the technology LEF's capacitance per um. At 9bb1f86:
+Each bit's Q_N drives the next bit's CLK through a routed wire. `python -m adtally.wires`, run by `make block` after OpenRCX has extracted the block with the kit platform's rules, lists the load of each wire beside its routed length times the technology LEF's capacitance per um. The run of `make block` at 28de363 gave:
 
 | Net | Length (um) | LEF estimate (fF) | OpenRCX (fF) |
 |---|---|---|---|
-| q_n[0] | 6.78 | 0.62 | 0.92 |
-| q_n[1] | 1.74 | 0.16 | 0.28 |
-| q_n[2] | 7.74 | 0.71 | 1.23 |
+| q_n[0] | 9.26 | 0.86 | 1.04 |
+| q_n[1] | 1.26 | 0.12 | 0.14 |
+| q_n[2] | 9.25 | 0.86 | 1.06 |
 | q_n[3] | 1.26 | 0.12 | 0.14 |
-| q_n[4] | 6.78 | 0.62 | 1.05 |
-| q_n[5] | 1.74 | 0.16 | 0.24 |
-| q_n[6] | 7.14 | 0.66 | 1.10 |
+| q_n[4] | 9.26 | 0.86 | 1.06 |
+| q_n[5] | 1.26 | 0.12 | 0.14 |
+| q_n[6] | 9.26 | 0.86 | 1.07 |
 
-OpenRCX adds the coupling to the neighbouring wires, which the LEF estimate leaves out, so it reads up to twice as high. The largest carry wire, 1.23 fF, is well under the 5 fF of wire that the toggle bit's datasheet assumes when it gives Q_N's transition into the next bit (107 ps at most at tt and 164 ps at ss, against the CLK max_transition of 1.263 ns).
+OpenRCX adds the coupling to the neighbouring wires, which the LEF estimate leaves out, so it reads up to 25 % higher. The largest carry wire, 1.07 fF on q_n[6], is well under the 5 fF of wire that the toggle bit's datasheet assumes when it gives Q_N's transition into the next bit (111 ps at most at tt and 171 ps at ss, against the CLK max_transition of 1.263 ns).

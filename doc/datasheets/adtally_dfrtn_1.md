@@ -66,11 +66,11 @@ Internal energy per event in fJ, at the fastest input slew and, for an output ev
 | D falls | none | 18.6 | n/a | 3.72 | 2.98 |
 | RESET_B rises | none | 18.6 | n/a | -2.93 | -2.31 |
 | RESET_B falls | none | 18.6 | n/a | 2.91 | 2.31 |
-| Q rises | CLK | 18.6 | 1 | 9.33 | 7.61 |
+| Q rises | CLK | 18.6 | 1 | 9.34 | 7.61 |
 | Q falls | CLK | 18.6 | 1 | 12.2 | 9.90 |
 | Q falls | RESET_B | 18.6 | 1 | 59.0 | 44.9 |
 | Q_N rises | CLK | 18.6 | 1 | 12.2 | 9.90 |
-| Q_N falls | CLK | 18.6 | 1 | 9.33 | 7.61 |
+| Q_N falls | CLK | 18.6 | 1 | 9.34 | 7.61 |
 | Q_N rises | RESET_B | 18.6 | 1 | 59.0 | 44.9 |
 
 Leakage in pW, the mean over the states of the Liberty entry and its range, from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, written by `python -m adtally.characterize`:
@@ -110,7 +110,7 @@ The cell keeps toggling correctly with one slow CLK edge up to the limit below, 
 
 The shortest limit is at least 2.530 ns, for a slow CLK rise at tt (1.20 V, 25 C). Both Liberty files give CLK a max_transition of 1.263 ns, the slowest slew of the characterised tables, because timing tools would have to extrapolate the tables beyond it. You must keep the CLK slew below it at every corner.
 
-For slower edges, the study `studies/clock_slew/adtally_dfrtn_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 3ff3fbe, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
+For slower edges, the study `studies/clock_slew/adtally_dfrtn_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 746f738, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
 
 | Condition | CLK rise (ns) | CLK fall (ns) |
 |---|---|---|
@@ -127,12 +127,12 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 | Arc | Figure | Corner | 18.6 ps, 1 fF | 18.6 ps, 23.4 fF | 96.6 ps, 1 fF | 96.6 ps, 23.4 fF |
 |---|---|---|---|---|---|---|
 | CLK rise to Q | rise delay | tt | 100 / 158 | 217 / 223 | 132 / 192 | 248 / 257 |
-| CLK rise to Q | rise delay | ss | 164 / 250 | 348 / 351 | 196 / 285 | 380 / 387 |
+| CLK rise to Q | rise delay | ss | 164 / 250 | 348 / 351 | 196 / 285 | 381 / 387 |
 | CLK rise to Q | rise transition | tt | 30.8 / 19.9 | 167 / 103 | 30.7 / 20.3 | 167 / 103 |
 | CLK rise to Q | rise transition | ss | 49.1 / 30.5 | 260 / 160 | 49.2 / 30.6 | 260 / 160 |
 | CLK rise to Q | fall delay | tt | 140 / 158 | 206 / 212 | 172 / 192 | 238 / 246 |
 | CLK rise to Q | fall delay | ss | 225 / 255 | 332 / 344 | 258 / 290 | 366 / 379 |
-| CLK rise to Q | fall transition | tt | 19.5 / 16.7 | 85.6 / 78.6 | 19.7 / 16.7 | 85.7 / 78.6 |
+| CLK rise to Q | fall transition | tt | 19.5 / 16.7 | 85.6 / 78.6 | 19.7 / 16.7 | 85.8 / 78.6 |
 | CLK rise to Q | fall transition | ss | 30.4 / 26.1 | 140 / 130 | 30.5 / 26.0 | 140 / 130 |
 | RESET_B to Q (clear) | fall delay | tt | 254 / 241 | 317 / 294 | 298 / 275 | 360 / 328 |
 | RESET_B to Q (clear) | fall delay | ss | 379 / 385 | 482 / 474 | 420 / 421 | 523 / 510 |
@@ -172,11 +172,11 @@ Internal energy per event, adtally_dfrtn_1 first, in fJ from the same files, at 
 | D falls | none | 18.6 | n/a | 3.72 / 8.42 | 2.98 / 6.86 |
 | RESET_B rises | none | 18.6 | n/a | -2.93 / -3.92 | -2.31 / -3.10 |
 | RESET_B falls | none | 18.6 | n/a | 2.91 / 3.93 | 2.31 / 3.16 |
-| Q rises | CLK | 18.6 | 1 | 9.33 / 25.4 | 7.61 / 20.6 |
+| Q rises | CLK | 18.6 | 1 | 9.34 / 25.4 | 7.61 / 20.6 |
 | Q falls | CLK | 18.6 | 1 | 12.2 / 27.1 | 9.90 / 21.9 |
 | Q falls | RESET_B | 18.6 | 1 | 59.0 / 33.6 | 44.9 / 27.0 |
 | Q_N rises | CLK | 18.6 | 1 | 12.2 / 27.1 | 9.90 / 21.9 |
-| Q_N falls | CLK | 18.6 | 1 | 9.33 / 25.4 | 7.61 / 20.6 |
+| Q_N falls | CLK | 18.6 | 1 | 9.34 / 25.4 | 7.61 / 20.6 |
 | Q_N rises | RESET_B | 18.6 | 1 | 59.0 / 33.6 | 44.9 / 27.0 |
 
 adtally_dfrtn_1 is 9.60 x 3.36 um (32.26 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`), so adtally_dfrtn_1 takes 61 % of its area.

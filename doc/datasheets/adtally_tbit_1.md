@@ -11,7 +11,7 @@ The cell is 9.60 um wide (20 sites) and 3.36 um high, 32.26 um2, from `build/lef
 
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) | Limits |
 |---|---|---|---|---|
-| CLK | input, clock | 4.57 | 4.45 | max transition 1.263 ns |
+| CLK | input, clock | 4.62 | 4.49 | max transition 1.263 ns |
 | RESET_B | input | 3.35 | 3.26 | none |
 | Q | output | n/a | n/a | max load 180 fF |
 | Q_N | output | n/a | n/a | max load 180 fF |
@@ -29,7 +29,7 @@ At an input slew of 18.6 ps, in ps:
 | Arc | Figure | Corner | 1 fF | 23.4 fF | 64.8 fF | 180 fF |
 |---|---|---|---|---|---|---|
 | CLK rise to Q | rise delay | tt | 101 | 217 | 406 | 928 |
-| CLK rise to Q | rise delay | ss | 164 | 349 | 644 | 1462 |
+| CLK rise to Q | rise delay | ss | 165 | 349 | 644 | 1462 |
 | CLK rise to Q | rise transition | tt | 30.8 | 168 | 436 | 1190 |
 | CLK rise to Q | rise transition | ss | 49.1 | 261 | 675 | 1843 |
 | CLK rise to Q | fall delay | tt | 141 | 207 | 300 | 552 |
@@ -43,14 +43,14 @@ At an input slew of 18.6 ps, in ps:
 | CLK rise to Q_N | rise delay | tt | 227 | 355 | 586 | 1227 |
 | CLK rise to Q_N | rise delay | ss | 366 | 568 | 931 | 1939 |
 | CLK rise to Q_N | rise transition | tt | 43.3 | 220 | 551 | 1472 |
-| CLK rise to Q_N | rise transition | ss | 67.5 | 342 | 857 | 2289 |
-| CLK rise to Q_N | fall delay | tt | 187 | 283 | 449 | 910 |
+| CLK rise to Q_N | rise transition | ss | 67.5 | 343 | 857 | 2289 |
+| CLK rise to Q_N | fall delay | tt | 187 | 283 | 450 | 910 |
 | CLK rise to Q_N | fall delay | ss | 306 | 466 | 748 | 1527 |
-| CLK rise to Q_N | fall transition | tt | 40.4 | 157 | 382 | 1009 |
+| CLK rise to Q_N | fall transition | tt | 40.5 | 157 | 382 | 1009 |
 | CLK rise to Q_N | fall transition | ss | 65.1 | 263 | 641 | 1694 |
 | RESET_B to Q_N (preset) | rise delay | tt | 315 | 444 | 675 | 1315 |
 | RESET_B to Q_N (preset) | rise delay | ss | 484 | 687 | 1050 | 2056 |
-| RESET_B to Q_N (preset) | rise transition | tt | 42.4 | 220 | 551 | 1472 |
+| RESET_B to Q_N (preset) | rise transition | tt | 42.5 | 220 | 551 | 1472 |
 | RESET_B to Q_N (preset) | rise transition | ss | 66.3 | 342 | 857 | 2289 |
 
 ## Power
@@ -59,8 +59,8 @@ Internal energy per event in fJ, at the fastest input slew and, for an output ev
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | 1.33 | 1.21 |
-| CLK falls | none | 18.6 | n/a | 6.93 | 5.53 |
+| CLK rises | none | 18.6 | n/a | 1.31 | 1.20 |
+| CLK falls | none | 18.6 | n/a | 6.94 | 5.53 |
 | RESET_B rises | none | 18.6 | n/a | 6.10 | 4.93 |
 | RESET_B falls | none | 18.6 | n/a | 8.52 | 6.87 |
 | Q rises | CLK | 18.6 | 1 | 12.6 | 10.3 |
@@ -103,7 +103,7 @@ The cell keeps toggling correctly with one slow CLK edge up to the limit below, 
 
 The shortest limit is at least 2.530 ns, for a slow CLK rise at tt (1.20 V, 25 C). Both Liberty files give CLK a max_transition of 1.263 ns, the slowest slew of the characterised tables, because timing tools would have to extrapolate the tables beyond it. You must keep the CLK slew below it at every corner.
 
-For slower edges, the study `studies/clock_slew/adtally_tbit_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 3ff3fbe, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
+For slower edges, the study `studies/clock_slew/adtally_tbit_1.json` runs the same search from 0.05 ns to 20 ns on the same extracted netlist. It was run at commit 746f738, and `make clockslew-study` renews it. An entry marked at least passed at the slow end of the search (20 ns), so the real limit lies beyond it.
 
 | Condition | CLK rise (ns) | CLK fall (ns) |
 |---|---|---|
@@ -119,8 +119,8 @@ In a ripple counter Q_N of one bit clocks CLK of the next, so its edges must sta
 
 | Corner | Load (fF) | Q_N rise (ps) | Q_N fall (ps) | CLK max_transition (ps) | Slower edge of the limit |
 |---|---|---|---|---|---|
-| tt (1.20 V, 25 C) | 9.57 | 111 | 85.2 | 1263 | 9 % |
-| ss (1.08 V, 125 C) | 9.45 | 171 | 140 | 1263 | 14 % |
+| tt (1.20 V, 25 C) | 9.62 | 111 | 85.4 | 1263 | 9 % |
+| ss (1.08 V, 125 C) | 9.49 | 172 | 140 | 1263 | 14 % |
 
 ## Comparison with sg13g2_dfrbp_1
 
@@ -129,7 +129,7 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 | Arc | Figure | Corner | 18.6 ps, 1 fF | 18.6 ps, 23.4 fF | 96.6 ps, 1 fF | 96.6 ps, 23.4 fF |
 |---|---|---|---|---|---|---|
 | CLK rise to Q | rise delay | tt | 101 / 158 | 217 / 223 | 132 / 192 | 249 / 257 |
-| CLK rise to Q | rise delay | ss | 164 / 250 | 349 / 351 | 197 / 285 | 381 / 387 |
+| CLK rise to Q | rise delay | ss | 165 / 250 | 349 / 351 | 197 / 285 | 381 / 387 |
 | CLK rise to Q | rise transition | tt | 30.8 / 19.9 | 168 / 103 | 30.7 / 20.3 | 168 / 103 |
 | CLK rise to Q | rise transition | ss | 49.1 / 30.5 | 261 / 160 | 49.2 / 30.6 | 261 / 160 |
 | CLK rise to Q | fall delay | tt | 141 / 158 | 207 / 212 | 174 / 192 | 240 / 246 |
@@ -143,21 +143,21 @@ The kit figures are from the same decks on the kit cell's netlist extracted by `
 | CLK rise to Q_N | rise delay | tt | 227 / 126 | 355 / 206 | 260 / 160 | 388 / 240 |
 | CLK rise to Q_N | rise delay | ss | 366 / 202 | 568 / 328 | 400 / 238 | 602 / 363 |
 | CLK rise to Q_N | rise transition | tt | 43.3 / 26.0 | 220 / 111 | 43.3 / 26.0 | 220 / 111 |
-| CLK rise to Q_N | rise transition | ss | 67.5 / 41.4 | 342 / 173 | 67.5 / 41.3 | 342 / 173 |
+| CLK rise to Q_N | rise transition | ss | 67.5 / 41.4 | 343 / 173 | 67.6 / 41.3 | 343 / 173 |
 | CLK rise to Q_N | fall delay | tt | 187 / 121 | 283 / 207 | 218 / 155 | 314 / 241 |
-| CLK rise to Q_N | fall delay | ss | 306 / 191 | 466 / 328 | 338 / 226 | 498 / 363 |
-| CLK rise to Q_N | fall transition | tt | 40.4 / 30.4 | 157 / 102 | 40.5 / 30.3 | 157 / 102 |
+| CLK rise to Q_N | fall delay | ss | 306 / 191 | 466 / 328 | 338 / 226 | 499 / 363 |
+| CLK rise to Q_N | fall transition | tt | 40.5 / 30.4 | 157 / 102 | 40.5 / 30.3 | 157 / 102 |
 | CLK rise to Q_N | fall transition | ss | 65.1 / 48.3 | 263 / 165 | 65.1 / 48.4 | 263 / 165 |
 | RESET_B to Q_N (preset) | rise delay | tt | 315 / 209 | 444 / 286 | 361 / 243 | 489 / 321 |
 | RESET_B to Q_N (preset) | rise delay | ss | 484 / 335 | 687 / 456 | 527 / 371 | 730 / 492 |
-| RESET_B to Q_N (preset) | rise transition | tt | 42.4 / 26.4 | 220 / 110 | 42.5 / 26.4 | 220 / 110 |
+| RESET_B to Q_N (preset) | rise transition | tt | 42.5 / 26.4 | 220 / 110 | 42.5 / 26.4 | 220 / 110 |
 | RESET_B to Q_N (preset) | rise transition | ss | 66.3 / 41.3 | 342 / 170 | 66.3 / 41.3 | 342 / 170 |
 
 Input capacitance and leakage, adtally_tbit_1 first, from the same files:
 
 | Figure | tt | ss |
 |---|---|---|
-| CLK capacitance (fF) | 4.57 / 3.31 | 4.45 / 3.20 |
+| CLK capacitance (fF) | 4.62 / 3.31 | 4.49 / 3.20 |
 | RESET_B capacitance (fF) | 3.35 / 5.71 | 3.26 / 5.56 |
 | leakage mean (pW) | 313 / 508 | 1457 / 2595 |
 | leakage least (pW) | 251 / 432 | 1020 / 2139 |
@@ -169,8 +169,8 @@ Internal energy per event, adtally_tbit_1 first, in fJ from the same files, at t
 
 | Event | Related pin | Slew (ps) | Load (fF) | tt (fJ) | ss (fJ) |
 |---|---|---|---|---|---|
-| CLK rises | none | 18.6 | n/a | 1.33 / 9.33 | 1.21 / 7.64 |
-| CLK falls | none | 18.6 | n/a | 6.93 / 13.0 | 5.53 / 10.5 |
+| CLK rises | none | 18.6 | n/a | 1.31 / 9.33 | 1.20 / 7.64 |
+| CLK falls | none | 18.6 | n/a | 6.94 / 13.0 | 5.53 / 10.5 |
 | RESET_B rises | none | 18.6 | n/a | 6.10 / -3.92 | 4.93 / -3.10 |
 | RESET_B falls | none | 18.6 | n/a | 8.52 / 3.93 | 6.87 / 3.16 |
 | Q rises | CLK | 18.6 | 1 | 12.6 / 25.4 | 10.3 / 20.6 |
@@ -191,7 +191,7 @@ A count is a rising CLK edge that toggles Q and the falling edge after it. The t
 | count that sets Q | 22.3 / 55.6 | 18.0 / 44.9 |
 | count that clears Q | 34.6 / 60.6 | 27.8 / 49.0 |
 | mean | 28.5 / 58.1 | 22.9 / 47.0 |
-| CLK pin, C V2 | 6.58 / 4.77 | 5.19 / 3.73 |
-| mean with the CLK pin | 35.1 / 62.8 | 28.1 / 50.7 |
+| CLK pin, C V2 | 6.65 / 4.77 | 5.24 / 3.73 |
+| mean with the CLK pin | 35.1 / 62.8 | 28.2 / 50.7 |
 
 adtally_tbit_1 is 9.60 x 3.36 um (32.26 um2). sg13g2_dfrbp_1 is 13.92 x 3.78 um (52.62 um2, from the kit's `sg13g2_stdcell.lef`). It needs sg13g2_inv_1 (5.44 um2) beside it for the same job, 58.06 um2 together, and adtally_tbit_1 takes 56 % of that area.
