@@ -119,9 +119,9 @@ def test_committed_liberty_figures():
     path, top = qload.cell_library(paths, "adtally_dfrtn_1")
     widths, delays = qload.figures_of(path, top, "adtally_dfrtn_1")
     print(widths, delays)
-    assert widths["CLK"] == pytest.approx((0.0186, 0.0989453))
-    assert widths["RESET_B"] == pytest.approx((0.0186, 0.2575))
-    assert delays == pytest.approx({"rise": 0.172458, "fall": 0.140566})
+    assert widths["CLK"] == pytest.approx((0.0186, 0.0950781))
+    assert widths["RESET_B"] == pytest.approx((0.0186, 0.253633))
+    assert delays == pytest.approx({"rise": 0.19672, "fall": 0.158217})
 
 
 def crossings(pwl, level):

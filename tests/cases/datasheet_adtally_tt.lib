@@ -142,7 +142,7 @@ library (adtally_tt_1p20V_25C) {
     cell_leakage_power : 0;
   }
   cell (adtally_dfrtn_1) {
-    area : 30.6432;
+    area : 32.256;
     cell_footprint : "dfrtn";
     cell_leakage_power : 6316.4;
     leakage_power () {

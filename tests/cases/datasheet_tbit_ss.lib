@@ -49,7 +49,7 @@ library (adtally_ss_1p08V_125C) {
     variable_1 : input_transition_time;
   }
   cell (adtally_tbit_1) {
-    area : 30.6432;
+    area : 32.256;
     cell_footprint : "tbit";
     cell_leakage_power : 1283.94;
     leakage_power () {

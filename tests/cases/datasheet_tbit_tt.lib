@@ -49,7 +49,7 @@ library (adtally_tt_1p20V_25C) {
     variable_1 : input_transition_time;
   }
   cell (adtally_tbit_1) {
-    area : 30.6432;
+    area : 32.256;
     cell_footprint : "tbit";
     cell_leakage_power : 280.02;
     leakage_power () {

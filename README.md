@@ -107,7 +107,7 @@ The driver is a block of 65 sites by three rows (31.20 x 10.08 um), with its MOS
 
 The keeper is 4 sites wide (6.45 um2). Its recipe turns the weak feedback pair MP2/MN2 through 90 degrees into one column, so MN2's 0.5 um gate runs along y below the well edge, and joins ZI to that gate with a poly run under the sense inverter. Z is a Metal1 bar on the pin track at y = 1.68 um, where OpenROAD finds on-grid access at (0.24, 1.68) and (0.72, 1.68) in every orientation. The routed block places one keeper beside the flip-flop on a pin of its own, and its Liberty and Verilog come with the driver's.
 
-The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.3 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 101 ps from CLK to Q rising and 141 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`). A whole count (the rising CLK edge that toggles Q and the falling edge after it) draws 28.5 fJ from VDD at tt, against 58.1 fJ for sg13g2_dfrbp_1 with D tied to Q_N, with 1 fF on each output (the run of `make lib` at 3ff3fbe in `doc/characterisation.md`).
+The toggle counter bit is the flip-flop with D tied to Q_N inside the cell, so Q toggles on each rising CLK and RESET_B clears it at either clock level. Its schematic is `cells/adtally_tbit_1.cdl`, and its recipe draws the flip-flop's gate columns with the feedback from Q_N to the first stage on Metal2. Its three CLK gates are joined on poly, so no clock wire runs beside that feedback, and in the retention bench (row `tbit_retention_hold`) Q_N moves by at most 3.5 % of the supply at a clock edge, at ss and 125 C. In a ripple counter Q_N of each bit clocks the next, so the count goes up. At tt, with an 18.6 ps CLK slew and 1 fF on Q, its Liberty gives 101 ps from CLK to Q rising and 141 ps falling, against 158 ps and 158 ps for sg13g2_dfrbp_1 on the same decks (`doc/datasheets/adtally_tbit_1.md`). A whole count (the rising CLK edge that toggles Q and the falling edge after it) draws 28.5 fJ from VDD at tt, against 58.1 fJ for sg13g2_dfrbp_1 with D tied to Q_N, with 1 fF on each output (the run of `make lib` at 746f738 in `doc/characterisation.md`).
 
 | Pin | On-grid access points of `adtally_tbit_1` |
 |---|---|
@@ -164,7 +164,7 @@ The clock-slew search in CI (`python -m adtally.characterize.clockslew`) ends at
 
 The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its D being Q_N inside the cell, so it has no setup or hold. Its clock-slew sweep (`python -m adtally.characterize.clockslew --cell adtally_tbit_1`) and its retention bench (rows `tbit_clock_slew_*` and `tbit_retention_*`) repeat the flip-flop's, with every rising edge toggling Q. Its datasheet also gives the transition of Q_N into the CLK pin of the next bit of a ripple counter.
 
-The load-on-Q bench (`python -m adtally.qload`, bench `q_load` and rows `dfrtn_*_load` and `tbit_*_load` of `signoff/adtally.toml`) checks both clocked cells with a load on Q. With 23.4 fF, 64.8 fF and 180 fF on Q it gives one CLK high pulse and one RESET_B low pulse of the Liberty's min_pulse_width at the fastest slew and counts the loads that lose the write or the clear. It also holds CLK to Q_N with 23.4 fF on Q to the Q_N tables at 18.6 ps and 1 fF, within the arcs check's 5 % or 2 ps. It reads the Liberty of sign-off's corner from the `[[corner]]` entries of that file. In the `signoff run` at d74b051 no load lost a write or a clear at tt or ss, and the worst CLK to Q_N was 0.44 of that tolerance (312.8 ps against the table's 317.8 ps for Q_N of the flip-flop rising at ss).
+The load-on-Q bench (`python -m adtally.qload`, bench `q_load` and rows `dfrtn_*_load` and `tbit_*_load` of `signoff/adtally.toml`) checks both clocked cells with a load on Q. With 23.4 fF, 64.8 fF and 180 fF on Q it gives one CLK high pulse and one RESET_B low pulse of the Liberty's min_pulse_width at the fastest slew and counts the loads that lose the write or the clear. It also holds CLK to Q_N with 23.4 fF on Q to the Q_N tables at 18.6 ps and 1 fF, within the arcs check's 5 % or 2 ps. It reads the Liberty of sign-off's corner from the `[[corner]]` entries of that file. In the `signoff run` at a2bdfb7 no load lost a write or a clear at tt or ss, and the worst CLK to Q_N was 0.44 of that tolerance (312.8 ps against the table's 317.8 ps for Q_N of the flip-flop rising at ss).
 
 ### Datasheets
 

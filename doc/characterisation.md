@@ -20,7 +20,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Setup, hold, recovery, removal | bracketed search on a 2 x 2 grid of slews, to the resolution of an 8-step bisection over the same range; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
 
-The corners of the grid, and not one point, choose the side states that are run at every point, because a side state that is the slowest at one corner need not be at another. For the flip-flop, CLK and D high is the slowest at every point at tt and ss, for the clear of Q and the preset of Q_N alike, so it runs alone for both. At tt and 18.6 ps the clear of Q took 254.5 ps with CLK and D high at 1 fF, against 154.1 ps with CLK low, and 661.0 ps at 0.18 pF, against 583.5 ps with CLK low. The toggle bit's clear and preset are likewise slowest with CLK high at every point. These figures come from the clear decks of `adtally.characterize.flop`, run for every side state at all 16 grid points on the netlists in `build/extracted/` at commit d74b051, and at the slowest side state they equal the Liberty's tables. Every clear transient runs 0.1 ns (scaled by the corner) past the settling rule of the delay decks, because with CLK high Z rises against the third stage until XX has cut it off, and Q_N follows two stages later through QI.
+The corners of the grid, and not one point, choose the side states that are run at every point, because a side state that is the slowest at one corner need not be at another. For the flip-flop, CLK and D high is the slowest at every point at tt and ss, for the clear of Q and the preset of Q_N alike, so it runs alone for both. At tt and 18.6 ps the clear of Q took 254.5 ps with CLK and D high at 1 fF, against 154.1 ps with CLK low, and 661.0 ps at 0.18 pF, against 583.5 ps with CLK low. The toggle bit's clear and preset are likewise slowest with CLK high at every point. These figures come from the clear decks of `adtally.characterize.flop`, run for every side state at all 16 grid points on the netlists in `build/extracted/` at commit a2bdfb7, whose cells are those of 746f738, and at the slowest side state they equal the Liberty's tables. Every clear transient runs 0.1 ns (scaled by the corner) past the settling rule of the delay decks, because with CLK high Z rises against the third stage until XX has cut it off, and Q_N follows two stages later through QI.
 
 ## Constraint searches
 
@@ -44,33 +44,33 @@ The search to 20 ns is kept as a study outside CI. You run it with
 
 and it writes `studies/clock_slew/CELL.json`, the same record plus the commit, whether the tree was clean, the command and the SHA-256 digest of the swept netlist `build/extracted/CELL.spice`. The records are generated, so you commit them as written and never edit them. `tests/test_clockslew_study.py` fails when an extracted netlist no longer matches the digest of its study, so you must rerun the study and commit the new records whenever a clocked cell changes. The datasheets print the CI limits and cite the study, with its commit, for slower edges.
 
-Both cells pass at the slow end of each search for both edges at all five conditions. The study was run at commit 3ff3fbe from a clean tree on 2 workers, and the CI search by `make lib` at the same commit on 6 workers and the same netlists. The CPU seconds are those of ngspice. The 20 ns search at commit c57cfeb, on 4 workers and the cells of that commit, is the CI search that the 2.53 ns one replaced.
+Both cells pass at the slow end of each search for both edges at all five conditions. The study was run at commit 746f738 from a clean tree on 2 workers, and the CI search by `make lib` at the same commit on 6 workers and the same netlists. The CPU seconds are those of ngspice. The 20 ns search at commit c57cfeb, on 4 workers and the cells of that commit, is the CI search that the 2.53 ns one replaced.
 
 | Cell | Search | Every limit (ns) | Runs | ngspice CPU (s) |
 |---|---|---|---|---|
-| adtally_dfrtn_1 | CI, to 2.53 ns, at 3ff3fbe | at least 2.53 | 20 | 83.9 |
-| adtally_dfrtn_1 | study, to 20 ns, at 3ff3fbe | at least 20 | 20 | 219.7 |
+| adtally_dfrtn_1 | CI, to 2.53 ns, at 746f738 | at least 2.53 | 20 | 83.4 |
+| adtally_dfrtn_1 | study, to 20 ns, at 746f738 | at least 20 | 20 | 189.1 |
 | adtally_dfrtn_1 | former CI, to 20 ns, at c57cfeb | at least 20 | 20 | 178.6 |
-| adtally_tbit_1 | CI, to 2.53 ns, at 3ff3fbe | at least 2.53 | 20 | 84.2 |
-| adtally_tbit_1 | study, to 20 ns, at 3ff3fbe | at least 20 | 20 | 209.7 |
+| adtally_tbit_1 | CI, to 2.53 ns, at 746f738 | at least 2.53 | 20 | 82.1 |
+| adtally_tbit_1 | study, to 20 ns, at 746f738 | at least 20 | 20 | 160.0 |
 | adtally_tbit_1 | former CI, to 20 ns, at c57cfeb | at least 20 | 20 | 177.6 |
 
-Every search here ends after its two end runs, so its time follows the length of the slow edge. The runs at 0.05 ns take 35 % to 36 % of the CI search.
+Every search here ends after its two end runs, so its time follows the length of the slow edge. The runs at 0.05 ns take 34 % to 37 % of the CI search.
 
 ## Energy per count
 
 The internal energy tables give each event alone, and the toggle bit's CLK energies are measured with RESET_B low, so they cannot be added up to the energy of counting. `python -m adtally.characterize.count` therefore simulates whole counts. It runs the extracted `adtally_tbit_1` and `sg13g2_dfrbp_1` with D tied to Q_N outside the cell, each with 1 fF on Q and on Q_N, at tt and ss. RESET_B rises at 0.2 ns with CLK low, and two counts follow with 18.6 ps CLK edges and a period of 3 ns. The current of the VDD source is integrated from 10 ps before a rising CLK ramp starts to 10 ps before the next one starts, so each window holds the rising edge that toggles Q and the falling edge after it. The first count sets Q and the second clears it. A run stops with an error when Q or Q_N is more than 10 % of the supply from its expected rail at the start of a window, just before its falling edge or at its end.
 
-The figure is the whole energy drawn from VDD, loads included, so each count holds the C V2 of the 1 fF output that rises in it (1.44 fJ at tt). The charge of the CLK pin comes from the clock's driver and is not included. Each cell gets its own record, `build/count_energy/CELL.json`, with both corners, each count and their mean, the netlist's SHA-256 digest and the command, and `make lib` writes them after the kit cells. The run of `make lib` at commit 3ff3fbe (`--workers 6`) gave these figures in 6.0 CPU seconds of ngspice:
+The figure is the whole energy drawn from VDD, loads included, so each count holds the C V2 of the 1 fF output that rises in it (1.44 fJ at tt). The charge of the CLK pin comes from the clock's driver and is not included. Each cell gets its own record, `build/count_energy/CELL.json`, with both corners, each count and their mean, the netlist's SHA-256 digest and the command, and `make lib` writes them after the kit cells. The run of `make lib` at commit 746f738 (`--workers 6`) gave these figures in 5.8 CPU seconds of ngspice:
 
 | Cell | Corner | Count that sets Q (fJ) | Count that clears Q (fJ) | Mean (fJ) |
 |---|---|---|---|---|
-| adtally_tbit_1 | tt | 22.34 | 34.61 | 28.48 |
-| adtally_tbit_1 | ss | 18.03 | 27.80 | 22.91 |
+| adtally_tbit_1 | tt | 22.34 | 34.62 | 28.48 |
+| adtally_tbit_1 | ss | 18.03 | 27.80 | 22.92 |
 | sg13g2_dfrbp_1 | tt | 55.55 | 60.59 | 58.07 |
 | sg13g2_dfrbp_1 | ss | 44.88 | 49.03 | 46.95 |
 
-The test `test_energy_per_count_against_a_second_simulation` simulates the extracted toggle bit again at tt with its own deck, a PULSE clock of 4 ns period, and integrates the supply current over two whole counts and over each count. The counts of `adtally.characterize.count` must agree with them within 10 %, both summed and one by one. The single counts are needed because in a steady count every window of two periods holds the same four edges, so only a single count shows a window that opens on the falling edge instead of the rising one. In a run of the test at commit d74b051 (`pytest -s -k second`) the deck gave 57.07 fJ for the two counts against 56.95 fJ from `adtally.characterize.count`, and 22.39 fJ and 34.68 fJ for the single counts. Windows that open half a period early gave 30.86 fJ and 26.21 fJ, well outside the tolerance.
+The test `test_energy_per_count_against_a_second_simulation` simulates the extracted toggle bit again at tt with its own deck, a PULSE clock of 4 ns period, and integrates the supply current over two whole counts and over each count. The counts of `adtally.characterize.count` must agree with them within 10 %, both summed and one by one. The single counts are needed because in a steady count every window of two periods holds the same four edges, so only a single count shows a window that opens on the falling edge instead of the rising one. In a run of the test at commit a2bdfb7 (`pytest -s -k second`), on the toggle bit of 746f738, the deck gave 57.08 fJ for the two counts against 56.96 fJ from `adtally.characterize.count`, and 22.39 fJ and 34.69 fJ for the single counts. Windows that open half a period early gave 30.87 fJ and 26.21 fJ, well outside the tolerance.
 
 ## Cost
 

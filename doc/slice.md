@@ -27,14 +27,14 @@ The target draws the cells if needed and then, through `block/route.sh`, writes 
 
 `make slice` places and routes the slice on its own with the same scripts as the block, from the netlist `block/adtally_slice.v`, and merges it into `build/slice/adtally_slice.gds`. Its pins are CLK and RESET_B at the bottom edge and Q0 to Q7 at the top, all on Metal2 tracks. Sign-off lists it as the block `adtally_slice` (`row = false`) with the hierarchical schematic `cells/adtally_slice.cdl`, eight `adtally_tbit_1` chained Q_N to CLK. The taps are left out of the schematic, because their ties are only wires to LVS. The schematic holds 224 transistors (8 x 28), and `signoff extract signoff/adtally.toml adtally_slice` writes the slice's netlist with the wiring capacitance. The slice has no LEF of its own yet, because nothing places it as a macro.
 
-The figures below come from `make slice` at commit 28de363.
+The figures below come from `make slice` at commit 746f738.
 
 | Item | Value |
 |---|---|
 | Die | 18.24 x 33.60 um, the core with a 3.36 um margin on every side |
 | Core | 11.52 x 26.88 um, 8 rows of 24 sites (tap, bit, tap) |
-| Detailed routing | 7.3 s wall on two threads, 0 violations after 2 iterations (10 after the first) |
-| Whole route step of `make slice` | 7.8 s wall, 13.2 s CPU |
+| Detailed routing | 5.9 s wall on two threads, 0 violations after 3 iterations (13 after the first) |
+| Whole route step of `make slice` | 6.6 s wall, 10.3 s CPU |
 
 ## Counting sequence
 
@@ -56,7 +56,7 @@ In the whole `signoff run` of `.ci/run` at 1d69bfd each slice fault took 177 s, 
 
 ## Slice area
 
-The adtally row is the core of `make slice` at commit 28de363. The kit's figures are the areas in its typical Liberty. The kit has no tap cell, so its slice is eight sg13g2_dfrbp_1 with eight sg13g2_inv_1 in its 3.78 um rows.
+The adtally row is the core of `make slice` at commit 746f738. The kit's figures are the areas in its typical Liberty. The kit has no tap cell, so its slice is eight sg13g2_dfrbp_1 with eight sg13g2_inv_1 in its 3.78 um rows.
 
 | Slice | Row | Row width | Height of 8 rows | Area of 8 rows |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ A 17-site cell is 8.16 um wide, which leaves room for 14 contacted pitches with 
 
 ## Routed block
 
-The figures below come from `make block` at commit 28de363. The keeper (`adtally_buskeep_1`) sits beside the flip-flop, on a block pin of its own (`KEEP_Z`).
+The figures below come from `make block` at commit 746f738. The keeper (`adtally_buskeep_1`) sits beside the flip-flop, on a block pin of its own (`KEEP_Z`).
 
 | Item | Value |
 |---|---|
@@ -84,23 +84,23 @@ The figures below come from `make block` at commit 28de363. The keeper (`adtally
 | Instances | 11 cells, 18 taps and 56 fills |
 | Empty sites after filling | 0 in every row |
 | Rails with a via to their strap | 10 of 10 |
-| Detailed routing | 10.4 s wall, 0 violations after 3 iterations (12 after the first) |
-| Whole route step of `make block` | 10.9 s wall, 17.8 s CPU |
+| Detailed routing | 10.2 s wall, 0 violations after 6 iterations (15 after the first) |
+| Whole route step of `make block` | 10.6 s wall, 16.7 s CPU |
 
-The block's netlist holds 258 transistors: eight toggle bits and the flip-flop at 28 each, the keeper at 4 and the inverter at 2. `signoff run signoff/adtally.toml` at d74b051 passed all 8 items of the routed check on this block, so the block places every row cell as now drawn and its merged GDS passes DRC and LVS.
+The block's netlist holds 258 transistors: eight toggle bits and the flip-flop at 28 each, the keeper at 4 and the inverter at 2. `signoff run signoff/adtally.toml` at a2bdfb7 passed all 8 items of the routed check on this block, so the block places every row cell as now drawn and its merged GDS passes DRC and LVS.
 
 ## Carry wires
 
-Each bit's Q_N drives the next bit's CLK through a routed wire. `python -m adtally.wires`, run by `make block` after OpenRCX has extracted the block with the kit platform's rules, lists the load of each wire beside its routed length times the technology LEF's capacitance per um. The run of `make block` at 28de363 gave:
+Each bit's Q_N drives the next bit's CLK through a routed wire. `python -m adtally.wires`, run by `make block` after OpenRCX has extracted the block with the kit platform's rules, lists the load of each wire beside its routed length times the technology LEF's capacitance per um. The run of `make block` at 746f738 gave:
 
 | Net | Length (um) | LEF estimate (fF) | OpenRCX (fF) |
 |---|---|---|---|
-| q_n[0] | 9.26 | 0.86 | 1.04 |
-| q_n[1] | 1.26 | 0.12 | 0.14 |
-| q_n[2] | 9.25 | 0.86 | 1.06 |
+| q_n[0] | 7.26 | 0.67 | 1.21 |
+| q_n[1] | 1.74 | 0.16 | 0.23 |
+| q_n[2] | 7.74 | 0.71 | 0.84 |
 | q_n[3] | 1.26 | 0.12 | 0.14 |
-| q_n[4] | 9.26 | 0.86 | 1.06 |
+| q_n[4] | 8.58 | 0.79 | 1.36 |
 | q_n[5] | 1.26 | 0.12 | 0.14 |
-| q_n[6] | 9.26 | 0.86 | 1.07 |
+| q_n[6] | 9.42 | 0.88 | 1.08 |
 
-OpenRCX adds the coupling to the neighbouring wires, which the LEF estimate leaves out, so it reads up to 25 % higher. The largest carry wire, 1.07 fF on q_n[6], is well under the 5 fF of wire that the toggle bit's datasheet assumes when it gives Q_N's transition into the next bit (111 ps at most at tt and 171 ps at ss, against the CLK max_transition of 1.263 ns).
+OpenRCX adds the coupling to the neighbouring wires, which the LEF estimate leaves out, so it reads up to 82 % higher. The coupling is largest on q_n[0], which runs beside the flip-flop's D (0.47 fF), and on q_n[4], which runs beside RESET_B (0.52 fF). The largest carry wire, 1.36 fF on q_n[4], is well under the 5 fF of wire that the toggle bit's datasheet assumes when it gives Q_N's transition into the next bit (111 ps at most at tt and 172 ps at ss, against the CLK max_transition of 1.263 ns).
