@@ -267,8 +267,8 @@ def judge(cell, figures, vdd, widths, delays):
             print(f"qload: {where}: Q {q:.3f} V, Q_N {q_n:.3f} V, "
                   f"{'right' if held else 'wrong'}", flush=True)
 
-            # The side load is the Liberty's own point, so a miss there is the stimulus's fault
-            # and no count of the loads above it would mean anything.
+            # Stop on a miss at the Liberty's own load, where the stimulus or the Liberty must
+            # be wrong, so no count of the heavier loads would mean anything.
             if load == SIDE_LOAD:
                 if not held:
                     raise QloadError(f"{where}: Q {q:.3f} V and Q_N {q_n:.3f} V at the end, so the "

@@ -77,7 +77,7 @@ These come from `python -m adtally.pinaccess build/lef/adtally_dfrtn_1.lef`, whi
 
 `adtally pins` is the project's own count of these positions. For every signal pin of every cell LEF it takes each crossing of a Metal2 track with a Metal1 track that lies on the pin's Metal1, and places there a Via1 with the Metal1 and Metal2 pads that the enclosure rules give (0.21 x 0.29 um and 0.20 x 0.29 um). The position counts when the cut does not overlap one of the cell's own cuts and the cut and both pads keep rules V1.b, M1.a, M1.b, M2.a and M2.b to every other shape of the cell, the rails and the pin's own shapes included, so a pad that leaves a notch fails. Each pad is tried along x and along y, because a router can turn its via, and the vias that clear are named by the long axes of their Metal1 and Metal2 pads, as in the kit's Via1_XX to Via1_YY. The rule values come from the kit's DRC deck. Power pins are left out, because they are joined by abutment and by the straps.
 
-Run `adtally pins` to count the committed LEF, or give it LEF files or folders. It prints a table of counts and positions, then every pin with fewer than two positions. It stops with a message on a missing LEF, a RECT it cannot read or a pin without a shape. With `--openroad` it also runs OpenROAD's pin access on each cell placed alone and upright, prints beside the own count the number of OpenROAD's on-grid points with a Via1 up and of all its points on Metal2 tracks, and gives the reason for every position where the two differ. `make pins` does this on `build/lef`, and CI runs it as the stage `pins` in under 30 s of CPU, nearly all of it in OpenROAD.
+Run `adtally pins` to count the committed LEF, or give it LEF files or folders. It prints a table of counts and positions, then every pin with fewer than two positions. It stops with a message on a missing LEF, a RECT it cannot read or a pin without a shape. With `--openroad` it also runs OpenROAD's pin access on each cell placed alone and upright, prints beside the own count the number of OpenROAD's on-grid points with a Via1 up and of all its points on Metal2 tracks, and gives the reason for every position where the two differ. `make pins` does this on `build/lef`, and CI runs it as the stage `pins`, which took 42 s of CPU in the clean run at b91b2f9, nearly all of it in OpenROAD.
 
 | Cell | Pin | Own | OpenROAD | Own positions (x, y um) |
 |---|---|---|---|---|
