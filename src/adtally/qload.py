@@ -10,8 +10,8 @@ import tomllib
 
 from adtally import ngspice
 from adtally.characterize import liberty
-from adtally.characterize.cells import LOADS, SIDE_LOAD, SLOWER, ramp
-from adtally.characterize.decks import FAST_SLEW, RAMP_PER_SLEW, DeckError, Point, Wave, deck
+from adtally.characterize.cells import LOADS, SIDE_LOAD, SLOWER, ramp, settle_time
+from adtally.characterize.decks import FAST_SLEW, DeckError, Point, Wave, deck
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = Path("signoff") / "adtally.toml"
@@ -51,7 +51,7 @@ def settle(slew):
     This is the characteriser's settle, taken at 180 fF and the ss scale whatever the corner,
     so a lost write into that load has come to rest before it is judged.
     """
-    return (0.25 + 16 * LOADS[-1]) * SLOWER["ss"] + slew * RAMP_PER_SLEW
+    return settle_time(LOADS[-1], SLOWER["ss"], slew)
 
 
 def at_rail(level, rail, vdd):
@@ -175,18 +175,23 @@ def figures_of(path, top, cell):
 
 # Deck
 
+def pulse_point(name, waves, load, pulse_at, width, slew):
+    """Q before a pulse, and Q and Q_N once a lost edge into the heaviest load has settled"""
+    stop = pulse_at + width + settle(slew)
+    point = Point(name, waves, {"Q": load, "Q_N": SIDE_LOAD}, stop)
+    point.level("q_before", "q", pulse_at - ramp(slew) / 2 - PROBE_BEFORE)
+    point.level("q_end", "q", stop - PROBE_BEFORE)
+    point.level("q_n_end", "q_n", stop - PROBE_BEFORE)
+    return point
+
+
 def write_point(name, cell, load, clock):
     """After a reset, one CLK high pulse of the width given, with D = 1 on the flip-flop"""
     slew, width = clock
     waves = {"CLK": Wave(0).pulse(FIRST_EDGE, width, slew), "RESET_B": Wave(0).to(RELEASE_AT, 1)}
     if cell == "adtally_dfrtn_1":
         waves["D"] = Wave(1)
-    stop = FIRST_EDGE + width + settle(slew)
-    point = Point(name, waves, {"Q": load, "Q_N": SIDE_LOAD}, stop)
-    point.level("q_before", "q", FIRST_EDGE - ramp(slew) / 2 - PROBE_BEFORE)
-    point.level("q_end", "q", stop - PROBE_BEFORE)
-    point.level("q_n_end", "q_n", stop - PROBE_BEFORE)
-    return point
+    return pulse_point(name, waves, load, FIRST_EDGE, width, slew)
 
 
 def reset_point(name, cell, load, reset):
@@ -199,12 +204,7 @@ def reset_point(name, cell, load, reset):
              "RESET_B": Wave(0).to(RELEASE_AT, 1).pulse(reset_at, width, slew)}
     if cell == "adtally_dfrtn_1":
         waves["D"] = Wave(1)
-    stop = reset_at + width + settle(slew)
-    point = Point(name, waves, {"Q": load, "Q_N": SIDE_LOAD}, stop)
-    point.level("q_before", "q", reset_at - ramp(slew) / 2 - PROBE_BEFORE)
-    point.level("q_end", "q", stop - PROBE_BEFORE)
-    point.level("q_n_end", "q_n", stop - PROBE_BEFORE)
-    return point
+    return pulse_point(name, waves, load, reset_at, width, slew)
 
 
 def arc_point(name, cell, vdd):

@@ -44,7 +44,7 @@ class Context:
 
     def settle(self, load, slew=FAST_SLEW):
         """Time (ns) that an output edge into `load` needs after its input edge starts"""
-        return (0.25 + 16 * load) * self.scale + slew * RAMP_PER_SLEW
+        return settle_time(load, self.scale, slew)
 
     def clock_slews(self):
         if self.clock_slew is None:
@@ -58,6 +58,12 @@ class Context:
 
 def ramp(slew):
     return slew * RAMP_PER_SLEW
+
+
+def settle_time(load, scale, slew=FAST_SLEW):
+    """Time (ns) that an output edge into `load` needs after its input edge starts, at a
+    corner `scale` times slower than tt"""
+    return (0.25 + 16 * load) * scale + slew * RAMP_PER_SLEW
 
 
 def energy(figures, name, vdd, charged_pf):
