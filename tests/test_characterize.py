@@ -152,6 +152,110 @@ def test_margin_of_a_trial_that_never_settles_fails():
     assert not flop.judge(context(), SETUP, values, "g0", None)
 
 
+
+# --- recovery and removal after short resets --------------------------------------
+
+RELEASE_KEY = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
+
+
+def edge(passing):
+    return (bisect.Edge(passing, passing - 0.001, False, 3), None)
+
+
+@pytest.mark.parametrize("settled, short, taken", [
+    (-0.035, [-0.060, -0.021, -0.028], -0.021),
+    (-0.021, [-0.060, -0.035, -0.028], -0.021),
+    (-0.028, [-0.021, -0.060, -0.035], -0.021),
+], ids=["a middle width demands most", "the settled reset demands most",
+        "the shortest reset demands most"])
+def test_worse_releases_take_the_most_demanding_reset(settled, short, taken):
+    other = ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186)
+    merged = flop.worse_releases({RELEASE_KEY: edge(settled), other: edge(0.5)},
+                                 {RELEASE_KEY + (w,): edge(value) for w, value in enumerate(short)},
+                                 widths=len(short))
+    print(f"settled {settled}, short {short}: {merged[RELEASE_KEY][0].passing}")
+    assert merged[RELEASE_KEY][0].passing == taken
+    assert merged[other][0].passing == 0.5
+
+
+def test_worse_releases_refuse_a_missing_width():
+    with pytest.raises(CharacteriseError, match="at every width"):
+        flop.worse_releases({RELEASE_KEY: edge(-0.035)},
+                            {RELEASE_KEY + (0,): edge(-0.02)}, widths=2)
+
+
+def clear_tables(delay, slew, edge_name):
+    return {f"cell_{edge_name}": liberty.Table("delay_template", [0.0186, 0.3294],
+                                               [[delay, 1.0], [delay, 1.0]], [0.001, 0.0234]),
+            f"{edge_name}_transition": liberty.Table("delay_template", [0.0186, 0.3294],
+                                                     [[slew, 1.0], [slew, 1.0]], [0.001, 0.0234])}
+
+
+def short_context():
+    ctx = context()
+    ctx.slews, ctx.loads = [0.0186, 0.3294], [0.001, 0.0234]
+    return ctx
+
+
+def test_short_resets_are_multiples_of_this_runs_pulse_width():
+    widths = {slew: edge(width) for slew, width in ((0.0186, 0.25), (0.3294, 0.67))}
+    found = {("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", slew, slew): value
+             for slew, value in widths.items()}
+    resets = flop.short_resets(short_context(), found, clear_tables(0.2, 0.02, "fall"),
+                               clear_tables(0.4, 0.03, "rise"))
+    print(resets)
+    assert [r.width for r in resets[0.3294]] == pytest.approx(
+        [0.67 * times for times in flop.SHORT_RESETS])
+    first = resets[0.0186][0]
+    assert first.width == 0.25
+    # by hand: the clear pushed out by 1 % plus two slews
+    assert first.q_cleared == pytest.approx(1.01 * 0.2 + 2 * 0.02)
+    assert first.q_n_cleared == pytest.approx(1.01 * 0.4 + 2 * 0.03)
+
+
+def test_short_resets_need_this_runs_pulse_width():
+    found = {("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", 0.0186, 0.0186):
+             edge(0.25)}
+    with pytest.raises(CharacteriseError, match="no RESET_B min_pulse_width at 0.3294 ns"):
+        flop.short_resets(short_context(), found, clear_tables(0.2, 0.02, "fall"),
+                          clear_tables(0.4, 0.03, "rise"))
+
+
+def measure_start(point, figure):
+    line = next(m for m in point.measures if m.split()[2] == figure)
+    return float(re.search(r"from=(\S+)n", line)[1])
+
+
+@pytest.mark.parametrize("number, sign", [(5, 1), (4, -1)], ids=["removal", "recovery"])
+def test_a_short_reset_trial_stores_one_then_pulses_reset(number, sign):
+    c = flop.CONSTRAINTS[number]
+    short = flop.ShortReset(0.3, 0.25, 0.45)
+    point, event, key = flop.constraint_point(context(), c, "g0_w2", 0.03, 0.0186, 0.0186,
+                                              None if sign > 0 else (0.1, 0.02), short=short)
+    reset = crossings(point.waves["RESET_B"].pwl(VDD), VDD / 2)
+    clock = crossings(point.waves["CLK"].pwl(VDD), VDD / 2)
+    print(f"{c.timing_type}: RESET_B at half the supply {reset} s, CLK {clock} s")
+
+    # from the settled reset with D = 1: released, Q = 1 stored, then the pulse
+    assert key == (0, 1, 0, 0)
+    assert len(reset) == 3 and len(clock) == 3 and clock[1] < reset[1]
+    assert reset[2] - reset[1] == pytest.approx(0.3e-9, rel=1e-9)
+    # removal is the release less the CLK edge, recovery the other way round
+    assert sign * (reset[2] - clock[2]) == pytest.approx(0.03e-9, rel=1e-9)
+    assert event * 1e-9 == pytest.approx(clock[2])
+    if sign > 0:
+        # the outputs are held from when the clear has come to rest
+        assert measure_start(point, "q_max") == pytest.approx(reset[1] * 1e9 + 0.25)
+        assert measure_start(point, "q_n_min") == pytest.approx(reset[1] * 1e9 + 0.45)
+
+
+def test_a_settled_removal_is_held_from_the_clk_edge():
+    point, event, key = flop.constraint_point(context(), flop.CONSTRAINTS[5], "g0", 0.03,
+                                              0.0186, 0.0186)
+    assert key == (0, 1, 0, 0)
+    assert measure_start(point, "q_max") == pytest.approx(event - 0.0186 / 0.6)
+
+
 @pytest.mark.parametrize("delays, kept", [
     ({(0, 1): [0.30, 0.80], (1, 1): [0.40, 0.60]}, [(0, 1), (1, 1)]),
     ({(1, 1): [0.40, 0.60], (0, 1): [0.30, 0.80]}, [(1, 1), (0, 1)]),

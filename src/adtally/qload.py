@@ -1,22 +1,15 @@
 """Load on Q of the reset flip-flop and the toggle bit"""
 
 import argparse
-import glob
-import math
-import os
 from pathlib import Path
 import sys
-import tomllib
 
 from adtally import ngspice
+from adtally.benchio import (CONFIG, ROOT, BenchError, at_rail, cell_library, fetch,
+                             grid_index, library_paths, one_table, read_handed, signoff_corner)
 from adtally.characterize import liberty
 from adtally.characterize.cells import LOADS, SIDE_LOAD, SLOWER, ramp, settle_time
 from adtally.characterize.decks import FAST_SLEW, DeckError, Point, Wave, deck
-
-ROOT = Path(__file__).resolve().parents[2]
-CONFIG = Path("signoff") / "adtally.toml"
-VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-             "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
 
 # figure prefix of each cell
 CELLS = {"adtally_dfrtn_1": "dfrtn", "adtally_tbit_1": "tbit"}
@@ -25,9 +18,6 @@ OUTPUTS = ["Q", "Q_N"]
 # loads on Q past the side load, and the one of the CLK to Q_N check
 Q_LOADS = LOADS[1:]
 ARC_LOAD = LOADS[1]
-
-# share of the supply within which an output counts as at its rail
-RAIL_SHARE = 0.1
 
 # the arcs check's tolerance: 5 % of the table or 2 ps (ns)
 TOLERANCE_SHARE = 0.05
@@ -41,7 +31,7 @@ SECOND_AFTER_FALL = 1.5
 PROBE_BEFORE = 0.01
 
 
-class QloadError(RuntimeError):
+class QloadError(BenchError):
     pass
 
 
@@ -54,11 +44,6 @@ def settle(slew):
     return settle_time(LOADS[-1], SLOWER["ss"], slew)
 
 
-def at_rail(level, rail, vdd):
-    """True when a level (V) lies within RAIL_SHARE of the supply from its rail (0 or 1)"""
-    return abs(level - rail * vdd) <= RAIL_SHARE * vdd
-
-
 def arc_ratio(simulated, table):
     """Distance of a delay (ns) from its table value, in units of the arcs check's tolerance"""
     return abs(simulated - table) / max(TOLERANCE_SHARE * table, TOLERANCE_FLOOR)
@@ -69,71 +54,6 @@ def worst_ratio(edges):
     return max(arc_ratio(simulated, table) for simulated, table in edges.values())
 
 
-# Liberty figures
-
-def library_paths(corner, config, root=ROOT):
-    """Liberty files of a corner, as the sign-off configuration's [[corner]] entries list them"""
-    # find the corner's entry
-    try:
-        table = tomllib.loads(Path(root, config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise QloadError(f"cannot read {config}: {error}") from None
-    entries = [entry for entry in table.get("corner", []) if entry.get("name") == corner]
-    if len(entries) != 1:
-        raise QloadError(f"{config} has {len(entries)} [[corner]] entries named {corner!r}, "
-                         "not one")
-    patterns = entries[0].get("lib", [])
-    if isinstance(patterns, str):
-        patterns = [patterns]
-    if not patterns:
-        raise QloadError(f"{config}: corner {corner} lists no Liberty file")
-
-    # expand each listed file from the project's root
-    paths = []
-    for pattern in patterns:
-        found = sorted(glob.glob(str(Path(root, pattern))))
-        if not found:
-            raise QloadError(f"no Liberty file {pattern} for corner {corner}")
-        paths += [Path(path) for path in found]
-    return paths
-
-
-def read_library(path):
-    try:
-        top = liberty.parse(path.read_text())
-    except OSError as error:
-        raise QloadError(f"cannot read {path}: {error.strerror}") from None
-    except liberty.LibertyError as error:
-        raise QloadError(f"{path}: {error}") from None
-
-    # refuse units other than the characteriser's
-    unit = top.attributes.get("time_unit")
-    load_unit = [word.lower() for word in top.complex.get("capacitive_load_unit", [])]
-    if unit != "1ns" or load_unit != ["1", "pf"]:
-        raise QloadError(f"{path}: time in {unit!r} and loads in {load_unit!r}, not 1ns and 1 pF")
-    return top
-
-
-def cell_library(paths, cell):
-    """(path, parsed library) of the one file that holds a cell"""
-    holding = []
-    for path in paths:
-        top = read_library(path)
-        if any(group.name == cell for group in top.all("cell")):
-            holding.append((path, top))
-    if len(holding) != 1:
-        names = ", ".join(str(path) for path in paths)
-        raise QloadError(f"{len(holding)} of the Liberty files {names} hold {cell}, not one")
-    return holding[0]
-
-
-def grid_index(index, value, what):
-    for position, point in enumerate(index):
-        if math.isclose(point, value, rel_tol=1e-6):
-            return position
-    raise QloadError(f"{what} has no index point at {value:g}")
-
-
 def figures_of(path, top, cell):
     """The pulse widths and CLK to Q_N delays (ns) that the bench holds the cell to"""
     try:
@@ -142,13 +62,7 @@ def figures_of(path, top, cell):
         raise QloadError(f"{path}: {error}") from None
 
     def one(pin, related, timing_type, kind):
-        tables = [tables[kind] for name, timing, tables in found
-                  if name == pin and timing.attributes.get("related_pin") == related
-                  and timing.attributes.get("timing_type") == timing_type and kind in tables]
-        if len(tables) != 1:
-            raise QloadError(f"{path}: {cell}/{pin} has {len(tables)} {timing_type} {kind} "
-                             f"tables from {related}, not one")
-        return tables[0]
+        return one_table(path, cell, found, pin, related, timing_type, kind)
 
     # take each pulse width at its fastest slew
     widths = {}
@@ -240,13 +154,6 @@ def cell_deck(cell, netlist, corner, widths):
 
 # Judging
 
-def fetch(figures, name):
-    try:
-        return figures[name]
-    except KeyError:
-        raise QloadError(f"no figure {name} in the run") from None
-
-
 def judge(cell, figures, vdd, widths, delays):
     """{figure: value} of one cell, from the figures of its deck"""
     prefix = CELLS[cell]
@@ -295,32 +202,6 @@ def judge(cell, figures, vdd, widths, delays):
 
 # Command
 
-def signoff_corner():
-    """The corner and the files that sign-off hands over"""
-    missing = [name for name in VARIABLES if not os.environ.get(name)]
-    if missing:
-        raise QloadError(f"{', '.join(missing)} not set; run this as a sign-off command")
-
-    # read the supply and the temperature
-    values = {}
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        text = os.environ[name]
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise QloadError(f"{name} is {text!r}, not a number") from None
-        if not math.isfinite(values[name]):
-            raise QloadError(f"{name} is {text!r}, not a finite number")
-    if values["SIGNOFF_VDD"] <= 0:
-        raise QloadError(f"SIGNOFF_VDD is {values['SIGNOFF_VDD']:g}, not a supply")
-
-    corner = ngspice.Corner(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
-                            values["SIGNOFF_VDD"], values["SIGNOFF_TEMP"],
-                            os.environ.get("SIGNOFF_HBT", ""))
-    return corner, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), \
-        Path(os.environ["SIGNOFF_DIR"])
-
-
 def run(config, root=ROOT):
     """Every figure of both cells at sign-off's corner"""
     corner, header, netlist_path, folder = signoff_corner()
@@ -338,11 +219,7 @@ def run(config, root=ROOT):
               f"and fall {delays['fall'] * 1e3:.1f} ps", flush=True)
 
     # read the handed-over files, which the decks include
-    try:
-        netlist = netlist_path.read_text()
-        header.read_text()
-    except OSError as error:
-        raise QloadError(f"cannot read {error.filename}: {error.strerror}") from None
+    netlist = read_handed(netlist_path, header)
 
     # simulate each cell in a folder of its own, since the runner empties it
     figures = {}
@@ -370,7 +247,7 @@ def main(argv=None):
 
     try:
         figures = run(arguments.config)
-    except (QloadError, ngspice.SpiceError) as problem:
+    except (BenchError, ngspice.SpiceError) as problem:
         message = "; ".join(line.strip() for line in str(problem).splitlines() if line.strip())
         print(f"qload: failed: {message}", file=sys.stderr)
         return 1

@@ -3,13 +3,14 @@
 from dataclasses import dataclass
 from functools import partial
 import itertools
+import math
 
 from adtally.characterize import liberty
 from adtally.characterize.bisect import Secant
 from adtally.characterize.cells import (BISECTION_STEPS, GLITCH, PUSH_OUT, SIDE_LOAD,
                                         SLEWS, SLOWER, CharacteriseError, energy, ramp,
-                                        table)
-from adtally.characterize.decks import Point, Wave, deck, inner_nodes, op_deck
+                                        settle_time, table)
+from adtally.characterize.decks import FAST_SLEW, Point, Wave, deck, inner_nodes, op_deck
 
 PINS = ["CLK", "D", "RESET_B"]
 OUTPUTS = ["Q", "Q_N"]
@@ -51,6 +52,9 @@ def preamble(ctx, q, clk, d, reset_held=False, internal_d=False):
     return Preamble({"CLK": clock, "D": data, "RESET_B": reset}, 1.5 * s)
 
 
+STATE_READY = 0.05      # ns, scaled by the corner, after which a seeded state may change
+
+
 def stored(ctx, q, clk, d, reset_b=1, internal_d=False):
     """Inputs held at a stored state from the start, where the operating point is seeded
 
@@ -61,7 +65,7 @@ def stored(ctx, q, clk, d, reset_b=1, internal_d=False):
         waves = {"CLK": Wave(clk), "RESET_B": Wave(reset_b)}
     else:
         waves = {"CLK": Wave(clk), "D": Wave(d), "RESET_B": Wave(reset_b)}
-    return Preamble(waves, 0.05 * ctx.scale), (clk, d, reset_b, q)
+    return Preamble(waves, STATE_READY * ctx.scale), (clk, d, reset_b, q)
 
 
 class State:
@@ -345,11 +349,118 @@ def constraint_list(internal_d):
     return [c for c in CONSTRAINTS if not (internal_d and c.pin == "D")]
 
 
+# While RESET_B is low, the stack nodes between MN1, MN2 and MN5 charge towards XX only
+# slowly. A short reset leaves less charge there than a settled one, so XX falls sooner
+# once RESET_B rises, and a CLK edge is taken with a later release. In the toggle bit a
+# reset of the shortest width also leaves its internal D late, which works the other way,
+# so its removal demands most after a reset of about 1.3 times the shortest. Recovery and
+# removal are therefore searched from the settled reset and after one RESET_B low pulse of
+# each width of SHORT_RESETS, with Q = 1 stored before it, and each table takes the most
+# demanding bound. Widths between those of the ladder are not simulated.
+RELEASES = ("recovery_rising", "removal_rising")
+SHORT_RESETS = (1.0, 1.15, 1.3, 1.5, 2.0, 4.0)     # times the RESET_B min_pulse_width
+
+
+@dataclass(frozen=True)
+class ShortReset:
+    width: float        # ns, RESET_B low at 50 %: this run's RESET_B min_pulse_width
+    q_cleared: float    # ns after RESET_B falls, by when Q has come to rest low
+    q_n_cleared: float  # ns after RESET_B falls, by when Q_N has come to rest high
+
+
+def short_resets(ctx, found_bounds, clear_q, clear_q_n):
+    """{RESET_B slew: [ShortReset of each width of SHORT_RESETS]} at each RESET_B slew of the
+    constraint grid
+
+    The widths are multiples of the RESET_B min_pulse_width found in this run. Each output
+    has come to rest by its clear arc at the side load, pushed out as the pulse-width check
+    allows, plus two of its slews, as that check requires.
+    """
+    found = {}
+    j = slew_index(ctx.loads, SIDE_LOAD, "load")
+    for slew in DATA_SLEWS:
+        key = ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", slew, slew)
+        if key not in found_bounds:
+            raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: no RESET_B min_pulse_width "
+                                    f"at {slew:g} ns for the short reset")
+        width = found_bounds[key][0].passing
+        i = slew_index(ctx.slews, slew, "slew")
+        rest = [(1 + PUSH_OUT) * tables[f"cell_{edge}"].at(i, j) +
+                2 * tables[f"{edge}_transition"].at(i, j)
+                for tables, edge in ((clear_q, "fall"), (clear_q_n, "rise"))]
+        if width <= 0 or min(rest) <= 0:
+            raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: a short reset of "
+                                    f"{width:g} ns that clears Q in {rest[0]:g} ns and Q_N in "
+                                    f"{rest[1]:g} ns")
+        found[slew] = [ShortReset(width * times, *rest) for times in SHORT_RESETS]
+    return found
+
+
+def slew_index(index, value, what):
+    for position, point in enumerate(index):
+        if math.isclose(point, value, rel_tol=1e-9):
+            return position
+    raise CharacteriseError(f"no {what} {value:g} in the index {index}")
+
+
+# a short reset's history, from a settled reset (ns after the state is ready, scaled by the
+# corner): RESET_B rises, one CLK pulse stores Q = 1, and once Q has settled RESET_B falls
+RELEASE_AFTER = 0.15
+STORE_AFTER = 0.45
+STORE_WIDTH = 0.6
+
+
+def short_reset_waves(waves, ready, scale, width, offset, related_slew, pin_slew):
+    """Add a short reset's history, its RESET_B low pulse of `width` and one rising CLK edge
+    `offset` before the release (release less CLK, in ns) to the waves of a settled reset with
+    CLK low and D = 1, or the toggle bit's; returns the times of the reset's fall, of the CLK
+    edge and of the release"""
+    store_at = ready + STORE_AFTER * scale
+    stored_by = store_at + STORE_WIDTH * scale + ramp(FAST_SLEW) / 2 + \
+        settle_time(SIDE_LOAD, scale)
+
+    # times from the fall of RESET_B, moved to start once Q = 1 has settled
+    clock = width - offset
+    early = min(-ramp(pin_slew) / 2, clock - ramp(related_slew) / 2)
+    fall_at = stored_by - early
+    clock_at, reset_at = fall_at + clock, fall_at + width
+    waves["RESET_B"].to(ready + RELEASE_AFTER * scale, 1).pulse(fall_at, width, pin_slew)
+    waves["CLK"].to(store_at, 1).to(store_at + STORE_WIDTH * scale, 0)
+    waves["CLK"].to(clock_at, 1, related_slew)
+    return fall_at, clock_at, reset_at
+
+
+def worse_releases(settled, short, widths=len(SHORT_RESETS)):
+    """The bounds with each recovery and removal taken from the reset that demands most
+
+    `settled` maps keys to (Edge, reference), `short` maps each recovery and removal key with
+    a width's place in the ladder appended to the same. A larger recovery or removal demands
+    more of a design, and the reference goes with the edge that is taken.
+    """
+    releases = [key for key in settled if key[2] in RELEASES]
+    wanted = {key + (w,) for key in releases for w in range(widths)}
+    if set(short) != wanted:
+        raise CharacteriseError("the short-reset searches do not cover the recovery and removal "
+                                "keys of the settled ones at every width")
+    merged = dict(settled)
+    for key in releases:
+        for w in range(widths):
+            if short[key + (w,)][0].passing > merged[key][0].passing:
+                merged[key] = short[key + (w,)]
+    return merged
+
+
 def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, reference=None,
-                     internal_d=False):
-    """One trial: the event, and what the output must do"""
+                     internal_d=False, short=None):
+    """One trial: the event, and what the output must do
+
+    With `short`, a ShortReset, a recovery or removal trial starts from a settled reset, stores
+    Q = 1 with one CLK pulse, and then RESET_B falls for the short reset's width before its
+    release.
+    """
     vdd, s = ctx.vdd, ctx.scale
     c = constraint
+    rested = {"q": -math.inf, "q_n": -math.inf}     # ns, when an output has come to rest
 
     # place the earlier of the two edges just after the state is ready
     def pair(ready, offset):
@@ -366,7 +477,15 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
         start.waves["CLK"].to(clock_at, 1, related_slew)
         start.waves["D"].to(data_at, 1 - d_before, pin_slew)
         event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, data_at)
-    elif c.timing_type in ("recovery_rising", "removal_rising"):
+    elif c.timing_type in RELEASES and short is not None:
+        start, key = stored(ctx, 0, 0, 1, reset_b=0, internal_d=internal_d)
+        offset = -value if c.timing_type == "recovery_rising" else value
+        times = short_reset_waves(start.waves, start.ready, ctx.scale, short.width, offset,
+                                  related_slew, pin_slew)
+        fall_at, clock_at, reset_at = times
+        event, trigger, last = clock_at, ("clk", "rise"), max(clock_at, reset_at)
+        rested = {"q": fall_at + short.q_cleared, "q_n": fall_at + short.q_n_cleared}
+    elif c.timing_type in RELEASES:
         start, key = stored(ctx, 0, 0, 1, reset_b=0, internal_d=internal_d)
         offset = -value if c.timing_type == "recovery_rising" else value
         clock_at, reset_at = pair(start.ready, offset)
@@ -389,13 +508,16 @@ def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, refer
         start.waves["RESET_B"].pulse(reset_at, value, related_slew)
         event, trigger, last = reset_at, ("reset_b", "fall"), reset_at + value
 
-    stop = last + ramp(max(related_slew, pin_slew)) + ctx.settle(SIDE_LOAD) + 0.3 * s
+    stop = max(last + ramp(max(related_slew, pin_slew)) + ctx.settle(SIDE_LOAD),
+               *rested.values()) + 0.3 * s
     point = Point(name, start.waves, {"Q": SIDE_LOAD, "Q_N": SIDE_LOAD}, stop)
     point.level("q_end", "q", stop - 0.01)
     point.level("q_n_end", "q_n", stop - 0.01)
     if c.expect == "hold":
-        point.extreme("q_max", "max", "q", event - ramp(related_slew), stop - 0.01)
-        point.extreme("q_n_min", "min", "q_n", event - ramp(related_slew), stop - 0.01)
+        # after a short reset, each output is held from when its clear has come to rest
+        before = event - ramp(related_slew)
+        point.extreme("q_max", "max", "q", max(before, rested["q"]), stop - 0.01)
+        point.extreme("q_n_min", "min", "q_n", max(before, rested["q_n"]), stop - 0.01)
     elif reference is None:
         before = event - ramp(related_slew)
         point.delay("ref", trigger[0], trigger[1], before, "q", c.expect, before, vdd)
@@ -473,8 +595,14 @@ def committed_bounds(library, cell):
     return found
 
 
-def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, searcher=Secant):
+def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, searcher=Secant,
+           short=None):
     """Every constraint bound, or those whose keys are in `only`, as {key: (Edge, reference)}
+
+    With `short`, {RESET_B slew: [ShortReset]}, only recovery and removal are searched, each
+    after every short reset at its RESET_B slew, and each key gains the reset's place in the
+    list. Their ends may put the CLK edge before RESET_B falls; the outputs are judged only
+    once the clear has come to rest.
 
     A key is (pin, related pin, timing type, kind, related slew, pin slew). The searches of
     a round share one deck per constraint. Each `searcher(good, bad, tolerance, name)` ends
@@ -487,6 +615,8 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
     references = {}
     keys = {}
     chosen = constraint_list(internal_d)
+    if short is not None:
+        chosen = [c for c in chosen if c.timing_type in RELEASES]
     for number, c in enumerate(chosen):
         for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
             key = (c.pin, c.related, c.timing_type, c.kind, related, pin)
@@ -495,37 +625,44 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
             # a slow edge moves the cell's trip point up to half its ramp from 50 %
             widen = 0 if c.timing_type == "min_pulse_width" else ramp(related) / 2
             good, bad = c.good * s + widen, c.bad * s - widen
-            keys[(number, k)] = key
-            searches[(number, k)] = searcher(
-                good, bad, abs(bad - good) / 2 ** BISECTION_STEPS,
-                name=f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/{c.kind}/{related:g}/{pin:g}")
+            name = f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/{c.kind}/{related:g}/{pin:g}"
+            for w in ([None] if short is None else range(len(short[pin]))):
+                keys[(number, k, w)] = key if w is None else key + (w,)
+                searches[(number, k, w)] = searcher(
+                    good, bad, abs(bad - good) / 2 ** BISECTION_STEPS,
+                    name=name if w is None else f"{name}/short reset {w}")
     if only is not None and len(keys) != len(set(only)):
         raise CharacteriseError(f"{ctx.cell}: no constraint for "
                                 f"{sorted(set(only) - set(keys.values()))}")
 
     while any(search.value() is not None for search in searches.values()):
+        # one deck per constraint, and per short reset, so that they run side by side
+        groups = {}
+        for (number, k, w), search in searches.items():
+            value = search.value()
+            if value is None:
+                continue
+            c = chosen[number]
+            related, pin = constraint_grid(c, clock_slews)[k]
+            point, _, start = constraint_point(ctx, c, point_name(k, w), value, related, pin,
+                                               references.get((number, k, w)), internal_d,
+                                               None if w is None else short[pin][w])
+            group = groups.setdefault((number, w), ([], [], start))
+            group[0].append(point)
+            group[1].append((number, k, w))
         decks, plans = [], []
-        for number, c in enumerate(chosen):
-            points, taken, start = [], [], None
-            for k, (related, pin) in enumerate(constraint_grid(c, clock_slews)):
-                search = searches.get((number, k))
-                value = None if search is None else search.value()
-                if value is None:
-                    continue
-                point, _, start = constraint_point(ctx, c, f"g{k}", value, related, pin,
-                                                   references.get((number, k)), internal_d)
-                points.append(point)
-                taken.append((number, k))
-            if points:
-                name = f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}_{c.kind}"
-                decks.append(state.deck(name, ctx, start, points))
-                plans.append((c, taken, start, name))
+        for (number, w), (points, taken, start) in groups.items():
+            c = chosen[number]
+            name = f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}_{c.kind}" + \
+                ("" if w is None else f"_short_reset_{w}")
+            decks.append(state.deck(name, ctx, start, points))
+            plans.append((c, taken, start, name))
         for figures, (c, taken, start, name) in zip(run(decks, tally), plans):
             state.check(figures, start, name)
-            for number, k in taken:
-                name = f"g{k}"
-                search = searches[(number, k)]
-                reference = references.get((number, k))
+            for number, k, w in taken:
+                name = point_name(k, w)
+                search = searches[(number, k, w)]
+                reference = references.get((number, k, w))
                 found = margin(ctx, c, figures, name, reference)
 
                 # the good end gives the CLK to Q that later trials are held to
@@ -533,16 +670,42 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
                     if c.expect != "hold" and found < 0:
                         reference = (fetch(figures, f"{name}_ref_delay") * 1e9,
                                      fetch(figures, f"{name}_ref_slew") * 1e9)
-                        references[(number, k)] = reference
-                    search.aim(guess(ctx, keys[(number, k)], reference))
+                        references[(number, k, w)] = reference
+                    search.aim(guess(ctx, keys[(number, k, w)][:6], reference))
                 search.judge(found < 0, found)
     return {keys[key]: (search.edge(), references.get(key)) for key, search in searches.items()}
 
 
-def constraints(ctx, run, tally, clock_slews, state, internal_d=False):
+def point_name(k, w):
+    """A search's point in its constraint's deck: grid place `k`, short reset `w` or None"""
+    return f"g{k}" if w is None else f"g{k}_w{w}"
+
+
+def constraints(ctx, run, tally, clock_slews, state, internal_d=False, clear=None):
     """Constraint tables of every timing type; the bounds are kept in `ctx.bounds` for the
-    next corner"""
-    found_bounds = bounds(ctx, run, tally, clock_slews, state, internal_d)
+    next corner
+
+    `clear` is (Q clear tables, Q_N preset tables) of this run, which time the short reset
+    that recovery and removal are searched after as well.
+    """
+    if clear is None:
+        raise CharacteriseError(f"{ctx.cell}: no clear tables to time the short reset by")
+    settled = bounds(ctx, run, tally, clock_slews, state, internal_d)
+    short = bounds(ctx, run, tally, clock_slews, state, internal_d,
+                   short=short_resets(ctx, settled, *clear))
+    for key, (edge, _) in itertools.chain(settled.items(), short.items()):
+        if edge.beyond:
+            raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: {key[2]} {key[3]} still "
+                                    f"works at {edge.passing:g} ns (CLK {key[4]:g} ns, pin "
+                                    f"{key[5]:g} ns), past its range")
+    found_bounds = worse_releases(settled, short)
+    for key in sorted(key for key in settled if key[2] in RELEASES):
+        after = ", ".join(f"{short[key + (w,)][0].passing * 1e3:.1f}"
+                          for w in range(len(SHORT_RESETS)))
+        print(f"  {ctx.cell} {ctx.corner.name}: {key[2]} at CLK {key[4]:g} ns, RESET_B "
+              f"{key[5]:g} ns: {settled[key][0].passing * 1e3:.1f} ps settled; {after} ps after "
+              f"resets of {', '.join(f'{t:g}' for t in SHORT_RESETS)} times the shortest",
+              flush=True)
     ctx.bounds = {key: (edge.passing, reference)
                   for key, (edge, reference) in found_bounds.items()}
     chosen = constraint_list(internal_d)
@@ -553,11 +716,6 @@ def constraints(ctx, run, tally, clock_slews, state, internal_d=False):
         grid = constraint_grid(c, clock_slews)
         edges = [found_bounds[(c.pin, c.related, c.timing_type, c.kind, related, pin)][0]
                  for related, pin in grid]
-        for edge, (related, pin) in zip(edges, grid):
-            if edge.beyond:
-                raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: {c.timing_type} "
-                                        f"{c.kind} still works at {edge.passing:g} ns "
-                                        f"(CLK {related:g} ns, pin {pin:g} ns), past its range")
         values = [edge.passing for edge in edges]
         if c.timing_type == "min_pulse_width":
             tab = liberty.Table("mpw_template", [g[0] for g in grid], values)
@@ -710,8 +868,8 @@ def characterise(ctx, run, tally, internal_d=False):
         return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
 
     # constraints
-    found = constraints(ctx, run, tally, clock_slews, state, internal_d) \
-        if ctx.constraints else {}
+    found = constraints(ctx, run, tally, clock_slews, state, internal_d,
+                        (clear_q_delays, clear_q_n_delays)) if ctx.constraints else {}
 
     def timings_of(pin):
         result = []
