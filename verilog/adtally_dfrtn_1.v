@@ -6,6 +6,15 @@ module adtally_dfrtn_1 (Q, Q_N, CLK, D, RESET_B);
   input CLK, D, RESET_B;
   reg state;
 
+  // The clear is a level: the state is 0 for as long as RESET_B is low. This block reads
+  // RESET_B once at time zero and then at each change, so it also clears a state whose
+  // RESET_B is low from time zero and never falls.
+  always begin
+    if (RESET_B === 1'b0)
+      state <= 1'b0;
+    @(RESET_B);
+  end
+
   always @(posedge CLK or negedge RESET_B)
     if (!RESET_B)
       state <= 1'b0;
