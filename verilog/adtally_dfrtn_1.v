@@ -32,7 +32,7 @@ module adtally_dfrtn_1 (Q, Q_N, CLK, D, RESET_B);
     (posedge CLK => (Q_N -: D)) = (0.358, 0.288);
     (negedge RESET_B => (Q_N +: 1'b1)) = 0.479;
     $setuphold(posedge CLK, D, 0.219, 0.094);
-    $recrem(posedge RESET_B, posedge CLK, 0.175, -0.035);
+    $recrem(posedge RESET_B, posedge CLK, 0.175, -0.028);
     $width(posedge CLK, 0.095);
     $width(negedge CLK, 0.230);
     $width(negedge RESET_B, 0.254);

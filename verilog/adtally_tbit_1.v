@@ -31,7 +31,7 @@ module adtally_tbit_1 (Q, Q_N, CLK, RESET_B);
     (negedge RESET_B => (Q +: 1'b0)) = 0.340;
     (posedge CLK => (Q_N +: Q)) = (0.388, 0.314);
     (negedge RESET_B => (Q_N +: 1'b1)) = 0.489;
-    $recrem(posedge RESET_B, posedge CLK, 0.179, -0.035);
+    $recrem(posedge RESET_B, posedge CLK, 0.210, -0.021);
     $width(posedge CLK, 0.099);
     $width(negedge CLK, 0.230);
     $width(negedge RESET_B, 0.230);

@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 from adtally import kit, lef
-from adtally.characterize import clockslew, count, liberty
+from adtally.characterize import clockslew, count, flop, liberty
 from adtally.characterize.count import shown_path
 from adtally.characterize.cells import SLEWS
 from adtally.template import Template
@@ -772,9 +772,17 @@ def check_section(cell, libraries, corners):
     if not rows:
         return []
     header = ["Check", "Pin", "Reference", "Reference slew (ps)", "Pin slew (ps)"]
-    return ["## Constraints", "",
-            f"Checks in ps at the fastest grid point of each table, {sources(libraries)}:", "",
-            table(header + [f"{library.corner} (ps)" for library in libraries], rows)]
+    lines = ["## Constraints", "",
+             f"Checks in ps at the fastest grid point of each table, {sources(libraries)}:", "",
+             table(header + [f"{library.corner} (ps)" for library in libraries], rows)]
+    if any(found[libraries[0].corner].kind in flop.RELEASES for found in checks.values()):
+        widths = ", ".join(f"{times:g}" for times in flop.SHORT_RESETS[:-1])
+        lines += ["", "Recovery and removal are the most demanding bounds found after a settled "
+                  f"reset and after one RESET_B low pulse of {widths} and "
+                  f"{flop.SHORT_RESETS[-1]:g} times the RESET_B pulse width, each with Q = 1 "
+                  "stored before it (`doc/characterisation.md`, section Recovery and removal "
+                  "after a short reset)."]
+    return lines
 
 
 def clock_section(cell, libraries, corners, folder, study_folder, extracted):

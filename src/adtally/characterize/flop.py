@@ -356,9 +356,10 @@ def constraint_list(internal_d):
 # so its removal demands most after a reset of about 1.3 times the shortest. Recovery and
 # removal are therefore searched from the settled reset and after one RESET_B low pulse of
 # each width of SHORT_RESETS, with Q = 1 stored before it, and each table takes the most
-# demanding bound. Widths between those of the ladder are not simulated.
+# demanding bound. Widths between those of the ladder, and past it, are not searched; at
+# 2 and 4 times the shortest every bound lay between those at 1.5 times and the settled one.
 RELEASES = ("recovery_rising", "removal_rising")
-SHORT_RESETS = (1.0, 1.15, 1.3, 1.5, 2.0, 4.0)     # times the RESET_B min_pulse_width
+SHORT_RESETS = (1.0, 1.15, 1.3, 1.5)        # times the RESET_B min_pulse_width
 
 
 @dataclass(frozen=True)

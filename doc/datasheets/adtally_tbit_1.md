@@ -85,9 +85,11 @@ Checks in ps at the fastest grid point of each table, from `lib/adtally_tt_1p20V
 |---|---|---|---|---|---|---|
 | minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 98.9 | 157 |
 | minimum pulse width | CLK low pulse | n/a | n/a | 18.6 | 230 | 380 |
-| recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 179 | 296 |
-| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -35.5 | -58.9 |
+| recovery | RESET_B rise | CLK rise | 18.6 | 18.6 | 210 | 348 |
+| removal | RESET_B rise | CLK rise | 18.6 | 18.6 | -20.9 | -33.1 |
 | minimum pulse width | RESET_B low pulse | n/a | n/a | 18.6 | 230 | 345 |
+
+Recovery and removal are the most demanding bounds found after a settled reset and after one RESET_B low pulse of 1, 1.15, 1.3 and 1.5 times the RESET_B pulse width, each with Q = 1 stored before it (`doc/characterisation.md`, section Recovery and removal after a short reset).
 
 ## Clock slew
 
