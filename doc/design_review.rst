@@ -197,3 +197,8 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - high
      - The keepers and Q_N take QI, an inner copy.
      - Rows ``*_load`` of bench ``q_load``.
+   * - 38
+     - Recovery and removal held only after a settled reset, and the Verilog models ignored a reset low from time zero.
+     - low
+     - Both are searched after short resets too; the models clear while RESET_B is low.
+     - Rows ``*_after_reset``; ``tests/test_verilog.py``.
