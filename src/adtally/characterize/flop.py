@@ -351,9 +351,9 @@ def constraint_list(internal_d):
 
 # While RESET_B is low, the stack nodes between MN1, MN2 and MN5 charge towards XX only
 # slowly. A short reset leaves less charge there than a settled one, so XX falls sooner
-# once RESET_B rises, and a CLK edge is taken with a later release. In the toggle bit a
-# reset of the shortest width also leaves its internal D late, which works the other way,
-# so its removal demands most after a reset of about 1.3 times the shortest. Recovery and
+# once RESET_B rises, and a CLK edge is taken with a later release. The toggle bit's D is
+# its own Q_N, which the shortest reset leaves still rising at the release; that works the
+# other way, so its removal demands most after a reset of about 1.3 times the shortest. Recovery and
 # removal are therefore searched from the settled reset and after one RESET_B low pulse of
 # each width of SHORT_RESETS, with Q = 1 stored before it, and each table takes the most
 # demanding bound. Widths between those of the ladder, and past it, are not searched; at
@@ -606,7 +606,7 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
     once the clear has come to rest.
 
     A key is (pin, related pin, timing type, kind, related slew, pin slew). The searches of
-    a round share one deck per constraint. Each `searcher(good, bad, tolerance, name)` ends
+    a round share one deck per constraint and short reset. Each `searcher(good, bad, tolerance, name)` ends
     within the resolution that a bisection of BISECTION_STEPS steps over the same range
     reaches. A search starts from the committed bound in `ctx.start`, or else from the bound
     of another corner in `ctx.guesses`, scaled by the two corners' CLK to Q delays.

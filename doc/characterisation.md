@@ -34,7 +34,7 @@ The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken a
 
 ## Recovery and removal after a short reset
 
-While RESET_B is low, the stack nodes between MN1, MN2 and MN5 charge towards XX only slowly. After a short reset they hold less charge, so XX falls sooner once RESET_B rises, and a CLK edge is taken with a later release than after a settled reset. In the toggle bit a reset of the shortest width also leaves the internal D late, which works the other way. Its removal therefore demands most after a reset of about 1.3 times the shortest.
+While RESET_B is low, the stack nodes between MN1, MN2 and MN5 charge towards XX only slowly. After a short reset they hold less charge, so XX falls sooner once RESET_B rises, and a CLK edge is taken with a later release than after a settled reset. The toggle bit's D is its own Q_N, which a reset of the shortest width leaves still rising at the release, and that works the other way: an edge soon after the release leaves Q at 0. Its removal therefore demands most after a reset of about 1.3 times the shortest.
 
 Recovery and removal are searched twice. The first search starts from a settled reset, as every other constraint starts from its stored state. The second starts from the same settled reset, releases it, stores Q = 1 with one CLK pulse and, once Q has settled, pulls RESET_B low for 1, 1.15, 1.3 and 1.5 times the RESET_B min_pulse_width of the same run (`flop.SHORT_RESETS` and `flop.short_reset_waves`). The flip-flop has D = 1, so a taken edge stores 1 again. Q and Q_N are judged only from when the Liberty's clear arc at 1 fF, pushed out by 1 % and followed by two of its slews, says that they have come to rest. The searches of each width run in decks of their own, side by side. Each table takes the most demanding of the five bounds. Widths between those of the ladder are not searched. In a run with 2 and 4 times the shortest added, at the code of commit 39b466d, every bound at those two widths lay between the bound at 1.5 times and the settled one.
 
