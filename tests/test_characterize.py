@@ -249,6 +249,21 @@ def test_a_short_reset_trial_stores_one_then_pulses_reset(number, sign):
         assert measure_start(point, "q_n_min") == pytest.approx(reset[1] * 1e9 + 0.45)
 
 
+def test_a_clk_edge_before_the_short_reset_still_follows_the_stored_one():
+    # recovery at the far end of its range: CLK rises 0.6 ns before a 0.3 ns reset ends
+    c = flop.CONSTRAINTS[4]
+    point, event, _ = flop.constraint_point(context(), c, "g0_w0", -0.6, 0.0186, 0.0186,
+                                            (0.1, 0.02), short=flop.ShortReset(0.3, 0.25, 0.45))
+    reset = crossings(point.waves["RESET_B"].pwl(VDD), VDD / 2)
+    clock = crossings(point.waves["CLK"].pwl(VDD), VDD / 2)
+    print(f"RESET_B at half the supply {reset} s, CLK {clock} s")
+    assert clock[2] < reset[1] < reset[2]
+    assert reset[2] - clock[2] == pytest.approx(0.6e-9, rel=1e-9)
+    # Q = 1 has settled after the store pulse before the trial edge starts
+    settle = flop.settle_time(flop.SIDE_LOAD, context().scale)
+    assert clock[2] * 1e9 - 0.0186 / 0.6 / 2 >= clock[1] * 1e9 + settle - 1e-9
+
+
 def test_a_settled_removal_is_held_from_the_clk_edge():
     point, event, key = flop.constraint_point(context(), flop.CONSTRAINTS[5], "g0", 0.03,
                                               0.0186, 0.0186)

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from adtally import ngspice, qload
+from adtally import benchio, ngspice, qload
 from adtally.characterize.decks import MAX_STEP
 from conftest import CASES, ROOT
 
@@ -113,7 +113,7 @@ def test_judge_refuses_a_run_from_the_wrong_state():
 # Liberty and deck
 
 def test_committed_liberty_figures():
-    paths = qload.library_paths("tt", qload.CONFIG)
+    paths = qload.library_paths("tt", benchio.CONFIG)
     print(f"tt Liberty: {paths}")
     assert paths == [ROOT / "lib" / "adtally_tt_1p20V_25C.lib"]
     path, top = qload.cell_library(paths, "adtally_dfrtn_1")

@@ -1,10 +1,12 @@
 """What the command benches share: the corner that sign-off hands over, and the Liberty files
 that its configuration lists for that corner"""
 
+import argparse
 import glob
 import math
 import os
 from pathlib import Path
+import sys
 import tomllib
 
 from adtally import ngspice
@@ -148,3 +150,43 @@ def read_handed(netlist_path, header):
     except OSError as error:
         raise BenchError(f"cannot read {error.filename}: {error.strerror}") from None
     return netlist
+
+
+def simulate(tag, folder, built, corner, netlist_path, header):
+    """Run one deck in a folder of its own, which the runner empties, on one thread, and
+    return its printed figures"""
+    usage = []
+    printed = ngspice.run(folder, built.text, corner, f'.include "{netlist_path}"\n',
+                          needed=built.needed, title=built.name,
+                          header=f'.include "{header}"\n', usage=usage)
+    print(f"{tag}: {built.name}: {len(built.needed)} measures, {sum(usage):.1f} s CPU",
+          flush=True)
+    return printed
+
+
+def command(tag, description, run):
+    """The main function of a command bench whose `run(config)` gives {figure: value}
+
+    It prints each figure as sign-off reads it, or one line that starts with "TAG: failed:"
+    on standard error and exits 1.
+    """
+    def main(argv=None):
+        parser = argparse.ArgumentParser(prog=f"python -m adtally.{tag}",
+                                         description=description)
+        parser.add_argument("--config", type=Path, default=CONFIG,
+                            help="sign-off configuration whose [[corner]] entries name the "
+                                 "Liberty files")
+        arguments = parser.parse_args(argv)
+
+        try:
+            figures = run(arguments.config)
+        except (BenchError, ngspice.SpiceError) as problem:
+            message = "; ".join(line.strip() for line in str(problem).splitlines()
+                                if line.strip())
+            print(f"{tag}: failed: {message}", file=sys.stderr)
+            return 1
+
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    return main

@@ -1,12 +1,8 @@
 """Load on Q of the reset flip-flop and the toggle bit"""
 
-import argparse
-from pathlib import Path
-import sys
-
-from adtally import ngspice
-from adtally.benchio import (CONFIG, ROOT, BenchError, at_rail, cell_library, fetch,
-                             grid_index, library_paths, one_table, read_handed, signoff_corner)
+from adtally.benchio import (ROOT, BenchError, at_rail, cell_library, command, fetch,
+                             grid_index, library_paths, one_table, read_handed, signoff_corner,
+                             simulate)
 from adtally.characterize import liberty
 from adtally.characterize.cells import LOADS, SIDE_LOAD, SLOWER, ramp, settle_time
 from adtally.characterize.decks import FAST_SLEW, DeckError, Point, Wave, deck
@@ -225,36 +221,16 @@ def run(config, root=ROOT):
     figures = {}
     for cell, (widths, delays) in wanted.items():
         built = cell_deck(cell, netlist, corner, widths)
-        usage = []
-        printed = ngspice.run(folder / CELLS[cell], built.text, corner,
-                              f'.include "{netlist_path}"\n', needed=built.needed,
-                              title=built.name, header=f'.include "{header}"\n', usage=usage)
-        print(f"qload: {cell} at {corner.name}: {len(built.needed)} measures, "
-              f"{sum(usage):.1f} s CPU", flush=True)
+        printed = simulate("qload", folder / CELLS[cell], built, corner, netlist_path, header)
         figures.update(judge(cell, printed, corner.vdd, widths, delays))
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m adtally.qload",
-        description="Judge the Liberty pulse widths and CLK to Q_N of the flip-flop and the "
-                    "toggle bit with a load on Q, as a sign-off command bench")
-    parser.add_argument("--config", type=Path, default=CONFIG,
-                        help="sign-off configuration whose [[corner]] entries name the "
-                             "Liberty files")
-    arguments = parser.parse_args(argv)
-
-    try:
-        figures = run(arguments.config)
-    except (BenchError, ngspice.SpiceError) as problem:
-        message = "; ".join(line.strip() for line in str(problem).splitlines() if line.strip())
-        print(f"qload: failed: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+main = command(
+    "qload",
+    "Judge the Liberty pulse widths and CLK to Q_N of the flip-flop and the "
+    "toggle bit with a load on Q, as a sign-off command bench",
+    run)
 
 
 if __name__ == "__main__":

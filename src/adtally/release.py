@@ -1,19 +1,16 @@
 """Recovery and removal of the flip-flop and the toggle bit after resets of several widths
 
 The characteriser searches recovery and removal after a settled reset and after resets of
-the widths of its own ladder. This bench holds the committed Liberty to other widths: Q = 1
-is stored, RESET_B falls for a multiple of the Liberty's RESET_B min_pulse_width, or is low
-from the start, and rises at the Liberty's recovery or removal from one rising CLK edge. At
-the removal the edge must be ignored, and at the recovery it must be taken.
+the widths of its own ladder. This bench holds the committed Liberty to the shortest reset,
+to longer ones between and past those of the ladder, and to a reset held from the start:
+Q = 1 is stored, RESET_B falls for a multiple of the Liberty's RESET_B min_pulse_width, or is
+low from the start, and rises at the Liberty's recovery or removal from one rising CLK edge.
+At the removal the edge must be ignored, and at the recovery it must be taken.
 """
 
-import argparse
-from pathlib import Path
-import sys
-
-from adtally import ngspice
-from adtally.benchio import (CONFIG, ROOT, BenchError, at_rail, cell_library, fetch,
-                             grid_index, library_paths, one_table, read_handed, signoff_corner)
+from adtally.benchio import (ROOT, BenchError, at_rail, cell_library, command, fetch,
+                             grid_index, library_paths, one_table, read_handed, signoff_corner,
+                             simulate)
 from adtally.characterize import flop, liberty
 from adtally.characterize.cells import SIDE_LOAD, SLOWER, ramp, settle_time
 from adtally.characterize.decks import DeckError, Point, Wave, deck
@@ -23,7 +20,8 @@ CELLS = {"adtally_dfrtn_1": "dfrtn", "adtally_tbit_1": "tbit"}
 OUTPUTS = ["Q", "Q_N"]
 
 # RESET_B low pulses, as multiples of the Liberty's RESET_B min_pulse_width; None is RESET_B
-# low from the start of the run. The widths lie between those the characteriser searches at.
+# low from the start of the run. Past the shortest, the widths lie between and past those
+# that the characteriser searches after.
 RESETS = (1.0, 1.1, 1.2, 1.4, 1.7, 3.0, None)
 
 PROBE_BEFORE = 0.01         # ns
@@ -169,36 +167,16 @@ def run(config, root=ROOT):
     figures = {}
     for cell, grid in wanted.items():
         built = cell_deck(cell, netlist, corner, grid)
-        usage = []
-        printed = ngspice.run(folder / CELLS[cell], built.text, corner,
-                              f'.include "{netlist_path}"\n', needed=built.needed,
-                              title=built.name, header=f'.include "{header}"\n', usage=usage)
-        print(f"release: {cell} at {corner.name}: {len(built.needed)} measures, "
-              f"{sum(usage):.1f} s CPU", flush=True)
+        printed = simulate("release", folder / CELLS[cell], built, corner, netlist_path, header)
         figures.update(judge(cell, printed, corner.vdd, grid))
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m adtally.release",
-        description="Judge the Liberty recovery and removal of the flip-flop and the toggle "
-                    "bit after resets of several widths, as a sign-off command bench")
-    parser.add_argument("--config", type=Path, default=CONFIG,
-                        help="sign-off configuration whose [[corner]] entries name the "
-                             "Liberty files")
-    arguments = parser.parse_args(argv)
-
-    try:
-        figures = run(arguments.config)
-    except (BenchError, ngspice.SpiceError) as problem:
-        message = "; ".join(line.strip() for line in str(problem).splitlines() if line.strip())
-        print(f"release: failed: {message}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+main = command(
+    "release",
+    "Judge the Liberty recovery and removal of the flip-flop and the toggle "
+    "bit after resets of several widths, as a sign-off command bench",
+    run)
 
 
 if __name__ == "__main__":
