@@ -155,33 +155,71 @@ def test_margin_of_a_trial_that_never_settles_fails():
 
 # --- recovery and removal after short resets --------------------------------------
 
-RELEASE_KEY = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
-
-
 def edge(passing):
     return (bisect.Edge(passing, passing - 0.001, False, 3), None)
 
 
-@pytest.mark.parametrize("settled, short, taken", [
-    (-0.035, [-0.060, -0.021, -0.028], -0.021),
-    (-0.021, [-0.060, -0.035, -0.028], -0.021),
-    (-0.028, [-0.021, -0.060, -0.035], -0.021),
+class FakeState:
+    """Decks that are their points, and figures that need no check"""
+
+    def deck(self, name, ctx, key, points):
+        return points
+
+    def check(self, figures, key, name):
+        return figures
+
+
+def fake_removal_run(edges):
+    """A run in which a removal trial works once its release less its CLK edge reaches the
+    edge of its reset: `edges` maps None (settled) and each short reset's place to ns
+
+    Q's largest level after the edge falls by 1 V per ns of margin, so the margin of a trial
+    is its distance from the edge.
+    """
+    def run(decks, tally):
+        results = []
+        for points in decks:
+            figures = {}
+            for point in points:
+                w = int(point.name.split("_w")[1]) if "_w" in point.name else None
+                release = crossings(point.waves["RESET_B"].pwl(VDD), VDD / 2)[-1] * 1e9
+                clock = crossings(point.waves["CLK"].pwl(VDD), VDD / 2)[-1] * 1e9
+                worked = (release - clock) - edges[w]
+                figures.update({f"{point.name}_q_end": 0.0, f"{point.name}_q_n_end": VDD,
+                                f"{point.name}_q_n_min": VDD,
+                                f"{point.name}_q_max": GLITCH * VDD - worked})
+            results.append(figures)
+        return results
+    return run
+
+
+@pytest.mark.parametrize("edges", [
+    {None: -0.035, 0: -0.060, 1: -0.021, 2: -0.028, 3: -0.030},
+    {None: -0.021, 0: -0.060, 1: -0.035, 2: -0.028, 3: -0.030},
+    {None: -0.035, 0: -0.021, 1: -0.060, 2: -0.028, 3: -0.030},
 ], ids=["a middle width demands most", "the settled reset demands most",
         "the shortest reset demands most"])
-def test_worse_releases_take_the_most_demanding_reset(settled, short, taken):
-    other = ("D", "CLK", "setup_rising", "rise_constraint", 0.0186, 0.0186)
-    merged = flop.worse_releases({RELEASE_KEY: edge(settled), other: edge(0.5)},
-                                 {RELEASE_KEY + (w,): edge(value) for w, value in enumerate(short)},
-                                 widths=len(short))
-    print(f"settled {settled}, short {short}: {merged[RELEASE_KEY][0].passing}")
-    assert merged[RELEASE_KEY][0].passing == taken
-    assert merged[other][0].passing == 0.5
+def test_removal_works_after_every_reset(edges):
+    ctx = context()
+    short = {slew: [flop.ShortReset(0.25 * times, 0.3, 0.5) for times in flop.SHORT_RESETS]
+             for slew in flop.DATA_SLEWS}
+    key = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
+    found = flop.bounds(ctx, fake_removal_run(edges), Tally(), [0.0186, 0.4], FakeState(),
+                        only={key}, short=short)
+    passing = found[key][0].passing
+    resolution = (0.6 + 0.3 + 0.0186 / 0.6) / 2 ** 8
+    print(f"edges {edges}: removal {passing * 1e3:.2f} ps in {found[key][0].runs} runs")
+    assert max(edges.values()) <= passing <= max(edges.values()) + resolution * (1 + 1e-6)
 
 
-def test_worse_releases_refuse_a_missing_width():
-    with pytest.raises(CharacteriseError, match="at every width"):
-        flop.worse_releases({RELEASE_KEY: edge(-0.035)},
-                            {RELEASE_KEY + (0,): edge(-0.02)}, widths=2)
+def test_a_trial_that_fails_after_one_reset_at_the_good_end_stops_the_search():
+    edges = {None: -0.035, 0: 0.9, 1: -0.021, 2: -0.028, 3: -0.030}
+    short = {slew: [flop.ShortReset(0.25 * times, 0.3, 0.5) for times in flop.SHORT_RESETS]
+             for slew in flop.DATA_SLEWS}
+    key = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
+    with pytest.raises(bisect.BisectError, match="the end of the range that must pass"):
+        flop.bounds(context(), fake_removal_run(edges), Tally(), [0.0186, 0.4], FakeState(),
+                    only={key}, short=short)
 
 
 def clear_tables(delay, slew, edge_name):

@@ -353,11 +353,12 @@ def constraint_list(internal_d):
 # slowly. A short reset leaves less charge there than a settled one, so XX falls sooner
 # once RESET_B rises, and a CLK edge is taken with a later release. The toggle bit's D is
 # its own Q_N, which the shortest reset leaves still rising at the release; that works the
-# other way, so its removal demands most after a reset of about 1.3 times the shortest. Recovery and
-# removal are therefore searched from the settled reset and after one RESET_B low pulse of
-# each width of SHORT_RESETS, with Q = 1 stored before it, and each table takes the most
-# demanding bound. Widths between those of the ladder, and past it, are not searched; at
-# 2 and 4 times the shortest every bound lay between those at 1.5 times and the settled one.
+# other way, so its removal demands most after a reset of about 1.3 times the shortest.
+# A recovery or removal trial therefore works only when it works from the settled reset and
+# after one RESET_B low pulse of each width of SHORT_RESETS, with Q = 1 stored before it.
+# Widths between those of the ladder, and past it, are not simulated; at 2 and 4 times the
+# shortest, searched apart at 39b466d, every bound lay between those at 1.5 times and the
+# settled one.
 RELEASES = ("recovery_rising", "removal_rising")
 SHORT_RESETS = (1.0, 1.15, 1.3, 1.5)        # times the RESET_B min_pulse_width
 
@@ -429,26 +430,6 @@ def short_reset_waves(waves, ready, scale, width, offset, related_slew, pin_slew
     waves["CLK"].to(store_at, 1).to(store_at + STORE_WIDTH * scale, 0)
     waves["CLK"].to(clock_at, 1, related_slew)
     return fall_at, clock_at, reset_at
-
-
-def worse_releases(settled, short, widths=len(SHORT_RESETS)):
-    """The bounds with each recovery and removal taken from the reset that demands most
-
-    `settled` maps keys to (Edge, reference), `short` maps each recovery and removal key with
-    a width's place in the ladder appended to the same. A larger recovery or removal demands
-    more of a design, and the reference goes with the edge that is taken.
-    """
-    releases = [key for key in settled if key[2] in RELEASES]
-    wanted = {key + (w,) for key in releases for w in range(widths)}
-    if set(short) != wanted:
-        raise CharacteriseError("the short-reset searches do not cover the recovery and removal "
-                                "keys of the settled ones at every width")
-    merged = dict(settled)
-    for key in releases:
-        for w in range(widths):
-            if short[key + (w,)][0].passing > merged[key][0].passing:
-                merged[key] = short[key + (w,)]
-    return merged
 
 
 def constraint_point(ctx, constraint, name, value, related_slew, pin_slew, reference=None,
@@ -597,25 +578,27 @@ def committed_bounds(library, cell):
 
 
 def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, searcher=Secant,
-           short=None):
+           short=None, skip=()):
     """Every constraint bound, or those whose keys are in `only`, as {key: (Edge, reference)}
 
-    With `short`, {RESET_B slew: [ShortReset]}, only recovery and removal are searched, each
-    after every short reset at its RESET_B slew, and each key gains the reset's place in the
-    list. Their ends may put the CLK edge before RESET_B falls; the outputs are judged only
-    once the clear has come to rest.
+    Timing types in `skip` are left out. With `short`, {RESET_B slew: [ShortReset]}, only
+    recovery and removal are searched, and a trial works only when it works from the settled
+    reset and after every short reset at its RESET_B slew; its margin is the worst of theirs.
+    Their ends may put the CLK edge before RESET_B falls; the outputs are judged only once the
+    clear has come to rest.
 
     A key is (pin, related pin, timing type, kind, related slew, pin slew). The searches of
-    a round share one deck per constraint and short reset. Each `searcher(good, bad, tolerance, name)` ends
-    within the resolution that a bisection of BISECTION_STEPS steps over the same range
-    reaches. A search starts from the committed bound in `ctx.start`, or else from the bound
-    of another corner in `ctx.guesses`, scaled by the two corners' CLK to Q delays.
+    a round share one deck per constraint and reset. Each `searcher(good, bad, tolerance,
+    name)` ends within the resolution that a bisection of BISECTION_STEPS steps over the same
+    range reaches. A search starts from the committed bound in `ctx.start`, or else from the
+    bound of another corner in `ctx.guesses`, scaled by the two corners' CLK to Q delays. The
+    reference returned is that of the settled trial.
     """
     s = ctx.scale
     searches = {}
     references = {}
     keys = {}
-    chosen = constraint_list(internal_d)
+    chosen = [c for c in constraint_list(internal_d) if c.timing_type not in skip]
     if short is not None:
         chosen = [c for c in chosen if c.timing_type in RELEASES]
     for number, c in enumerate(chosen):
@@ -626,31 +609,33 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
             # a slow edge moves the cell's trip point up to half its ramp from 50 %
             widen = 0 if c.timing_type == "min_pulse_width" else ramp(related) / 2
             good, bad = c.good * s + widen, c.bad * s - widen
-            name = f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/{c.kind}/{related:g}/{pin:g}"
-            for w in ([None] if short is None else range(len(short[pin]))):
-                keys[(number, k, w)] = key if w is None else key + (w,)
-                searches[(number, k, w)] = searcher(
-                    good, bad, abs(bad - good) / 2 ** BISECTION_STEPS,
-                    name=name if w is None else f"{name}/short reset {w}")
+            keys[(number, k)] = key
+            searches[(number, k)] = searcher(
+                good, bad, abs(bad - good) / 2 ** BISECTION_STEPS,
+                name=f"{ctx.cell}/{ctx.corner.name}/{c.timing_type}/{c.kind}/{related:g}/{pin:g}")
     if only is not None and len(keys) != len(set(only)):
         raise CharacteriseError(f"{ctx.cell}: no constraint for "
                                 f"{sorted(set(only) - set(keys.values()))}")
 
+    def histories(pin):
+        return [None] if short is None else [None, *range(len(short[pin]))]
+
     while any(search.value() is not None for search in searches.values()):
-        # one deck per constraint, and per short reset, so that they run side by side
+        # one deck per constraint and reset, so that they run side by side
         groups = {}
-        for (number, k, w), search in searches.items():
+        for (number, k), search in searches.items():
             value = search.value()
             if value is None:
                 continue
             c = chosen[number]
             related, pin = constraint_grid(c, clock_slews)[k]
-            point, _, start = constraint_point(ctx, c, point_name(k, w), value, related, pin,
-                                               references.get((number, k, w)), internal_d,
-                                               None if w is None else short[pin][w])
-            group = groups.setdefault((number, w), ([], [], start))
-            group[0].append(point)
-            group[1].append((number, k, w))
+            for w in histories(pin):
+                point, _, start = constraint_point(ctx, c, point_name(k, w), value, related,
+                                                   pin, references.get((number, k, w)),
+                                                   internal_d, None if w is None else short[pin][w])
+                group = groups.setdefault((number, w), ([], [], start))
+                group[0].append(point)
+                group[1].append((number, k, w))
         decks, plans = [], []
         for (number, w), (points, taken, start) in groups.items():
             c = chosen[number]
@@ -658,23 +643,28 @@ def bounds(ctx, run, tally, clock_slews, state, internal_d=False, only=None, sea
                 ("" if w is None else f"_short_reset_{w}")
             decks.append(state.deck(name, ctx, start, points))
             plans.append((c, taken, start, name))
+
+        # a trial's margin is the worst of its resets'
+        margins = {}
         for figures, (c, taken, start, name) in zip(run(decks, tally), plans):
             state.check(figures, start, name)
             for number, k, w in taken:
                 name = point_name(k, w)
-                search = searches[(number, k, w)]
-                reference = references.get((number, k, w))
-                found = margin(ctx, c, figures, name, reference)
+                found = margin(ctx, c, figures, name, references.get((number, k, w)))
 
                 # the good end gives the CLK to Q that later trials are held to
-                if search.runs == 0:
-                    if c.expect != "hold" and found < 0:
-                        reference = (fetch(figures, f"{name}_ref_delay") * 1e9,
-                                     fetch(figures, f"{name}_ref_slew") * 1e9)
-                        references[(number, k, w)] = reference
-                    search.aim(guess(ctx, keys[(number, k, w)][:6], reference))
-                search.judge(found < 0, found)
-    return {keys[key]: (search.edge(), references.get(key)) for key, search in searches.items()}
+                if searches[(number, k)].runs == 0 and c.expect != "hold" and found < 0:
+                    references[(number, k, w)] = (fetch(figures, f"{name}_ref_delay") * 1e9,
+                                                  fetch(figures, f"{name}_ref_slew") * 1e9)
+                margins.setdefault((number, k), []).append(found)
+        for (number, k), found in margins.items():
+            search = searches[(number, k)]
+            worst = max(found)
+            if search.runs == 0:
+                search.aim(guess(ctx, keys[(number, k)], references.get((number, k, None))))
+            search.judge(worst < 0, worst)
+    return {keys[key]: (search.edge(), references.get(key + (None,)))
+            for key, search in searches.items()}
 
 
 def point_name(k, w):
@@ -686,27 +676,19 @@ def constraints(ctx, run, tally, clock_slews, state, internal_d=False, clear=Non
     """Constraint tables of every timing type; the bounds are kept in `ctx.bounds` for the
     next corner
 
-    `clear` is (Q clear tables, Q_N preset tables) of this run, which time the short reset
+    `clear` is (Q clear tables, Q_N preset tables) of this run, which time the short resets
     that recovery and removal are searched after as well.
     """
     if clear is None:
         raise CharacteriseError(f"{ctx.cell}: no clear tables to time the short reset by")
-    settled = bounds(ctx, run, tally, clock_slews, state, internal_d)
-    short = bounds(ctx, run, tally, clock_slews, state, internal_d,
-                   short=short_resets(ctx, settled, *clear))
-    for key, (edge, _) in itertools.chain(settled.items(), short.items()):
+    found_bounds = bounds(ctx, run, tally, clock_slews, state, internal_d, skip=RELEASES)
+    found_bounds.update(bounds(ctx, run, tally, clock_slews, state, internal_d,
+                               short=short_resets(ctx, found_bounds, *clear)))
+    for key, (edge, _) in found_bounds.items():
         if edge.beyond:
             raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: {key[2]} {key[3]} still "
                                     f"works at {edge.passing:g} ns (CLK {key[4]:g} ns, pin "
                                     f"{key[5]:g} ns), past its range")
-    found_bounds = worse_releases(settled, short)
-    for key in sorted(key for key in settled if key[2] in RELEASES):
-        after = ", ".join(f"{short[key + (w,)][0].passing * 1e3:.1f}"
-                          for w in range(len(SHORT_RESETS)))
-        print(f"  {ctx.cell} {ctx.corner.name}: {key[2]} at CLK {key[4]:g} ns, RESET_B "
-              f"{key[5]:g} ns: {settled[key][0].passing * 1e3:.1f} ps settled; {after} ps after "
-              f"resets of {', '.join(f'{t:g}' for t in SHORT_RESETS)} times the shortest",
-              flush=True)
     ctx.bounds = {key: (edge.passing, reference)
                   for key, (edge, reference) in found_bounds.items()}
     chosen = constraint_list(internal_d)
