@@ -153,9 +153,9 @@ def test_pages_from_the_cases(inputs, built):
     assert "| removal | RESET_B rise | CLK rise |" in checks
     assert "| minimum pulse width | CLK high pulse | n/a | n/a | 18.6 | 98.9 | 148 |" in checks
     assert "| minimum pulse width | RESET_B low pulse |" in checks
-    assert "Recovery and removal are the most demanding bounds found after a settled reset " \
-        "and after one RESET_B low pulse of 1, 1.15, 1.3 and 1.5 times the RESET_B pulse " \
-        "width" in checks
+    assert "Recovery and removal hold after a settled reset and after one RESET_B low pulse " \
+        "of 1, 1.15, 1.3 or 1.5 times the RESET_B pulse width with Q = 1 stored before it" \
+        in checks
     slew = section(flop, "Clock slew")
     search, study = slew.split("For slower edges")
     assert "| ff (1.32 V, -40 C) | at least 2.530 | at least 2.530 |" in search

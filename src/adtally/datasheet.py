@@ -777,11 +777,10 @@ def check_section(cell, libraries, corners):
              table(header + [f"{library.corner} (ps)" for library in libraries], rows)]
     if any(found[libraries[0].corner].kind in flop.RELEASES for found in checks.values()):
         widths = ", ".join(f"{times:g}" for times in flop.SHORT_RESETS[:-1])
-        lines += ["", "Recovery and removal are the most demanding bounds found after a settled "
-                  f"reset and after one RESET_B low pulse of {widths} and "
-                  f"{flop.SHORT_RESETS[-1]:g} times the RESET_B pulse width, each with Q = 1 "
-                  "stored before it (`doc/characterisation.md`, section Recovery and removal "
-                  "after a short reset)."]
+        lines += ["", "Recovery and removal hold after a settled reset and after one RESET_B "
+                  f"low pulse of {widths} or {flop.SHORT_RESETS[-1]:g} times the RESET_B pulse "
+                  "width with Q = 1 stored before it (`doc/characterisation.md`, section "
+                  "Recovery and removal after a short reset)."]
     return lines
 
 

@@ -154,7 +154,7 @@ The Liberty files come from the project's own characteriser, which simulates the
 | Delay and slew thresholds | 50 %, and 20 % to 80 % |
 | Input slew index | 0.0186, 0.0966, 0.3294, 1.263 ns |
 | Load index | 0.001, 0.0234, 0.0648, 0.18 pF |
-| Constraints | setup, hold, recovery, removal and minimum pulse width, on a 2 x 2 grid; recovery and removal the most demanding after a settled reset and after resets of 1 to 1.5 times the RESET_B pulse width |
+| Constraints | setup, hold, recovery, removal and minimum pulse width, on a 2 x 2 grid; recovery and removal hold after a settled reset and after resets of 1, 1.15, 1.3 and 1.5 times the RESET_B pulse width |
 | Leakage | every state, from an operating point of the stored state |
 | CLK max_transition | the clock-slew limit, capped at 1.263 ns |
 

@@ -17,7 +17,7 @@ The Liberty files in `lib/` are measured on the netlists that `signoff extract` 
 | Input capacitance | charge drawn from the input source over its edge, divided by the supply, in states where no output moves |
 | Internal energy | supply energy of the event, less the CV2 that it puts on the loads (leakage over the event, under 0.01 fJ, is left in); both outputs of the flip-flop carry the whole energy of an event, as in the kit's Liberty of sg13g2_dfrbp_1 |
 | Leakage | operating point of every state, each seeded with the node voltages of a transient that stored it |
-| Setup, hold, recovery, removal | bracketed search on a 2 x 2 grid of slews, to the resolution of an 8-step bisection over the same range; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again; recovery and removal are searched after a settled reset and after four short ones, and each table takes the most demanding bound |
+| Setup, hold, recovery, removal | bracketed search on a 2 x 2 grid of slews, to the resolution of an 8-step bisection over the same range; a trial works when Q reaches 50 % within 1 % of its delay with ample margin, settles within 10 % of the rail and never leaves it again; a recovery or removal trial must work after a settled reset and after four short ones |
 | Minimum pulse width | the same rule, with pulses narrower than their ramps drawn as triangles of the same slope |
 
 The corners of the grid, and not one point, choose the side states that are run at every point, because a side state that is the slowest at one corner need not be at another. For the flip-flop, CLK and D high is the slowest at every point at tt and ss, for the clear of Q and the preset of Q_N alike, so it runs alone for both. At tt and 18.6 ps the clear of Q took 254.5 ps with CLK and D high at 1 fF, against 154.1 ps with CLK low, and 661.0 ps at 0.18 pF, against 583.5 ps with CLK low. The toggle bit's clear and preset are likewise slowest with CLK high at every point. These figures come from the clear decks of `adtally.characterize.flop`, run for every side state at all 16 grid points on the netlists in `build/extracted/` at commit a2bdfb7, whose cells are those of 746f738, and at the slowest side state they equal the Liberty's tables. Every clear transient runs 0.1 ns (scaled by the corner) past the settling rule of the delay decks, because with CLK high Z rises against the third stage until XX has cut it off, and Q_N follows two stages later through QI.
@@ -36,9 +36,9 @@ The toggle bit `adtally_tbit_1` is measured by the same decks with its D taken a
 
 While RESET_B is low, the stack nodes between MN1, MN2 and MN5 charge towards XX only slowly. After a short reset they hold less charge, so XX falls sooner once RESET_B rises, and a CLK edge is taken with a later release than after a settled reset. The toggle bit's D is its own Q_N, which a reset of the shortest width leaves still rising at the release, and that works the other way: an edge soon after the release leaves Q at 0. Its removal therefore demands most after a reset of about 1.3 times the shortest.
 
-Recovery and removal are searched twice. The first search starts from a settled reset, as every other constraint starts from its stored state. The second starts from the same settled reset, releases it, stores Q = 1 with one CLK pulse and, once Q has settled, pulls RESET_B low for 1, 1.15, 1.3 and 1.5 times the RESET_B min_pulse_width of the same run (`flop.SHORT_RESETS` and `flop.short_reset_waves`). The flip-flop has D = 1, so a taken edge stores 1 again. Q and Q_N are judged only from when the Liberty's clear arc at 1 fF, pushed out by 1 % and followed by two of its slews, says that they have come to rest. The searches of each width run in decks of their own, side by side. Each table takes the most demanding of the five bounds. Widths between those of the ladder are not searched. In a run with 2 and 4 times the shortest added, at the code of commit 39b466d, every bound at those two widths lay between the bound at 1.5 times and the settled one.
+A recovery or removal trial works only when it works after each of five resets. One is the settled reset that every other constraint starts from. The other four start from the same settled reset, release it, store Q = 1 with one CLK pulse and, once Q has settled, pull RESET_B low for 1, 1.15, 1.3 and 1.5 times the RESET_B min_pulse_width of the same run (`flop.SHORT_RESETS` and `flop.short_reset_waves`). The flip-flop has D = 1, so a taken edge stores 1 again. Q and Q_N are judged only from when the Liberty's clear arc at 1 fF, pushed out by 1 % and followed by two of its slews, says that they have come to rest. A trial's margin is the worst of its five, so one search finds the bound that holds after all of them. The resets of a trial run in decks of their own, side by side. Widths between those of the ladder are not simulated. In a run with 2 and 4 times the shortest added, at the code of commit 39b466d, every bound at those two widths lay between the bound at 1.5 times and the settled one.
 
-At 18.6 ps on both pins, in the characterisation whose Liberty commit 23f46d4 holds (`python -m adtally.characterize`, 8 workers):
+Commit 23f46d4 searched each reset apart and took the most demanding bound. Its run gave, at 18.6 ps on both pins:
 
 | Bound (ps) | Corner | Settled | 1 times | 1.15 times | 1.3 times | 1.5 times | Liberty |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ At 18.6 ps on both pins, in the characterisation whose Liberty commit 23f46d4 ho
 | adtally_tbit_1 recovery | ss | 293.3 | 348.4 | 301.8 | 275.5 | 276.8 | 348.4 |
 | adtally_tbit_1 removal | ss | -60.2 | -104.1 | -59.7 | -33.1 | -39.6 | -33.1 |
 
-A settled bound moves by up to one resolution (3.6 ps here) from run to run, because its search now starts from a committed bound that another reset set.
+The one search over all five resets, started from that Liberty, gave the same file byte for byte (`python -m adtally.characterize --out /tmp/run3 --workers 8` at the code of commit ca0ef0f), in 307 transients and 239.4 s of ngspice CPU for the flip-flop at tt, against 365 and 212.2 s when each reset was searched apart, and 225 transients and 173.8 s against 342 and 223.4 s for the toggle bit.
 
 The sign-off bench `reset_release` (`python -m adtally.release`) holds the committed Liberty to the shortest reset and to others at all four points of each table: the same history with 1, 1.1, 1.2, 1.4, 1.7 and 3 times the RESET_B width, and RESET_B low from the start. Released at the removal, the edge must be ignored, and at the recovery it must be taken, with Q and Q_N within 10 % of their rails at the end. The bench refuses a run whose Q was not stored or whose reset did not clear it. Its rows `dfrtn_removal_after_reset`, `dfrtn_recovery_after_reset`, `tbit_removal_after_reset` and `tbit_recovery_after_reset` allow no wrong edge. On the Liberty of commit 41e3e42, whose bounds came from a settled reset alone, `signoff sim signoff/adtally.toml reset_release` took the edge at the removal in 24 of 28 trials of the flip-flop and 22 of 28 of the toggle bit, at tt and at ss; only the reset held from the start, and for the toggle bit at 18.6 ps on both pins the resets of 1 and 1.1 times the width, were right. On the Liberty of commit 23f46d4 it found no wrong edge in any row at tt or ss.
 
