@@ -167,7 +167,9 @@ The toggle bit `adtally_tbit_1` is characterised with the flip-flop's decks, its
 The load-on-Q bench (`python -m adtally.qload`, bench `q_load` and rows `dfrtn_*_load` and `tbit_*_load` of `signoff/adtally.toml`) checks both clocked cells with a load on Q. With 23.4 fF, 64.8 fF and 180 fF on Q it gives one CLK high pulse and one RESET_B low pulse of the Liberty's min_pulse_width at the fastest slew and counts the loads that lose the write or the clear. It also holds CLK to Q_N with 23.4 fF on Q to the Q_N tables at 18.6 ps and 1 fF, within the arcs check's 5 % or 2 ps. It reads the Liberty of sign-off's corner from the `[[corner]]` entries of that file. In the `signoff run` at a2bdfb7 no load lost a write or a clear at tt or ss, and the worst CLK to Q_N was 0.44 of that tolerance (312.8 ps against the table's 317.8 ps for Q_N of the flip-flop rising at ss).
 
 The reset-release bench (`python -m adtally.release`, bench `reset_release` and rows `*_after_reset`) holds the recovery and removal of both clocked cells to the Liberty's shortest reset, to longer ones between and past those that the characteriser searches after, and to a reset held from the start. It stores Q = 1 with a CLK pulse, pulls RESET_B low for 1, 1.1, 1.2, 1.4, 1.7 and 3 times the Liberty's RESET_B width, or holds it low from the start, releases it at the Liberty's removal or recovery at each table point, and counts the CLK edges that are taken at the removal or ignored at the recovery. On the Liberty of commit 23f46d4, `signoff sim` of the bench found no wrong edge at tt or ss, where the Liberty before it, measured after a settled reset alone, took the edge at the removal in 24 of 28 trials of the flip-flop and 22 of 28 of the toggle bit. How the characteriser searches these bounds is in `doc/characterisation.md`, section Recovery and removal after a short reset.
-The Verilog delays are the tt table entries at 96.6 ps input slew and 23.4 fF load, and the timing checks are the entries at the fastest slews. A timing simulation with these models therefore assumes that load, and a static timing run with the Liberty files gives the right figure for yours. The models of the flip-flop and the toggle bit hold their state at 0 whenever RESET_B is low, also when a testbench holds it low from time zero with a declaration initialiser, which makes no edge under `iverilog -g2012`; `tests/test_verilog.py` runs both models through such a reset under -g2012 and -g2005.
+
+### Datasheets
+
 Each cell with a Liberty entry has a one-page datasheet in `doc/datasheets/CELL.md` with a layout picture beside it. A page gives the function, the pins, the size, timing and power at tt and ss, the setup, hold, recovery, removal and pulse-width checks, the clock-slew limit of a clocked cell and a comparison with the matching kit cell, where the kit has one. The comparison covers delay, transition, input capacitance, leakage, the internal energy of every event and the area. The toggle bit's page also compares the supply energy of a whole count with that of sg13g2_dfrbp_1 with D tied to Q_N, as measured by `python -m adtally.characterize.count` (see Characterisation, section Energy per count). Every table names the file it was read from.
 
 `make datasheets` (`python -m adtally.datasheet --out doc/datasheets`) writes the pages from `lib/adtally_tt_1p20V_25C.lib` and `lib/adtally_ss_1p08V_125C.lib`, the kit cells' Liberty files in `build/kit/`, the clock-slew sweep in `build/clock_slew/` with the committed studies in `studies/clock_slew/` (checked against the netlists in `build/extracted/`), the count-energy records in `build/count_energy/` and the built GDS and LEF. Run it after the characteriser and commit the result. The command stops with a message when one of these inputs is missing or cannot be read, and it writes no page until every page has been made. You must not edit the pages by hand.

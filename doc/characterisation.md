@@ -51,7 +51,7 @@ Commit 23f46d4 searched each reset apart and took the most demanding bound. Its 
 | adtally_tbit_1 recovery | ss | 293.3 | 348.4 | 301.8 | 275.5 | 276.8 | 348.4 |
 | adtally_tbit_1 removal | ss | -60.2 | -104.1 | -59.7 | -33.1 | -39.6 | -33.1 |
 
-The one search over all five resets, started from that Liberty, gave the same file byte for byte (`python -m adtally.characterize --out /tmp/run3 --workers 8` at the code of commit ca0ef0f), in 307 transients and 239.4 s of ngspice CPU for the flip-flop at tt, against 365 and 212.2 s when each reset was searched apart, and 225 transients and 173.8 s against 342 and 223.4 s for the toggle bit.
+The one search over all five resets, started from that Liberty, gave the same file byte for byte (`python -m adtally.characterize --workers 8` at the code of commit ca0ef0f), in 307 transients and 239.4 s of ngspice CPU for the flip-flop at tt, against 365 and 212.2 s when each reset was searched apart, and 225 transients and 173.8 s against 342 and 223.4 s for the toggle bit.
 
 The sign-off bench `reset_release` (`python -m adtally.release`) holds the committed Liberty to the shortest reset and to others at all four points of each table: the same history with 1, 1.1, 1.2, 1.4, 1.7 and 3 times the RESET_B width, and RESET_B low from the start. Released at the removal, the edge must be ignored, and at the recovery it must be taken, with Q and Q_N within 10 % of their rails at the end. The bench refuses a run whose Q was not stored or whose reset did not clear it. Its rows `dfrtn_removal_after_reset`, `dfrtn_recovery_after_reset`, `tbit_removal_after_reset` and `tbit_recovery_after_reset` allow no wrong edge. On the Liberty of commit 41e3e42, whose bounds came from a settled reset alone, `signoff sim signoff/adtally.toml reset_release` took the edge at the removal in 24 of 28 trials of the flip-flop and 22 of 28 of the toggle bit, at tt and at ss; only the reset held from the start, and for the toggle bit at 18.6 ps on both pins the resets of 1 and 1.1 times the width, were right. On the Liberty of commit 23f46d4 it found no wrong edge in any row at tt or ss.
 
