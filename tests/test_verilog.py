@@ -139,7 +139,8 @@ LEVEL_CLEAR = re.compile(r"\n  // The clear is a level:.*?\n  end\n", re.S)
 
 
 # With -g2012 a declaration initialiser takes effect before any always block starts, so a
-# RESET_B low from time zero never falls; with -g2005 it falls from x at time zero.
+# RESET_B low from time zero never falls. With -g2005 the models without their level clear
+# passed the same benches.
 @pytest.mark.parametrize("generation", ["-g2012", "-g2005"])
 @pytest.mark.parametrize("cell", CELLS)
 def test_models_clear_while_reset_is_low_from_time_zero(tmp_path, cell, generation):

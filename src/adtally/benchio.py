@@ -1,5 +1,5 @@
-"""What the command benches share: the corner that sign-off hands over, and the Liberty files
-that its configuration lists for that corner"""
+"""What the command benches share: the corner that sign-off hands over, the Liberty files that
+its configuration lists for that corner, the run of one deck and the command's main function"""
 
 import argparse
 import glob
