@@ -12,7 +12,7 @@ from adtally.characterize import bisect, decks, flop, liberty
 from adtally.characterize.cells import GLITCH, CharacteriseError, Context
 from adtally.characterize.decks import Point, Wave, deck
 from adtally.characterize.pool import Pool, Tally
-from conftest import CASES
+from conftest import CASES, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -29,16 +29,6 @@ def inverter_netlist():
 
 
 # --- waves and decks ----------------------------------------------------------
-
-def crossings(pwl, level):
-    """Times where a PWL list crosses a level"""
-    values = [float(v) for v in pwl.split()]
-    points = list(zip(values[0::2], values[1::2]))
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if (v0 - level) * (v1 - level) < 0:
-            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return found
 
 
 @pytest.mark.parametrize("width", [0.05, 0.5])
@@ -152,7 +142,6 @@ def test_margin_of_a_trial_that_never_settles_fails():
     assert not flop.judge(context(), SETUP, values, "g0", None)
 
 
-
 # --- recovery and removal after short resets --------------------------------------
 
 def edge(passing):
@@ -256,6 +245,16 @@ def test_short_resets_need_this_runs_pulse_width():
              edge(0.25)}
     with pytest.raises(CharacteriseError, match="no RESET_B min_pulse_width at 0.3294 ns"):
         flop.short_resets(short_context(), found, clear_tables(0.2, 0.02, "fall"),
+                          clear_tables(0.4, 0.03, "rise"))
+
+
+def test_short_resets_need_the_side_load_in_the_clear_tables():
+    ctx = short_context()
+    ctx.loads = [0.0234, 0.0648]
+    found = {("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", slew, slew): edge(0.25)
+             for slew in flop.DATA_SLEWS}
+    with pytest.raises(CharacteriseError, match="no side load or RESET_B slew"):
+        flop.short_resets(ctx, found, clear_tables(0.2, 0.02, "fall"),
                           clear_tables(0.4, 0.03, "rise"))
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from adtally import benchio, ngspice, qload
 from adtally.characterize.decks import MAX_STEP
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, crossings, run_bench, source
 
 CONFIG = CASES / "qload_signoff.toml"
 VDD = 1.2
@@ -113,28 +113,15 @@ def test_judge_refuses_a_run_from_the_wrong_state():
 # Liberty and deck
 
 def test_committed_liberty_figures():
-    paths = qload.library_paths("tt", benchio.CONFIG)
+    paths = benchio.library_paths("tt", benchio.CONFIG)
     print(f"tt Liberty: {paths}")
     assert paths == [ROOT / "lib" / "adtally_tt_1p20V_25C.lib"]
-    path, top = qload.cell_library(paths, "adtally_dfrtn_1")
+    path, top = benchio.cell_library(paths, "adtally_dfrtn_1")
     widths, delays = qload.figures_of(path, top, "adtally_dfrtn_1")
     print(widths, delays)
     assert widths["CLK"] == pytest.approx((0.0186, 0.0950781))
     assert widths["RESET_B"] == pytest.approx((0.0186, 0.253633))
     assert delays == pytest.approx({"rise": 0.19672, "fall": 0.158217})
-
-
-def crossings(pwl, level):
-    values = [float(word) for word in pwl.split()]
-    points = list(zip(values[::2], values[1::2]))
-    return [t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            for (t0, v0), (t1, v1) in zip(points, points[1:]) if (v0 - level) * (v1 - level) < 0]
-
-
-def source(text, point, pin):
-    """The pwl of one input in the transient whose measures are named after `point`"""
-    block = next(block for block in text.split("destroy all") if f" {point}_q_" in block)
-    return re.search(rf"(?m)^alter @v{pin}\[pwl\] = \[ (.*) \]$", block)[1]
 
 
 def test_pulses_are_the_liberty_widths_at_half_the_supply():
@@ -152,21 +139,8 @@ def test_pulses_are_the_liberty_widths_at_half_the_supply():
 
 # The command
 
-def run_command(monkeypatch, capsys, tmp_path, corner="tt", stub="qload_stub_outputs_low.sp",
-                unset=(), **values):
-    settings = {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": str(VDD),
-                "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(CASES / "qload_header.spice"),
-                "SIGNOFF_NETLIST": str(CASES / stub), "SIGNOFF_DIR": str(tmp_path)}
-    settings.update(values)
-    for name, value in settings.items():
-        monkeypatch.setenv(name, value)
-    for name in unset:
-        monkeypatch.delenv(name)
-    print(f"running the bench at corner {corner} on {stub}")
-    status = qload.main(["--config", str(CONFIG)])
-    printed = capsys.readouterr()
-    print(printed.out, printed.err, f"exit code {status}", sep="\n")
-    return status, printed
+def run_command(monkeypatch, capsys, tmp_path, **case):
+    return run_bench(qload.main, CONFIG, monkeypatch, capsys, tmp_path, **case)
 
 
 @pytest.mark.parametrize("case, message", [

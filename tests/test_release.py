@@ -9,7 +9,7 @@ from adtally.benchio import BenchError
 from adtally.characterize import liberty
 from adtally.characterize.cells import SIDE_LOAD, SLOWER
 from adtally.characterize.decks import MAX_STEP
-from conftest import CASES
+from conftest import CASES, crossings, run_bench, source
 
 VDD = 1.2
 FIGURE = re.compile(r"(?m)^\w+ = \S+$")
@@ -138,18 +138,6 @@ def test_judge_without_a_figure_fails(tmp_path):
 
 # Deck
 
-def crossings(pwl, level):
-    values = [float(word) for word in pwl.split()]
-    points = list(zip(values[::2], values[1::2]))
-    return [t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            for (t0, v0), (t1, v1) in zip(points, points[1:]) if (v0 - level) * (v1 - level) < 0]
-
-
-def source(text, point, pin):
-    """The pwl of one input in the transient whose measures are named after `point`"""
-    block = next(block for block in text.split("destroy all") if f" {point}_q_" in block)
-    return re.search(rf"(?m)^alter @v{pin}\[pwl\] = \[ (.*) \]$", block)[1]
-
 
 @pytest.mark.parametrize("kind, sign", [("removal_rising", 1), ("recovery_rising", -1)])
 def test_release_lies_at_the_bound_after_the_reset_width(tmp_path, kind, sign):
@@ -188,27 +176,14 @@ def test_a_corner_without_a_settling_scale_is_refused(tmp_path):
 
 # The command
 
-def run_command(monkeypatch, capsys, tmp_path, corner="tt", stub="qload_stub_outputs_low.sp",
-                unset=(), **values):
+def run_command(monkeypatch, capsys, tmp_path, **case):
     config = case_config(tmp_path, {
         "tt": case_library(tmp_path), "missing": tmp_path / "no_such.lib",
         "no_removal": case_library(tmp_path, "no_removal", removal=False)})
     garbled = case_library(tmp_path, "garbled")
     garbled.write_text(garbled.read_text().replace("0.2536", "0.25.36", 1))
     config.write_text(config.read_text() + f'[[corner]]\nname = "garbled"\nlib = ["{garbled}"]\n')
-    settings = {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": str(VDD),
-                "SIGNOFF_TEMP": "25", "SIGNOFF_HEADER": str(CASES / "qload_header.spice"),
-                "SIGNOFF_NETLIST": str(CASES / stub), "SIGNOFF_DIR": str(tmp_path / "run")}
-    settings.update(values)
-    for name, value in settings.items():
-        monkeypatch.setenv(name, value)
-    for name in unset:
-        monkeypatch.delenv(name)
-    print(f"running the bench at corner {corner} on {stub}")
-    status = release.main(["--config", str(config)])
-    printed = capsys.readouterr()
-    print(printed.out, printed.err, f"exit code {status}", sep="\n")
-    return status, printed
+    return run_bench(release.main, config, monkeypatch, capsys, tmp_path / "run", **case)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -113,46 +113,51 @@ def test_a_model_that_holds_q_is_caught(tmp_path):
 
 # RESET_B low from time zero
 
-def reset_from_zero(folder, cell, model_text, generation):
-    """Errors of the reset-from-zero testbench on one model, compiled for one generation"""
+CELLS = ["adtally_dfrtn_1", "adtally_tbit_1"]
+LEVEL_CLEAR = re.compile(r"\n  // The clear is a level:.*?\n  end\n", re.S)
+
+
+def reset_from_zero(folder, models, generation):
+    """Errors of the reset-from-zero testbench on the models {cell: text}, compiled for one
+    generation"""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog and vvp must be on PATH")
-    model = folder / f"{cell}.v"
-    model.write_text(model_text)
-    binary = folder / f"{cell}{generation}.vvp"
+    paths = []
+    for cell, text in models.items():
+        paths.append(folder / f"{cell}.v")
+        paths[-1].write_text(text)
+    binary = folder / f"reset_from_zero{generation}.vvp"
     compiled = subprocess.run(["iverilog", generation, "-gspecify", "-o", str(binary),
-                               str(CASES / f"reset_from_zero_{cell.split('_')[1]}_tb.v"),
-                               str(model)], capture_output=True, text=True)
+                               str(CASES / "reset_from_zero_tb.v"), *map(str, paths)],
+                              capture_output=True, text=True)
     print(compiled.stderr)
-    assert compiled.returncode == 0, "iverilog did not read the model"
+    assert compiled.returncode == 0, "iverilog did not read the models"
     ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     print(ran.stdout, ran.stderr)
     assert ran.returncode == 0
     found = re.search(r"^reset from zero: (\d+) checks, (\d+) errors$", ran.stdout, re.M)
     assert found, "the testbench printed no summary"
-    assert int(found[1]) == 5
+    assert int(found[1]) == 10
     return int(found[2])
 
 
-CELLS = ["adtally_dfrtn_1", "adtally_tbit_1"]
-LEVEL_CLEAR = re.compile(r"\n  // The clear is a level:.*?\n  end\n", re.S)
+def shipped():
+    return {cell: (ROOT / "verilog" / f"{cell}.v").read_text() for cell in CELLS}
 
 
 # With -g2012 a declaration initialiser takes effect before any always block starts, so a
 # RESET_B low from time zero never falls. With -g2005 the models without their level clear
-# passed the same benches.
+# passed the same bench.
 @pytest.mark.parametrize("generation", ["-g2012", "-g2005"])
-@pytest.mark.parametrize("cell", CELLS)
-def test_models_clear_while_reset_is_low_from_time_zero(tmp_path, cell, generation):
-    assert reset_from_zero(tmp_path, cell, (ROOT / "verilog" / f"{cell}.v").read_text(),
-                           generation) == 0
+def test_models_clear_while_reset_is_low_from_time_zero(tmp_path, generation):
+    assert reset_from_zero(tmp_path, shipped(), generation) == 0
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_a_model_that_clears_only_on_a_falling_reset_is_caught(tmp_path, cell):
-    # deliberate test bug: the model without its level clear, which clears only when RESET_B
+    # deliberate test bug: one model without its level clear, which clears only when RESET_B
     # falls, as the models did before
-    text = (ROOT / "verilog" / f"{cell}.v").read_text()
-    without, count = LEVEL_CLEAR.subn("\n", text)
+    models = shipped()
+    models[cell], count = LEVEL_CLEAR.subn("\n", models[cell])
     assert count == 1
-    assert reset_from_zero(tmp_path, cell, without, "-g2012") > 0
+    assert reset_from_zero(tmp_path, models, "-g2012") > 0

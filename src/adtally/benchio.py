@@ -1,5 +1,6 @@
 """What the command benches share: the corner that sign-off hands over, the Liberty files that
-its configuration lists for that corner, the run of one deck and the command's main function"""
+its configuration lists for that corner, the run of each cell's deck and the command's main
+function"""
 
 import argparse
 import glob
@@ -162,6 +163,28 @@ def simulate(tag, folder, built, corner, netlist_path, header):
     print(f"{tag}: {built.name}: {len(built.needed)} measures, {sum(usage):.1f} s CPU",
           flush=True)
     return printed
+
+
+def run_cells(tag, folders, config, root, read, build, judge):
+    """{figure: value} of every cell of `folders` ({cell: its run folder's name}) at sign-off's
+    corner
+
+    `read(path, top, cell, corner)` takes what the bench needs from the cell's Liberty file,
+    `build(cell, netlist, corner, wanted)` gives its deck and `judge(cell, printed, vdd,
+    wanted)` its figures. Every Liberty file is read before any simulation, so a bad file
+    costs none.
+    """
+    corner, header, netlist_path, folder = signoff_corner()
+    paths = library_paths(corner.name, config, root)
+    wanted = {cell: read(*cell_library(paths, cell), cell, corner) for cell in folders}
+    netlist = read_handed(netlist_path, header)
+
+    figures = {}
+    for cell, subfolder in folders.items():
+        built = build(cell, netlist, corner, wanted[cell])
+        printed = simulate(tag, folder / subfolder, built, corner, netlist_path, header)
+        figures.update(judge(cell, printed, corner.vdd, wanted[cell]))
+    return figures
 
 
 def command(tag, description, run):

@@ -1,8 +1,7 @@
 """Load on Q of the reset flip-flop and the toggle bit"""
 
-from adtally.benchio import (ROOT, BenchError, at_rail, cell_library, command, fetch,
-                             grid_index, library_paths, one_table, read_handed, signoff_corner,
-                             simulate)
+from adtally.benchio import (ROOT, BenchError, at_rail, command, fetch, grid_index, one_table,
+                             run_cells)
 from adtally.characterize import liberty
 from adtally.characterize.cells import LOADS, SIDE_LOAD, SLOWER, ramp, settle_time
 from adtally.characterize.decks import FAST_SLEW, DeckError, Point, Wave, deck
@@ -198,32 +197,22 @@ def judge(cell, figures, vdd, widths, delays):
 
 # Command
 
+def read_figures(path, top, cell, corner):
+    """(pulse widths, Q_N delays) of a cell, as the bench prints them"""
+    widths, delays = figures_of(path, top, cell)
+    print(f"qload: {cell} at {corner.name} from {path}: CLK pulse "
+          f"{widths['CLK'][1] * 1e3:.1f} ps, RESET_B pulse "
+          f"{widths['RESET_B'][1] * 1e3:.1f} ps, Q_N rise {delays['rise'] * 1e3:.1f} ps "
+          f"and fall {delays['fall'] * 1e3:.1f} ps", flush=True)
+    return widths, delays
+
+
 def run(config, root=ROOT):
     """Every figure of both cells at sign-off's corner"""
-    corner, header, netlist_path, folder = signoff_corner()
-
-    # read the Liberty figures first, so a bad file costs no simulation
-    paths = library_paths(corner.name, config, root)
-    wanted = {}
-    for cell in CELLS:
-        path, top = cell_library(paths, cell)
-        wanted[cell] = figures_of(path, top, cell)
-        widths, delays = wanted[cell]
-        print(f"qload: {cell} at {corner.name} from {path}: CLK pulse "
-              f"{widths['CLK'][1] * 1e3:.1f} ps, RESET_B pulse "
-              f"{widths['RESET_B'][1] * 1e3:.1f} ps, Q_N rise {delays['rise'] * 1e3:.1f} ps "
-              f"and fall {delays['fall'] * 1e3:.1f} ps", flush=True)
-
-    # read the handed-over files, which the decks include
-    netlist = read_handed(netlist_path, header)
-
-    # simulate each cell in a folder of its own, since the runner empties it
-    figures = {}
-    for cell, (widths, delays) in wanted.items():
-        built = cell_deck(cell, netlist, corner, widths)
-        printed = simulate("qload", folder / CELLS[cell], built, corner, netlist_path, header)
-        figures.update(judge(cell, printed, corner.vdd, widths, delays))
-    return figures
+    return run_cells("qload", CELLS, config, root, read_figures,
+                     lambda cell, netlist, corner, wanted: cell_deck(cell, netlist, corner,
+                                                                     wanted[0]),
+                     lambda cell, printed, vdd, wanted: judge(cell, printed, vdd, *wanted))
 
 
 main = command(

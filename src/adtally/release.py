@@ -8,9 +8,8 @@ low from the start, and rises at the Liberty's recovery or removal from one risi
 At the removal the edge must be ignored, and at the recovery it must be taken.
 """
 
-from adtally.benchio import (ROOT, BenchError, at_rail, cell_library, command, fetch,
-                             grid_index, library_paths, one_table, read_handed, signoff_corner,
-                             simulate)
+from adtally.benchio import (ROOT, BenchError, at_rail, command, fetch, grid_index, one_table,
+                             run_cells)
 from adtally.characterize import flop, liberty
 from adtally.characterize.cells import SIDE_LOAD, SLOWER, ramp, settle_time
 from adtally.characterize.decks import DeckError, Point, Wave, deck
@@ -74,6 +73,7 @@ def release_point(name, cell, kind, clock_slew, reset_slew, width, times, bound,
     fall_at, clock_at, release_at = flop.short_reset_waves(
         waves, flop.STATE_READY * scale, scale, low, offset, clock_slew, reset_slew)
     if times is None:
+        # the same release and CLK edge, with RESET_B low from the start and nothing stored
         waves = {"CLK": Wave(0).to(clock_at, 1, clock_slew),
                  "RESET_B": Wave(0).to(release_at, 1, reset_slew)}
     if cell == "adtally_dfrtn_1":
@@ -146,30 +146,20 @@ def judge(cell, figures, vdd, grid):
 
 # Command
 
+def read_figures(path, top, cell, corner):
+    """The table points of a cell, as the bench prints them"""
+    grid = figures_of(path, top, cell)
+    for (clock_slew, reset_slew), values in sorted(grid.items()):
+        print(f"release: {cell} at {corner.name} from {path}, CLK {clock_slew:g} ns, "
+              f"RESET_B {reset_slew:g} ns: RESET_B pulse {values['width'] * 1e3:.1f} ps, "
+              f"recovery {values['recovery_rising'] * 1e3:.1f} ps, removal "
+              f"{values['removal_rising'] * 1e3:.1f} ps", flush=True)
+    return grid
+
+
 def run(config, root=ROOT):
     """Every figure of both cells at sign-off's corner"""
-    corner, header, netlist_path, folder = signoff_corner()
-
-    # read the Liberty figures first, so a bad file costs no simulation
-    paths = library_paths(corner.name, config, root)
-    wanted = {}
-    for cell in CELLS:
-        path, top = cell_library(paths, cell)
-        wanted[cell] = figures_of(path, top, cell)
-        for (clock_slew, reset_slew), values in sorted(wanted[cell].items()):
-            print(f"release: {cell} at {corner.name} from {path}, CLK {clock_slew:g} ns, "
-                  f"RESET_B {reset_slew:g} ns: RESET_B pulse {values['width'] * 1e3:.1f} ps, "
-                  f"recovery {values['recovery_rising'] * 1e3:.1f} ps, removal "
-                  f"{values['removal_rising'] * 1e3:.1f} ps", flush=True)
-    netlist = read_handed(netlist_path, header)
-
-    # simulate each cell in a folder of its own, since the runner empties it
-    figures = {}
-    for cell, grid in wanted.items():
-        built = cell_deck(cell, netlist, corner, grid)
-        printed = simulate("release", folder / CELLS[cell], built, corner, netlist_path, header)
-        figures.update(judge(cell, printed, corner.vdd, grid))
-    return figures
+    return run_cells("release", CELLS, config, root, read_figures, cell_deck, judge)
 
 
 main = command(

@@ -379,14 +379,17 @@ def short_resets(ctx, found_bounds, clear_q, clear_q_n):
     allows, plus two of its slews, as that check requires.
     """
     found = {}
-    j = slew_index(ctx.loads, SIDE_LOAD, "load")
+    if SIDE_LOAD not in ctx.loads or not set(DATA_SLEWS) <= set(ctx.slews):
+        raise CharacteriseError(f"{ctx.cell}: the clear tables have no side load or RESET_B "
+                                "slew of the constraint grid")
+    j = ctx.loads.index(SIDE_LOAD)
     for slew in DATA_SLEWS:
         key = ("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", slew, slew)
         if key not in found_bounds:
             raise CharacteriseError(f"{ctx.cell}/{ctx.corner.name}: no RESET_B min_pulse_width "
                                     f"at {slew:g} ns for the short reset")
         width = found_bounds[key][0].passing
-        i = slew_index(ctx.slews, slew, "slew")
+        i = ctx.slews.index(slew)
         rest = [(1 + PUSH_OUT) * tables[f"cell_{edge}"].at(i, j) +
                 2 * tables[f"{edge}_transition"].at(i, j)
                 for tables, edge in ((clear_q, "fall"), (clear_q_n, "rise"))]
@@ -396,13 +399,6 @@ def short_resets(ctx, found_bounds, clear_q, clear_q_n):
                                     f"{rest[1]:g} ns")
         found[slew] = [ShortReset(width * times, *rest) for times in SHORT_RESETS]
     return found
-
-
-def slew_index(index, value, what):
-    for position, point in enumerate(index):
-        if math.isclose(point, value, rel_tol=1e-9):
-            return position
-    raise CharacteriseError(f"no {what} {value:g} in the index {index}")
 
 
 # a short reset's history, from a settled reset (ns after the state is ready, scaled by the
