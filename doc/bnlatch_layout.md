@@ -40,6 +40,6 @@ The bus rows of `signoff/adtally.toml` run on the netlists that `signoff extract
 | `bus_sharing_16` | 10 % | 0.59 % | 8.99 % (25 C) |
 | `bus_release` | 1 | 0.24 | 0.10 |
 
-At tt and 25 C the extracted latch brings the foot of the 256-pixel line to 90 % 40.1 ns after CLK rises and to 10 % after 36.3 ns, against 40.1 ns and 34.9 ns on the schematic with the same bench (`signoff sim signoff/adtally.toml bnlatch_write --corner tt --schematic`). At ss the rise takes 51.4 ns to 53.5 ns.
+This document gives no rise or fall time of the 256-pixel line after extraction. The driver table measured on the extracted netlists is not built yet and stands in `signoff/pending` as `plan:bench:driver_table`.
 
 `bus_sharing_16` is the row with the least margin. It reads each pixel of the 16-pixel line 3.9 ns after that pixel's CLK rises, against 15 released latches that each add their Q to the line. Earlier drawings of this block missed it at ss and 25 C: with Q's diffusion at the full column pitch and 3.5 fF of Q wiring the row read 11.2 % (at 01e2ebb), and with the wiring cut to 3.3 fF it read 10.6 % (at 22494a0). Halving Q's diffusion brought it to 8.99 %.
