@@ -71,7 +71,7 @@ The bench load is the 20-section RC ladder that `adtally bus` writes from the te
 | 64 | 3520 | 1813 | 0.327 |
 | 256 | 14080 | 7251 | 1.310 |
 
-The released drivers add more than the line itself (see the last column of the driver table): about 9 fF each for `adtally_bnlatch_1`, so 2.3 pF at 256 pixels.
+The released drivers add more than the line itself (see the last column of the driver table): about 9 fF each for `adtally_bnlatch_1` on the schematic netlists, so 2.3 pF at 256 pixels.
 
 ## Sign-off benches on the schematic
 
@@ -100,7 +100,7 @@ The study drives the same ladder from the far pixel with three drivers: `adtally
 | Current at that rate | mean supply current while toggling at the highest rate |
 | Released Q | charge into Q of one released driver swept from 10 % to 90 % of VDD, over that swing, averaged after writing 0 and after writing 1 |
 
-The whole table, 54 points in 432 runs, is `doc/bicmos_driver_table.md`, written by `python -m adtally.busstudy table --out build/busstudy --workers 7 --markdown doc/bicmos_driver_table.md` in 37 minutes on 7 workers. At tt, 25 C it gives:
+The whole table, 54 points in 432 runs, is `doc/bicmos_driver_table.md`, written by `python -m adtally.busstudy table --out build/busstudy --workers 7 --markdown doc/bicmos_driver_table.md` in 37 minutes on 7 workers. It is measured on the schematic netlists; after extraction every released driver loads the line with more capacitance, so the drawn driver's line is slower, draws more current and toggles more slowly than the table gives. At tt, 25 C it gives:
 
 | Pixels | Driver | Rise to 90 % (ns) | Fall to 10 % (ns) | Highest toggle rate (MHz) | Write current (uA) | Released Q (fF) |
 |---|---|---|---|---|---|---|
@@ -113,13 +113,13 @@ The whole table, 54 points in 432 runs, is `doc/bicmos_driver_table.md`, written
 
 At ss, 1.08 V, -40 C and 256 pixels the three give 53.7, 30.5 and 30.5 ns to 90 % and 8.93, 15.7 and 16.3 MHz. Every driver reaches the stated levels at every point of the table.
 
-Two figures were checked against a second simulation. The 16-pixel write at tt, 25 C gives 1.869 ns rise, 1.219 ns fall and 17.13 uA at the study's 50 ps step, and 1.869 ns, 1.214 ns and 17.16 uA at 5 ps (`tests/test_busstudy.py`). The 256-pixel rise at tt, 25 C is 40.07 ns in the study and 40.07 ns in the sign-off row `bus_rise`, which comes from its own deck through `signoff`.
+Two figures were checked against a second simulation. The 16-pixel write at tt, 25 C gives 1.869 ns rise, 1.219 ns fall and 17.13 uA at the study's 50 ps step, and 1.869 ns, 1.214 ns and 17.16 uA at 5 ps (`tests/test_busstudy.py`). The 256-pixel rise at tt, 25 C is 40.07 ns in the study and 40.07 ns in the sign-off row `bus_rise` run on the schematic, which comes from its own deck through `signoff`.
 
 ## Does BiCMOS pay at 1.2 V
 
 No. At every point of the table, 16 to 256 pixels, tt and ss, -40 C to 125 C, `adtally_bnlatch_1` is the slowest of the three drivers on both edges, reaches the lowest toggle rate and draws the most current. At 256 pixels and tt, 25 C it needs 40.1 ns to bring the foot to 90 %, against 22.9 ns for the CMOS driver built from the same MOS devices.
 
-Two effects add up. First, at 1.2 V the bipolar pair covers only the first part of each edge (Q1 stops at 0.44 V and Q2 at 0.77 V at tt), so the MOS paths carry most of the swing, through the same devices in both designs. Second, every released BiCMOS driver loads the line with about 9 fF, against 2.9 fF for the CMOS driver. Half of it is the two npn13G2 on Q: without them the released load at tt, 25 C falls from 9.02 fF to 4.56 fF (`python -m adtally.busstudy bipolar`), and MP8, MN7 and the base node B1 add the rest of the difference. On a 256-pixel line that is 2.3 pF of released drivers beside 1.31 pF of wire, 3.6 pF in all against 2.1 pF for the CMOS driver's line. The kit's latch with its three-state buffer lands close to the CMOS driver, within about 10 % on the toggle rate at every point.
+Two effects add up. First, at 1.2 V the bipolar pair covers only the first part of each edge (Q1 stops at 0.44 V and Q2 at 0.77 V at tt), so the MOS paths carry most of the swing, through the same devices in both designs. Second, on the schematic netlists every released BiCMOS driver loads the line with about 9 fF, against 2.9 fF for the CMOS driver. Half of it is the two npn13G2 on Q: without them the released load at tt, 25 C falls from 9.02 fF to 4.56 fF (`python -m adtally.busstudy bipolar`), and MP8, MN7 and the base node B1 add the rest of the difference. On a 256-pixel line that is 2.3 pF of released drivers beside 1.31 pF of wire, 3.6 pF in all against 2.1 pF for the CMOS driver's line. The kit's latch with its three-state buffer lands close to the CMOS driver, within about 10 % on the toggle rate at every point.
 
 The paper found its BiCMOS stage faster than CMOS for fan-outs above 2 and down to 1.5 V ("A true single-phase clock BiCMOS latch", section 2 B, Circuit performance). At 1.2 V, one base-emitter voltage is about two thirds of the supply, and the driver's own released capacitance is the load, so neither condition holds for a shared column line.
 
