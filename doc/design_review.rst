@@ -202,3 +202,8 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - low
      - Both are searched after short resets too; the models clear while RESET_B is low.
      - Rows ``*_after_reset``; ``tests/test_verilog.py``.
+   * - 39
+     - ``bus_sharing_16`` is met with ideal 30 ps edges only; with CLK through sg13g2_buf_1 the read misses 10 % at ss and 25 C.
+     - high
+     - Not fixed; the README and ``doc/bnlatch_layout.md`` state the edges.
+     - Row ``bus_sharing_16``, ideal edges.

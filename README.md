@@ -103,7 +103,7 @@ Note that the count checks the via and its pads, not the Metal2 wire that leaves
 
 The BiCMOS column-bus driver `adtally_bnlatch_1` and the line keeper `adtally_buskeep_1` are drawn. Q follows D while CLK is high and is released while CLK is low, and one keeper at the column foot holds a released line. Their benches (writing into 50 fF and into a 256-pixel line, reading each pixel of a 16-pixel line in turn, and the release of a driver against the keeper) run on the extracted netlists in every `signoff run`. The circuit and the study of whether the bipolar pair pays at 1.2 V are in `doc/bicmos_study.md`, and the full driver table is in `doc/bicmos_driver_table.md`, measured on the schematic netlists; after extraction every released driver loads the line with more capacitance, so the drawn driver's line is slower, draws more current and toggles more slowly than the table gives.
 
-The driver is a block of 65 sites by three rows (31.20 x 10.08 um), with its MOS devices around a routing channel on the left and two npn13G2 from the kit's PCell library on the right. Place it upright where the row at its bottom edge is upright, and flipped about x otherwise, because its sides carry the NWell bands of those rows for the cells beside it. `doc/bnlatch_layout.md` gives its floorplan, pins and bench figures after extraction. On the extracted netlists it meets every bus row at tt and ss, with the least margin in `bus_sharing_16` at ss and 25 C (8.99 % against 10 %).
+The driver is a block of 65 sites by three rows (31.20 x 10.08 um), with its MOS devices around a routing channel on the left and two npn13G2 from the kit's PCell library on the right. Place it upright where the row at its bottom edge is upright, and flipped about x otherwise, because its sides carry the NWell bands of those rows for the cells beside it. `doc/bnlatch_layout.md` gives its floorplan, pins and bench figures after extraction. On the extracted netlists it meets every bus row at tt and ss, with the least margin in `bus_sharing_16` at ss and 25 C (8.99 % against 10 %), with ideal 30 ps edges on CLK and D; with CLK driven through a kit buffer the same read misses 10 % at ss and 25 C.
 
 The keeper is 4 sites wide (6.45 um2). Its recipe turns the weak feedback pair MP2/MN2 through 90 degrees into one column, so MN2's 0.5 um gate runs along y below the well edge, and joins ZI to that gate with a poly run under the sense inverter. Z is a Metal1 bar on the pin track at y = 1.68 um, where OpenROAD finds on-grid access at (0.24, 1.68) and (0.72, 1.68) in every orientation. The routed block places one keeper beside the flip-flop on a pin of its own, and its Liberty and Verilog come with the driver's.
 

@@ -42,4 +42,4 @@ The bus rows of `signoff/adtally.toml` run on the netlists that `signoff extract
 
 This document gives no rise or fall time of the 256-pixel line after extraction. The driver table measured on the extracted netlists is not built yet and stands in `signoff/pending` as `plan:bench:driver_table`.
 
-`bus_sharing_16` is the row with the least margin. It reads each pixel of the 16-pixel line 3.9 ns after that pixel's CLK rises, against 15 released latches that each add their Q to the line. Earlier drawings of this block missed it at ss and 25 C: with Q's diffusion at the full column pitch and 3.5 fF of Q wiring the row read 11.2 % (at 01e2ebb), and with the wiring cut to 3.3 fF it read 10.6 % (at 22494a0). Halving Q's diffusion brought it to 8.99 %.
+`bus_sharing_16` is the row with the least margin. It reads each pixel of the 16-pixel line 3.9 ns after that pixel's CLK rises, against 15 released latches that each add their Q to the line. Earlier drawings of this block missed it at ss and 25 C: with Q's diffusion at the full column pitch and 3.5 fF of Q wiring the row read 11.2 % (at 01e2ebb), and with the wiring cut to 3.3 fF it read 10.6 % (at 22494a0). Halving Q's diffusion brought it to 8.99 %, with ideal 30 ps edges on CLK and D; with CLK driven through a kit buffer the same read misses 10 % at ss and 25 C.
