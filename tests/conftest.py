@@ -59,6 +59,18 @@ def run_bench(main, config, monkeypatch, capsys, folder, corner="tt",
     return status, printed
 
 
+# a figure line as a command bench prints it for sign-off
+FIGURE = re.compile(r"(?m)^\w+ = \S+$")
+
+
+def assert_command_failed(tag, status, printed, message):
+    """A command bench that stopped with one line naming `message` and printed no figure"""
+    assert status == 1
+    assert message in printed.err
+    assert printed.err.count("\n") == 1 and printed.err.startswith(f"{tag}: failed: ")
+    assert not FIGURE.search(printed.out)
+
+
 def crossings(pwl, level):
     """Times where a PWL list crosses a level"""
     values = [float(v) for v in pwl.split()]

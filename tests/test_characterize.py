@@ -182,6 +182,12 @@ def fake_removal_run(edges):
     return run
 
 
+# the short-reset ladder of a 0.25 ns RESET_B pulse width, and the removal searched after it
+SHORT = {slew: [flop.ShortReset(0.25 * times, 0.3, 0.5) for times in flop.SHORT_RESETS]
+         for slew in flop.DATA_SLEWS}
+REMOVAL_KEY = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
+
+
 @pytest.mark.parametrize("edges", [
     {None: -0.035, 0: -0.060, 1: -0.021, 2: -0.028, 3: -0.030},
     {None: -0.021, 0: -0.060, 1: -0.035, 2: -0.028, 3: -0.030},
@@ -190,25 +196,19 @@ def fake_removal_run(edges):
         "the shortest reset demands most"])
 def test_removal_works_after_every_reset(edges):
     ctx = context()
-    short = {slew: [flop.ShortReset(0.25 * times, 0.3, 0.5) for times in flop.SHORT_RESETS]
-             for slew in flop.DATA_SLEWS}
-    key = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
     found = flop.bounds(ctx, fake_removal_run(edges), Tally(), [0.0186, 0.4], FakeState(),
-                        only={key}, short=short)
-    passing = found[key][0].passing
+                        only={REMOVAL_KEY}, short=SHORT)
+    passing = found[REMOVAL_KEY][0].passing
     resolution = (0.6 + 0.3 + 0.0186 / 0.6) / 2 ** 8
-    print(f"edges {edges}: removal {passing * 1e3:.2f} ps in {found[key][0].runs} runs")
+    print(f"edges {edges}: removal {passing * 1e3:.2f} ps in {found[REMOVAL_KEY][0].runs} runs")
     assert max(edges.values()) <= passing <= max(edges.values()) + resolution * (1 + 1e-6)
 
 
 def test_a_trial_that_fails_after_one_reset_at_the_good_end_stops_the_search():
     edges = {None: -0.035, 0: 0.9, 1: -0.021, 2: -0.028, 3: -0.030}
-    short = {slew: [flop.ShortReset(0.25 * times, 0.3, 0.5) for times in flop.SHORT_RESETS]
-             for slew in flop.DATA_SLEWS}
-    key = ("RESET_B", "CLK", "removal_rising", "rise_constraint", 0.0186, 0.0186)
     with pytest.raises(bisect.BisectError, match="the end of the range that must pass"):
         flop.bounds(context(), fake_removal_run(edges), Tally(), [0.0186, 0.4], FakeState(),
-                    only={key}, short=short)
+                    only={REMOVAL_KEY}, short=SHORT)
 
 
 def clear_tables(delay, slew, edge_name):

@@ -6,11 +6,10 @@ import pytest
 
 from adtally import benchio, ngspice, qload
 from adtally.characterize.decks import MAX_STEP
-from conftest import CASES, ROOT, crossings, run_bench, source
+from conftest import CASES, ROOT, assert_command_failed, crossings, run_bench, source
 
 CONFIG = CASES / "qload_signoff.toml"
 VDD = 1.2
-FIGURE = re.compile(r"(?m)^\w+ = \S+$")
 
 
 # Levels and ratios
@@ -156,7 +155,4 @@ def run_command(monkeypatch, capsys, tmp_path, **case):
 ])
 def test_command_fails(monkeypatch, capsys, tmp_path, case, message):
     status, printed = run_command(monkeypatch, capsys, tmp_path, **case)
-    assert status == 1
-    assert message in printed.err
-    assert printed.err.count("\n") == 1 and printed.err.startswith("qload: failed: ")
-    assert not FIGURE.search(printed.out)
+    assert_command_failed("qload", status, printed, message)

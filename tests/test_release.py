@@ -9,10 +9,9 @@ from adtally.benchio import BenchError
 from adtally.characterize import liberty
 from adtally.characterize.cells import SIDE_LOAD, SLOWER
 from adtally.characterize.decks import MAX_STEP
-from conftest import CASES, crossings, run_bench, source
+from conftest import CASES, assert_command_failed, crossings, run_bench, source
 
 VDD = 1.2
-FIGURE = re.compile(r"(?m)^\w+ = \S+$")
 RECOVERY = [[0.175, 0.277], [0.267, 0.361]]
 REMOVAL = [[-0.028, -0.105], [0.150, 0.044]]
 WIDTHS = [0.2536, 0.6713]
@@ -198,7 +197,4 @@ def run_command(monkeypatch, capsys, tmp_path, **case):
 ])
 def test_command_fails(monkeypatch, capsys, tmp_path, case, message):
     status, printed = run_command(monkeypatch, capsys, tmp_path, **case)
-    assert status == 1
-    assert message in printed.err
-    assert printed.err.count("\n") == 1 and printed.err.startswith("release: failed: ")
-    assert not FIGURE.search(printed.out)
+    assert_command_failed("release", status, printed, message)

@@ -668,15 +668,13 @@ def point_name(k, w):
     return f"g{k}" if w is None else f"g{k}_w{w}"
 
 
-def constraints(ctx, run, tally, clock_slews, state, internal_d=False, clear=None):
+def constraints(ctx, run, tally, clock_slews, state, clear, internal_d=False):
     """Constraint tables of every timing type; the bounds are kept in `ctx.bounds` for the
     next corner
 
     `clear` is (Q clear tables, Q_N preset tables) of this run, which time the short resets
     that recovery and removal are searched after as well.
     """
-    if clear is None:
-        raise CharacteriseError(f"{ctx.cell}: no clear tables to time the short reset by")
     found_bounds = bounds(ctx, run, tally, clock_slews, state, internal_d, skip=RELEASES)
     found_bounds.update(bounds(ctx, run, tally, clock_slews, state, internal_d,
                                short=short_resets(ctx, found_bounds, *clear)))
@@ -847,8 +845,8 @@ def characterise(ctx, run, tally, internal_d=False):
         return dict(capacitance=(rise + fall) / 2, rise_capacitance=rise, fall_capacitance=fall)
 
     # constraints
-    found = constraints(ctx, run, tally, clock_slews, state, internal_d,
-                        (clear_q_delays, clear_q_n_delays)) if ctx.constraints else {}
+    found = constraints(ctx, run, tally, clock_slews, state,
+                        (clear_q_delays, clear_q_n_delays), internal_d) if ctx.constraints else {}
 
     def timings_of(pin):
         result = []
