@@ -206,4 +206,4 @@ Cases 1 to 10 come from the review of the library plan made before design work, 
      - ``bus_sharing_16`` is met with ideal 30 ps edges only; with CLK through sg13g2_buf_1 the read misses 10 % at ss and 25 C.
      - high
      - Not fixed; the README and ``doc/bnlatch_layout.md`` state the edges.
-     - Row ``bus_sharing_16``, ideal edges.
+     - Row ``bus_sharing_16`` (ideal edges); ``plan:bench:bus_sharing``.
